@@ -1,0 +1,89 @@
+# teak-tally build and customer targets
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/teak_tally.toml
+CELLS := bootstrap_switch comparator unit_driver bit_driver reset_switch wake_gate cdac_core
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+CORNER ?= tt
+TEMP ?=
+SEED ?= 1
+corner_name = $(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_hot,typical))
+at_temp = $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: all build netlist logic rtl-bench rtl-reset check wake convert signature power powerdown cof offset-cm model datasheet signoff clean
+
+all: build
+
+build: netlist logic
+
+# SCHEMATICS
+netlist: $(NETLISTS)
+
+xschem/cdac_core.sch: scripts/gen_cdac_core.py
+	python3 scripts/gen_cdac_core.py xschem/cdac_core.sch
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# LOGIC
+logic: build/logic/tally_fsm.spice build/logic/tally_fsm_cosim.vvp
+
+build/logic/tally_fsm.json: rtl/tally_fsm.sv scripts/synth.tcl
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c scripts/synth.tcl
+
+build/logic/tally_fsm.spice: build/logic/tally_fsm.json scripts/gate_spice.py
+	python3 scripts/gate_spice.py --json $< --out $@
+
+build/logic/tally_fsm_cosim.vvp: rtl/tally_fsm.sv rtl/tally_fsm_cosim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -s tally_fsm_cosim -o $@ $^
+
+rtl-bench:
+	bash scripts/rtl_bench.sh build/logic/rtl_bench
+
+rtl-reset:
+	bash scripts/rtl_reset.sh build/logic/rtl_reset
+
+# TESTS
+check:
+	python3 -m pytest -q
+
+# CUSTOMER TARGETS
+wake: build
+	signoff sim $(CONFIG) wake --corner $(corner_name) $(at_temp)
+
+convert: build
+	signoff sim $(CONFIG) convert --corner $(corner_name) $(at_temp)
+
+signature: build
+	signoff sim $(CONFIG) signature --corner typical --samples 2 --seed $(SEED)
+
+power: build
+	signoff sim $(CONFIG) power --corner typical
+
+powerdown: build
+	signoff sim $(CONFIG) powerdown --corner fast_hot
+
+cof: build
+	signoff sim $(CONFIG) cof_noise cof_offset --corner $(corner_name)
+
+offset-cm: netlist
+	python3 scripts/offset_cm.py
+
+model:
+	@echo "make model: not built yet"; exit 1
+
+datasheet:
+	@echo "make datasheet: not built yet"; exit 1
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+teak-tally signature: authenticate sequence with one decision a code, first four unit pairs
+.include ../spice/teak_tally.spice
+.include ../spice/tally_fsm_cosim.spice
+
+* INPUTS
+* Both inputs equal and still, as an authenticate readout requires.
+.param vcm={vref/2}
+vinp_src inp_src 0 {vcm}
+vinn_src inn_src 0 {vcm}
+
+.param release=50n mode=1 reps_1=0 reps_0=0
+.include lib/harness.spice
+
+.options method=gear reltol=1e-3 klu
+.tran 0.1n 12.2u 0 2n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(valid) v(dout_14) v(dout_13) v(dout_12) v(dout_11) v(dout_10) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
+run
+wrdata signature.txt v(valid) v(dout_14) v(dout_13) v(dout_12) v(dout_11) v(dout_10) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
+.endc
+.end

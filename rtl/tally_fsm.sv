@@ -1,0 +1,355 @@
+// Conversion and authentication sequencer of teak-tally.
+
+`timescale 1ns / 1ps
+
+module tally_fsm (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        mode,       // 0 convert, 1 authenticate
+    input  logic [1:0]  reps,       // R = 1, 1024, 4096, 16384
+    input  logic        cmp_p,
+    input  logic        cmp_n,      // unused, decisions read cmp_p
+    output logic        sample,
+    output logic        cmp_clk,
+    output logic [9:0]  dn_p,
+    output logic [9:0]  dn_n,
+    output logic [15:0] row,
+    output logic [15:0] col,
+    output logic [7:0]  cofdn_p,
+    output logic [7:0]  cofdn_n,
+    output logic        tp_rst,
+    output logic        br_rst,
+    output logic [14:0] dout,
+    output logic        valid
+);
+
+    typedef enum logic [1:0] {
+        SIGN    = 2'd0,
+        SEARCH  = 2'd1,
+        WINDOWS = 2'd2
+    } stage_t;
+
+    // RESET SYNCHRONIZER
+    // The pair is clock-gated once released and wakes again through its own
+    // asynchronous clear, so it costs no clock power while converting.
+    logic [1:0] sync;
+    logic       rst_sync_n;
+    logic       clk_sync;
+
+    tally_clock_gate gate_sync (.clk(clk), .enable(!sync[1]), .gated(clk_sync));
+
+    always_ff @(posedge clk_sync or negedge rst_n)
+        if (!rst_n) sync <= 2'b00;
+        else        sync <= {sync[0], 1'b1};
+
+    assign rst_sync_n = sync[1];
+
+    // SEQUENCE COUNTER
+    logic [3:0] cycle;
+    logic [1:0] phase;
+    logic       auth_on;
+    logic       mode_next;          // mode of the next conversion or sequence
+    logic       sequence_last;
+    logic       boundary;
+    logic       pre_boundary;
+
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n)  cycle <= 4'd0;
+        else if (auth_on) cycle <= {2'b00, cycle[1:0] + 2'd1};
+        else              cycle <= cycle + 4'd1;
+
+    assign phase        = cycle[1:0];
+    assign boundary     = auth_on ? (sequence_last && phase == 2'd3) : (cycle == 4'd15);
+    assign pre_boundary = auth_on ? (sequence_last && phase == 2'd2) : (cycle == 4'd13);
+
+    // SAMPLE AND DECISIONS
+    logic [10:1] decision;
+    logic        frame_enable;
+    logic        clk_frame;
+
+    assign frame_enable = boundary
+                       || (!auth_on && (cycle == 4'd0 || (cycle >= 4'd2 && cycle <= 4'd12)));
+
+    tally_clock_gate gate_frame (.clk(clk), .enable(frame_enable), .gated(clk_frame));
+
+    always_ff @(posedge clk_frame or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            sample   <= 1'b1;
+            decision <= '0;
+        end else if (boundary) begin
+            sample <= !mode_next;
+        end else if (cycle == 4'd0) begin
+            decision <= '0;
+        end else begin
+            if (cycle == 4'd2) sample <= 1'b0;
+            for (int j = 1; j <= 10; j++)
+                if (cycle == 4'(j + 2)) decision[j] <= cmp_p;
+        end
+
+    // BOTTOM-PLATE LINES
+    // Step j switches at the start of cycle 3 + j and is released at cycle 14.
+    // The decisions are cleared in cycle 1, so a P line rises cleanly with its
+    // step. An N line whose decision is 1 can pulse for a gate delay there.
+    logic [10:1] switched;
+
+    always_comb
+        for (int j = 1; j <= 10; j++) begin
+            switched[j]  = cycle >= 4'(j + 3) && cycle <= 4'd13;
+            dn_p[10 - j] = auth_on || (decision[j] && switched[j]);
+            dn_n[10 - j] = auth_on || (!decision[j] && switched[j]);
+        end
+
+    // COMPARATOR CLOCK
+    // Gated on the low half of clk. The enable moves just after a rising edge
+    // and the latch holds it through the low half, so cmp_clk cannot glitch.
+    logic compare_enable;
+    logic clk_n;
+    logic clk_compare;
+
+    assign compare_enable = auth_on ? (phase == 2'd3) : (cycle >= 4'd3 && cycle <= 4'd13);
+    assign clk_n          = !clk;
+
+    tally_clock_gate gate_compare (.clk(clk_n), .enable(compare_enable), .gated(clk_compare));
+
+    assign cmp_clk = clk_compare && rst_sync_n;
+
+    // CONVERSION CODE
+    // code = 2 (D + d10) + d11 - 1 with D = d1..d9 as a binary number, which is
+    // the signed-weight sum with 512 added, clipped to ten bits.
+    logic [9:0]  msb_sum;
+    logic [10:0] code_total;
+    logic [9:0]  code;
+
+    assign msb_sum    = {1'b0, decision[1], decision[2], decision[3], decision[4], decision[5],
+                         decision[6], decision[7], decision[8], decision[9]} + {9'd0, decision[10]};
+    assign code_total = {msb_sum, cmp_p};
+
+    always_comb
+        if (code_total == 11'd0)        code = 10'd0;
+        else if (code_total >= 11'd1025) code = 10'd1023;
+        else                             code = 10'(code_total - 11'd1);
+
+    // AUTHENTICATE STATE
+    stage_t      stage;
+    logic        side;               // 1: search and windows run on code_n
+    logic [7:0]  null_code;
+    logic [2:0]  search_bit;
+    logic [7:0]  pair;
+    logic [2:0]  step;               // window B in bit 2, code index below
+    logic [13:0] repeat_count;
+    logic [14:0] ones;
+    logic [1:0]  reps_held;
+    logic        plate_rst;
+    logic [15:0] row_q;
+    logic [15:0] col_q;
+    logic [7:0]  cofdn_p_q;
+    logic [7:0]  cofdn_n_q;
+
+    logic [14:0] ones_total;
+    logic [13:0] last_repeat;
+    logic [14:0] half_reps;
+    logic        final_repeat;
+    logic        majority;
+    logic        keep_bit;
+    logic [7:0]  trial_code;
+    logic [7:0]  null_final;
+    logic [9:0]  window_low;
+    logic [7:0]  window_code;
+    logic [7:0]  window_high;
+    logic [7:0]  opposing_code;
+    logic [7:0]  other_code;
+    logic [7:0]  code_p;
+    logic [7:0]  code_n;
+    logic [7:0]  unit;
+    logic        window_b;
+    logic [1:0]  window_step;
+
+    always_comb begin
+        case (reps_held)
+            2'd0:    last_repeat = 14'd0;
+            2'd1:    last_repeat = 14'd1023;
+            2'd2:    last_repeat = 14'd4095;
+            default: last_repeat = 14'd16383;
+        endcase
+        half_reps = ({1'b0, last_repeat} + 15'd1) >> 1;
+    end
+
+    assign ones_total   = ones + {14'd0, cmp_p};
+    assign final_repeat = repeat_count == last_repeat;
+    assign majority     = ones_total > half_reps;
+    assign keep_bit     = majority == side;
+    assign trial_code   = null_code | (8'd1 << search_bit);
+    assign null_final   = null_code | {7'd0, keep_bit};
+
+    // Window codes are clamped to the bank range, so a null near either end
+    // repeats its end code rather than wrapping.
+    assign window_b    = step[2];
+    assign window_step = step[1:0];
+    assign window_low  = {2'b00, null_code} + {8'd0, window_step} - 10'd2;
+    assign window_code = window_low[9] ? 8'd0 : (window_low[8] ? 8'd255 : window_low[7:0]);
+    assign window_high = (null_code >= 8'd254) ? 8'd255 : null_code + 8'd2;
+
+    always_comb begin
+        case (stage)
+            SEARCH:  opposing_code = trial_code;
+            WINDOWS: opposing_code = window_b ? window_high : window_code;
+            default: opposing_code = 8'd0;
+        endcase
+        other_code = (stage == WINDOWS && window_b) ? {6'd0, window_step} : 8'd0;
+        code_p     = side ? other_code : opposing_code;
+        code_n     = side ? opposing_code : other_code;
+        unit       = (stage == WINDOWS) ? pair : 8'd0;
+    end
+
+    assign sequence_last = stage == WINDOWS && pair == 8'd255 && step == 3'd7 && final_repeat;
+
+    // AUTHENTICATE REGISTERS
+    logic clk_auth;
+
+    tally_clock_gate gate_auth (.clk(clk), .enable(auth_on || (boundary && mode_next)), .gated(clk_auth));
+
+    always_ff @(posedge clk_auth or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            auth_on      <= 1'b0;
+            stage        <= SIGN;
+            side         <= 1'b0;
+            null_code    <= 8'd0;
+            search_bit   <= 3'd7;
+            pair         <= 8'd0;
+            step         <= 3'd0;
+            repeat_count <= 14'd0;
+            ones         <= 15'd0;
+            reps_held    <= 2'd0;
+            plate_rst    <= 1'b0;
+            row_q        <= 16'd0;
+            col_q        <= 16'd0;
+            cofdn_p_q    <= 8'd0;
+            cofdn_n_q    <= 8'd0;
+        end else if (boundary) begin
+            auth_on      <= mode_next;
+            stage        <= SIGN;
+            side         <= 1'b0;
+            null_code    <= 8'd0;
+            search_bit   <= 3'd7;
+            pair         <= 8'd0;
+            step         <= 3'd0;
+            repeat_count <= 14'd0;
+            ones         <= 15'd0;
+            reps_held    <= reps;
+            plate_rst    <= mode_next;
+            row_q        <= 16'd0;
+            col_q        <= 16'd0;
+            cofdn_p_q    <= {8{mode_next}};
+            cofdn_n_q    <= {8{mode_next}};
+        end else begin
+            case (phase)
+                2'd0: plate_rst <= 1'b0;
+                2'd1: begin
+                    row_q     <= 16'd1 << unit[7:4];
+                    col_q     <= 16'd1 << unit[3:0];
+                    cofdn_p_q <= ~code_p;
+                    cofdn_n_q <= ~code_n;
+                end
+                2'd3: begin
+                    plate_rst <= 1'b1;
+                    row_q     <= 16'd0;
+                    col_q     <= 16'd0;
+                    cofdn_p_q <= 8'hff;
+                    cofdn_n_q <= 8'hff;
+
+                    if (!final_repeat) begin
+                        repeat_count <= repeat_count + 14'd1;
+                        ones         <= ones_total;
+                    end else begin
+                        repeat_count <= 14'd0;
+                        ones         <= 15'd0;
+                        case (stage)
+                            SIGN: begin
+                                side       <= majority;
+                                stage      <= SEARCH;
+                                search_bit <= 3'd7;
+                            end
+                            SEARCH: begin
+                                if (keep_bit) null_code <= trial_code;
+                                if (search_bit == 3'd0) stage <= WINDOWS;
+                                search_bit <= search_bit - 3'd1;
+                            end
+                            default: begin
+                                step <= step + 3'd1;
+                                if (step == 3'd7) pair <= pair + 8'd1;
+                            end
+                        endcase
+                    end
+                end
+                default: ;
+            endcase
+        end
+
+    assign row     = row_q;
+    assign col     = col_q;
+    assign cofdn_p = cofdn_p_q;
+    assign cofdn_n = cofdn_n_q;
+    assign tp_rst  = plate_rst;
+
+    // The bridge reset follows sample in convert mode. Holding it off until
+    // the synchronizer releases keeps every output but sample low in reset.
+    assign br_rst = plate_rst || (sample && rst_sync_n);
+
+    // OUTPUT REGISTER
+    logic        load;
+    logic        load_auth;
+    logic [14:0] result;
+    logic        clk_out;
+    logic        clk_high;
+
+    assign load_auth = auth_on && phase == 2'd3 && final_repeat
+                    && ((stage == SEARCH && search_bit == 3'd0) || stage == WINDOWS);
+    assign load      = load_auth || (!auth_on && cycle == 4'd13);
+
+    always_comb
+        if (!auth_on)            result = {5'd0, code};
+        else if (stage == SEARCH) result = {6'd0, side, null_final};
+        else                     result = ones_total;
+
+    tally_clock_gate gate_out (.clk(clk), .enable(load || valid || pre_boundary), .gated(clk_out));
+
+    always_ff @(posedge clk_out or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            dout[9:0] <= 10'd0;
+            valid     <= 1'b0;
+            mode_next <= 1'b0;
+        end else begin
+            valid <= load;
+            if (load)         dout[9:0] <= result[9:0];
+            if (pre_boundary) mode_next <= mode;
+        end
+
+    // The count bits stay gated while they hold zero in convert mode.
+    tally_clock_gate gate_high (.clk(clk), .enable(load && (auth_on || dout[14:10] != 5'd0)),
+                                .gated(clk_high));
+
+    always_ff @(posedge clk_high or negedge rst_sync_n)
+        if (!rst_sync_n) dout[14:10] <= 5'd0;
+        else             dout[14:10] <= result[14:10];
+
+endmodule
+
+// Clock gate with the enable latched while clk is low.
+module tally_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 icg (.CLK(clk), .GATE(enable), .GCLK(gated));
+`else
+    logic enable_latched;
+
+    always_latch
+        if (!clk) enable_latched = enable;
+
+    assign gated = clk && enable_latched;
+`endif
+
+endmodule

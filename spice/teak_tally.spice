@@ -1,0 +1,504 @@
+* MSB DRIVER ROW
+* Sixteen unit drivers share a row supply, each on its own column line, with
+* the bottom-plate wire of each unit.
+.subckt msb_driver_row rowsup colb_0 colb_1 colb_2 colb_3 colb_4 colb_5 colb_6 colb_7 colb_8 colb_9 colb_10 colb_11 colb_12 colb_13 colb_14 colb_15 vdd vss out_0 out_1 out_2 out_3 out_4 out_5 out_6 out_7 out_8 out_9 out_10 out_11 out_12 out_13 out_14 out_15
+x0 rowsup colb_0 vdd vss out_0 unit_driver
+x1 rowsup colb_1 vdd vss out_1 unit_driver
+x2 rowsup colb_2 vdd vss out_2 unit_driver
+x3 rowsup colb_3 vdd vss out_3 unit_driver
+x4 rowsup colb_4 vdd vss out_4 unit_driver
+x5 rowsup colb_5 vdd vss out_5 unit_driver
+x6 rowsup colb_6 vdd vss out_6 unit_driver
+x7 rowsup colb_7 vdd vss out_7 unit_driver
+x8 rowsup colb_8 vdd vss out_8 unit_driver
+x9 rowsup colb_9 vdd vss out_9 unit_driver
+x10 rowsup colb_10 vdd vss out_10 unit_driver
+x11 rowsup colb_11 vdd vss out_11 unit_driver
+x12 rowsup colb_12 vdd vss out_12 unit_driver
+x13 rowsup colb_13 vdd vss out_13 unit_driver
+x14 rowsup colb_14 vdd vss out_14 unit_driver
+x15 rowsup colb_15 vdd vss out_15 unit_driver
+cwire0 out_0 vss 1f
+cwire1 out_1 vss 1f
+cwire2 out_2 vss 1f
+cwire3 out_3 vss 1f
+cwire4 out_4 vss 1f
+cwire5 out_5 vss 1f
+cwire6 out_6 vss 1f
+cwire7 out_7 vss 1f
+cwire8 out_8 vss 1f
+cwire9 out_9 vss 1f
+cwire10 out_10 vss 1f
+cwire11 out_11 vss 1f
+cwire12 out_12 vss 1f
+cwire13 out_13 vss 1f
+cwire14 out_14 vss 1f
+cwire15 out_15 vss 1f
+.ends msb_driver_row
+
+* TEAK_TALLY
+.subckt teak_tally vinp vinn vref vdd vss clk pd mode reps_1 reps_0 dout_14 dout_13 dout_12 dout_11 dout_10 dout_9 dout_8 dout_7 dout_6 dout_5 dout_4 dout_3 dout_2 dout_1 dout_0 valid ready
+
+* sampling switches
+xboot_p vinp top_p c_sample vdd vss bootstrap_switch
+xboot_n vinn top_n c_sample vdd vss bootstrap_switch
+
+* capacitor arrays and offset banks
+xcore top_p top_n br_p br_n msb_p_0 msb_p_1 msb_p_2 msb_p_3 msb_p_4 msb_p_5 msb_p_6 msb_p_7 msb_p_8 msb_p_9 msb_p_10 msb_p_11
++ msb_p_12 msb_p_13 msb_p_14 msb_p_15 msb_p_16 msb_p_17 msb_p_18 msb_p_19 msb_p_20 msb_p_21 msb_p_22 msb_p_23 msb_p_24 msb_p_25 msb_p_26 msb_p_27
++ msb_p_28 msb_p_29 msb_p_30 msb_p_31 msb_p_32 msb_p_33 msb_p_34 msb_p_35 msb_p_36 msb_p_37 msb_p_38 msb_p_39 msb_p_40 msb_p_41 msb_p_42 msb_p_43
++ msb_p_44 msb_p_45 msb_p_46 msb_p_47 msb_p_48 msb_p_49 msb_p_50 msb_p_51 msb_p_52 msb_p_53 msb_p_54 msb_p_55 msb_p_56 msb_p_57 msb_p_58 msb_p_59
++ msb_p_60 msb_p_61 msb_p_62 msb_p_63 msb_p_64 msb_p_65 msb_p_66 msb_p_67 msb_p_68 msb_p_69 msb_p_70 msb_p_71 msb_p_72 msb_p_73 msb_p_74 msb_p_75
++ msb_p_76 msb_p_77 msb_p_78 msb_p_79 msb_p_80 msb_p_81 msb_p_82 msb_p_83 msb_p_84 msb_p_85 msb_p_86 msb_p_87 msb_p_88 msb_p_89 msb_p_90 msb_p_91
++ msb_p_92 msb_p_93 msb_p_94 msb_p_95 msb_p_96 msb_p_97 msb_p_98 msb_p_99 msb_p_100 msb_p_101 msb_p_102 msb_p_103 msb_p_104 msb_p_105 msb_p_106 msb_p_107
++ msb_p_108 msb_p_109 msb_p_110 msb_p_111 msb_p_112 msb_p_113 msb_p_114 msb_p_115 msb_p_116 msb_p_117 msb_p_118 msb_p_119 msb_p_120 msb_p_121 msb_p_122 msb_p_123
++ msb_p_124 msb_p_125 msb_p_126 msb_p_127 msb_p_128 msb_p_129 msb_p_130 msb_p_131 msb_p_132 msb_p_133 msb_p_134 msb_p_135 msb_p_136 msb_p_137 msb_p_138 msb_p_139
++ msb_p_140 msb_p_141 msb_p_142 msb_p_143 msb_p_144 msb_p_145 msb_p_146 msb_p_147 msb_p_148 msb_p_149 msb_p_150 msb_p_151 msb_p_152 msb_p_153 msb_p_154 msb_p_155
++ msb_p_156 msb_p_157 msb_p_158 msb_p_159 msb_p_160 msb_p_161 msb_p_162 msb_p_163 msb_p_164 msb_p_165 msb_p_166 msb_p_167 msb_p_168 msb_p_169 msb_p_170 msb_p_171
++ msb_p_172 msb_p_173 msb_p_174 msb_p_175 msb_p_176 msb_p_177 msb_p_178 msb_p_179 msb_p_180 msb_p_181 msb_p_182 msb_p_183 msb_p_184 msb_p_185 msb_p_186 msb_p_187
++ msb_p_188 msb_p_189 msb_p_190 msb_p_191 msb_p_192 msb_p_193 msb_p_194 msb_p_195 msb_p_196 msb_p_197 msb_p_198 msb_p_199 msb_p_200 msb_p_201 msb_p_202 msb_p_203
++ msb_p_204 msb_p_205 msb_p_206 msb_p_207 msb_p_208 msb_p_209 msb_p_210 msb_p_211 msb_p_212 msb_p_213 msb_p_214 msb_p_215 msb_p_216 msb_p_217 msb_p_218 msb_p_219
++ msb_p_220 msb_p_221 msb_p_222 msb_p_223 msb_p_224 msb_p_225 msb_p_226 msb_p_227 msb_p_228 msb_p_229 msb_p_230 msb_p_231 msb_p_232 msb_p_233 msb_p_234 msb_p_235
++ msb_p_236 msb_p_237 msb_p_238 msb_p_239 msb_p_240 msb_p_241 msb_p_242 msb_p_243 msb_p_244 msb_p_245 msb_p_246 msb_p_247 msb_p_248 msb_p_249 msb_p_250 msb_p_251
++ msb_p_252 msb_p_253 msb_p_254 msb_p_255 msb_n_0 msb_n_1 msb_n_2 msb_n_3 msb_n_4 msb_n_5 msb_n_6 msb_n_7 msb_n_8 msb_n_9 msb_n_10 msb_n_11
++ msb_n_12 msb_n_13 msb_n_14 msb_n_15 msb_n_16 msb_n_17 msb_n_18 msb_n_19 msb_n_20 msb_n_21 msb_n_22 msb_n_23 msb_n_24 msb_n_25 msb_n_26 msb_n_27
++ msb_n_28 msb_n_29 msb_n_30 msb_n_31 msb_n_32 msb_n_33 msb_n_34 msb_n_35 msb_n_36 msb_n_37 msb_n_38 msb_n_39 msb_n_40 msb_n_41 msb_n_42 msb_n_43
++ msb_n_44 msb_n_45 msb_n_46 msb_n_47 msb_n_48 msb_n_49 msb_n_50 msb_n_51 msb_n_52 msb_n_53 msb_n_54 msb_n_55 msb_n_56 msb_n_57 msb_n_58 msb_n_59
++ msb_n_60 msb_n_61 msb_n_62 msb_n_63 msb_n_64 msb_n_65 msb_n_66 msb_n_67 msb_n_68 msb_n_69 msb_n_70 msb_n_71 msb_n_72 msb_n_73 msb_n_74 msb_n_75
++ msb_n_76 msb_n_77 msb_n_78 msb_n_79 msb_n_80 msb_n_81 msb_n_82 msb_n_83 msb_n_84 msb_n_85 msb_n_86 msb_n_87 msb_n_88 msb_n_89 msb_n_90 msb_n_91
++ msb_n_92 msb_n_93 msb_n_94 msb_n_95 msb_n_96 msb_n_97 msb_n_98 msb_n_99 msb_n_100 msb_n_101 msb_n_102 msb_n_103 msb_n_104 msb_n_105 msb_n_106 msb_n_107
++ msb_n_108 msb_n_109 msb_n_110 msb_n_111 msb_n_112 msb_n_113 msb_n_114 msb_n_115 msb_n_116 msb_n_117 msb_n_118 msb_n_119 msb_n_120 msb_n_121 msb_n_122 msb_n_123
++ msb_n_124 msb_n_125 msb_n_126 msb_n_127 msb_n_128 msb_n_129 msb_n_130 msb_n_131 msb_n_132 msb_n_133 msb_n_134 msb_n_135 msb_n_136 msb_n_137 msb_n_138 msb_n_139
++ msb_n_140 msb_n_141 msb_n_142 msb_n_143 msb_n_144 msb_n_145 msb_n_146 msb_n_147 msb_n_148 msb_n_149 msb_n_150 msb_n_151 msb_n_152 msb_n_153 msb_n_154 msb_n_155
++ msb_n_156 msb_n_157 msb_n_158 msb_n_159 msb_n_160 msb_n_161 msb_n_162 msb_n_163 msb_n_164 msb_n_165 msb_n_166 msb_n_167 msb_n_168 msb_n_169 msb_n_170 msb_n_171
++ msb_n_172 msb_n_173 msb_n_174 msb_n_175 msb_n_176 msb_n_177 msb_n_178 msb_n_179 msb_n_180 msb_n_181 msb_n_182 msb_n_183 msb_n_184 msb_n_185 msb_n_186 msb_n_187
++ msb_n_188 msb_n_189 msb_n_190 msb_n_191 msb_n_192 msb_n_193 msb_n_194 msb_n_195 msb_n_196 msb_n_197 msb_n_198 msb_n_199 msb_n_200 msb_n_201 msb_n_202 msb_n_203
++ msb_n_204 msb_n_205 msb_n_206 msb_n_207 msb_n_208 msb_n_209 msb_n_210 msb_n_211 msb_n_212 msb_n_213 msb_n_214 msb_n_215 msb_n_216 msb_n_217 msb_n_218 msb_n_219
++ msb_n_220 msb_n_221 msb_n_222 msb_n_223 msb_n_224 msb_n_225 msb_n_226 msb_n_227 msb_n_228 msb_n_229 msb_n_230 msb_n_231 msb_n_232 msb_n_233 msb_n_234 msb_n_235
++ msb_n_236 msb_n_237 msb_n_238 msb_n_239 msb_n_240 msb_n_241 msb_n_242 msb_n_243 msb_n_244 msb_n_245 msb_n_246 msb_n_247 msb_n_248 msb_n_249 msb_n_250 msb_n_251
++ msb_n_252 msb_n_253 msb_n_254 msb_n_255 bit_p_7 bit_p_6 bit_p_5 bit_p_4 bit_p_3 bit_p_2 bit_p_1 bit_p_0 dum_p bit_n_7 bit_n_6 bit_n_5
++ bit_n_4 bit_n_3 bit_n_2 bit_n_1 bit_n_0 dum_n cof_p_7 cof_p_6 cof_p_5 cof_p_4 cof_p_3 cof_p_2 cof_p_1 cof_p_0 cof_n_7 cof_n_6
++ cof_n_5 cof_n_4 cof_n_3 cof_n_2 cof_n_1 cof_n_0 vss
++ cdac_core
+
+* top-plate wiring, metal 4 over the array and out to the comparator
+cwire_top_p top_p vss 12f
+cwire_top_n top_n vss 12f
+cwire_br_p br_p vss 4f
+cwire_br_n br_n vss 4f
+
+* comparator
+xcmp top_p top_n c_cmp_clk cmp_p cmp_n vdd vss comparator
+
+* reset switches for authenticate mode
+xrst_top_p top_p c_tp_rst vss reset_switch
+xrst_top_n top_n c_tp_rst vss reset_switch
+xrst_br_p br_p c_br_rst vss reset_switch
+xrst_br_n br_n c_br_rst vss reset_switch
+
+
+* MSB units, one driver each
+* A unit rises to vref when its side is not switched down, or when both its
+* row and its column are selected. Row and column lines are shared by both
+* arrays, and each side decodes them against its own MSB line.
+xdnb_p c_dn_p_9 vss vss vdd vdd dnb_p sky130_fd_sc_hd__inv_2
+xdnb_n c_dn_n_9 vss vss vdd vdd dnb_n sky130_fd_sc_hd__inv_2
+xrowsel_p0 l_row_0 dnb_p vss vss vdd vdd rowdn_p_0 sky130_fd_sc_hd__nor2_1
+xrowsup_p0 rowdn_p_0 vref vdd vss rowsup_p_0 bit_driver
+xrowsel_p1 l_row_1 dnb_p vss vss vdd vdd rowdn_p_1 sky130_fd_sc_hd__nor2_1
+xrowsup_p1 rowdn_p_1 vref vdd vss rowsup_p_1 bit_driver
+xrowsel_p2 l_row_2 dnb_p vss vss vdd vdd rowdn_p_2 sky130_fd_sc_hd__nor2_1
+xrowsup_p2 rowdn_p_2 vref vdd vss rowsup_p_2 bit_driver
+xrowsel_p3 l_row_3 dnb_p vss vss vdd vdd rowdn_p_3 sky130_fd_sc_hd__nor2_1
+xrowsup_p3 rowdn_p_3 vref vdd vss rowsup_p_3 bit_driver
+xrowsel_p4 l_row_4 dnb_p vss vss vdd vdd rowdn_p_4 sky130_fd_sc_hd__nor2_1
+xrowsup_p4 rowdn_p_4 vref vdd vss rowsup_p_4 bit_driver
+xrowsel_p5 l_row_5 dnb_p vss vss vdd vdd rowdn_p_5 sky130_fd_sc_hd__nor2_1
+xrowsup_p5 rowdn_p_5 vref vdd vss rowsup_p_5 bit_driver
+xrowsel_p6 l_row_6 dnb_p vss vss vdd vdd rowdn_p_6 sky130_fd_sc_hd__nor2_1
+xrowsup_p6 rowdn_p_6 vref vdd vss rowsup_p_6 bit_driver
+xrowsel_p7 l_row_7 dnb_p vss vss vdd vdd rowdn_p_7 sky130_fd_sc_hd__nor2_1
+xrowsup_p7 rowdn_p_7 vref vdd vss rowsup_p_7 bit_driver
+xrowsel_p8 l_row_8 dnb_p vss vss vdd vdd rowdn_p_8 sky130_fd_sc_hd__nor2_1
+xrowsup_p8 rowdn_p_8 vref vdd vss rowsup_p_8 bit_driver
+xrowsel_p9 l_row_9 dnb_p vss vss vdd vdd rowdn_p_9 sky130_fd_sc_hd__nor2_1
+xrowsup_p9 rowdn_p_9 vref vdd vss rowsup_p_9 bit_driver
+xrowsel_p10 l_row_10 dnb_p vss vss vdd vdd rowdn_p_10 sky130_fd_sc_hd__nor2_1
+xrowsup_p10 rowdn_p_10 vref vdd vss rowsup_p_10 bit_driver
+xrowsel_p11 l_row_11 dnb_p vss vss vdd vdd rowdn_p_11 sky130_fd_sc_hd__nor2_1
+xrowsup_p11 rowdn_p_11 vref vdd vss rowsup_p_11 bit_driver
+xrowsel_p12 l_row_12 dnb_p vss vss vdd vdd rowdn_p_12 sky130_fd_sc_hd__nor2_1
+xrowsup_p12 rowdn_p_12 vref vdd vss rowsup_p_12 bit_driver
+xrowsel_p13 l_row_13 dnb_p vss vss vdd vdd rowdn_p_13 sky130_fd_sc_hd__nor2_1
+xrowsup_p13 rowdn_p_13 vref vdd vss rowsup_p_13 bit_driver
+xrowsel_p14 l_row_14 dnb_p vss vss vdd vdd rowdn_p_14 sky130_fd_sc_hd__nor2_1
+xrowsup_p14 rowdn_p_14 vref vdd vss rowsup_p_14 bit_driver
+xrowsel_p15 l_row_15 dnb_p vss vss vdd vdd rowdn_p_15 sky130_fd_sc_hd__nor2_1
+xrowsup_p15 rowdn_p_15 vref vdd vss rowsup_p_15 bit_driver
+xcolsel_p0 l_col_0 dnb_p vss vss vdd vdd colb_p_0 sky130_fd_sc_hd__nor2_1
+xcolsel_p1 l_col_1 dnb_p vss vss vdd vdd colb_p_1 sky130_fd_sc_hd__nor2_1
+xcolsel_p2 l_col_2 dnb_p vss vss vdd vdd colb_p_2 sky130_fd_sc_hd__nor2_1
+xcolsel_p3 l_col_3 dnb_p vss vss vdd vdd colb_p_3 sky130_fd_sc_hd__nor2_1
+xcolsel_p4 l_col_4 dnb_p vss vss vdd vdd colb_p_4 sky130_fd_sc_hd__nor2_1
+xcolsel_p5 l_col_5 dnb_p vss vss vdd vdd colb_p_5 sky130_fd_sc_hd__nor2_1
+xcolsel_p6 l_col_6 dnb_p vss vss vdd vdd colb_p_6 sky130_fd_sc_hd__nor2_1
+xcolsel_p7 l_col_7 dnb_p vss vss vdd vdd colb_p_7 sky130_fd_sc_hd__nor2_1
+xcolsel_p8 l_col_8 dnb_p vss vss vdd vdd colb_p_8 sky130_fd_sc_hd__nor2_1
+xcolsel_p9 l_col_9 dnb_p vss vss vdd vdd colb_p_9 sky130_fd_sc_hd__nor2_1
+xcolsel_p10 l_col_10 dnb_p vss vss vdd vdd colb_p_10 sky130_fd_sc_hd__nor2_1
+xcolsel_p11 l_col_11 dnb_p vss vss vdd vdd colb_p_11 sky130_fd_sc_hd__nor2_1
+xcolsel_p12 l_col_12 dnb_p vss vss vdd vdd colb_p_12 sky130_fd_sc_hd__nor2_1
+xcolsel_p13 l_col_13 dnb_p vss vss vdd vdd colb_p_13 sky130_fd_sc_hd__nor2_1
+xcolsel_p14 l_col_14 dnb_p vss vss vdd vdd colb_p_14 sky130_fd_sc_hd__nor2_1
+xcolsel_p15 l_col_15 dnb_p vss vss vdd vdd colb_p_15 sky130_fd_sc_hd__nor2_1
+xrowsel_n0 l_row_0 dnb_n vss vss vdd vdd rowdn_n_0 sky130_fd_sc_hd__nor2_1
+xrowsup_n0 rowdn_n_0 vref vdd vss rowsup_n_0 bit_driver
+xrowsel_n1 l_row_1 dnb_n vss vss vdd vdd rowdn_n_1 sky130_fd_sc_hd__nor2_1
+xrowsup_n1 rowdn_n_1 vref vdd vss rowsup_n_1 bit_driver
+xrowsel_n2 l_row_2 dnb_n vss vss vdd vdd rowdn_n_2 sky130_fd_sc_hd__nor2_1
+xrowsup_n2 rowdn_n_2 vref vdd vss rowsup_n_2 bit_driver
+xrowsel_n3 l_row_3 dnb_n vss vss vdd vdd rowdn_n_3 sky130_fd_sc_hd__nor2_1
+xrowsup_n3 rowdn_n_3 vref vdd vss rowsup_n_3 bit_driver
+xrowsel_n4 l_row_4 dnb_n vss vss vdd vdd rowdn_n_4 sky130_fd_sc_hd__nor2_1
+xrowsup_n4 rowdn_n_4 vref vdd vss rowsup_n_4 bit_driver
+xrowsel_n5 l_row_5 dnb_n vss vss vdd vdd rowdn_n_5 sky130_fd_sc_hd__nor2_1
+xrowsup_n5 rowdn_n_5 vref vdd vss rowsup_n_5 bit_driver
+xrowsel_n6 l_row_6 dnb_n vss vss vdd vdd rowdn_n_6 sky130_fd_sc_hd__nor2_1
+xrowsup_n6 rowdn_n_6 vref vdd vss rowsup_n_6 bit_driver
+xrowsel_n7 l_row_7 dnb_n vss vss vdd vdd rowdn_n_7 sky130_fd_sc_hd__nor2_1
+xrowsup_n7 rowdn_n_7 vref vdd vss rowsup_n_7 bit_driver
+xrowsel_n8 l_row_8 dnb_n vss vss vdd vdd rowdn_n_8 sky130_fd_sc_hd__nor2_1
+xrowsup_n8 rowdn_n_8 vref vdd vss rowsup_n_8 bit_driver
+xrowsel_n9 l_row_9 dnb_n vss vss vdd vdd rowdn_n_9 sky130_fd_sc_hd__nor2_1
+xrowsup_n9 rowdn_n_9 vref vdd vss rowsup_n_9 bit_driver
+xrowsel_n10 l_row_10 dnb_n vss vss vdd vdd rowdn_n_10 sky130_fd_sc_hd__nor2_1
+xrowsup_n10 rowdn_n_10 vref vdd vss rowsup_n_10 bit_driver
+xrowsel_n11 l_row_11 dnb_n vss vss vdd vdd rowdn_n_11 sky130_fd_sc_hd__nor2_1
+xrowsup_n11 rowdn_n_11 vref vdd vss rowsup_n_11 bit_driver
+xrowsel_n12 l_row_12 dnb_n vss vss vdd vdd rowdn_n_12 sky130_fd_sc_hd__nor2_1
+xrowsup_n12 rowdn_n_12 vref vdd vss rowsup_n_12 bit_driver
+xrowsel_n13 l_row_13 dnb_n vss vss vdd vdd rowdn_n_13 sky130_fd_sc_hd__nor2_1
+xrowsup_n13 rowdn_n_13 vref vdd vss rowsup_n_13 bit_driver
+xrowsel_n14 l_row_14 dnb_n vss vss vdd vdd rowdn_n_14 sky130_fd_sc_hd__nor2_1
+xrowsup_n14 rowdn_n_14 vref vdd vss rowsup_n_14 bit_driver
+xrowsel_n15 l_row_15 dnb_n vss vss vdd vdd rowdn_n_15 sky130_fd_sc_hd__nor2_1
+xrowsup_n15 rowdn_n_15 vref vdd vss rowsup_n_15 bit_driver
+xcolsel_n0 l_col_0 dnb_n vss vss vdd vdd colb_n_0 sky130_fd_sc_hd__nor2_1
+xcolsel_n1 l_col_1 dnb_n vss vss vdd vdd colb_n_1 sky130_fd_sc_hd__nor2_1
+xcolsel_n2 l_col_2 dnb_n vss vss vdd vdd colb_n_2 sky130_fd_sc_hd__nor2_1
+xcolsel_n3 l_col_3 dnb_n vss vss vdd vdd colb_n_3 sky130_fd_sc_hd__nor2_1
+xcolsel_n4 l_col_4 dnb_n vss vss vdd vdd colb_n_4 sky130_fd_sc_hd__nor2_1
+xcolsel_n5 l_col_5 dnb_n vss vss vdd vdd colb_n_5 sky130_fd_sc_hd__nor2_1
+xcolsel_n6 l_col_6 dnb_n vss vss vdd vdd colb_n_6 sky130_fd_sc_hd__nor2_1
+xcolsel_n7 l_col_7 dnb_n vss vss vdd vdd colb_n_7 sky130_fd_sc_hd__nor2_1
+xcolsel_n8 l_col_8 dnb_n vss vss vdd vdd colb_n_8 sky130_fd_sc_hd__nor2_1
+xcolsel_n9 l_col_9 dnb_n vss vss vdd vdd colb_n_9 sky130_fd_sc_hd__nor2_1
+xcolsel_n10 l_col_10 dnb_n vss vss vdd vdd colb_n_10 sky130_fd_sc_hd__nor2_1
+xcolsel_n11 l_col_11 dnb_n vss vss vdd vdd colb_n_11 sky130_fd_sc_hd__nor2_1
+xcolsel_n12 l_col_12 dnb_n vss vss vdd vdd colb_n_12 sky130_fd_sc_hd__nor2_1
+xcolsel_n13 l_col_13 dnb_n vss vss vdd vdd colb_n_13 sky130_fd_sc_hd__nor2_1
+xcolsel_n14 l_col_14 dnb_n vss vss vdd vdd colb_n_14 sky130_fd_sc_hd__nor2_1
+xcolsel_n15 l_col_15 dnb_n vss vss vdd vdd colb_n_15 sky130_fd_sc_hd__nor2_1
+xrow_p0 rowsup_p_0 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_0 msb_p_1 msb_p_2 msb_p_3 msb_p_4 msb_p_5 msb_p_6 msb_p_7 msb_p_8 msb_p_9 msb_p_10 msb_p_11 msb_p_12 msb_p_13 msb_p_14 msb_p_15 msb_driver_row
+xrow_p1 rowsup_p_1 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_16 msb_p_17 msb_p_18 msb_p_19 msb_p_20 msb_p_21 msb_p_22 msb_p_23 msb_p_24 msb_p_25 msb_p_26 msb_p_27 msb_p_28 msb_p_29 msb_p_30 msb_p_31 msb_driver_row
+xrow_p2 rowsup_p_2 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_32 msb_p_33 msb_p_34 msb_p_35 msb_p_36 msb_p_37 msb_p_38 msb_p_39 msb_p_40 msb_p_41 msb_p_42 msb_p_43 msb_p_44 msb_p_45 msb_p_46 msb_p_47 msb_driver_row
+xrow_p3 rowsup_p_3 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_48 msb_p_49 msb_p_50 msb_p_51 msb_p_52 msb_p_53 msb_p_54 msb_p_55 msb_p_56 msb_p_57 msb_p_58 msb_p_59 msb_p_60 msb_p_61 msb_p_62 msb_p_63 msb_driver_row
+xrow_p4 rowsup_p_4 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_64 msb_p_65 msb_p_66 msb_p_67 msb_p_68 msb_p_69 msb_p_70 msb_p_71 msb_p_72 msb_p_73 msb_p_74 msb_p_75 msb_p_76 msb_p_77 msb_p_78 msb_p_79 msb_driver_row
+xrow_p5 rowsup_p_5 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_80 msb_p_81 msb_p_82 msb_p_83 msb_p_84 msb_p_85 msb_p_86 msb_p_87 msb_p_88 msb_p_89 msb_p_90 msb_p_91 msb_p_92 msb_p_93 msb_p_94 msb_p_95 msb_driver_row
+xrow_p6 rowsup_p_6 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_96 msb_p_97 msb_p_98 msb_p_99 msb_p_100 msb_p_101 msb_p_102 msb_p_103 msb_p_104 msb_p_105 msb_p_106 msb_p_107 msb_p_108 msb_p_109 msb_p_110 msb_p_111 msb_driver_row
+xrow_p7 rowsup_p_7 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_112 msb_p_113 msb_p_114 msb_p_115 msb_p_116 msb_p_117 msb_p_118 msb_p_119 msb_p_120 msb_p_121 msb_p_122 msb_p_123 msb_p_124 msb_p_125 msb_p_126 msb_p_127 msb_driver_row
+xrow_p8 rowsup_p_8 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_128 msb_p_129 msb_p_130 msb_p_131 msb_p_132 msb_p_133 msb_p_134 msb_p_135 msb_p_136 msb_p_137 msb_p_138 msb_p_139 msb_p_140 msb_p_141 msb_p_142 msb_p_143 msb_driver_row
+xrow_p9 rowsup_p_9 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_144 msb_p_145 msb_p_146 msb_p_147 msb_p_148 msb_p_149 msb_p_150 msb_p_151 msb_p_152 msb_p_153 msb_p_154 msb_p_155 msb_p_156 msb_p_157 msb_p_158 msb_p_159 msb_driver_row
+xrow_p10 rowsup_p_10 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_160 msb_p_161 msb_p_162 msb_p_163 msb_p_164 msb_p_165 msb_p_166 msb_p_167 msb_p_168 msb_p_169 msb_p_170 msb_p_171 msb_p_172 msb_p_173 msb_p_174 msb_p_175 msb_driver_row
+xrow_p11 rowsup_p_11 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_176 msb_p_177 msb_p_178 msb_p_179 msb_p_180 msb_p_181 msb_p_182 msb_p_183 msb_p_184 msb_p_185 msb_p_186 msb_p_187 msb_p_188 msb_p_189 msb_p_190 msb_p_191 msb_driver_row
+xrow_p12 rowsup_p_12 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_192 msb_p_193 msb_p_194 msb_p_195 msb_p_196 msb_p_197 msb_p_198 msb_p_199 msb_p_200 msb_p_201 msb_p_202 msb_p_203 msb_p_204 msb_p_205 msb_p_206 msb_p_207 msb_driver_row
+xrow_p13 rowsup_p_13 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_208 msb_p_209 msb_p_210 msb_p_211 msb_p_212 msb_p_213 msb_p_214 msb_p_215 msb_p_216 msb_p_217 msb_p_218 msb_p_219 msb_p_220 msb_p_221 msb_p_222 msb_p_223 msb_driver_row
+xrow_p14 rowsup_p_14 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_224 msb_p_225 msb_p_226 msb_p_227 msb_p_228 msb_p_229 msb_p_230 msb_p_231 msb_p_232 msb_p_233 msb_p_234 msb_p_235 msb_p_236 msb_p_237 msb_p_238 msb_p_239 msb_driver_row
+xrow_p15 rowsup_p_15 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_240 msb_p_241 msb_p_242 msb_p_243 msb_p_244 msb_p_245 msb_p_246 msb_p_247 msb_p_248 msb_p_249 msb_p_250 msb_p_251 msb_p_252 msb_p_253 msb_p_254 msb_p_255 msb_driver_row
+xrow_n0 rowsup_n_0 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_0 msb_n_1 msb_n_2 msb_n_3 msb_n_4 msb_n_5 msb_n_6 msb_n_7 msb_n_8 msb_n_9 msb_n_10 msb_n_11 msb_n_12 msb_n_13 msb_n_14 msb_n_15 msb_driver_row
+xrow_n1 rowsup_n_1 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_16 msb_n_17 msb_n_18 msb_n_19 msb_n_20 msb_n_21 msb_n_22 msb_n_23 msb_n_24 msb_n_25 msb_n_26 msb_n_27 msb_n_28 msb_n_29 msb_n_30 msb_n_31 msb_driver_row
+xrow_n2 rowsup_n_2 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_32 msb_n_33 msb_n_34 msb_n_35 msb_n_36 msb_n_37 msb_n_38 msb_n_39 msb_n_40 msb_n_41 msb_n_42 msb_n_43 msb_n_44 msb_n_45 msb_n_46 msb_n_47 msb_driver_row
+xrow_n3 rowsup_n_3 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_48 msb_n_49 msb_n_50 msb_n_51 msb_n_52 msb_n_53 msb_n_54 msb_n_55 msb_n_56 msb_n_57 msb_n_58 msb_n_59 msb_n_60 msb_n_61 msb_n_62 msb_n_63 msb_driver_row
+xrow_n4 rowsup_n_4 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_64 msb_n_65 msb_n_66 msb_n_67 msb_n_68 msb_n_69 msb_n_70 msb_n_71 msb_n_72 msb_n_73 msb_n_74 msb_n_75 msb_n_76 msb_n_77 msb_n_78 msb_n_79 msb_driver_row
+xrow_n5 rowsup_n_5 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_80 msb_n_81 msb_n_82 msb_n_83 msb_n_84 msb_n_85 msb_n_86 msb_n_87 msb_n_88 msb_n_89 msb_n_90 msb_n_91 msb_n_92 msb_n_93 msb_n_94 msb_n_95 msb_driver_row
+xrow_n6 rowsup_n_6 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_96 msb_n_97 msb_n_98 msb_n_99 msb_n_100 msb_n_101 msb_n_102 msb_n_103 msb_n_104 msb_n_105 msb_n_106 msb_n_107 msb_n_108 msb_n_109 msb_n_110 msb_n_111 msb_driver_row
+xrow_n7 rowsup_n_7 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_112 msb_n_113 msb_n_114 msb_n_115 msb_n_116 msb_n_117 msb_n_118 msb_n_119 msb_n_120 msb_n_121 msb_n_122 msb_n_123 msb_n_124 msb_n_125 msb_n_126 msb_n_127 msb_driver_row
+xrow_n8 rowsup_n_8 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_128 msb_n_129 msb_n_130 msb_n_131 msb_n_132 msb_n_133 msb_n_134 msb_n_135 msb_n_136 msb_n_137 msb_n_138 msb_n_139 msb_n_140 msb_n_141 msb_n_142 msb_n_143 msb_driver_row
+xrow_n9 rowsup_n_9 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_144 msb_n_145 msb_n_146 msb_n_147 msb_n_148 msb_n_149 msb_n_150 msb_n_151 msb_n_152 msb_n_153 msb_n_154 msb_n_155 msb_n_156 msb_n_157 msb_n_158 msb_n_159 msb_driver_row
+xrow_n10 rowsup_n_10 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_160 msb_n_161 msb_n_162 msb_n_163 msb_n_164 msb_n_165 msb_n_166 msb_n_167 msb_n_168 msb_n_169 msb_n_170 msb_n_171 msb_n_172 msb_n_173 msb_n_174 msb_n_175 msb_driver_row
+xrow_n11 rowsup_n_11 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_176 msb_n_177 msb_n_178 msb_n_179 msb_n_180 msb_n_181 msb_n_182 msb_n_183 msb_n_184 msb_n_185 msb_n_186 msb_n_187 msb_n_188 msb_n_189 msb_n_190 msb_n_191 msb_driver_row
+xrow_n12 rowsup_n_12 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_192 msb_n_193 msb_n_194 msb_n_195 msb_n_196 msb_n_197 msb_n_198 msb_n_199 msb_n_200 msb_n_201 msb_n_202 msb_n_203 msb_n_204 msb_n_205 msb_n_206 msb_n_207 msb_driver_row
+xrow_n13 rowsup_n_13 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_208 msb_n_209 msb_n_210 msb_n_211 msb_n_212 msb_n_213 msb_n_214 msb_n_215 msb_n_216 msb_n_217 msb_n_218 msb_n_219 msb_n_220 msb_n_221 msb_n_222 msb_n_223 msb_driver_row
+xrow_n14 rowsup_n_14 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_224 msb_n_225 msb_n_226 msb_n_227 msb_n_228 msb_n_229 msb_n_230 msb_n_231 msb_n_232 msb_n_233 msb_n_234 msb_n_235 msb_n_236 msb_n_237 msb_n_238 msb_n_239 msb_driver_row
+xrow_n15 rowsup_n_15 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_240 msb_n_241 msb_n_242 msb_n_243 msb_n_244 msb_n_245 msb_n_246 msb_n_247 msb_n_248 msb_n_249 msb_n_250 msb_n_251 msb_n_252 msb_n_253 msb_n_254 msb_n_255 msb_driver_row
+
+* MSB line wiring
+cwire_dnb_p dnb_p vss 30f
+cwire_rowsup_p0 rowsup_p_0 vss 8f
+cwire_rowsup_p1 rowsup_p_1 vss 8f
+cwire_rowsup_p2 rowsup_p_2 vss 8f
+cwire_rowsup_p3 rowsup_p_3 vss 8f
+cwire_rowsup_p4 rowsup_p_4 vss 8f
+cwire_rowsup_p5 rowsup_p_5 vss 8f
+cwire_rowsup_p6 rowsup_p_6 vss 8f
+cwire_rowsup_p7 rowsup_p_7 vss 8f
+cwire_rowsup_p8 rowsup_p_8 vss 8f
+cwire_rowsup_p9 rowsup_p_9 vss 8f
+cwire_rowsup_p10 rowsup_p_10 vss 8f
+cwire_rowsup_p11 rowsup_p_11 vss 8f
+cwire_rowsup_p12 rowsup_p_12 vss 8f
+cwire_rowsup_p13 rowsup_p_13 vss 8f
+cwire_rowsup_p14 rowsup_p_14 vss 8f
+cwire_rowsup_p15 rowsup_p_15 vss 8f
+cwire_colb_p0 colb_p_0 vss 8f
+cwire_colb_p1 colb_p_1 vss 8f
+cwire_colb_p2 colb_p_2 vss 8f
+cwire_colb_p3 colb_p_3 vss 8f
+cwire_colb_p4 colb_p_4 vss 8f
+cwire_colb_p5 colb_p_5 vss 8f
+cwire_colb_p6 colb_p_6 vss 8f
+cwire_colb_p7 colb_p_7 vss 8f
+cwire_colb_p8 colb_p_8 vss 8f
+cwire_colb_p9 colb_p_9 vss 8f
+cwire_colb_p10 colb_p_10 vss 8f
+cwire_colb_p11 colb_p_11 vss 8f
+cwire_colb_p12 colb_p_12 vss 8f
+cwire_colb_p13 colb_p_13 vss 8f
+cwire_colb_p14 colb_p_14 vss 8f
+cwire_colb_p15 colb_p_15 vss 8f
+cwire_dnb_n dnb_n vss 30f
+cwire_rowsup_n0 rowsup_n_0 vss 8f
+cwire_rowsup_n1 rowsup_n_1 vss 8f
+cwire_rowsup_n2 rowsup_n_2 vss 8f
+cwire_rowsup_n3 rowsup_n_3 vss 8f
+cwire_rowsup_n4 rowsup_n_4 vss 8f
+cwire_rowsup_n5 rowsup_n_5 vss 8f
+cwire_rowsup_n6 rowsup_n_6 vss 8f
+cwire_rowsup_n7 rowsup_n_7 vss 8f
+cwire_rowsup_n8 rowsup_n_8 vss 8f
+cwire_rowsup_n9 rowsup_n_9 vss 8f
+cwire_rowsup_n10 rowsup_n_10 vss 8f
+cwire_rowsup_n11 rowsup_n_11 vss 8f
+cwire_rowsup_n12 rowsup_n_12 vss 8f
+cwire_rowsup_n13 rowsup_n_13 vss 8f
+cwire_rowsup_n14 rowsup_n_14 vss 8f
+cwire_rowsup_n15 rowsup_n_15 vss 8f
+cwire_colb_n0 colb_n_0 vss 8f
+cwire_colb_n1 colb_n_1 vss 8f
+cwire_colb_n2 colb_n_2 vss 8f
+cwire_colb_n3 colb_n_3 vss 8f
+cwire_colb_n4 colb_n_4 vss 8f
+cwire_colb_n5 colb_n_5 vss 8f
+cwire_colb_n6 colb_n_6 vss 8f
+cwire_colb_n7 colb_n_7 vss 8f
+cwire_colb_n8 colb_n_8 vss 8f
+cwire_colb_n9 colb_n_9 vss 8f
+cwire_colb_n10 colb_n_10 vss 8f
+cwire_colb_n11 colb_n_11 vss 8f
+cwire_colb_n12 colb_n_12 vss 8f
+cwire_colb_n13 colb_n_13 vss 8f
+cwire_colb_n14 colb_n_14 vss 8f
+cwire_colb_n15 colb_n_15 vss 8f
+cwire_row0 l_row_0 vss 10f
+cwire_row1 l_row_1 vss 10f
+cwire_row2 l_row_2 vss 10f
+cwire_row3 l_row_3 vss 10f
+cwire_row4 l_row_4 vss 10f
+cwire_row5 l_row_5 vss 10f
+cwire_row6 l_row_6 vss 10f
+cwire_row7 l_row_7 vss 10f
+cwire_row8 l_row_8 vss 10f
+cwire_row9 l_row_9 vss 10f
+cwire_row10 l_row_10 vss 10f
+cwire_row11 l_row_11 vss 10f
+cwire_row12 l_row_12 vss 10f
+cwire_row13 l_row_13 vss 10f
+cwire_row14 l_row_14 vss 10f
+cwire_row15 l_row_15 vss 10f
+cwire_col0 l_col_0 vss 10f
+cwire_col1 l_col_1 vss 10f
+cwire_col2 l_col_2 vss 10f
+cwire_col3 l_col_3 vss 10f
+cwire_col4 l_col_4 vss 10f
+cwire_col5 l_col_5 vss 10f
+cwire_col6 l_col_6 vss 10f
+cwire_col7 l_col_7 vss 10f
+cwire_col8 l_col_8 vss 10f
+cwire_col9 l_col_9 vss 10f
+cwire_col10 l_col_10 vss 10f
+cwire_col11 l_col_11 vss 10f
+cwire_col12 l_col_12 vss 10f
+cwire_col13 l_col_13 vss 10f
+cwire_col14 l_col_14 vss 10f
+cwire_col15 l_col_15 vss 10f
+
+* bits 7 to 0 and the dummy
+xbit_p7 c_dn_p_8 vref vdd vss bit_p_7 bit_driver
+xbit_p6 c_dn_p_7 vref vdd vss bit_p_6 bit_driver
+xbit_p5 c_dn_p_6 vref vdd vss bit_p_5 bit_driver
+xbit_p4 c_dn_p_5 vref vdd vss bit_p_4 bit_driver
+xbit_p3 c_dn_p_4 vref vdd vss bit_p_3 bit_driver
+xbit_p2 c_dn_p_3 vref vdd vss bit_p_2 bit_driver
+xbit_p1 c_dn_p_2 vref vdd vss bit_p_1 bit_driver
+xbit_p0 c_dn_p_1 vref vdd vss bit_p_0 bit_driver
+xdum_p c_dn_p_0 vref vdd vss dum_p bit_driver
+xbit_n7 c_dn_n_8 vref vdd vss bit_n_7 bit_driver
+xbit_n6 c_dn_n_7 vref vdd vss bit_n_6 bit_driver
+xbit_n5 c_dn_n_6 vref vdd vss bit_n_5 bit_driver
+xbit_n4 c_dn_n_5 vref vdd vss bit_n_4 bit_driver
+xbit_n3 c_dn_n_4 vref vdd vss bit_n_3 bit_driver
+xbit_n2 c_dn_n_3 vref vdd vss bit_n_2 bit_driver
+xbit_n1 c_dn_n_2 vref vdd vss bit_n_1 bit_driver
+xbit_n0 c_dn_n_1 vref vdd vss bit_n_0 bit_driver
+xdum_n c_dn_n_0 vref vdd vss dum_n bit_driver
+cwire_bit_p7 bit_p_7 vss 18f
+cwire_bit_p6 bit_p_6 vss 10f
+cwire_bit_p5 bit_p_5 vss 6f
+cwire_bit_p4 bit_p_4 vss 4f
+cwire_bit_p3 bit_p_3 vss 3f
+cwire_bit_p2 bit_p_2 vss 2f
+cwire_bit_p1 bit_p_1 vss 2f
+cwire_bit_p0 bit_p_0 vss 2f
+cwire_dum_p dum_p vss 2f
+cwire_bit_n7 bit_n_7 vss 18f
+cwire_bit_n6 bit_n_6 vss 10f
+cwire_bit_n5 bit_n_5 vss 6f
+cwire_bit_n4 bit_n_4 vss 4f
+cwire_bit_n3 bit_n_3 vss 3f
+cwire_bit_n2 bit_n_2 vss 2f
+cwire_bit_n1 bit_n_1 vss 2f
+cwire_bit_n0 bit_n_0 vss 2f
+cwire_dum_n dum_n vss 2f
+
+* offset bank drivers
+xcof_p7 c_cofdn_p_7 vref vdd vss cof_p_7 bit_driver
+xcof_p6 c_cofdn_p_6 vref vdd vss cof_p_6 bit_driver
+xcof_p5 c_cofdn_p_5 vref vdd vss cof_p_5 bit_driver
+xcof_p4 c_cofdn_p_4 vref vdd vss cof_p_4 bit_driver
+xcof_p3 c_cofdn_p_3 vref vdd vss cof_p_3 bit_driver
+xcof_p2 c_cofdn_p_2 vref vdd vss cof_p_2 bit_driver
+xcof_p1 c_cofdn_p_1 vref vdd vss cof_p_1 bit_driver
+xcof_p0 c_cofdn_p_0 vref vdd vss cof_p_0 bit_driver
+xcof_n7 c_cofdn_n_7 vref vdd vss cof_n_7 bit_driver
+xcof_n6 c_cofdn_n_6 vref vdd vss cof_n_6 bit_driver
+xcof_n5 c_cofdn_n_5 vref vdd vss cof_n_5 bit_driver
+xcof_n4 c_cofdn_n_4 vref vdd vss cof_n_4 bit_driver
+xcof_n3 c_cofdn_n_3 vref vdd vss cof_n_3 bit_driver
+xcof_n2 c_cofdn_n_2 vref vdd vss cof_n_2 bit_driver
+xcof_n1 c_cofdn_n_1 vref vdd vss cof_n_1 bit_driver
+xcof_n0 c_cofdn_n_0 vref vdd vss cof_n_0 bit_driver
+cwire_cof_p7 cof_p_7 vss 18f
+cwire_cof_p6 cof_p_6 vss 10f
+cwire_cof_p5 cof_p_5 vss 6f
+cwire_cof_p4 cof_p_4 vss 4f
+cwire_cof_p3 cof_p_3 vss 3f
+cwire_cof_p2 cof_p_2 vss 2f
+cwire_cof_p1 cof_p_1 vss 2f
+cwire_cof_p0 cof_p_0 vss 2f
+cwire_cof_n7 cof_n_7 vss 18f
+cwire_cof_n6 cof_n_6 vss 10f
+cwire_cof_n5 cof_n_5 vss 6f
+cwire_cof_n4 cof_n_4 vss 4f
+cwire_cof_n3 cof_n_3 vss 3f
+cwire_cof_n2 cof_n_2 vss 2f
+cwire_cof_n1 cof_n_1 vss 2f
+cwire_cof_n0 cof_n_0 vss 2f
+
+* reference decoupling, 18 pF
+xdecap_ref0 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_ref1 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_ref2 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_ref3 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_ref4 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_ref5 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_ref6 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_ref7 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_ref8 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_ref9 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* power-down control and the switched logic supply
+xwake pd clk vdd vss vddl clk_l rst_n iso_n ready wake_gate
+xdecap_vddl0 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_vddl1 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_vddl2 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_vddl3 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_vddl4 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_vddl5 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_vddl6 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_vddl7 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_vddl8 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_vddl9 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecap_vddl10 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* isolation clamps
+* Every line from the logic into a vdd or vref gate is held low in power-down.
+* Row and column lines need none, because a clamped MSB line holds dnb high,
+* and each decoder nor2 then has its pull-up stack off whatever the row or
+* column level.
+xiso_sample l_sample iso_n vss vss vdd vdd c_sample sky130_fd_sc_hd__and2_1
+xiso_cmp_clk l_cmp_clk iso_n vss vss vdd vdd c_cmp_clk sky130_fd_sc_hd__and2_1
+xiso_dn_p_9 l_dn_p_9 iso_n vss vss vdd vdd c_dn_p_9 sky130_fd_sc_hd__and2_1
+xiso_dn_p_8 l_dn_p_8 iso_n vss vss vdd vdd c_dn_p_8 sky130_fd_sc_hd__and2_1
+xiso_dn_p_7 l_dn_p_7 iso_n vss vss vdd vdd c_dn_p_7 sky130_fd_sc_hd__and2_1
+xiso_dn_p_6 l_dn_p_6 iso_n vss vss vdd vdd c_dn_p_6 sky130_fd_sc_hd__and2_1
+xiso_dn_p_5 l_dn_p_5 iso_n vss vss vdd vdd c_dn_p_5 sky130_fd_sc_hd__and2_1
+xiso_dn_p_4 l_dn_p_4 iso_n vss vss vdd vdd c_dn_p_4 sky130_fd_sc_hd__and2_1
+xiso_dn_p_3 l_dn_p_3 iso_n vss vss vdd vdd c_dn_p_3 sky130_fd_sc_hd__and2_1
+xiso_dn_p_2 l_dn_p_2 iso_n vss vss vdd vdd c_dn_p_2 sky130_fd_sc_hd__and2_1
+xiso_dn_p_1 l_dn_p_1 iso_n vss vss vdd vdd c_dn_p_1 sky130_fd_sc_hd__and2_1
+xiso_dn_p_0 l_dn_p_0 iso_n vss vss vdd vdd c_dn_p_0 sky130_fd_sc_hd__and2_1
+xiso_dn_n_9 l_dn_n_9 iso_n vss vss vdd vdd c_dn_n_9 sky130_fd_sc_hd__and2_1
+xiso_dn_n_8 l_dn_n_8 iso_n vss vss vdd vdd c_dn_n_8 sky130_fd_sc_hd__and2_1
+xiso_dn_n_7 l_dn_n_7 iso_n vss vss vdd vdd c_dn_n_7 sky130_fd_sc_hd__and2_1
+xiso_dn_n_6 l_dn_n_6 iso_n vss vss vdd vdd c_dn_n_6 sky130_fd_sc_hd__and2_1
+xiso_dn_n_5 l_dn_n_5 iso_n vss vss vdd vdd c_dn_n_5 sky130_fd_sc_hd__and2_1
+xiso_dn_n_4 l_dn_n_4 iso_n vss vss vdd vdd c_dn_n_4 sky130_fd_sc_hd__and2_1
+xiso_dn_n_3 l_dn_n_3 iso_n vss vss vdd vdd c_dn_n_3 sky130_fd_sc_hd__and2_1
+xiso_dn_n_2 l_dn_n_2 iso_n vss vss vdd vdd c_dn_n_2 sky130_fd_sc_hd__and2_1
+xiso_dn_n_1 l_dn_n_1 iso_n vss vss vdd vdd c_dn_n_1 sky130_fd_sc_hd__and2_1
+xiso_dn_n_0 l_dn_n_0 iso_n vss vss vdd vdd c_dn_n_0 sky130_fd_sc_hd__and2_1
+xiso_cofdn_p_7 l_cofdn_p_7 iso_n vss vss vdd vdd c_cofdn_p_7 sky130_fd_sc_hd__and2_1
+xiso_cofdn_p_6 l_cofdn_p_6 iso_n vss vss vdd vdd c_cofdn_p_6 sky130_fd_sc_hd__and2_1
+xiso_cofdn_p_5 l_cofdn_p_5 iso_n vss vss vdd vdd c_cofdn_p_5 sky130_fd_sc_hd__and2_1
+xiso_cofdn_p_4 l_cofdn_p_4 iso_n vss vss vdd vdd c_cofdn_p_4 sky130_fd_sc_hd__and2_1
+xiso_cofdn_p_3 l_cofdn_p_3 iso_n vss vss vdd vdd c_cofdn_p_3 sky130_fd_sc_hd__and2_1
+xiso_cofdn_p_2 l_cofdn_p_2 iso_n vss vss vdd vdd c_cofdn_p_2 sky130_fd_sc_hd__and2_1
+xiso_cofdn_p_1 l_cofdn_p_1 iso_n vss vss vdd vdd c_cofdn_p_1 sky130_fd_sc_hd__and2_1
+xiso_cofdn_p_0 l_cofdn_p_0 iso_n vss vss vdd vdd c_cofdn_p_0 sky130_fd_sc_hd__and2_1
+xiso_cofdn_n_7 l_cofdn_n_7 iso_n vss vss vdd vdd c_cofdn_n_7 sky130_fd_sc_hd__and2_1
+xiso_cofdn_n_6 l_cofdn_n_6 iso_n vss vss vdd vdd c_cofdn_n_6 sky130_fd_sc_hd__and2_1
+xiso_cofdn_n_5 l_cofdn_n_5 iso_n vss vss vdd vdd c_cofdn_n_5 sky130_fd_sc_hd__and2_1
+xiso_cofdn_n_4 l_cofdn_n_4 iso_n vss vss vdd vdd c_cofdn_n_4 sky130_fd_sc_hd__and2_1
+xiso_cofdn_n_3 l_cofdn_n_3 iso_n vss vss vdd vdd c_cofdn_n_3 sky130_fd_sc_hd__and2_1
+xiso_cofdn_n_2 l_cofdn_n_2 iso_n vss vss vdd vdd c_cofdn_n_2 sky130_fd_sc_hd__and2_1
+xiso_cofdn_n_1 l_cofdn_n_1 iso_n vss vss vdd vdd c_cofdn_n_1 sky130_fd_sc_hd__and2_1
+xiso_cofdn_n_0 l_cofdn_n_0 iso_n vss vss vdd vdd c_cofdn_n_0 sky130_fd_sc_hd__and2_1
+xiso_tp_rst l_tp_rst iso_n vss vss vdd vdd c_tp_rst sky130_fd_sc_hd__and2_1
+xiso_br_rst l_br_rst iso_n vss vss vdd vdd c_br_rst sky130_fd_sc_hd__and2_1
+xiso_dout_14 l_dout_14 iso_n vss vss vdd vdd dout_14 sky130_fd_sc_hd__and2_1
+xiso_dout_13 l_dout_13 iso_n vss vss vdd vdd dout_13 sky130_fd_sc_hd__and2_1
+xiso_dout_12 l_dout_12 iso_n vss vss vdd vdd dout_12 sky130_fd_sc_hd__and2_1
+xiso_dout_11 l_dout_11 iso_n vss vss vdd vdd dout_11 sky130_fd_sc_hd__and2_1
+xiso_dout_10 l_dout_10 iso_n vss vss vdd vdd dout_10 sky130_fd_sc_hd__and2_1
+xiso_dout_9 l_dout_9 iso_n vss vss vdd vdd dout_9 sky130_fd_sc_hd__and2_1
+xiso_dout_8 l_dout_8 iso_n vss vss vdd vdd dout_8 sky130_fd_sc_hd__and2_1
+xiso_dout_7 l_dout_7 iso_n vss vss vdd vdd dout_7 sky130_fd_sc_hd__and2_1
+xiso_dout_6 l_dout_6 iso_n vss vss vdd vdd dout_6 sky130_fd_sc_hd__and2_1
+xiso_dout_5 l_dout_5 iso_n vss vss vdd vdd dout_5 sky130_fd_sc_hd__and2_1
+xiso_dout_4 l_dout_4 iso_n vss vss vdd vdd dout_4 sky130_fd_sc_hd__and2_1
+xiso_dout_3 l_dout_3 iso_n vss vss vdd vdd dout_3 sky130_fd_sc_hd__and2_1
+xiso_dout_2 l_dout_2 iso_n vss vss vdd vdd dout_2 sky130_fd_sc_hd__and2_1
+xiso_dout_1 l_dout_1 iso_n vss vss vdd vdd dout_1 sky130_fd_sc_hd__and2_1
+xiso_dout_0 l_dout_0 iso_n vss vss vdd vdd dout_0 sky130_fd_sc_hd__and2_1
+xiso_valid l_valid iso_n vss vss vdd vdd valid sky130_fd_sc_hd__and2_1
+
+* logic
+xlogic clk_l rst_n mode reps_1 reps_0 cmp_p cmp_n l_sample l_cmp_clk l_dn_p_9 l_dn_p_8 l_dn_p_7 l_dn_p_6 l_dn_p_5 l_dn_p_4 l_dn_p_3
++ l_dn_p_2 l_dn_p_1 l_dn_p_0 l_dn_n_9 l_dn_n_8 l_dn_n_7 l_dn_n_6 l_dn_n_5 l_dn_n_4 l_dn_n_3 l_dn_n_2 l_dn_n_1 l_dn_n_0 l_row_15 l_row_14 l_row_13
++ l_row_12 l_row_11 l_row_10 l_row_9 l_row_8 l_row_7 l_row_6 l_row_5 l_row_4 l_row_3 l_row_2 l_row_1 l_row_0 l_col_15 l_col_14 l_col_13
++ l_col_12 l_col_11 l_col_10 l_col_9 l_col_8 l_col_7 l_col_6 l_col_5 l_col_4 l_col_3 l_col_2 l_col_1 l_col_0 l_cofdn_p_7 l_cofdn_p_6 l_cofdn_p_5
++ l_cofdn_p_4 l_cofdn_p_3 l_cofdn_p_2 l_cofdn_p_1 l_cofdn_p_0 l_cofdn_n_7 l_cofdn_n_6 l_cofdn_n_5 l_cofdn_n_4 l_cofdn_n_3 l_cofdn_n_2 l_cofdn_n_1 l_cofdn_n_0 l_tp_rst l_br_rst l_dout_14
++ l_dout_13 l_dout_12 l_dout_11 l_dout_10 l_dout_9 l_dout_8 l_dout_7 l_dout_6 l_dout_5 l_dout_4 l_dout_3 l_dout_2 l_dout_1 l_dout_0 l_valid vddl
++ vss
++ tally_fsm
+.ends teak_tally

@@ -1,0 +1,379 @@
+// Self-checking testbench of tally_fsm around a behavioural array and comparator.
+
+`timescale 1ns / 1ps
+
+module tally_fsm_tb;
+
+    localparam real PERIOD = 62.5;
+    localparam int  SEQUENCE_RESULTS = 1 + 256 * 8;
+
+    typedef enum int { ANALOG, ALL_ONES, ALL_ZEROS, ALTERNATE } pattern_t;
+
+    // DUT
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        mode = 1'b0;
+    logic [1:0]  reps = 2'd0;
+    logic        cmp_p = 1'b0;
+    logic        cmp_n = 1'b0;
+    logic        sample;
+    logic        cmp_clk;
+    logic [9:0]  dn_p;
+    logic [9:0]  dn_n;
+    logic [15:0] row;
+    logic [15:0] col;
+    logic [7:0]  cofdn_p;
+    logic [7:0]  cofdn_n;
+    logic        tp_rst;
+    logic        br_rst;
+    logic [14:0] dout;
+    logic        valid;
+
+    tally_fsm dut (.*);
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // COMPARATOR AND ARRAY MODEL
+    // Convert mode works in LSB at the top plates, authenticate mode in C_OF
+    // steps. Both are noise-free, so the decision is the sign alone.
+    pattern_t pattern = ANALOG;
+    real      offset_steps = 0.0;      // authenticate offset, C_OF steps at P
+    real      mismatch[256];           // pair mismatch, C_OF steps at P
+    real      input_lsb[$];            // inputs for the coming conversions
+    real      held_lsb = 0.0;
+    int       fire_count = 0;
+    integer   seed = 20261222;
+    real      edge_levels[] = '{0.5, -0.5, 0.95, -0.95, 1.5, 255.5, 256.5, -255.5, -256.5,
+                                511.5, -511.5, 511.05, -511.95, 600.3, -600.3, 1000.7, -1000.7};
+
+    function automatic int code_of(input logic [7:0] cofdn);
+        return int'(~cofdn);
+    endfunction
+
+    function automatic int one_hot_index(input logic [15:0] lines);
+        for (int i = 0; i < 16; i++)
+            if (lines[i]) return i;
+        return -1;
+    endfunction
+
+    function automatic bit pattern_decision(input int index);
+        case (pattern)
+            ALL_ONES:  return 1'b1;
+            ALL_ZEROS: return 1'b0;
+            default:   return index % 2 == 0;
+        endcase
+    endfunction
+
+    function automatic bit auth_decision(input int code_p, input int code_n, input int unit);
+        return offset_steps + mismatch[unit] + code_p - code_n > 0.0;
+    endfunction
+
+    function automatic bit convert_decision();
+        real level;
+        level = held_lsb;
+        for (int b = 9; b >= 0; b--) begin
+            int weight;
+            weight = (b == 0) ? 1 : (1 << (b - 1));
+            level -= weight * (int'(dn_p[b]) - int'(dn_n[b]));
+        end
+        return level > 0.0;
+    endfunction
+
+    // A reset on the clock edge can pulse sample low for zero time, so the
+    // input is held only once sample has stayed low for a nanosecond.
+    always @(negedge sample) begin
+        #1;
+        if (sample === 1'b0) begin
+            held_lsb = (input_lsb.size() > 0) ? input_lsb.pop_front() : 0.5;
+            expect_code(held_lsb);
+        end
+    end
+
+    always @(posedge cmp_clk) begin
+        bit decision;
+        #2;
+        if (row == 16'd0)
+            decision = convert_decision();
+        else if (pattern != ANALOG) begin
+            decision = pattern_decision(fire_count);
+            fire_count = fire_count + 1;
+        end else
+            decision = auth_decision(code_of(cofdn_p), code_of(cofdn_n),
+                                     16 * one_hot_index(row) + one_hot_index(col));
+        cmp_p = decision;
+        cmp_n = !decision;
+    end
+
+    always @(negedge cmp_clk) begin
+        #1;
+        cmp_p = 1'b0;
+        cmp_n = 1'b0;
+    end
+
+    // EXPECTED RESULTS
+    int          failures = 0;
+    int          results = 0;
+    logic [14:0] expected[$];
+    string       expected_tag[$];
+    int          sequence_left = 0;
+
+    task automatic fail(input string message);
+        failures++;
+        if (failures <= 20) $display("FAIL at %0.1f ns: %s", $realtime, message);
+    endtask
+
+    function automatic void expect_code(input real level);
+        int code;
+        code = $floor(level) + 512;
+        if (code < 0) code = 0;
+        if (code > 1023) code = 1023;
+        expected.push_back(15'(code));
+        expected_tag.push_back($sformatf("code for %0.3f LSB", level));
+    endfunction
+
+    function automatic int clamp_code(input int code);
+        return code < 0 ? 0 : (code > 255 ? 255 : code);
+    endfunction
+
+    // The reference follows the readout as specified: the sign at zero codes,
+    // an 8-bit search on the opposing bank with majority votes, then eight
+    // counts a pair.
+    function automatic int count_ones(input int repeats, input int code_p, input int code_n,
+                                      input int unit, input int first);
+        int ones;
+        ones = 0;
+        for (int r = 0; r < repeats; r++)
+            if (pattern == ANALOG) ones += auth_decision(code_p, code_n, unit);
+            else                   ones += pattern_decision(first + r);
+        return ones;
+    endfunction
+
+    function automatic void expect_sequence(input int repeats, input int limit);
+        int index;
+        int ones;
+        int side;
+        int null_code;
+        int code_p;
+        int code_n;
+        int opposing;
+        int other;
+        int pushed;
+
+        index = 0;
+        ones = count_ones(repeats, 0, 0, 0, index);
+        index += repeats;
+        side = 2 * ones > repeats;
+
+        null_code = 0;
+        for (int b = 7; b >= 0; b--) begin
+            int trial;
+            trial = null_code | (1 << b);
+            code_p = side ? 0 : trial;
+            code_n = side ? trial : 0;
+            ones = count_ones(repeats, code_p, code_n, 0, index);
+            index += repeats;
+            if ((2 * ones > repeats) == side) null_code = trial;
+        end
+        expected.push_back(15'(side * 256 + null_code));
+        expected_tag.push_back("null and side");
+        pushed = 1;
+
+        for (int pair = 0; pair < 256 && pushed < limit; pair++)
+            for (int step = 0; step < 8 && pushed < limit; step++) begin
+                opposing = (step < 4) ? clamp_code(null_code - 2 + step) : clamp_code(null_code + 2);
+                other    = (step < 4) ? 0 : step - 4;
+                code_p   = side ? other : opposing;
+                code_n   = side ? opposing : other;
+                ones = count_ones(repeats, code_p, code_n, pair, index);
+                index += repeats;
+                expected.push_back(15'(ones));
+                expected_tag.push_back($sformatf("count of pair %0d step %0d", pair, step));
+                pushed++;
+            end
+    endfunction
+
+    // A sequence starts on the first plate reset after a conversion or after
+    // the end of the previous sequence.
+    int sequence_limit = SEQUENCE_RESULTS;
+
+    always @(posedge tp_rst)
+        if (sequence_left == 0) begin
+            fire_count = 0;
+            sequence_left = SEQUENCE_RESULTS;
+            expect_sequence(1 << (reps == 0 ? 0 : 8 + 2 * reps), sequence_limit);
+        end
+
+    always @(negedge clk)
+        if (valid) begin
+            results++;
+            if (sequence_left > 0) sequence_left--;
+            if (expected.size() == 0)
+                fail($sformatf("unexpected result %0d", dout));
+            else begin
+                logic [14:0] want;
+                string       tag;
+                want = expected.pop_front();
+                tag  = expected_tag.pop_front();
+                if (dout !== want) fail($sformatf("%s: got %0d, expected %0d", tag, dout, want));
+            end
+        end
+
+    // CONTROL
+    task automatic cycles(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    task automatic apply_reset(input real delay_ns);
+        #(delay_ns);
+        rst_n = 1'b0;
+        expected.delete();
+        expected_tag.delete();
+        sequence_left = 0;
+        cycles(3);
+        if ({sample, cmp_clk, dn_p, dn_n, row, col, cofdn_p, cofdn_n, tp_rst, br_rst, dout, valid}
+            !== {1'b1, 87'd0})
+            fail("outputs in reset are not sample high and all else low");
+        #(PERIOD * 0.37);
+        rst_n = 1'b1;
+    endtask
+
+    task automatic wait_drained(input int limit_cycles, input string what);
+        int waited;
+        waited = 0;
+        while (expected.size() > 0 && waited < limit_cycles) begin
+            @(posedge clk);
+            waited++;
+        end
+        if (expected.size() > 0) fail($sformatf("%s: %0d results missing", what, expected.size()));
+    endtask
+
+    task automatic convert_levels(input int count, input string what);
+        for (int i = 0; i < count; i++) begin
+            int  whole;
+            int  fraction;
+            real level;
+            whole = $random(seed) % 600;
+            fraction = $random(seed) % 1000;
+            level = whole + 0.05 + 0.9 * (fraction < 0 ? -fraction : fraction) / 1000.0;
+            input_lsb.push_back(level);
+        end
+        cycles(16 * (count + 2));
+        wait_drained(64, what);
+    endtask
+
+    task automatic run_sequence(input pattern_t kind, input real offset, input logic [1:0] repeat_code,
+                                input int limit, input string what);
+        pattern = kind;
+        offset_steps = offset;
+        reps = repeat_code;
+        sequence_limit = limit;
+        @(negedge clk);
+        mode = 1'b1;
+        wait (tp_rst);
+        mode = 1'b0;
+        @(negedge clk);
+        wait_drained(4 * (1 << (repeat_code == 0 ? 0 : 8 + 2 * repeat_code)) * (limit + 9) + 64, what);
+        if (limit < SEQUENCE_RESULTS) apply_reset(PERIOD * 1.3);
+        else cycles(40);
+        pattern = ANALOG;
+        sequence_limit = SEQUENCE_RESULTS;
+    endtask
+
+    // TESTS
+    initial begin
+        for (int i = 0; i < 256; i++)
+            mismatch[i] = (((i * 73 + 11) % 17) - 8) * 0.13;
+
+        cycles(2);
+        #(PERIOD * 0.21);
+        rst_n = 1'b1;
+
+        // Conversion codes, with the ends of the range
+        foreach (edge_levels[i]) input_lsb.push_back(edge_levels[i]);
+        convert_levels(200, "conversions");
+
+        // Authenticate, both offset signs, then the clamped ends of the bank
+        run_sequence(ANALOG, 37.4, 2'd0, SEQUENCE_RESULTS, "sequence with positive offset");
+        convert_levels(5, "conversions after a sequence");
+        run_sequence(ANALOG, -80.7, 2'd0, SEQUENCE_RESULTS, "sequence with negative offset");
+        run_sequence(ANALOG, 0.5, 2'd0, 40, "null at code 0");
+        run_sequence(ANALOG, 254.2, 2'd0, 40, "null at code 254");
+        run_sequence(ANALOG, 400.2, 2'd0, 40, "null at code 255");
+        run_sequence(ANALOG, -400.2, 2'd0, 40, "null at code 255 on P");
+        run_sequence(ANALOG, -12.3, 2'd1, 3, "R = 1024");
+        run_sequence(ANALOG, 12.3, 2'd2, 3, "R = 4096");
+
+        // Counts at R = 1 and R = 16384
+        run_sequence(ALL_ONES, 0.0, 2'd0, 20, "all ones, R = 1");
+        run_sequence(ALL_ZEROS, 0.0, 2'd0, 20, "all zeros, R = 1");
+        run_sequence(ALTERNATE, 0.0, 2'd0, 20, "alternate, R = 1");
+        run_sequence(ALL_ONES, 0.0, 2'd3, 3, "all ones, R = 16384");
+        run_sequence(ALL_ZEROS, 0.0, 2'd3, 3, "all zeros, R = 16384");
+        run_sequence(ALTERNATE, 0.0, 2'd3, 3, "half counts, R = 16384");
+        convert_levels(5, "conversions after the counts");
+
+        // Mode raised in the middle of a conversion
+        reps = 2'd0;
+        input_lsb.push_back(123.4);
+        @(negedge sample);
+        cycles(5);
+        mode = 1'b1;
+        offset_steps = -5.6;
+        wait (tp_rst);
+        mode = 1'b0;
+        @(negedge clk);
+        wait_drained(4 * (SEQUENCE_RESULTS + 9) + 64, "sequence after a mode change");
+        convert_levels(4, "conversions after a mode change");
+
+        // Mode dropped in the middle of a sequence: the sequence runs to its end
+        offset_steps = 20.1;
+        @(negedge clk);
+        mode = 1'b1;
+        wait (tp_rst);
+        cycles(4 * 300);
+        mode = 1'b0;
+        wait_drained(4 * (SEQUENCE_RESULTS + 9) + 64, "sequence with mode dropped");
+        convert_levels(4, "conversions after the sequence");
+
+        // Reset in the middle of conversions and of a sequence
+        for (int i = 0; i < 12; i++) begin
+            input_lsb.push_back(-250.6 + 40.3 * i);
+            apply_reset(PERIOD * (2.3 + 1.37 * i));
+            convert_levels(3, $sformatf("conversions after reset %0d", i));
+        end
+        @(negedge clk);
+        mode = 1'b1;
+        offset_steps = 3.3;
+        wait (tp_rst);
+        cycles(4 * 50 + 2);
+        apply_reset(7.0);
+        mode = 1'b0;
+        convert_levels(4, "conversions after a reset in a sequence");
+
+        // Reset in a sequence with mode held high: one conversion, then a sequence
+        mode = 1'b1;
+        offset_steps = -44.4;
+        wait (tp_rst);
+        cycles(4 * 30 + 1);
+        input_lsb.push_back(77.7);
+        apply_reset(11.0);
+        wait (tp_rst);
+        mode = 1'b0;
+        @(negedge clk);
+        wait_drained(4 * (SEQUENCE_RESULTS + 9) + 64, "sequence after a reset with mode high");
+        convert_levels(3, "final conversions");
+
+        if (results < 2 * SEQUENCE_RESULTS) fail($sformatf("only %0d results seen", results));
+        $display("results checked: %0d", results);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin
+        #(PERIOD * 16 * 500000);
+        fail("time-out");
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

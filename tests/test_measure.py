@@ -1,0 +1,152 @@
+import numpy as np
+import pytest
+
+from tally import measure
+from tally.measure import MeasureError
+
+
+def ramp_pulse(time, start, stop, edge=1e-9, high=1.8):
+    rise = np.clip((time - start) / edge, 0, 1)
+    fall = np.clip((time - stop) / edge, 0, 1)
+    return high * (rise - fall)
+
+
+# EDGES
+
+def test_crossings_interpolate_both_edges():
+    time = np.linspace(0, 10e-9, 1001)
+    wave = ramp_pulse(time, 2e-9, 6e-9)
+    assert measure.crossings(time, wave, 0.9, "rise") == pytest.approx([2.5e-9], abs=1e-12)
+    assert measure.crossings(time, wave, 0.9, "fall") == pytest.approx([6.5e-9], abs=1e-12)
+
+
+def test_crossings_refuse_bad_edge_and_short_input():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+    with pytest.raises(MeasureError):
+        measure.crossings([0], [0], 0.5, "rise")
+
+
+# WORDS
+
+def test_words_read_msb_first():
+    time = np.linspace(0, 4e-9, 401)
+    high = np.full_like(time, 1.8)
+    low = np.zeros_like(time)
+    words = measure.words_at(time, [high, low, high, high], [1e-9, 3e-9], 0.9)
+    assert list(words) == [11, 11]
+    words = measure.words_at(time, [low, high, high, low], [2e-9], 0.9)
+    assert list(words) == [6]
+
+
+def test_strobe_centres_find_each_pulse():
+    time = np.linspace(0, 20e-9, 2001)
+    strobe = ramp_pulse(time, 2e-9, 4e-9) + ramp_pulse(time, 12e-9, 14e-9)
+    assert measure.strobe_centres(time, strobe, 0.9) == pytest.approx([3.5e-9, 13.5e-9], abs=1e-12)
+
+
+# CONVERTER
+
+def test_convert_figures_known_line_and_outlier():
+    vref = 1.5
+    inputs = np.linspace(-1.3, 1.3, 8)
+    ideal = 512 + inputs * 1024 / (2 * vref)
+    codes = np.round(ideal * 1.05 - 0.05 * 512)
+    fit_error, gain_error = measure.convert_figures(inputs, codes, vref)
+    assert gain_error == pytest.approx(5.0, abs=0.1)
+    assert fit_error < 0.7
+
+    bent = codes.copy()
+    bent[3] += 6
+    fit_error_bent, _ = measure.convert_figures(inputs, bent, vref)
+    assert 4.0 < fit_error_bent < 6.0
+
+
+def test_gain_error_is_a_magnitude_and_catches_factor_two():
+    inputs = np.linspace(-1.0, 1.0, 8)
+    low = 512 + inputs * 1024 / 3.0 * 0.9
+    high = 512 + inputs * 1024 / 3.0 * 1.1
+    assert measure.convert_figures(inputs, low, 1.5)[1] == pytest.approx(10.0, abs=1e-6)
+    assert measure.convert_figures(inputs, high, 1.5)[1] == pytest.approx(10.0, abs=1e-6)
+    doubled = 512 + inputs * 1024 / 3.0 * 2
+    assert measure.convert_figures(inputs, doubled, 1.5)[1] == pytest.approx(100.0, abs=1e-6)
+
+
+def test_convert_refuses_too_few_or_equal_inputs():
+    with pytest.raises(MeasureError):
+        measure.convert_figures([0.1, 0.2], [1, 2], 1.5)
+    with pytest.raises(MeasureError):
+        measure.convert_figures([0.1, 0.1, 0.1], [1, 2, 3], 1.5)
+    with pytest.raises(MeasureError):
+        measure.convert_figures([0.1, 0.2, 0.3], [1, 2, 3], 0.0)
+
+
+def test_parasitic_ratio_from_msb_step():
+    vref = 1.5
+    step = vref * 0.5 / 1.05
+    assert measure.parasitic_ratio(step, vref) == pytest.approx(0.05, rel=1e-9)
+    assert measure.parasitic_ratio(vref * 0.5, vref) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(MeasureError):
+        measure.parasitic_ratio(-0.7, vref)
+
+
+# WAKE
+
+def test_wake_delay_uses_release_and_sampling_fall():
+    time = np.linspace(0, 2e-6, 20001)
+    pd = 1.8 - ramp_pulse(time, 100e-9, 5e-6)
+    sample = ramp_pulse(time, 40e-9, 60e-9) + ramp_pulse(time, 400e-9, 587e-9)
+    delay = measure.wake_delay(time, pd, sample, 0.9)
+    assert delay == pytest.approx(487.5e-9, abs=1e-9)
+
+
+def test_wake_delay_fails_without_release_or_sampling():
+    time = np.linspace(0, 1e-6, 1001)
+    high = np.full_like(time, 1.8)
+    with pytest.raises(MeasureError):
+        measure.wake_delay(time, high, high, 0.9)
+    pd = 1.8 - ramp_pulse(time, 100e-9, 5e-6)
+    with pytest.raises(MeasureError):
+        measure.wake_delay(time, pd, np.zeros_like(time), 0.9)
+
+
+def test_wake_error_both_signs_and_short_list():
+    assert measure.wake_error([700, 690, 701, 702]) == 2
+    assert measure.wake_error([702, 690, 701, 700]) == 2
+    assert measure.wake_error([670, 700, 700, 700]) == 30
+    with pytest.raises(MeasureError):
+        measure.wake_error([700, 700, 700])
+
+
+# SIGNATURE
+
+def test_signature_counts_flips_in_both_windows():
+    window_a = [[1, 1, 1, 0], [1, 1, 0, 0], [1, 1, 1, 1], [1, 0, 0, 0]]
+    window_b = [[0, 0, 1, 1], [0, 1, 1, 1], [0, 0, 1, 1], [0, 0, 0, 0]]
+    errors, both = measure.signature_figures(window_a, window_b, raise_n=True)
+    assert errors == 0
+    assert both == 2
+
+
+def test_signature_order_direction_follows_side():
+    window_a = [[0, 0, 1, 1]]
+    window_b = [[1, 1, 0, 0]]
+    assert measure.signature_figures(window_a, window_b, raise_n=False) == (0, 1)
+    assert measure.signature_figures(window_a, window_b, raise_n=True) == (2, 1)
+
+
+def test_signature_counts_non_monotonic_sequences():
+    window_a = [[1, 0, 1, 0]]
+    window_b = [[0, 1, 0, 1]]
+    errors, both = measure.signature_figures(window_a, window_b, raise_n=True)
+    assert errors == 2
+    assert both == 1
+
+
+def test_signature_refuses_garbled_windows():
+    with pytest.raises(MeasureError):
+        measure.signature_figures([[1, 1, 0]], [[0, 0, 1, 1]], raise_n=True)
+    with pytest.raises(MeasureError):
+        measure.signature_figures([[1, 1, 0, 2]], [[0, 0, 1, 1]], raise_n=True)
+    with pytest.raises(MeasureError):
+        measure.signature_figures([], [], raise_n=True)

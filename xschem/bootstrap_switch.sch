@@ -1,0 +1,231 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -500 -300 0 0 {name=p1 lab=vin}
+C {opin.sym} -500 -260 0 0 {name=p2 lab=vout}
+C {ipin.sym} -500 -220 0 0 {name=p3 lab=smp}
+C {iopin.sym} -500 -180 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -500 -140 0 0 {name=p5 lab=vss}
+T {PHASE INVERTERS} -300 -360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -250 -300 0 0 {name=MPI1
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -230 -270 0 0 {name=l1 sig_type=std_logic lab=smpb}
+C {lab_pin.sym} -270 -300 0 0 {name=l2 sig_type=std_logic lab=smp}
+C {lab_pin.sym} -230 -330 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -230 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -250 -180 0 0 {name=MNI1
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -230 -210 0 0 {name=l5 sig_type=std_logic lab=smpb}
+C {lab_pin.sym} -270 -180 0 0 {name=l6 sig_type=std_logic lab=smp}
+C {lab_pin.sym} -230 -150 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -230 -180 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -250 -60 0 0 {name=MPI2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -230 -30 0 0 {name=l9 sig_type=std_logic lab=smpd}
+C {lab_pin.sym} -270 -60 0 0 {name=l10 sig_type=std_logic lab=smpb}
+C {lab_pin.sym} -230 -90 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -230 -60 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -250 60 0 0 {name=MNI2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -230 30 0 0 {name=l13 sig_type=std_logic lab=smpd}
+C {lab_pin.sym} -270 60 0 0 {name=l14 sig_type=std_logic lab=smpb}
+C {lab_pin.sym} -230 90 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -230 60 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -250 180 0 0 {name=MPI3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -230 210 0 0 {name=l17 sig_type=std_logic lab=smpbd}
+C {lab_pin.sym} -270 180 0 0 {name=l18 sig_type=std_logic lab=smpd}
+C {lab_pin.sym} -230 150 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -230 180 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -250 300 0 0 {name=MNI3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -230 270 0 0 {name=l21 sig_type=std_logic lab=smpbd}
+C {lab_pin.sym} -270 300 0 0 {name=l22 sig_type=std_logic lab=smpd}
+C {lab_pin.sym} -230 330 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -230 300 0 0 {name=l24 sig_type=std_logic lab=vss}
+T {two extra stages: the capacitor bottom is grounded only after the gate has fallen, so vin is not pulled at the sampling instant} -190 320 0 0 0.20 0.20 {}
+T {BOOTSTRAP CAPACITOR} 100 -360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MCHG
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 120 -270 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 -300 0 0 {name=l26 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 120 -330 0 0 {name=l27 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 120 -300 0 0 {name=l28 sig_type=std_logic lab=boost}
+T {well on the boosted node: recharges an empty capacitor within 300 ns at slow_cold} 160 -280 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -240 0 0 {name=CBOOT model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 350 -270 0 0 {name=l29 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 350 -210 0 0 {name=l30 sig_type=std_logic lab=bot}
+T {8 x 8 um MIM, about 140 fF: gate boost about 90 % of vdd over 15 fF gate-node load} 390 -220 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -120 0 0 {name=MBOT
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 120 -150 0 0 {name=l31 sig_type=std_logic lab=bot}
+C {lab_pin.sym} 80 -120 0 0 {name=l32 sig_type=std_logic lab=smpbd}
+C {lab_pin.sym} 120 -90 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 -120 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 350 -60 0 0 {name=MIN
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 370 -90 0 0 {name=l35 sig_type=std_logic lab=bot}
+C {lab_pin.sym} 330 -60 0 0 {name=l36 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 370 -30 0 0 {name=l37 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 370 -60 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {GATE DRIVE} 600 -360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MTOP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -270 0 0 {name=l39 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 580 -300 0 0 {name=l40 sig_type=std_logic lab=smpb}
+C {lab_pin.sym} 620 -330 0 0 {name=l41 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 620 -300 0 0 {name=l42 sig_type=std_logic lab=boost}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=MOFFC
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -190 0 0 {name=l43 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 580 -160 0 0 {name=l44 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -130 0 0 {name=l45 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 620 -160 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {cascode: keeps the off-path drain below vdd while the gate is boosted} 660 -140 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=MOFF
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -70 0 0 {name=l47 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 580 -40 0 0 {name=l48 sig_type=std_logic lab=smpb}
+C {lab_pin.sym} 620 -10 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -40 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {SAMPLING SWITCH} 900 -360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MS
+W=2
+L=0.3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -330 0 0 {name=l51 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 880 -300 0 0 {name=l52 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 920 -270 0 0 {name=l53 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 920 -300 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {W=2 L=0.3: settles 1.4 pF well inside 0.1 LSB in 187 ns at slow_cold, leaks about 10 pA at fast_hot} 960 -280 0 0 0.20 0.20 {}

@@ -1,0 +1,65 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} 40 -600 0 0 {name=p1 lab=rowsup}
+C {devices/ipin.sym} 40 -560 0 0 {name=p2 lab=colb}
+C {devices/iopin.sym} 40 -520 0 0 {name=p3 lab=vdd}
+C {devices/iopin.sym} 40 -480 0 0 {name=p4 lab=vss}
+C {devices/opin.sym} 40 -440 0 0 {name=p5 lab=out}
+T {INVERTER ON THE ROW SUPPLY} 200 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -520 0 0 {name=M1
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+N 320 -490 320 -470 {lab=out}
+C {devices/lab_pin.sym} 320 -470 3 0 {name=l6 lab=out}
+N 280 -520 260 -520 {lab=colb}
+C {devices/lab_pin.sym} 260 -520 0 0 {name=l7 lab=colb}
+N 320 -550 320 -570 {lab=rowsup}
+C {devices/lab_pin.sym} 320 -570 1 0 {name=l8 lab=rowsup}
+N 320 -520 340 -520 {lab=vdd}
+C {devices/lab_pin.sym} 340 -520 0 1 {name=l9 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=M2
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 320 -410 320 -430 {lab=out}
+C {devices/lab_pin.sym} 320 -430 1 0 {name=l10 lab=out}
+N 280 -380 260 -380 {lab=colb}
+C {devices/lab_pin.sym} 260 -380 0 0 {name=l11 lab=colb}
+N 320 -350 320 -330 {lab=vss}
+C {devices/lab_pin.sym} 320 -330 3 0 {name=l12 lab=vss}
+N 320 -380 340 -380 {lab=vss}
+C {devices/lab_pin.sym} 340 -380 0 1 {name=l13 lab=vss}
+T {L=0.5 hvt, body on vdd: off by vdd - vref
+or more, and one unit (4 fF) needs no speed} 420 -540 0 0 0.25 0.25 {}
+T {L=1: holds vref across it in power-down,
+512 of them within the leakage budget} 420 -400 0 0 0.25 0.25 {}
+T {The row supply is vref only while the row
+is selected or the side is not switched
+down, so this inverter decodes row and
+column with two devices} 420 -660 0 0 0.25 0.25 {}

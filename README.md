@@ -1,0 +1,102 @@
+# teak-tally
+
+teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled sensor hub. It samples on the top plates of two binary arrays of cap_mim_m3_1 units and switches them monotonically downward. A StrongARM comparator with no static bias makes eleven decisions a conversion, the last on a dummy unit for one LSB of redundancy. A wake gate holds the logic behind a supply header between bursts. In authenticate mode the same arrays compare single unit capacitors of the two sides against each other, with an 8-bit offset bank (C_OF) on each input, and the comparator's noise dithers those decisions into per-pair counts that identify the die without a database.
+
+## Block diagram
+
+```
+ vinp -[bootstrap_switch]-+- top_p ---+--------------+        +------- tally_fsm (sky130_fd_sc_hd, on vddl) -------+
+                          |  cdac_core (512 + 512 units,|        | sample, cmp_clk, dn_p/dn_n[9:0], row/col[15:0],     |
+ vinn -[bootstrap_switch]-+- top_n ---+ C_OF banks)  comparator->| cofdn_p/cofdn_n[7:0], tp_rst, br_rst, dout, valid   |
+                                                       (StrongARM) +----------------------------------------------------+
+  unit_driver x 512 (row supply and column decode), bit_driver x 50          isolation clamps (and2 on vdd)
+  reset_switch on top plates and C_OF bridge nodes                            wake_gate: header vdd->vddl, vddl detector,
+  vref decoupling 18 pF                                                        reset, clock gate, iso_n, ready
+```
+
+## Results
+
+Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints.
+
+RESULTS_TABLE
+
+## Commands
+
+```
+make convert            # eight DC levels through the whole circuit (CORNER=tt|ss|ff, TEMP=...)
+make check              # the tests
+```
+
+`make wake CORNER=ss TEMP=-40`, `make signature SEED=7`, `make power`, `make powerdown` and `make cof` run the other benches. `make offset-cm` runs the comparator's offset against common mode over 20 seeds at each corner and rewrites the comparator offset note. `make model` and `make datasheet` are not built yet and say so.
+
+The benches are judged by `signoff`, which the project needs installed. `signoff run signoff/teak_tally.toml` runs every row of the specification at every corner, and only a last line of SIGNOFF PASS means signed off. CI (`.ci/run`) builds everything, runs the tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vinp, vinn | in | 0 to vref each, common mode vref/2 | differential input. In authenticate mode both must be equal and constant for the whole readout, because a moving input leaks through the open sampling switches onto the top plates. |
+| vref | in | 1.5 V | reference for every bottom plate, decoupled inside by 18 pF |
+| vdd, vss | supply | 1.7 to 1.95 V | analog and logic supply |
+| clk | in | 16 MHz | conversion clock, 16 cycles a conversion |
+| pd | in | vdd | power-down, high asleep |
+| mode | in | vdd | 0 convert, 1 authenticate, taken at the start of a conversion or sequence |
+| reps[1:0] | in | vdd | repeats of each authenticate decision: 1, 1024, 4096, 16384 |
+| dout[14:0] | out | vdd | code in bits 9..0, or a count |
+| valid | out | vdd | one-cycle strobe for each result |
+| ready | out | vdd | high once awake |
+
+## Logic
+
+`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (807 cells, 141 flip-flops, 6 clock gates, 8,279 transistors). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. mode and reps are read only at the start of a conversion or sequence.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 16 MHz clock, gated by the wake gate |
+| rst_n | in | asynchronous reset, active low |
+| mode, reps[1:0] | in | as at the top level |
+| cmp_p, cmp_n | in | comparator outputs (cmp_p is the decision) |
+| sample | out | bootstrap switches track while high |
+| cmp_clk | out | comparator evaluates while high, the low half of clk |
+| dn_p[9:0], dn_n[9:0] | out | bottom plates pulled to 0 V while high (9 the MSB array, 8..1 bits of 128..1 units, 0 the dummy) |
+| row[15:0], col[15:0] | out | one-hot unit select, authenticate mode only |
+| cofdn_p[7:0], cofdn_n[7:0] | out | C_OF bank bottom plates, same sense |
+| tp_rst, br_rst | out | top-plate and bridge-node resets |
+| dout[14:0], valid | out | result and its one-cycle strobe |
+
+A conversion takes 16 cycles.
+
+| Cycle | sample | cmp_clk | Bottom plates |
+|---|---|---|---|
+| 0 to 2 | 1 | off | all at vref, bridge nodes grounded |
+| 3 | 0 | fires (d1) | all at vref |
+| 4 to 13 | 0 | fires (d2 to d11) | step j = cycle - 3 pulled down on the side that was higher |
+| 14 | 0 | off | all back to vref; dout loads and valid is high |
+| 15 | 0 | off | all at vref |
+
+The code is 512 + sum of s_j k_j + (s_11 - 1)/2 with s = 2d - 1 and k = 256, 128, ..., 1, 1, clipped to 0..1023. At most 16 flip-flops see a clock edge in convert mode (14.4 on average), because the authenticate counters, the output register and the reset synchronizer sit behind their own clock gates.
+
+In authenticate mode a decision takes four cycles: both top plates and bridge nodes are reset with every bottom plate low, the resets open, unit i rises on both sides with the C_OF codes, and the comparator fires. A sign vote at zero codes picks the input that opposes the offset, and an 8-bit search on that input's bank finds the null code, the largest code that has not flipped. One result then gives the null code in dout[7:0] and the side in dout[8] (1 when P was higher and the search ran on the N bank). For pairs 0 to 255 in order, window A steps the opposing bank through null-2 to null+1 with the other bank at 0, and window B holds the opposing bank at null+2 and steps the other bank through 0 to 3, codes clamped to 0..255. Each code gives a 15-bit count of ones over R decisions. A result's valid is high in the first cycle of the next decision. At R = 1 a whole sequence takes 8,228 cycles (514 us).
+
+Note that the dn lines are decoded from the sequence counter and the decision register, which keeps the clocked flip-flops at 16. A counter step such as 7 to 8 can glitch a line for a gate delay. The bottom plate returns before the comparator fires half a cycle later, so the decision is unaffected, but the glitch costs a little switching energy.
+
+## Layout
+
+The drawn core (both arrays and both C_OF banks, common-centroid) is not drawn yet, so every figure above comes from schematics with estimated wire loads. It stands in `signoff/pending`.
+
+## Tools
+
+ngspice 45, xschem, Yosys with read_slang, Icarus Verilog and `signoff` are used as installed on the machine. Python packages (numpy, scipy, matplotlib, pytest) are installed by `.ci/run` from PyPI. Every ngspice run sets `ngbehavior=hs`, without which the kit's binned transistor models make netlist expansion grow faster than the square of the device count.
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells, one schematic each (`cdac_core.sch` is written by `scripts/gen_cdac_core.py`) |
+| `spice/` | the hand-written top level `teak_tally` and the logic's co-simulation wrapper |
+| `rtl/` | `tally_fsm.sv` and its co-simulation pin packing |
+| `benches/` | the signoff benches, the shared harness in `lib/`, and block benches in `block/` |
+| `tally/` | measurement code the benches call |
+| `tests/` | pytest tests, the logic's Icarus benches, inputs in `cases/`, planted faults in `faults/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review, failures, comparator offset record |

@@ -1,0 +1,37 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. The block benches named are in `benches/block/` and run with `signoff sim signoff/teak_tally.toml BENCH --corner CORNER`.
+
+## MSB unit driver
+
+- **Whole-circuit runs were too slow to sign off.** The first unit driver was an AOI21 on vdd ahead of an inverter from vref, eight devices for each of 512 units. With the kit's binned models every device carries its own model cards, so ngspice took 76 s to expand 256 such drivers and about twice that per microsecond of transient, which put an eight-level run near an hour. We now build each unit driver as a single inverter whose PMOS source is a row supply, decoded once for each row and side (`rowsup` is vref while the row is selected or the side is not switched down), and whose gate is a column line decoded the same way. That is two devices a unit and 1,400 fewer than before for the arrays. A unit in a selected column but an unselected row then has both devices off and holds 0 V on its own capacitance for the one cycle of an authenticate decision.
+- **Expansion time grew faster than the device count.** Even at two devices a unit the kit's subcircuit models made ngspice's expansion grow faster than the square of the device count, 72 s for 2,048 devices against 12 s for 1,024 and over 13 minutes unfinished for the synthesized logic alone. `set ngbehavior=hs` in the simulator's start-up brings 2,048 devices down to 4 s, so every signoff run now sets it.
+
+## Bit driver
+
+- **Output-low leakage of 3.9 nA at ff, 85 C and 1.7 V.** A plain pfet_01v8 with its gate only 0.2 V above vref is not far enough off when hot. A pfet_01v8_hvt of W=5 leaks 2 pA there, and the 128-unit bit still rises in 7.6 ns at slow_cold (`block_bit_driver`).
+
+## Reset switch
+
+- **Too slow at W=0.42.** It took 53 ns to reset 1.36 pF from 0.75 V to 10 uV at slow_cold, close to the 62.5 ns cycle. W=0.84 takes 22 ns, and charge injection grows to 0.5 to 0.8 mV, about equal on both sides (`block_reset_switch`).
+
+## Wake gate
+
+- **0.40 uA in power-down at typical.** The running clock kept toggling the enable flop and the clock-gate latch inside the cell. An and2 that stops clk_in with pd at the input brings it to 0.4 nA (1.6 nA at fast_hot, `block_wake_gate`).
+- **The vddl detector released too early when hot.** Its first sizing rose at 0.73 to 0.81 of vdd at fast_hot against 0.84 to 0.94 at slow_cold, because the short pull-down and feedback devices track differently over corner and temperature. A long M7 (0.42/2) against M8 at W=12, with a short M3 and a long M5 (L=4), gives 0.91 to 0.95 at every corner (`block_wake_detector`).
+- **Detector mismatch too large.** With a minimum-size M6, six seeds at ff and 1.7 V spread the rising threshold from 0.856 to 0.946 of vdd. M6 at 1/0.5 cuts the spread to about 0.007.
+- **A short sleep let rst_n rise at 0.77 vdd.** Hysteresis kept the detector in its good state through a 150 ns pd pulse, so rst_n rose 0.3 ns after release and a runt edge of the gated clock captured the enable. M9 and M10 now hold the detector low while pd is high, and rst_n waits 19 to 26 ns, until vddl is at 0.95 vdd or more.
+- **The trapezoidal method stalled** with "timestep too small" at a clock edge during the short sleep. The wake decks use gear integration.
+
+## Comparator
+
+- **A standard-Vt input pair did not turn on at 0.75 V common mode.** At slow_cold the pair had only 0.95 V of source-gate voltage, so the comparator never fired. The pair and the latch PMOS are pfet_01v8_lvt.
+- **Offset far too large at 0 V common mode.** A small latch gave 27 mV sigma at typical, and standard-Vt latch PMOS made it worse (over 200 mV), because the pair leaves saturation before the latch starts. A long-L pair (W=4, L=1) and a large lvt PMOS and NMOS latch bring it to 7.3 mV at typical (`make offset-cm`).
+- **Still open: offset against the C_OF range and its change with common mode.** The kit's lvt PMOS mismatch needs about 15 um2 a device for 4 mV, about 100 fF of gate on each top plate, which the 70 fF parasitic budget cannot take. At 7.3 mV sigma (typical) the offset spans 2 to 3 times the C_OF half range at 3 sigma (row cof_range), and the offset moves by 2.35 mV sigma between 0.75 V and 0 V common mode at fast_hot against the 1 mV budget. Candidate fixes are a 10-bit C_OF bank at the same step, or a preamplifying first stage with its own offset storage; both change the architecture and go through review first.
+- **Noise is twice the plan's estimate.** The frozen-integration .noise estimate gives 282 uV at typical and 212 uV at slow_cold against 150 and 110 uV. The C_OF step stays below it at every corner (row cof_step), and the authentication model must use these figures.
+- **Offset search by slow ramp was unreliable or slow.** With default tolerances the ramp gave false crossings, and with tight ones a run took 40 to 90 s. A binary search that alters the sources between short transients takes about 4 s.
+- **Noise at the balanced DC point meant nothing,** because the input pair sits in triode there. The noise copy of the comparator is frozen at the end of integration by noiseless loads.
+
+## Benches
+
+- **The first whole-circuit runs took 3.5 minutes a microsecond.** The `.tran` step of 0.1 ns also capped the internal step, forcing 87,000 points on an eight-level run. Each whole-circuit deck now gives a maximum step of 2 ns, and KLU, which cut the matrix time by a quarter.
