@@ -45,10 +45,10 @@ build/logic/tally_fsm_cosim.vvp: rtl/tally_fsm.sv rtl/tally_fsm_cosim.sv
 	iverilog -g2012 -s tally_fsm_cosim -o $@ $^
 
 rtl-bench:
-	bash scripts/rtl_bench.sh build/logic/rtl_bench
+	sh scripts/rtl_test.sh tally_fsm_tb build/logic/rtl_bench
 
 rtl-reset:
-	bash scripts/rtl_reset.sh build/logic/rtl_reset
+	sh scripts/rtl_test.sh tally_fsm_reset_tb build/logic/rtl_reset
 
 # TESTS
 check:
