@@ -18,6 +18,7 @@ vinn_src inn_src 0 {vcm}
 
 .control
 set num_threads=1
+run
 meas tran idd_avg avg i(vdd) from=3u to=4u
 meas tran iref_avg avg i(vref_src) from=3u to=4u
 meas tran vddl_late avg v(xdut.vddl) from=3u to=4u

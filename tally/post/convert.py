@@ -19,8 +19,10 @@ def main():
     bench.report("gain_error_pct", gain_error)
 
     # MSB step, first conversion
+    # Both instants fall in the comparator's reset half, before it fires in
+    # cycles 3 and 4, so its input capacitance is the same at each.
     time = data["time"]
-    before = sample_ends[0] + bench.CYCLE - 4e-9
+    before = sample_ends[0] + 0.35 * bench.CYCLE
     after = sample_ends[0] + 1.45 * bench.CYCLE
     steps = []
     for side in ("p", "n"):
