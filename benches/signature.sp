@@ -11,7 +11,7 @@ vinn_src inn_src 0 {vcm}
 .param release=50n mode=1 reps_1=0 reps_0=0
 .include lib/harness.spice
 
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 klu
 .tran 0.1n 12.2u 0 2n
 
 .control

@@ -24,12 +24,12 @@ Findings of the first review
      - Cp budgeted against the nominal array. At fast_hot the low-capacitance MIM gives Cs of 1.01 pF, and 135 fF of Cp means 13.4 % gain error and a clipped -1 dBFS tone (49 dB SNDR).
      - serious
      - Cp held under 7 % of the low-corner array with the bridge and comparator included, input pair sized for offset only, levels and tones placed against the actual full scale.
-     - Row convert_gain at every corner. The ``convert`` bench prints ``cp_over_cs``, read at fast_hot. Model SNDR at fast_hot arrives with the model.
+     - Row convert_gain at every corner. The ``convert`` bench prints ``cp_over_cs`` at every corner (2.85 % at typical). Model SNDR at fast_hot arrives with the model.
    * - 3
      - Latch mismatch reaches the input through a first-phase gain that changes from 0.75 V to 0 V common mode, so MSB and LSB decisions see different offsets, 1.2 to 1.5 LSB DNL and missing codes over 20 seeds.
      - serious
      - Offset change budgeted at 1 mV sigma at fast_hot, the dummy unit switched as an eleventh decision for one LSB of redundancy, and offset against common mode carried for each seed in the model.
-     - ``make offset-cm``, 20 seeds at each corner, recorded in the comparator offset note. Rows dnl and missing_codes arrive with the model.
+     - ``make offset-cm``, 20 seeds at each corner, recorded in the comparator offset note. The change reads 2.35 mV sigma at fast_hot, over the 1 mV budget, and stays open with the comparator's offset range (row cof_range, pending). Rows dnl and missing_codes arrive with the model.
    * - 4
      - The wake reset was made inside unpowered logic, so 90 flip-flops start unreset and a counter that starts at cycle 2 tracks for 62 ns and lands 30 LSB short.
      - serious

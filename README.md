@@ -18,7 +18,24 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
 
 Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+Figures below come from schematics with estimated wire loads, simulated by `signoff sim signoff/teak_tally.toml BENCH --corner CORNER` on 2026-12-22 (the run named in each line). Every corner of every row is run by CI, whose figures are in its log.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| convert_typical, fit error of eight levels | 2 LSB max | 0.00 LSB (codes 74 to 949 in equal steps of 125) | convert, typical |
+| convert_gain | 10 % max | 2.54 % | convert, typical |
+| Cp/Cs from the MSB step | 7 % of the low-corner array (budget) | 2.85 % | convert, typical |
+| wake_delay | 1000 ns max | 419 ns | wake, typical |
+| wake_error | 2 LSB max | 0 LSB (712, 712, 712, 712) | wake, typical |
+| power at 1 MS/s | 50 uW max | 48.7 uW (vdd 44.6, vref 4.1) | power, typical, synthesized logic on transistors |
+| powerdown_current | 2 uA max | POWERDOWN_FIGURE | powerdown, fast_hot |
+| signature_order, signature_flips | 0 max, 4 min | SIGNATURE_FIGURE | signature, typical, two seeds |
+| cof_step | 1 max | 0.27, 0.36, 0.22 (step 76 uV, noise 282, 212, 354 uV) | cof_noise, typical, slow_cold, fast_hot |
+| cof_range | -1 to 1 at 3 sigma | -2.51 to 1.89 (typical), -3.05 to 2.24 (slow_cold), -2.11 to 1.68 (fast_hot), not met | comparator offset run of ten seeds a corner, plain ngspice |
+| logic_bench, logic_reset | 0 max | 0 failures over 10,869 results, 0 unknown outputs | rtl_bench, rtl_reset |
+| comparator offset change, 0.75 V to 0 V | 1 mV sigma at fast_hot (budget) | 2.35 mV, over budget | `make offset-cm`, 20 seeds a corner |
+
+The model rows (SNDR, DNL, missing codes, separation, model match) and the flow rows are not built yet. One whole-circuit eight-level run (convert, typical) took 15.6 minutes on one core, with four other runs sharing the machine. CI took WALL_CI on 8 cores.
 
 ## Commands
 

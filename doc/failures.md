@@ -28,7 +28,7 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **A standard-Vt input pair did not turn on at 0.75 V common mode.** At slow_cold the pair had only 0.95 V of source-gate voltage, so the comparator never fired. The pair and the latch PMOS are pfet_01v8_lvt.
 - **Offset far too large at 0 V common mode.** A small latch gave 27 mV sigma at typical, and standard-Vt latch PMOS made it worse (over 200 mV), because the pair leaves saturation before the latch starts. A long-L pair (W=4, L=1) and a large lvt PMOS and NMOS latch bring it to 7.3 mV at typical (`make offset-cm`).
 - **Still open: offset against the C_OF range and its change with common mode.** The kit's lvt PMOS mismatch needs about 15 um2 a device for 4 mV, about 100 fF of gate on each top plate, which the 70 fF parasitic budget cannot take. At 7.3 mV sigma (typical) the offset spans 2 to 3 times the C_OF half range at 3 sigma (row cof_range), and the offset moves by 2.35 mV sigma between 0.75 V and 0 V common mode at fast_hot against the 1 mV budget. Candidate fixes are a 10-bit C_OF bank at the same step, or a preamplifying first stage with its own offset storage; both change the architecture and go through review first.
-- **Noise is twice the plan's estimate.** The frozen-integration .noise estimate gives 282 uV at typical and 212 uV at slow_cold against 150 and 110 uV. The C_OF step stays below it at every corner (row cof_step), and the authentication model must use these figures.
+- **Noise is twice the budgeted estimate.** The frozen-integration .noise estimate gives 282 uV at typical and 212 uV at slow_cold against 150 and 110 uV. The C_OF step stays below it at every corner (row cof_step), and the authentication model must use these figures.
 - **Offset search by slow ramp was unreliable or slow.** With default tolerances the ramp gave false crossings, and with tight ones a run took 40 to 90 s. A binary search that alters the sources between short transients takes about 4 s.
 - **Noise at the balanced DC point meant nothing,** because the input pair sits in triode there. The noise copy of the comparator is frozen at the end of integration by noiseless loads.
 
