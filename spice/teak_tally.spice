@@ -1,23 +1,23 @@
 * MSB DRIVER ROW
-* Sixteen unit drivers share a row supply, each on its own column line, with
-* the bottom-plate wire of each unit.
-.subckt msb_driver_row rowsup colb_0 colb_1 colb_2 colb_3 colb_4 colb_5 colb_6 colb_7 colb_8 colb_9 colb_10 colb_11 colb_12 colb_13 colb_14 colb_15 vdd vss out_0 out_1 out_2 out_3 out_4 out_5 out_6 out_7 out_8 out_9 out_10 out_11 out_12 out_13 out_14 out_15
-x0 rowsup colb_0 vdd vss out_0 unit_driver
-x1 rowsup colb_1 vdd vss out_1 unit_driver
-x2 rowsup colb_2 vdd vss out_2 unit_driver
-x3 rowsup colb_3 vdd vss out_3 unit_driver
-x4 rowsup colb_4 vdd vss out_4 unit_driver
-x5 rowsup colb_5 vdd vss out_5 unit_driver
-x6 rowsup colb_6 vdd vss out_6 unit_driver
-x7 rowsup colb_7 vdd vss out_7 unit_driver
-x8 rowsup colb_8 vdd vss out_8 unit_driver
-x9 rowsup colb_9 vdd vss out_9 unit_driver
-x10 rowsup colb_10 vdd vss out_10 unit_driver
-x11 rowsup colb_11 vdd vss out_11 unit_driver
-x12 rowsup colb_12 vdd vss out_12 unit_driver
-x13 rowsup colb_13 vdd vss out_13 unit_driver
-x14 rowsup colb_14 vdd vss out_14 unit_driver
-x15 rowsup colb_15 vdd vss out_15 unit_driver
+* Sixteen unit drivers share a row supply and its complement, each on its own
+* column line, with the bottom-plate wire of each unit.
+.subckt msb_driver_row rowsup rowdn colb_0 colb_1 colb_2 colb_3 colb_4 colb_5 colb_6 colb_7 colb_8 colb_9 colb_10 colb_11 colb_12 colb_13 colb_14 colb_15 vdd vss out_0 out_1 out_2 out_3 out_4 out_5 out_6 out_7 out_8 out_9 out_10 out_11 out_12 out_13 out_14 out_15
+x0 rowsup rowdn colb_0 vdd vss out_0 unit_driver
+x1 rowsup rowdn colb_1 vdd vss out_1 unit_driver
+x2 rowsup rowdn colb_2 vdd vss out_2 unit_driver
+x3 rowsup rowdn colb_3 vdd vss out_3 unit_driver
+x4 rowsup rowdn colb_4 vdd vss out_4 unit_driver
+x5 rowsup rowdn colb_5 vdd vss out_5 unit_driver
+x6 rowsup rowdn colb_6 vdd vss out_6 unit_driver
+x7 rowsup rowdn colb_7 vdd vss out_7 unit_driver
+x8 rowsup rowdn colb_8 vdd vss out_8 unit_driver
+x9 rowsup rowdn colb_9 vdd vss out_9 unit_driver
+x10 rowsup rowdn colb_10 vdd vss out_10 unit_driver
+x11 rowsup rowdn colb_11 vdd vss out_11 unit_driver
+x12 rowsup rowdn colb_12 vdd vss out_12 unit_driver
+x13 rowsup rowdn colb_13 vdd vss out_13 unit_driver
+x14 rowsup rowdn colb_14 vdd vss out_14 unit_driver
+x15 rowsup rowdn colb_15 vdd vss out_15 unit_driver
 cwire0 out_0 vss 1f
 cwire1 out_1 vss 1f
 cwire2 out_2 vss 1f
@@ -199,38 +199,38 @@ xcolsel_n12 l_col_12 dnb_n vss vss vdd vdd colb_n_12 sky130_fd_sc_hd__nor2_1
 xcolsel_n13 l_col_13 dnb_n vss vss vdd vdd colb_n_13 sky130_fd_sc_hd__nor2_1
 xcolsel_n14 l_col_14 dnb_n vss vss vdd vdd colb_n_14 sky130_fd_sc_hd__nor2_1
 xcolsel_n15 l_col_15 dnb_n vss vss vdd vdd colb_n_15 sky130_fd_sc_hd__nor2_1
-xrow_p0 rowsup_p_0 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_0 msb_p_1 msb_p_2 msb_p_3 msb_p_4 msb_p_5 msb_p_6 msb_p_7 msb_p_8 msb_p_9 msb_p_10 msb_p_11 msb_p_12 msb_p_13 msb_p_14 msb_p_15 msb_driver_row
-xrow_p1 rowsup_p_1 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_16 msb_p_17 msb_p_18 msb_p_19 msb_p_20 msb_p_21 msb_p_22 msb_p_23 msb_p_24 msb_p_25 msb_p_26 msb_p_27 msb_p_28 msb_p_29 msb_p_30 msb_p_31 msb_driver_row
-xrow_p2 rowsup_p_2 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_32 msb_p_33 msb_p_34 msb_p_35 msb_p_36 msb_p_37 msb_p_38 msb_p_39 msb_p_40 msb_p_41 msb_p_42 msb_p_43 msb_p_44 msb_p_45 msb_p_46 msb_p_47 msb_driver_row
-xrow_p3 rowsup_p_3 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_48 msb_p_49 msb_p_50 msb_p_51 msb_p_52 msb_p_53 msb_p_54 msb_p_55 msb_p_56 msb_p_57 msb_p_58 msb_p_59 msb_p_60 msb_p_61 msb_p_62 msb_p_63 msb_driver_row
-xrow_p4 rowsup_p_4 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_64 msb_p_65 msb_p_66 msb_p_67 msb_p_68 msb_p_69 msb_p_70 msb_p_71 msb_p_72 msb_p_73 msb_p_74 msb_p_75 msb_p_76 msb_p_77 msb_p_78 msb_p_79 msb_driver_row
-xrow_p5 rowsup_p_5 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_80 msb_p_81 msb_p_82 msb_p_83 msb_p_84 msb_p_85 msb_p_86 msb_p_87 msb_p_88 msb_p_89 msb_p_90 msb_p_91 msb_p_92 msb_p_93 msb_p_94 msb_p_95 msb_driver_row
-xrow_p6 rowsup_p_6 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_96 msb_p_97 msb_p_98 msb_p_99 msb_p_100 msb_p_101 msb_p_102 msb_p_103 msb_p_104 msb_p_105 msb_p_106 msb_p_107 msb_p_108 msb_p_109 msb_p_110 msb_p_111 msb_driver_row
-xrow_p7 rowsup_p_7 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_112 msb_p_113 msb_p_114 msb_p_115 msb_p_116 msb_p_117 msb_p_118 msb_p_119 msb_p_120 msb_p_121 msb_p_122 msb_p_123 msb_p_124 msb_p_125 msb_p_126 msb_p_127 msb_driver_row
-xrow_p8 rowsup_p_8 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_128 msb_p_129 msb_p_130 msb_p_131 msb_p_132 msb_p_133 msb_p_134 msb_p_135 msb_p_136 msb_p_137 msb_p_138 msb_p_139 msb_p_140 msb_p_141 msb_p_142 msb_p_143 msb_driver_row
-xrow_p9 rowsup_p_9 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_144 msb_p_145 msb_p_146 msb_p_147 msb_p_148 msb_p_149 msb_p_150 msb_p_151 msb_p_152 msb_p_153 msb_p_154 msb_p_155 msb_p_156 msb_p_157 msb_p_158 msb_p_159 msb_driver_row
-xrow_p10 rowsup_p_10 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_160 msb_p_161 msb_p_162 msb_p_163 msb_p_164 msb_p_165 msb_p_166 msb_p_167 msb_p_168 msb_p_169 msb_p_170 msb_p_171 msb_p_172 msb_p_173 msb_p_174 msb_p_175 msb_driver_row
-xrow_p11 rowsup_p_11 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_176 msb_p_177 msb_p_178 msb_p_179 msb_p_180 msb_p_181 msb_p_182 msb_p_183 msb_p_184 msb_p_185 msb_p_186 msb_p_187 msb_p_188 msb_p_189 msb_p_190 msb_p_191 msb_driver_row
-xrow_p12 rowsup_p_12 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_192 msb_p_193 msb_p_194 msb_p_195 msb_p_196 msb_p_197 msb_p_198 msb_p_199 msb_p_200 msb_p_201 msb_p_202 msb_p_203 msb_p_204 msb_p_205 msb_p_206 msb_p_207 msb_driver_row
-xrow_p13 rowsup_p_13 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_208 msb_p_209 msb_p_210 msb_p_211 msb_p_212 msb_p_213 msb_p_214 msb_p_215 msb_p_216 msb_p_217 msb_p_218 msb_p_219 msb_p_220 msb_p_221 msb_p_222 msb_p_223 msb_driver_row
-xrow_p14 rowsup_p_14 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_224 msb_p_225 msb_p_226 msb_p_227 msb_p_228 msb_p_229 msb_p_230 msb_p_231 msb_p_232 msb_p_233 msb_p_234 msb_p_235 msb_p_236 msb_p_237 msb_p_238 msb_p_239 msb_driver_row
-xrow_p15 rowsup_p_15 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_240 msb_p_241 msb_p_242 msb_p_243 msb_p_244 msb_p_245 msb_p_246 msb_p_247 msb_p_248 msb_p_249 msb_p_250 msb_p_251 msb_p_252 msb_p_253 msb_p_254 msb_p_255 msb_driver_row
-xrow_n0 rowsup_n_0 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_0 msb_n_1 msb_n_2 msb_n_3 msb_n_4 msb_n_5 msb_n_6 msb_n_7 msb_n_8 msb_n_9 msb_n_10 msb_n_11 msb_n_12 msb_n_13 msb_n_14 msb_n_15 msb_driver_row
-xrow_n1 rowsup_n_1 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_16 msb_n_17 msb_n_18 msb_n_19 msb_n_20 msb_n_21 msb_n_22 msb_n_23 msb_n_24 msb_n_25 msb_n_26 msb_n_27 msb_n_28 msb_n_29 msb_n_30 msb_n_31 msb_driver_row
-xrow_n2 rowsup_n_2 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_32 msb_n_33 msb_n_34 msb_n_35 msb_n_36 msb_n_37 msb_n_38 msb_n_39 msb_n_40 msb_n_41 msb_n_42 msb_n_43 msb_n_44 msb_n_45 msb_n_46 msb_n_47 msb_driver_row
-xrow_n3 rowsup_n_3 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_48 msb_n_49 msb_n_50 msb_n_51 msb_n_52 msb_n_53 msb_n_54 msb_n_55 msb_n_56 msb_n_57 msb_n_58 msb_n_59 msb_n_60 msb_n_61 msb_n_62 msb_n_63 msb_driver_row
-xrow_n4 rowsup_n_4 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_64 msb_n_65 msb_n_66 msb_n_67 msb_n_68 msb_n_69 msb_n_70 msb_n_71 msb_n_72 msb_n_73 msb_n_74 msb_n_75 msb_n_76 msb_n_77 msb_n_78 msb_n_79 msb_driver_row
-xrow_n5 rowsup_n_5 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_80 msb_n_81 msb_n_82 msb_n_83 msb_n_84 msb_n_85 msb_n_86 msb_n_87 msb_n_88 msb_n_89 msb_n_90 msb_n_91 msb_n_92 msb_n_93 msb_n_94 msb_n_95 msb_driver_row
-xrow_n6 rowsup_n_6 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_96 msb_n_97 msb_n_98 msb_n_99 msb_n_100 msb_n_101 msb_n_102 msb_n_103 msb_n_104 msb_n_105 msb_n_106 msb_n_107 msb_n_108 msb_n_109 msb_n_110 msb_n_111 msb_driver_row
-xrow_n7 rowsup_n_7 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_112 msb_n_113 msb_n_114 msb_n_115 msb_n_116 msb_n_117 msb_n_118 msb_n_119 msb_n_120 msb_n_121 msb_n_122 msb_n_123 msb_n_124 msb_n_125 msb_n_126 msb_n_127 msb_driver_row
-xrow_n8 rowsup_n_8 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_128 msb_n_129 msb_n_130 msb_n_131 msb_n_132 msb_n_133 msb_n_134 msb_n_135 msb_n_136 msb_n_137 msb_n_138 msb_n_139 msb_n_140 msb_n_141 msb_n_142 msb_n_143 msb_driver_row
-xrow_n9 rowsup_n_9 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_144 msb_n_145 msb_n_146 msb_n_147 msb_n_148 msb_n_149 msb_n_150 msb_n_151 msb_n_152 msb_n_153 msb_n_154 msb_n_155 msb_n_156 msb_n_157 msb_n_158 msb_n_159 msb_driver_row
-xrow_n10 rowsup_n_10 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_160 msb_n_161 msb_n_162 msb_n_163 msb_n_164 msb_n_165 msb_n_166 msb_n_167 msb_n_168 msb_n_169 msb_n_170 msb_n_171 msb_n_172 msb_n_173 msb_n_174 msb_n_175 msb_driver_row
-xrow_n11 rowsup_n_11 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_176 msb_n_177 msb_n_178 msb_n_179 msb_n_180 msb_n_181 msb_n_182 msb_n_183 msb_n_184 msb_n_185 msb_n_186 msb_n_187 msb_n_188 msb_n_189 msb_n_190 msb_n_191 msb_driver_row
-xrow_n12 rowsup_n_12 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_192 msb_n_193 msb_n_194 msb_n_195 msb_n_196 msb_n_197 msb_n_198 msb_n_199 msb_n_200 msb_n_201 msb_n_202 msb_n_203 msb_n_204 msb_n_205 msb_n_206 msb_n_207 msb_driver_row
-xrow_n13 rowsup_n_13 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_208 msb_n_209 msb_n_210 msb_n_211 msb_n_212 msb_n_213 msb_n_214 msb_n_215 msb_n_216 msb_n_217 msb_n_218 msb_n_219 msb_n_220 msb_n_221 msb_n_222 msb_n_223 msb_driver_row
-xrow_n14 rowsup_n_14 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_224 msb_n_225 msb_n_226 msb_n_227 msb_n_228 msb_n_229 msb_n_230 msb_n_231 msb_n_232 msb_n_233 msb_n_234 msb_n_235 msb_n_236 msb_n_237 msb_n_238 msb_n_239 msb_driver_row
-xrow_n15 rowsup_n_15 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_240 msb_n_241 msb_n_242 msb_n_243 msb_n_244 msb_n_245 msb_n_246 msb_n_247 msb_n_248 msb_n_249 msb_n_250 msb_n_251 msb_n_252 msb_n_253 msb_n_254 msb_n_255 msb_driver_row
+xrow_p0 rowsup_p_0 rowdn_p_0 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_0 msb_p_1 msb_p_2 msb_p_3 msb_p_4 msb_p_5 msb_p_6 msb_p_7 msb_p_8 msb_p_9 msb_p_10 msb_p_11 msb_p_12 msb_p_13 msb_p_14 msb_p_15 msb_driver_row
+xrow_p1 rowsup_p_1 rowdn_p_1 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_16 msb_p_17 msb_p_18 msb_p_19 msb_p_20 msb_p_21 msb_p_22 msb_p_23 msb_p_24 msb_p_25 msb_p_26 msb_p_27 msb_p_28 msb_p_29 msb_p_30 msb_p_31 msb_driver_row
+xrow_p2 rowsup_p_2 rowdn_p_2 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_32 msb_p_33 msb_p_34 msb_p_35 msb_p_36 msb_p_37 msb_p_38 msb_p_39 msb_p_40 msb_p_41 msb_p_42 msb_p_43 msb_p_44 msb_p_45 msb_p_46 msb_p_47 msb_driver_row
+xrow_p3 rowsup_p_3 rowdn_p_3 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_48 msb_p_49 msb_p_50 msb_p_51 msb_p_52 msb_p_53 msb_p_54 msb_p_55 msb_p_56 msb_p_57 msb_p_58 msb_p_59 msb_p_60 msb_p_61 msb_p_62 msb_p_63 msb_driver_row
+xrow_p4 rowsup_p_4 rowdn_p_4 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_64 msb_p_65 msb_p_66 msb_p_67 msb_p_68 msb_p_69 msb_p_70 msb_p_71 msb_p_72 msb_p_73 msb_p_74 msb_p_75 msb_p_76 msb_p_77 msb_p_78 msb_p_79 msb_driver_row
+xrow_p5 rowsup_p_5 rowdn_p_5 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_80 msb_p_81 msb_p_82 msb_p_83 msb_p_84 msb_p_85 msb_p_86 msb_p_87 msb_p_88 msb_p_89 msb_p_90 msb_p_91 msb_p_92 msb_p_93 msb_p_94 msb_p_95 msb_driver_row
+xrow_p6 rowsup_p_6 rowdn_p_6 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_96 msb_p_97 msb_p_98 msb_p_99 msb_p_100 msb_p_101 msb_p_102 msb_p_103 msb_p_104 msb_p_105 msb_p_106 msb_p_107 msb_p_108 msb_p_109 msb_p_110 msb_p_111 msb_driver_row
+xrow_p7 rowsup_p_7 rowdn_p_7 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_112 msb_p_113 msb_p_114 msb_p_115 msb_p_116 msb_p_117 msb_p_118 msb_p_119 msb_p_120 msb_p_121 msb_p_122 msb_p_123 msb_p_124 msb_p_125 msb_p_126 msb_p_127 msb_driver_row
+xrow_p8 rowsup_p_8 rowdn_p_8 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_128 msb_p_129 msb_p_130 msb_p_131 msb_p_132 msb_p_133 msb_p_134 msb_p_135 msb_p_136 msb_p_137 msb_p_138 msb_p_139 msb_p_140 msb_p_141 msb_p_142 msb_p_143 msb_driver_row
+xrow_p9 rowsup_p_9 rowdn_p_9 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_144 msb_p_145 msb_p_146 msb_p_147 msb_p_148 msb_p_149 msb_p_150 msb_p_151 msb_p_152 msb_p_153 msb_p_154 msb_p_155 msb_p_156 msb_p_157 msb_p_158 msb_p_159 msb_driver_row
+xrow_p10 rowsup_p_10 rowdn_p_10 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_160 msb_p_161 msb_p_162 msb_p_163 msb_p_164 msb_p_165 msb_p_166 msb_p_167 msb_p_168 msb_p_169 msb_p_170 msb_p_171 msb_p_172 msb_p_173 msb_p_174 msb_p_175 msb_driver_row
+xrow_p11 rowsup_p_11 rowdn_p_11 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_176 msb_p_177 msb_p_178 msb_p_179 msb_p_180 msb_p_181 msb_p_182 msb_p_183 msb_p_184 msb_p_185 msb_p_186 msb_p_187 msb_p_188 msb_p_189 msb_p_190 msb_p_191 msb_driver_row
+xrow_p12 rowsup_p_12 rowdn_p_12 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_192 msb_p_193 msb_p_194 msb_p_195 msb_p_196 msb_p_197 msb_p_198 msb_p_199 msb_p_200 msb_p_201 msb_p_202 msb_p_203 msb_p_204 msb_p_205 msb_p_206 msb_p_207 msb_driver_row
+xrow_p13 rowsup_p_13 rowdn_p_13 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_208 msb_p_209 msb_p_210 msb_p_211 msb_p_212 msb_p_213 msb_p_214 msb_p_215 msb_p_216 msb_p_217 msb_p_218 msb_p_219 msb_p_220 msb_p_221 msb_p_222 msb_p_223 msb_driver_row
+xrow_p14 rowsup_p_14 rowdn_p_14 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_224 msb_p_225 msb_p_226 msb_p_227 msb_p_228 msb_p_229 msb_p_230 msb_p_231 msb_p_232 msb_p_233 msb_p_234 msb_p_235 msb_p_236 msb_p_237 msb_p_238 msb_p_239 msb_driver_row
+xrow_p15 rowsup_p_15 rowdn_p_15 colb_p_0 colb_p_1 colb_p_2 colb_p_3 colb_p_4 colb_p_5 colb_p_6 colb_p_7 colb_p_8 colb_p_9 colb_p_10 colb_p_11 colb_p_12 colb_p_13 colb_p_14 colb_p_15 vdd vss msb_p_240 msb_p_241 msb_p_242 msb_p_243 msb_p_244 msb_p_245 msb_p_246 msb_p_247 msb_p_248 msb_p_249 msb_p_250 msb_p_251 msb_p_252 msb_p_253 msb_p_254 msb_p_255 msb_driver_row
+xrow_n0 rowsup_n_0 rowdn_n_0 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_0 msb_n_1 msb_n_2 msb_n_3 msb_n_4 msb_n_5 msb_n_6 msb_n_7 msb_n_8 msb_n_9 msb_n_10 msb_n_11 msb_n_12 msb_n_13 msb_n_14 msb_n_15 msb_driver_row
+xrow_n1 rowsup_n_1 rowdn_n_1 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_16 msb_n_17 msb_n_18 msb_n_19 msb_n_20 msb_n_21 msb_n_22 msb_n_23 msb_n_24 msb_n_25 msb_n_26 msb_n_27 msb_n_28 msb_n_29 msb_n_30 msb_n_31 msb_driver_row
+xrow_n2 rowsup_n_2 rowdn_n_2 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_32 msb_n_33 msb_n_34 msb_n_35 msb_n_36 msb_n_37 msb_n_38 msb_n_39 msb_n_40 msb_n_41 msb_n_42 msb_n_43 msb_n_44 msb_n_45 msb_n_46 msb_n_47 msb_driver_row
+xrow_n3 rowsup_n_3 rowdn_n_3 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_48 msb_n_49 msb_n_50 msb_n_51 msb_n_52 msb_n_53 msb_n_54 msb_n_55 msb_n_56 msb_n_57 msb_n_58 msb_n_59 msb_n_60 msb_n_61 msb_n_62 msb_n_63 msb_driver_row
+xrow_n4 rowsup_n_4 rowdn_n_4 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_64 msb_n_65 msb_n_66 msb_n_67 msb_n_68 msb_n_69 msb_n_70 msb_n_71 msb_n_72 msb_n_73 msb_n_74 msb_n_75 msb_n_76 msb_n_77 msb_n_78 msb_n_79 msb_driver_row
+xrow_n5 rowsup_n_5 rowdn_n_5 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_80 msb_n_81 msb_n_82 msb_n_83 msb_n_84 msb_n_85 msb_n_86 msb_n_87 msb_n_88 msb_n_89 msb_n_90 msb_n_91 msb_n_92 msb_n_93 msb_n_94 msb_n_95 msb_driver_row
+xrow_n6 rowsup_n_6 rowdn_n_6 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_96 msb_n_97 msb_n_98 msb_n_99 msb_n_100 msb_n_101 msb_n_102 msb_n_103 msb_n_104 msb_n_105 msb_n_106 msb_n_107 msb_n_108 msb_n_109 msb_n_110 msb_n_111 msb_driver_row
+xrow_n7 rowsup_n_7 rowdn_n_7 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_112 msb_n_113 msb_n_114 msb_n_115 msb_n_116 msb_n_117 msb_n_118 msb_n_119 msb_n_120 msb_n_121 msb_n_122 msb_n_123 msb_n_124 msb_n_125 msb_n_126 msb_n_127 msb_driver_row
+xrow_n8 rowsup_n_8 rowdn_n_8 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_128 msb_n_129 msb_n_130 msb_n_131 msb_n_132 msb_n_133 msb_n_134 msb_n_135 msb_n_136 msb_n_137 msb_n_138 msb_n_139 msb_n_140 msb_n_141 msb_n_142 msb_n_143 msb_driver_row
+xrow_n9 rowsup_n_9 rowdn_n_9 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_144 msb_n_145 msb_n_146 msb_n_147 msb_n_148 msb_n_149 msb_n_150 msb_n_151 msb_n_152 msb_n_153 msb_n_154 msb_n_155 msb_n_156 msb_n_157 msb_n_158 msb_n_159 msb_driver_row
+xrow_n10 rowsup_n_10 rowdn_n_10 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_160 msb_n_161 msb_n_162 msb_n_163 msb_n_164 msb_n_165 msb_n_166 msb_n_167 msb_n_168 msb_n_169 msb_n_170 msb_n_171 msb_n_172 msb_n_173 msb_n_174 msb_n_175 msb_driver_row
+xrow_n11 rowsup_n_11 rowdn_n_11 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_176 msb_n_177 msb_n_178 msb_n_179 msb_n_180 msb_n_181 msb_n_182 msb_n_183 msb_n_184 msb_n_185 msb_n_186 msb_n_187 msb_n_188 msb_n_189 msb_n_190 msb_n_191 msb_driver_row
+xrow_n12 rowsup_n_12 rowdn_n_12 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_192 msb_n_193 msb_n_194 msb_n_195 msb_n_196 msb_n_197 msb_n_198 msb_n_199 msb_n_200 msb_n_201 msb_n_202 msb_n_203 msb_n_204 msb_n_205 msb_n_206 msb_n_207 msb_driver_row
+xrow_n13 rowsup_n_13 rowdn_n_13 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_208 msb_n_209 msb_n_210 msb_n_211 msb_n_212 msb_n_213 msb_n_214 msb_n_215 msb_n_216 msb_n_217 msb_n_218 msb_n_219 msb_n_220 msb_n_221 msb_n_222 msb_n_223 msb_driver_row
+xrow_n14 rowsup_n_14 rowdn_n_14 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_224 msb_n_225 msb_n_226 msb_n_227 msb_n_228 msb_n_229 msb_n_230 msb_n_231 msb_n_232 msb_n_233 msb_n_234 msb_n_235 msb_n_236 msb_n_237 msb_n_238 msb_n_239 msb_driver_row
+xrow_n15 rowsup_n_15 rowdn_n_15 colb_n_0 colb_n_1 colb_n_2 colb_n_3 colb_n_4 colb_n_5 colb_n_6 colb_n_7 colb_n_8 colb_n_9 colb_n_10 colb_n_11 colb_n_12 colb_n_13 colb_n_14 colb_n_15 vdd vss msb_n_240 msb_n_241 msb_n_242 msb_n_243 msb_n_244 msb_n_245 msb_n_246 msb_n_247 msb_n_248 msb_n_249 msb_n_250 msb_n_251 msb_n_252 msb_n_253 msb_n_254 msb_n_255 msb_driver_row
 
 * MSB line wiring
 cwire_dnb_p dnb_p vss 30f

@@ -6,6 +6,7 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} 40 -600 0 0 {name=p1 lab=rowsup}
+C {devices/ipin.sym} 40 -580 0 0 {name=p6 lab=rowdn}
 C {devices/ipin.sym} 40 -560 0 0 {name=p2 lab=colb}
 C {devices/iopin.sym} 40 -520 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 40 -480 0 0 {name=p4 lab=vss}
@@ -55,11 +56,37 @@ N 320 -350 320 -330 {lab=vss}
 C {devices/lab_pin.sym} 320 -330 3 0 {name=l12 lab=vss}
 N 320 -380 340 -380 {lab=vss}
 C {devices/lab_pin.sym} 340 -380 0 1 {name=l13 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -380 0 0 {name=M3
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 520 -410 520 -430 {lab=out}
+C {devices/lab_pin.sym} 520 -430 1 0 {name=l14 lab=out}
+N 480 -380 460 -380 {lab=rowdn}
+C {devices/lab_pin.sym} 460 -380 0 0 {name=l15 lab=rowdn}
+N 520 -350 520 -330 {lab=vss}
+C {devices/lab_pin.sym} 520 -330 3 0 {name=l16 lab=vss}
+N 520 -380 540 -380 {lab=vss}
+C {devices/lab_pin.sym} 540 -380 0 1 {name=l17 lab=vss}
+T {M3 L=1: holds the unit low while its row is
+deselected. Without it a unit in the selected
+column floats, and M2's channel charge kicks
+its bottom plate below ground as colb falls} 600 -300 0 0 0.25 0.25 {}
 T {L=0.5 hvt, body on vdd: off by vdd - vref
 or more, and one unit (4 fF) needs no speed} 420 -540 0 0 0.25 0.25 {}
 T {L=1: holds vref across it in power-down,
-512 of them within the leakage budget} 420 -400 0 0 0.25 0.25 {}
+512 of them within the leakage budget} 420 -470 0 0 0.25 0.25 {}
 T {The row supply is vref only while the row
 is selected or the side is not switched
 down, so this inverter decodes row and
-column with two devices} 420 -660 0 0 0.25 0.25 {}
+column, and M3 grounds deselected rows} 420 -660 0 0 0.25 0.25 {}

@@ -44,7 +44,7 @@ make convert            # eight DC levels through the whole circuit (CORNER=tt|s
 make check              # the tests
 ```
 
-`make wake CORNER=ss TEMP=-40`, `make signature SEED=7`, `make power`, `make powerdown` and `make cof` run the other benches. `make offset-cm` runs the comparator's offset against common mode over 20 seeds at each corner and rewrites the comparator offset note. `make model` and `make datasheet` are not built yet and say so.
+`make wake CORNER=ss TEMP=-40`, `make signature SEED=7`, `make power`, `make powerdown` and `make cof` run the other benches. `make signature` runs two mismatch draws starting from the seed given, because `signoff sim` takes either no samples or two and more. `make offset-cm` runs the comparator's offset against common mode over 20 seeds at each corner and rewrites the comparator offset note. `make model` and `make datasheet` are not built yet and say so.
 
 The benches are judged by `signoff`, which the project needs installed. `signoff run signoff/teak_tally.toml` runs every row of the specification at every corner, and only a last line of SIGNOFF PASS means signed off. CI (`.ci/run`) builds everything, runs the tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
