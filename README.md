@@ -9,7 +9,7 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
                           |  cdac_core (512 + 512 units,|        | sample, cmp_clk, dn_p/dn_n[9:0], row/col[15:0],     |
  vinn -[bootstrap_switch]-+- top_n ---+ C_OF banks)  comparator->| cofdn_p/cofdn_n[7:0], tp_rst, br_rst, dout, valid   |
                                                        (StrongARM) +----------------------------------------------------+
-  unit_driver x 512 (row supply and column decode), bit_driver x 50          isolation clamps (and2 on vdd)
+  unit_driver x 512 (row supply and column decode), bit_driver x 66          isolation clamps (and2 on vdd)
   reset_switch on top plates and C_OF bridge nodes                            wake_gate: header vdd->vddl, vddl detector,
   vref decoupling 18 pF                                                        reset, clock gate, iso_n, ready
 ```
@@ -18,24 +18,26 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
 
 Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints.
 
-Figures below come from schematics with estimated wire loads, simulated by `signoff sim signoff/teak_tally.toml BENCH --corner CORNER` on 2026-12-22 (the run named in each line). Every corner of every row is run by CI, whose figures are in its log.
+Figures come from schematics with estimated wire loads. Unless a line says otherwise they are from the CI run of 2026-12-22 (`bash .ci/run` on a clean clone, `signoff run signoff/teak_tally.toml`), which ran every row at every corner it names. Its verdict was SIGNOFF FAIL because the power and signature_flips rows were not yet in `signoff/pending`; they stand there now with these figures.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Corners |
 |---|---|---|---|
-| convert_typical, fit error of eight levels | 2 LSB max | 0.00 LSB (codes 74 to 949 in equal steps of 125) | convert, typical |
-| convert_gain | 10 % max | 2.54 % | convert, typical |
-| Cp/Cs from the MSB step | 7 % of the low-corner array (budget) | 2.85 % | convert, typical |
-| wake_delay | 1000 ns max | 419 ns | wake, typical |
-| wake_error | 2 LSB max | 0 LSB (712, 712, 712, 712) | wake, typical |
-| power at 1 MS/s | 50 uW max | 48.7 uW (vdd 44.6, vref 4.1) | power, typical, synthesized logic on transistors |
-| powerdown_current | 2 uA max | POWERDOWN_FIGURE | powerdown, fast_hot |
-| signature_order, signature_flips | 0 max, 4 min | SIGNATURE_FIGURE | signature, typical, two seeds |
-| cof_step | 1 max | 0.27, 0.36, 0.22 (step 76 uV, noise 282, 212, 354 uV) | cof_noise, typical, slow_cold, fast_hot |
-| cof_range | -1 to 1 at 3 sigma | -2.51 to 1.89 (typical), -3.05 to 2.24 (slow_cold), -2.11 to 1.68 (fast_hot), not met | comparator offset run of ten seeds a corner, plain ngspice |
-| logic_bench, logic_reset | 0 max | 0 failures over 10,869 results, 0 unknown outputs | rtl_bench, rtl_reset |
-| comparator offset change, 0.75 V to 0 V | 1 mV sigma at fast_hot (budget) | 2.35 mV, over budget | `make offset-cm`, 20 seeds a corner |
+| convert_typical, largest deviation from the fitted line | 2 LSB max | 0.00 LSB (codes 74 to 949 in equal steps of 125) | typical |
+| convert_corners | 2 LSB max | 0.00, 0.42, 0.81 LSB | typical, slow_cold, fast_hot |
+| convert_gain | 10 % max | 2.54, 2.40, 2.85 % | typical, slow_cold, fast_hot |
+| Cp/Cs from the MSB step (printed by convert) | 7 % budget | 2.85, 2.54, 3.29 % | typical, slow_cold, fast_hot |
+| wake_delay | 1000 ns max | 419.0, 419.2, 418.9 ns | typical, slow_cold, fast_hot |
+| wake_error | 2 LSB max | 0, 0, 0 LSB | typical, slow_cold, fast_hot |
+| power at 1 MS/s, synthesized logic on transistors | 50 uW max | 51.3 uW (vdd 46.9, vref 4.4), not met | typical |
+| powerdown_current | 2 uA max | 0.16 uA | fast_hot |
+| signature_order | 0 max | 0, 0, 0 | typical, three seeds |
+| signature_flips, pairs that flip in both windows | 4 min | 4, 4, 2, not met | typical, three seeds |
+| cof_step | 1 max | 0.27, 0.36, 0.22 (step 76 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
+| cof_range, mean +- 3 sigma | -1 to 1 | -1.91 to 2.55 over the corners, not met | 20 seeds at each corner |
+| logic_bench, logic_reset | 0 max | 0 failures over 10,869 results, 0 unknown outputs | none (Icarus) |
+| comparator offset change, 0.75 V to 0 V | 1 mV sigma budget | 2.35 mV at fast_hot, over budget | `make offset-cm`, 20 seeds a corner |
 
-The model rows (SNDR, DNL, missing codes, separation, model match) and the flow rows are not built yet. One whole-circuit eight-level run (convert, typical) took 15.6 minutes on one core, with four other runs sharing the machine. CI took WALL_CI on 8 cores.
+The model rows (SNDR, DNL, missing codes, separation, model match) and the flow rows are not built yet. One whole-circuit eight-level run (convert, typical) took 15.6 minutes on one core with four other runs sharing the machine (`signoff sim`). The CI run took 62 minutes (3,727 s) on 8 cores, of which the three signature runs took about 50 minutes each.
 
 ## Commands
 

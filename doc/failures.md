@@ -6,6 +6,7 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 
 - **Whole-circuit runs were too slow to sign off.** The first unit driver was an AOI21 on vdd ahead of an inverter from vref, eight devices for each of 512 units. With the kit's binned models every device carries its own model cards, so ngspice took 76 s to expand 256 such drivers and about twice that per microsecond of transient, which put an eight-level run near an hour. We now build each unit driver as a single inverter whose PMOS source is a row supply, decoded once for each row and side (`rowsup` is vref while the row is selected or the side is not switched down), and whose gate is a column line decoded the same way. That is two devices a unit and 1,400 fewer than before for the arrays. A unit in a selected column but an unselected row then had both devices off and floated.
 - **Authenticate pairs flipped up to two C_OF codes apart.** In the first signature runs (R = 1, two seeds at typical) only one or two of the four pairs flipped in both windows, and their flip points spread by more than 150 uV where capacitor mismatch allows about 16 uV. The two-device unit driver left the 15 other units of the selected column floating, and the channel charge of their NMOS kicked each bottom plate below ground as the column line fell. Fifteen such plates move a top plate by millivolts, with a column-dependent mismatch between the sides. A third device (M3, gated by the row's own deselect line) now holds every unit of a deselected row at 0 V, so no bottom plate floats in either mode. The signature bench also runs at reltol 1e-4, because its decisions rest on inputs of tens of microvolts.
+- **Power rose to 51.3 uW with the third device.** M2 and M3 are L=1 for leakage, so each carries about 3.5 fF of gate on the column and row lines, and one side's 512 such gates toggle every conversion, about 4 uW at 1 MS/s (48.7 uW before M3, 51.3 uW after, power bench at typical). Shorter M2 and M3 (L=0.35) are the next attempt, with the power-down leakage of 512 drivers rechecked at fast_hot. The row stands in `signoff/pending` until then.
 - **Expansion time grew faster than the device count.** Even at two devices a unit the kit's subcircuit models made ngspice's expansion grow faster than the square of the device count, 72 s for 2,048 devices against 12 s for 1,024 and over 13 minutes unfinished for the synthesized logic alone. `set ngbehavior=hs` in the simulator's start-up brings 2,048 devices down to 4 s, so every signoff run now sets it.
 
 ## Bit driver
