@@ -48,13 +48,13 @@ Findings of the first review
    * - 7
      - With R of 256 or more the signature bench needs 2.9 ms of whole-circuit transient a seed.
      - serious
-     - R = 1 setting, pair-major order, and a bench that stops after four pairs (about 11 us).
-     - Rows signature_order and signature_flips, three seeds at typical.
+     - R = 1 setting, pair-major order, and a bench that stops after four pairs.
+     - Rows signature_order and signature_flips, three seeds at typical. The bench simulates 12.2 us and takes about 50 minutes a seed at reltol 1e-4, so it is the longest run in CI.
    * - 8
      - 14 whole-circuit runs, a transistor-level logic bench and about 240 other runs come to about 375 CPU-minutes.
      - serious
      - Short signature bench, the circuit fault aimed at a short block bench, one whole-circuit run timed before benches were added.
-     - Wall times of one whole-circuit run and of CI recorded in the README.
+     - Wall times of one whole-circuit run (15.6 minutes) and of CI (62 minutes on 8 cores) recorded in the README.
    * - 9
      - C_OF raises only its own input, so for most seeds one input's decisions never change and its window wraps below code 0.
      - moderate
