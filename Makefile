@@ -13,11 +13,21 @@ SEED ?= 1
 corner_name = $(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_hot,typical))
 at_temp = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all build netlist logic rtl-bench rtl-reset check wake convert signature power powerdown cof offset-cm model datasheet signoff clean
+PYTHON_PACKAGES := numpy scipy matplotlib pytest
+
+.PHONY: all setup build netlist logic rtl-bench rtl-reset check wake convert signature power powerdown cof offset-cm model datasheet signoff clean
 
 all: build
 
-build: netlist logic
+# SET-UP
+setup: build/setup.done
+
+build/setup.done:
+	@mkdir -p build $(HOME)/.xschem
+	python3 -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
+	@touch $@
+
+build: setup netlist logic
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -51,7 +61,7 @@ rtl-reset:
 	sh scripts/rtl_test.sh tally_fsm_reset_tb build/logic/rtl_reset
 
 # TESTS
-check:
+check: setup
 	python3 -m pytest -q
 
 # CUSTOMER TARGETS
@@ -73,7 +83,7 @@ powerdown: build
 cof: build
 	signoff sim $(CONFIG) cof_noise cof_offset --corner $(corner_name)
 
-offset-cm: netlist
+offset-cm: setup netlist
 	python3 scripts/offset_cm.py
 
 model:

@@ -1,0 +1,66 @@
+# Block benches at the crossings
+
+CI signs off at three corners (typical, slow_cold and fast_hot), each with process, supply, temperature and passives moving together. The ranges also allow crossings, so each block's shortest bench was run once, outside CI, at four more combinations. The corners are set in `benches/crossings.toml`, and a block is rerun with
+
+```
+signoff sim benches/crossings.toml BENCH --corner slow_cold,fast_hot_low_supply,fast_slow_passives,slow_fast_passives
+```
+
+| Corner | Process | vdd | Temperature | R and C |
+|---|---|---|---|---|
+| slow_cold | ss | 1.7 V | -40 C | high |
+| fast_hot_low_supply | ff | 1.7 V | 85 C | low |
+| fast_slow_passives | ff | 1.95 V | 85 C | high |
+| slow_fast_passives | ss | 1.7 V | -40 C | low |
+
+vref is 1.5 V throughout. Every figure below is from the schematic with estimated wire loads.
+
+## Bit driver
+
+`block_bit_driver` switches a 128-unit load from vref to 0 and back, and holds each state to measure leakage (run of 2026-12-23).
+
+| Corner | Fall (ns) | Rise (ns) | Leakage high (nA) | Leakage low (nA) |
+|---|---|---|---|---|
+| slow_cold | 3.1 | 7.6 | 0.000001 | 0.0003 |
+| fast_hot_low_supply | 2.0 | 6.1 | 0.054 | 0.002 |
+| fast_slow_passives | 2.9 | 10.1 | 0.054 | 0.003 |
+| slow_fast_passives | 1.9 | 4.6 | 0.000002 | 0.0003 |
+
+The slowest rise, 10.1 ns with fast transistors and high-capacitance units, still settles well inside the 62.5 ns cycle.
+
+## Reset switch
+
+`block_reset_switch` resets 1.36 pF from 0.75 V, then holds a floating plate at 0.75 V and 1.5 V for 1 us (run of 2026-12-23).
+
+| Corner | Reset (ns) | Injection (uV) | Leakage at 1.5 V (pA) | Drift at 1.5 V over 1 us (uV) |
+|---|---|---|---|---|
+| slow_cold | 21.7 | -503 | 0.002 | 0 |
+| fast_hot_low_supply | 18.2 | -697 | 23.1 | 20 |
+| fast_slow_passives | 20.7 | -652 | 23.1 | 15 |
+| slow_fast_passives | 17.1 | -639 | 0.002 | 0 |
+
+The hot corners leak 23 pA, which moves a floating top plate by 15 to 20 uV a microsecond at 1.5 V. A top plate floats near 0 V in authenticate mode, where the switch leaks far less. The authentication model, not built yet, must carry this leakage at each condition.
+
+## Wake gate
+
+`block_wake_gate` releases power-down with vddl at 0 V, runs the clock, puts the block through a 150 ns sleep, and sleeps again (run of 2026-12-23).
+
+| Corner | vddl good (ns) | rst_n (ns) | vddl at rst_n (of vdd) | First logic clock (ns) | Short sleep, rst_n (ns) | Asleep (nA) |
+|---|---|---|---|---|---|---|
+| slow_cold | 53.6 | 60.2 | 0.94 | 125.4 | 20.4 | 1.25 |
+| fast_hot_low_supply | 57.0 | 92.9 | 0.99 | 187.8 | 39.4 | 1.01 |
+| fast_slow_passives | 57.8 | 99.0 | 0.99 | 187.7 | 44.1 | 1.40 |
+| slow_fast_passives | 42.7 | 48.3 | 0.94 | 125.4 | 20.4 | 1.24 |
+
+Every crossing releases the reset only with vddl at 0.94 of vdd or more, and the first clock pulse is a whole 31.2 ns wide. The hot crossings lose one clock cycle in the detector, which the wake delay (419 ns at the CI corners against 1000 ns) absorbs.
+
+## Wake detector
+
+`block_wake_detector` ramps vddl up and down (run of 2026-12-23).
+
+| Corner | Rises at (of vdd) | Falls at (of vdd) |
+|---|---|---|
+| slow_cold | 0.915 | 0.427 |
+| fast_hot_low_supply | 0.940 | 0.588 |
+| fast_slow_passives | 0.952 | 0.601 |
+| slow_fast_passives | 0.915 | 0.427 |
