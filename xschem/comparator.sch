@@ -109,8 +109,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 170 -30 0 0 {name=l21 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 130 -60 0 0 {name=l22 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 170 -30 0 0 {name=l21 sig_type=std_logic lab=latp}
+C {lab_pin.sym} 130 -60 0 0 {name=l22 sig_type=std_logic lab=latn}
 C {lab_pin.sym} 170 -90 0 0 {name=l23 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 170 -60 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {lvt W=16 L=1: starts regeneration while the pair is still saturated, area for the same reason as the NMOS} 210 -40 0 0 0.20 0.20 {}
@@ -126,8 +126,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 420 -30 0 0 {name=l25 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 380 -60 0 0 {name=l26 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 420 -30 0 0 {name=l25 sig_type=std_logic lab=latn}
+C {lab_pin.sym} 380 -60 0 0 {name=l26 sig_type=std_logic lab=latp}
 C {lab_pin.sym} 420 -90 0 0 {name=l27 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 420 -60 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 150 80 0 0 {name=MLNP
@@ -142,8 +142,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 170 50 0 0 {name=l29 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 130 80 0 0 {name=l30 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 170 50 0 0 {name=l29 sig_type=std_logic lab=latp}
+C {lab_pin.sym} 130 80 0 0 {name=l30 sig_type=std_logic lab=latn}
 C {lab_pin.sym} 170 110 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 170 80 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {W=8 L=1: latch mismatch reaches the input through a first-phase gain below 1 near 0 V} 210 100 0 0 0.20 0.20 {}
@@ -159,8 +159,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 50 0 0 {name=l33 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 380 80 0 0 {name=l34 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 420 50 0 0 {name=l33 sig_type=std_logic lab=latn}
+C {lab_pin.sym} 380 80 0 0 {name=l34 sig_type=std_logic lab=latp}
 C {lab_pin.sym} 420 110 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 80 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {RESET} 650 -360 0 0 0.25 0.25 {}
@@ -209,7 +209,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 670 -90 0 0 {name=l45 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 670 -90 0 0 {name=l45 sig_type=std_logic lab=latp}
 C {lab_pin.sym} 630 -60 0 0 {name=l46 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 670 -30 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 670 -60 0 0 {name=l48 sig_type=std_logic lab=vss}
@@ -225,7 +225,138 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 870 -90 0 0 {name=l49 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 870 -90 0 0 {name=l49 sig_type=std_logic lab=latn}
 C {lab_pin.sym} 830 -60 0 0 {name=l50 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 870 -30 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 870 -60 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {OUTPUT BUFFERS} 1100 -360 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MBP1P
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -270 0 0 {name=l100 sig_type=std_logic lab=midp}
+C {lab_pin.sym} 1080 -300 0 0 {name=l101 sig_type=std_logic lab=latp}
+C {lab_pin.sym} 1120 -330 0 0 {name=l102 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -300 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -180 0 0 {name=MBN1P
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -210 0 0 {name=l104 sig_type=std_logic lab=midp}
+C {lab_pin.sym} 1080 -180 0 0 {name=l105 sig_type=std_logic lab=latp}
+C {lab_pin.sym} 1120 -150 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 -180 0 0 {name=l107 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -40 0 0 {name=MBP2P
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 -10 0 0 {name=l108 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1080 -40 0 0 {name=l109 sig_type=std_logic lab=midp}
+C {lab_pin.sym} 1120 -70 0 0 {name=l110 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 -40 0 0 {name=l111 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 80 0 0 {name=MBN2P
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 50 0 0 {name=l112 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1080 80 0 0 {name=l113 sig_type=std_logic lab=midp}
+C {lab_pin.sym} 1120 110 0 0 {name=l114 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 80 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -300 0 0 {name=MBP1N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 -270 0 0 {name=l116 sig_type=std_logic lab=midn}
+C {lab_pin.sym} 1430 -300 0 0 {name=l117 sig_type=std_logic lab=latn}
+C {lab_pin.sym} 1470 -330 0 0 {name=l118 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1470 -300 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 -180 0 0 {name=MBN1N
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 -210 0 0 {name=l120 sig_type=std_logic lab=midn}
+C {lab_pin.sym} 1430 -180 0 0 {name=l121 sig_type=std_logic lab=latn}
+C {lab_pin.sym} 1470 -150 0 0 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1470 -180 0 0 {name=l123 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -40 0 0 {name=MBP2N
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 -10 0 0 {name=l124 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1430 -40 0 0 {name=l125 sig_type=std_logic lab=midn}
+C {lab_pin.sym} 1470 -70 0 0 {name=l126 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1470 -40 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 80 0 0 {name=MBN2N
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1470 50 0 0 {name=l128 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1430 80 0 0 {name=l129 sig_type=std_logic lab=midn}
+C {lab_pin.sym} 1470 110 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1470 80 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {first stage 1/0.42 on each latch node: trips above the common-mode rise of both nodes and loads each with the same 2 fF} 1100 260 0 0 0.20 0.20 {}
+T {second stage 2/1: drives the logic input and its wire in well under 1 ns} 1100 290 0 0 0.20 0.20 {}
