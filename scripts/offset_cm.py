@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import math
 import os
 import re
 import statistics
@@ -18,11 +19,18 @@ CORNERS = {
     "slow_cold": ("ss", 1.7, -40),
     "fast_hot": ("ff", 1.95, 85),
 }
-COMMON_MODES = (0.75, 0.5, 0.25, 0.0)
+COMMON_MODES = (0.75, 0.5, 0.25, 0.15, 0.1, 0.075, 0.05, 0.025, 0.0)
 PERIOD = 62.5e-9
 SEARCH_RANGE = 0.1   # differential search window, +-V
 STEPS = 14           # binary search steps, 12 uV resolution
-CHANGE_BUDGET_MV = 1.0
+
+# ARRAY
+SAMPLED_COMMON_MODE = 0.75
+VREF = 1.5
+ARRAY_STEPS = (256, 128, 64, 32, 16, 8, 8, 4, 2, 1, 1)
+PARASITIC_RATIO = 0.05   # top-plate Cp over Cs
+REDUNDANT_DECISIONS = 6  # decisions made before the second 8 step is switched
+REDUNDANCY_LSB = 9
 
 
 def deck(corner, seed):
@@ -115,64 +123,145 @@ def simulate(corner, seed, work):
     return parse_offsets(result.stdout)
 
 
+def decision_common_modes(steps=ARRAY_STEPS, parasitic=PARASITIC_RATIO, start=SAMPLED_COMMON_MODE, vref=VREF):
+    """Top-plate common mode at each decision. Every step falls on one side only, so the
+    common mode drops by half its share of the array whichever side it lands on."""
+    total = sum(steps) * (1 + parasitic)
+    levels = [start]
+    switched = 0
+    for step in steps:
+        switched += step
+        levels.append(start - vref / 2 * switched / total)
+    return levels
+
+
+def lsb_mv(parasitic=PARASITIC_RATIO, vref=VREF):
+    return 1e3 * vref / 512 / (1 + parasitic)
+
+
+def check_table(offsets, common_modes=COMMON_MODES):
+    if not offsets:
+        raise ValueError("the offset table is empty")
+    for corner, seeds in offsets.items():
+        if not seeds:
+            raise ValueError(f"no seeds at {corner}")
+        for seed, values in seeds.items():
+            if len(values) != len(common_modes):
+                raise ValueError(f"{corner} seed {seed}: {len(values)} offsets for {len(common_modes)} common modes")
+            for value in values:
+                if not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ValueError(f"{corner} seed {seed}: offset {value!r} is not a number")
+
+
+def offset_at(values, level, common_modes=COMMON_MODES):
+    """Linear interpolation between the measured common modes."""
+    points = sorted(zip(common_modes, values))
+    if not points[0][0] <= level <= points[-1][0]:
+        raise ValueError(f"common mode {level:.4f} V is outside the measured {points[0][0]} to {points[-1][0]} V")
+    for (low, low_value), (high, high_value) in zip(points, points[1:]):
+        if low <= level <= high:
+            return low_value + (high_value - low_value) * (level - low) / (high - low)
+    raise ValueError(f"no interval holds {level} V")
+
+
+def worst_change(seeds, levels, early=REDUNDANT_DECISIONS, common_modes=COMMON_MODES):
+    """Largest offset change over the seeds between any of the first early decisions and
+    the last one, in mV, with the seed and decision (counted from 1) where it occurs."""
+    worst = (-1.0, None, None)
+    for seed, values in seeds.items():
+        last = offset_at(values, levels[-1], common_modes)
+        for decision in range(early):
+            change = abs(offset_at(values, levels[decision], common_modes) - last)
+            if change > worst[0]:
+                worst = (change, seed, decision + 1)
+    return worst
+
+
+def redundancy_rows(offsets, levels, parasitic=PARASITIC_RATIO, vref=VREF, common_modes=COMMON_MODES):
+    check_table(offsets, common_modes)
+    rows = []
+    for corner, seeds in offsets.items():
+        change, seed, decision = worst_change(seeds, levels, common_modes=common_modes)
+        change_lsb = change / lsb_mv(parasitic, vref)
+        rows.append((corner, change, change_lsb, seed, decision, REDUNDANCY_LSB >= 2 * change_lsb))
+    return rows
+
+
 def summary(offsets):
     rows = []
     for corner, seeds in offsets.items():
         columns = list(zip(*seeds.values()))
         sigmas = [statistics.stdev(column) for column in columns]
-        changes = [values[0] - values[-1] for values in seeds.values()]
-        rows.append((corner, sigmas, statistics.mean(columns[-1]), statistics.stdev(changes), len(seeds)))
+        lowest = COMMON_MODES.index(min(COMMON_MODES))
+        rows.append((corner, len(seeds), sigmas, statistics.mean(columns[lowest])))
     return rows
 
 
-def write_doc(rows, offsets, command):
-    head = "| corner | seeds | " + " | ".join(f"sigma at {cm:.2f} V (mV)" for cm in COMMON_MODES)
-    head += " | mean at 0 V (mV) | sigma of change 0.75 V to 0 V (mV) |"
-    table = [head, "|" + "---|" * (len(COMMON_MODES) + 4)]
-    for corner, sigmas, mean_zero, change, count in rows:
-        cells = " | ".join(f"{sigma:.2f}" for sigma in sigmas)
-        table.append(f"| {corner} | {count} | {cells} | {mean_zero:.2f} | {change:.2f} |")
+def revision():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "xschem", "scripts"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RuntimeError(f"cannot read the git revision: {error}") from error
+    return commit + (" with uncommitted changes" if dirty else "")
 
-    seeds_table = ["| corner | seed | " + " | ".join(f"{cm:.2f} V" for cm in COMMON_MODES) + " |",
+
+def write_doc(rows, checks, levels, offsets, command, run):
+    sigma_table = ["| corner | seeds | " + " | ".join(f"{1e3 * cm:.0f} mV" for cm in COMMON_MODES) + " | mean at 0 V |",
+                   "|" + "---|" * (len(COMMON_MODES) + 3)]
+    for corner, count, sigmas, mean_zero in rows:
+        sigma_table.append(f"| {corner} | {count} | " + " | ".join(f"{sigma:.2f}" for sigma in sigmas) + f" | {mean_zero:.2f} |")
+
+    check_table = ["| corner | worst change (mV) | worst change (LSB) | seed | decision | redundancy at least twice the change |",
+                   "|---|---|---|---|---|---|"]
+    for corner, change, change_lsb, seed, decision, met in checks:
+        check_table.append(f"| {corner} | {change:.2f} | {change_lsb:.2f} | {seed} | {decision} | {'yes' if met else 'no'} |")
+
+    switched = [0]
+    for step in ARRAY_STEPS:
+        switched.append(switched[-1] + step)
+    level_table = ["| decision | units switched before it | common mode (mV) |", "|---|---|---|"]
+    for decision, (units, level) in enumerate(zip(switched, levels), start=1):
+        level_table.append(f"| {decision} | {units} | {1e3 * level:.1f} |")
+
+    seeds_table = ["| corner | seed | " + " | ".join(f"{1e3 * cm:.0f} mV" for cm in COMMON_MODES) + " |",
                    "|" + "---|" * (len(COMMON_MODES) + 2)]
     for corner, seeds in offsets.items():
         for seed, values in seeds.items():
             seeds_table.append(f"| {corner} | {seed} | " + " | ".join(f"{value:.2f}" for value in values) + " |")
 
-    fast_hot = [row for row in rows if row[0] == "fast_hot"]
-    verdict = ""
-    if fast_hot:
-        change = fast_hot[0][3]
-        state = "within" if change <= CHANGE_BUDGET_MV else "over"
-        verdict = (f"At fast_hot the sigma of the change is {change:.2f} mV, {state} the budget of "
-                   f"{CHANGE_BUDGET_MV:.0f} mV.\n\n")
+    verdict = ("The redundancy is at least twice the worst change at every corner."
+               if all(check[-1] for check in checks) else
+               "The redundancy is less than twice the worst change at " + ", ".join(check[0] for check in checks if not check[-1]) + ".")
+    newline = chr(10)
 
     text = f"""# Comparator offset against common mode
 
-The top-plate common mode falls from 0.75 V at the first decision towards 0 V at the last, so the
-comparator offset is measured at four common modes for each mismatch seed. The change between
-0.75 V and 0 V reaches the converter as DNL at the major transitions and is budgeted at 1 mV sigma
-at fast_hot.
+The converter samples both top plates at {SAMPLED_COMMON_MODE} V and switches one side's step down after each decision, so the top-plate common mode falls with every step whatever the code. The comparator offset follows it. Decisions 1 to {REDUNDANT_DECISIONS} are covered by the second 8-unit step, which gives them {REDUNDANCY_LSB} LSB of redundancy, and that redundancy must be at least twice the largest offset change between any of them and the last decision, at every corner. The later decisions are all made within about 25 mV of the last one, where the dummy unit absorbs what is left.
+
+## Decision common modes
+
+With {sum(ARRAY_STEPS)} units a side in steps of {", ".join(str(step) for step in ARRAY_STEPS)} and a top-plate parasitic of {100 * PARASITIC_RATIO:.0f} % of Cs, each step lowers the common mode by {VREF / 2} V times its share of the array and Cp. The twelve decisions are made at these common modes.
+
+{newline.join(level_table)}
 
 ## Method
 
-Each run uses the kit's mismatch sections (tt_mm, ss_mm and ff_mm) with a fixed seed, one
-ngspice thread, and the netlist of the comparator schematic. The inputs are driven through
-1 kohm with 1.36 pF on each input, and the comparator is clocked at 16 MHz. At each common mode
-a binary search of {STEPS} steps over +-{SEARCH_RANGE * 1e3:.0f} mV finds the input difference at which the
-decision changes. Each step is a fresh transient from the reset state, so the result carries no
-memory of earlier decisions. A search pinned at its window edge, or a decision that does not
-resolve within the cycle, fails the run. The offset is positive when inp must exceed inn
-for outp to rise.
+Each run uses the kit's mismatch sections (tt_mm, ss_mm and ff_mm) with a fixed seed, one ngspice thread and the netlist of the comparator schematic, output buffers included. The inputs are driven through 1 kohm with 1.36 pF on each input, and the comparator is clocked at 16 MHz. At each common mode a binary search of {STEPS} steps over +-{SEARCH_RANGE * 1e3:.0f} mV finds the input difference at which the decision changes. Each step is a fresh transient from the reset state, so no result carries memory of earlier decisions. A search pinned at its window edge, or a decision that does not resolve within the cycle, fails the run. The offset is positive when inp must exceed inn for outp to rise.
 
-The same offsets at 0 V are what the C_OF bank must cancel. Its half range is 127.5 steps, which
-the cof_offset bench compares with each seed's offset.
+The offset at each decision is interpolated linearly between the measured common modes. The change is taken for every seed between each of decisions 1 to {REDUNDANT_DECISIONS} and decision {len(levels)}, and the worst over the seeds is given in LSB at the comparator input (vref / 512 times the attenuation Cs/(Cs+Cp), {lsb_mv():.2f} mV).
 
 ## Results
 
-{verdict}{chr(10).join(table)}
+{verdict}
 
-Made by:
+{newline.join(check_table)}
+
+Offset sigma (mV) at each common mode, and the mean at 0 V, which the C_OF bank must cancel in authenticate mode:
+
+{newline.join(sigma_table)}
+
+Run {run}, on commit {revision()}:
 
 ```
 {command}
@@ -180,7 +269,7 @@ Made by:
 
 ## Offsets of every seed (mV)
 
-{chr(10).join(seeds_table)}
+{newline.join(seeds_table)}
 """
     DOC.write_text(text)
 
@@ -190,15 +279,24 @@ def main():
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--seeds", type=int, default=20)
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
-    parser.add_argument("--no-doc", action="store_true", help="print the table only")
+    parser.add_argument("--out", type=Path, help="run folder, a fresh temporary one by default")
+    parser.add_argument("--no-doc", action="store_true", help="print the tables only")
     args = parser.parse_args()
+    if args.seeds < 2:
+        parser.error("a sigma needs two seeds or more")
 
     if not NETLIST.exists():
         sys.exit(f"{NETLIST} is missing: netlist xschem/comparator.sch first")
     if "PDK_ROOT" not in os.environ:
         sys.exit("PDK_ROOT is not set")
 
-    work = Path(tempfile.mkdtemp(prefix="offset_cm_"))
+    if args.out:
+        args.out.mkdir(parents=True, exist_ok=True)
+        work = args.out.resolve()
+    else:
+        work = Path(tempfile.mkdtemp(prefix="offset_cm_"))
+    print(f"run folder {work}", flush=True)
+
     jobs = [(corner, seed) for corner in args.corners for seed in range(1, args.seeds + 1)]
     offsets = {corner: {} for corner in args.corners}
     failures = []
@@ -217,15 +315,23 @@ def main():
         sys.exit(1)
 
     offsets = {corner: dict(sorted(seeds.items())) for corner, seeds in offsets.items()}
+    levels = decision_common_modes()
+    print("decision common modes (mV): " + " ".join(f"{1e3 * level:.1f}" for level in levels))
     rows = summary(offsets)
-    for corner, sigmas, mean_zero, change, count in rows:
-        print(f"{corner}: sigma " + " ".join(f"{sigma:.2f}" for sigma in sigmas)
-              + f" mV, mean at 0 V {mean_zero:.2f} mV, sigma of change {change:.2f} mV")
+    for corner, count, sigmas, mean_zero in rows:
+        print(f"{corner}: sigma " + " ".join(f"{sigma:.2f}" for sigma in sigmas) + f" mV, mean at 0 V {mean_zero:.2f} mV")
+    checks = redundancy_rows(offsets, levels)
+    for corner, change, change_lsb, seed, decision, met in checks:
+        print(f"{corner}: worst change {change:.2f} mV = {change_lsb:.2f} LSB (seed {seed}, decision {decision}), "
+              f"redundancy {REDUNDANCY_LSB} LSB, {'met' if met else 'NOT MET'}")
+
     if not args.no_doc:
         command = "python3 scripts/offset_cm.py" + ("" if args.corners == list(CORNERS) else " --corners " + " ".join(args.corners))
         if args.seeds != 20:
             command += f" --seeds {args.seeds}"
-        write_doc(rows, offsets, command)
+        write_doc(rows, checks, levels, offsets, command, work)
+    if not all(check[-1] for check in checks):
+        sys.exit(1)
 
 
 if __name__ == "__main__":
