@@ -167,6 +167,8 @@ def offset_at(values, level, common_modes=COMMON_MODES):
 def worst_change(seeds, levels, early=REDUNDANT_DECISIONS, common_modes=COMMON_MODES):
     """Largest offset change over the seeds between any of the first early decisions and
     the last one, in mV, with the seed and decision (counted from 1) where it occurs."""
+    if not 0 < early < len(levels):
+        raise ValueError(f"{early} early decisions out of {len(levels)}")
     worst = (-1.0, None, None)
     for seed, values in seeds.items():
         last = offset_at(values, levels[-1], common_modes)
@@ -177,11 +179,11 @@ def worst_change(seeds, levels, early=REDUNDANT_DECISIONS, common_modes=COMMON_M
     return worst
 
 
-def redundancy_rows(offsets, levels, parasitic=PARASITIC_RATIO, vref=VREF, common_modes=COMMON_MODES):
+def redundancy_rows(offsets, levels, parasitic=PARASITIC_RATIO, vref=VREF, common_modes=COMMON_MODES, early=REDUNDANT_DECISIONS):
     check_table(offsets, common_modes)
     rows = []
     for corner, seeds in offsets.items():
-        change, seed, decision = worst_change(seeds, levels, common_modes=common_modes)
+        change, seed, decision = worst_change(seeds, levels, early, common_modes)
         change_lsb = change / lsb_mv(parasitic, vref)
         rows.append((corner, change, change_lsb, seed, decision, REDUNDANCY_LSB >= 2 * change_lsb))
     return rows
