@@ -75,7 +75,7 @@ C {lab_pin.sym} -270 60 0 0 {name=l14 sig_type=std_logic lab=smpb}
 C {lab_pin.sym} -230 90 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -230 60 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -250 180 0 0 {name=MPI3
-W=0.42
+W=0.7
 L=0.15
 nf=1
 mult=1
@@ -92,7 +92,7 @@ C {lab_pin.sym} -230 150 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -230 180 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -250 300 0 0 {name=MNI3
 W=0.42
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -128,9 +128,9 @@ T {well on the boosted node: recharges an empty capacitor within 300 ns at slow_
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -240 0 0 {name=CBOOT model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 -270 0 0 {name=l29 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 350 -210 0 0 {name=l30 sig_type=std_logic lab=bot}
-T {8 x 8 um MIM, about 140 fF: gate boost about 90 % of vdd over 15 fF gate-node load} 390 -220 0 0 0.20 0.20 {}
+T {8 x 8 um MIM, about 140 fF: gate boost 80 to 85 % of vdd over the gate node, which MS dominates} 390 -220 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -120 0 0 {name=MBOT
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -163,7 +163,7 @@ C {lab_pin.sym} 370 -30 0 0 {name=l37 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 370 -60 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {GATE DRIVE} 600 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MTOP
-W=1
+W=0.7
 L=0.15
 nf=1
 mult=1
@@ -175,11 +175,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 620 -270 0 0 {name=l39 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 580 -300 0 0 {name=l40 sig_type=std_logic lab=smpb}
+C {lab_pin.sym} 580 -300 0 0 {name=l40 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 620 -330 0 0 {name=l41 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 620 -300 0 0 {name=l42 sig_type=std_logic lab=boost}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -160 0 0 {name=MOFFC
-W=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -160 0 0 {name=MOFFC
+W=4
 L=0.15
 nf=1
 mult=1
@@ -187,17 +187,17 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 620 -190 0 0 {name=l43 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 580 -160 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -130 0 0 {name=l45 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 620 -160 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {cascode: keeps the off-path drain below vdd while the gate is boosted} 660 -140 0 0 0.20 0.20 {}
+T {lvt W=4 cascode: its source stays near vdd while the boosted gate discharges, so no off-path device sees more than 1.95 V} 660 -140 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=MOFF
-W=1
-L=0.15
+W=0.7
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -213,7 +213,7 @@ C {lab_pin.sym} 620 -10 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -40 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {SAMPLING SWITCH} 900 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -300 0 0 {name=MS
-W=2
+W=6
 L=0.3
 nf=1
 mult=1
@@ -228,4 +228,80 @@ C {lab_pin.sym} 920 -330 0 0 {name=l51 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 880 -300 0 0 {name=l52 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 920 -270 0 0 {name=l53 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 920 -300 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {W=2 L=0.3: settles 1.4 pF well inside 0.1 LSB in 187 ns at slow_cold, leaks about 10 pA at fast_hot} 960 -280 0 0 0.20 0.20 {}
+T {W=6 L=0.3: low enough on-resistance that a full-scale step through 1 kohm keeps the gate within 1.95 V of the top plate, settles 1.4 pF well inside 0.1 LSB in 187 ns} 960 -280 0 0 0.20 0.20 {}
+T {DRIVE OF THE GATE-DRIVE PMOS} 600 100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 180 0 0 {name=MPGB
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 150 0 0 {name=l100 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 580 180 0 0 {name=l101 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 620 210 0 0 {name=l102 sig_type=std_logic lab=bot}
+C {lab_pin.sym} 620 180 0 0 {name=l103 sig_type=std_logic lab=vss}
+T {L=0.5: holds pgate at the capacitor bottom (vin) while tracking, so MTOP sees vdd across its oxide, and yields to MPGT at hold entry} 660 200 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MPGS
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 290 0 0 {name=l104 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 580 320 0 0 {name=l105 sig_type=std_logic lab=smp}
+C {lab_pin.sym} 620 350 0 0 {name=l106 sig_type=std_logic lab=bot}
+C {lab_pin.sym} 620 320 0 0 {name=l107 sig_type=std_logic lab=vss}
+T {W=0.84: starts tracking by pulling pgate to the grounded bottom plate against MPGT} 660 340 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 460 0 0 {name=MPGT
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 490 0 0 {name=l108 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 580 460 0 0 {name=l109 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 620 430 0 0 {name=l110 sig_type=std_logic lab=boost}
+C {lab_pin.sym} 620 460 0 0 {name=l111 sig_type=std_logic lab=boost}
+T {minimum width, well on the boosted node: ties pgate to the capacitor top in hold, and loses to MPGS at the start of tracking} 660 480 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 420 0 0 {name=CDLY model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} -100 390 0 0 {name=l200 sig_type=std_logic lab=smpbd}
+C {lab_pin.sym} -100 450 0 0 {name=l201 sig_type=std_logic lab=vss}
+T {2 x 2 um MIM, about 9 fF, with MNI3 at L=0.5: MBOT lets go of the bottom plate only once MIN holds it, and the edges of smpbd stay near the rails} -60 440 0 0 0.20 0.20 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -40 0 0 {name=MMID
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -10 0 0 {name=l210 sig_type=std_logic lab=mid}
+C {lab_pin.sym} 280 -40 0 0 {name=l211 sig_type=std_logic lab=smpb}
+C {lab_pin.sym} 320 -70 0 0 {name=l212 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 -40 0 0 {name=l213 sig_type=std_logic lab=vdd}
+T {minimum size: holds mid at vdd while tracking, so MOFFC sees the boosted gate minus vdd and not minus vdd - Vt} 360 -20 0 0 0.20 0.20 {}
+T {W=0.7: raises the gate in about 0.3 ns, before the bottom plate rises with MCHG still on} 660 -280 0 0 0.20 0.20 {}
+T {L=0.5: pulls mid down no faster than the gate falls at hold entry} 660 -20 0 0 0.20 0.20 {}
+T {W=2: holds the bottom plate near ground while the gate charges from the capacitor} 160 -100 0 0 0.20 0.20 {}
