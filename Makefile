@@ -74,7 +74,7 @@ cof: build
 	signoff sim $(CONFIG) cof_noise cof_offset --corner $(corner_name)
 
 offset-cm: netlist
-	python3 scripts/offset_cm.py
+	python3 scripts/offset_cm.py $(if $(OUT),--out $(OUT))
 
 model:
 	@echo "make model: not built yet"; exit 1

@@ -243,7 +243,7 @@ The converter samples both top plates at {SAMPLED_COMMON_MODE} V and switches on
 
 ## Decision common modes
 
-With {sum(ARRAY_STEPS)} units a side in steps of {", ".join(str(step) for step in ARRAY_STEPS)} and a top-plate parasitic of {100 * PARASITIC_RATIO:.0f} % of Cs, each step lowers the common mode by {VREF / 2} V times its share of the array and Cp. The twelve decisions are made at these common modes.
+The array has {sum(ARRAY_STEPS)} units a side, switched in steps of {", ".join(str(step) for step in ARRAY_STEPS)}, and the top-plate parasitic Cp is taken as {100 * PARASITIC_RATIO:.0f} % of Cs. A step of k units lowers the common mode by (vref/2) k / ({sum(ARRAY_STEPS)} (1 + Cp/Cs)), which puts the twelve decisions at these common modes.
 
 {newline.join(level_table)}
 
@@ -259,11 +259,11 @@ The offset at each decision is interpolated linearly between the measured common
 
 {newline.join(check_table)}
 
-Offset sigma (mV) at each common mode, and the mean at 0 V, which the C_OF bank must cancel in authenticate mode:
+The offset sigma at each common mode and the mean at 0 V are given in mV. The offsets at 0 V are what the C_OF bank cancels in authenticate mode.
 
 {newline.join(sigma_table)}
 
-Run {run}, on commit {revision()}:
+Made in {run}, on commit {revision()}, by:
 
 ```
 {command}
@@ -331,6 +331,8 @@ def main():
         command = "python3 scripts/offset_cm.py" + ("" if args.corners == list(CORNERS) else " --corners " + " ".join(args.corners))
         if args.seeds != 20:
             command += f" --seeds {args.seeds}"
+        if args.out:
+            command += f" --out {args.out}"
         write_doc(rows, checks, levels, offsets, command, work)
     if not all(check[-1] for check in checks):
         sys.exit(1)
