@@ -28,8 +28,9 @@ save v(vin_src) v(vin) v(vout) v(smp) v(vdd) v(vss) v(xdut.smpb) v(xdut.smpd) v(
 tran 0.1n 4.5u 0 1n
 wrdata bootstrap.txt v(vin_src) v(vin) v(vout) v(smp) v(vdd) v(vss) v(xdut.smpb) v(xdut.smpd) v(xdut.smpbd) v(xdut.gate) v(xdut.boost) v(xdut.bot) v(xdut.mid) v(xdut.pgate)
 
-* TRACKING
-* Held top plate 12 ns after each sampling instant against the source at the instant. The input
+* HELD VALUE
+* Held top plate 12 ns after each sampling instant against the source at the instant, mostly the
+* switch's charge injection. The input
 * is at a peak or a trough there, so the 1 kohm lag drops out.
 meas tran input_1 find v(vin_src) at=437.5n
 meas tran held_1 find v(vout) at=450n
@@ -39,15 +40,15 @@ meas tran input_3 find v(vin_src) at=2437.5n
 meas tran held_3 find v(vout) at=2450n
 meas tran input_4 find v(vin_src) at=3437.5n
 meas tran held_4 find v(vout) at=3450n
-let track_error_mv = 1e3 * abs(held_1 - input_1)
-if 1e3 * abs(held_2 - input_2) > track_error_mv
-  let track_error_mv = 1e3 * abs(held_2 - input_2)
+let held_error_mv = 1e3 * abs(held_1 - input_1)
+if 1e3 * abs(held_2 - input_2) > held_error_mv
+  let held_error_mv = 1e3 * abs(held_2 - input_2)
 end
-if 1e3 * abs(held_3 - input_3) > track_error_mv
-  let track_error_mv = 1e3 * abs(held_3 - input_3)
+if 1e3 * abs(held_3 - input_3) > held_error_mv
+  let held_error_mv = 1e3 * abs(held_3 - input_3)
 end
-if 1e3 * abs(held_4 - input_4) > track_error_mv
-  let track_error_mv = 1e3 * abs(held_4 - input_4)
+if 1e3 * abs(held_4 - input_4) > held_error_mv
+  let held_error_mv = 1e3 * abs(held_4 - input_4)
 end
 
 * GATE BOOST IN THE FIRST TRACKING PHASE
@@ -55,7 +56,7 @@ meas tran gate_peak max v(xdut.gate) from=250n to=437n
 meas tran input_peak max v(vin) from=250n to=437n
 let gate_over_input_v = gate_peak - input_peak
 
-echo "track_error_mv = $&track_error_mv"
+echo "held_error_mv = $&held_error_mv"
 echo "gate_over_input_v = $&gate_over_input_v"
 .endc
 .end
