@@ -29,9 +29,9 @@ tran 0.1n 4.5u 0 1n
 wrdata bootstrap.txt v(vin_src) v(vin) v(vout) v(smp) v(vdd) v(vss) v(xdut.smpb) v(xdut.smpd) v(xdut.smpbd) v(xdut.gate) v(xdut.boost) v(xdut.bot) v(xdut.mid) v(xdut.pgate)
 
 * HELD VALUE
-* Held top plate 12 ns after each sampling instant against the source at the instant, mostly the
-* switch's charge injection. The input
-* is at a peak or a trough there, so the 1 kohm lag drops out.
+* Held top plate 12 ns after each sampling instant against the source at the instant. The input
+* is at a peak or a trough there, so the 1 kohm lag drops out and what is left is mostly the
+* switch's charge injection.
 meas tran input_1 find v(vin_src) at=437.5n
 meas tran held_1 find v(vout) at=450n
 meas tran input_2 find v(vin_src) at=1437.5n
