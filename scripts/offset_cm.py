@@ -125,7 +125,7 @@ def simulate(corner, seed, work):
 
 def decision_common_modes(steps=ARRAY_STEPS, parasitic=PARASITIC_RATIO, start=SAMPLED_COMMON_MODE, vref=VREF):
     """Top-plate common mode at each decision. Every step falls on one side only, so the
-    common mode drops by half its share of the array whichever side it lands on."""
+    common mode drops by vref/2 times its share of the array and Cp, whichever side it lands on."""
     total = sum(steps) * (1 + parasitic)
     levels = [start]
     switched = 0
