@@ -25,6 +25,16 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **A short sleep let rst_n rise at 0.77 vdd.** Hysteresis kept the detector in its good state through a 150 ns pd pulse, so rst_n rose 0.3 ns after release and a runt edge of the gated clock captured the enable. M9 and M10 now hold the detector low while pd is high, and rst_n waits 19 to 26 ns, until vddl is at 0.95 vdd or more.
 - **The trapezoidal method stalled** with "timestep too small" at a clock edge during the short sleep. The wake decks use gear integration.
 
+## Bootstrap switch
+
+- **The gate-drive PMOS saw 3.25 V.** Its gate was tied where it followed the switch gate, so at fast_hot it saw vin + vdd across its oxide (`bootstrap_stress` bench, old switch). Its gate now has a node of its own, pulled to the capacitor's bottom plate by an NMOS while tracking and tied to the capacitor top in hold, as in the Abo and Gray switch.
+- **The main switch's gate reached 2.35 V over the top plate at the start of tracking.** The top plate still holds the last sample while the gate rides on the new input, and the gap is the drop across the switch while it charges 1.4 pF through 1 kohm. MS is now W=6, which lowers that drop and brings the boost to 80 to 85 % of vdd (1.85 V).
+- **A slower gate rise lost boost.** With the gate-drive PMOS at L=2 the charging device stayed on while the bottom plate rose, and the boost fell to 1.33 V. It is back at 0.7/0.15.
+- **The bottom plate dipped to -0.2 V at the start of tracking,** because MBOT let go before MIN took over, which put 2.19 V on MPGS. MNI3 at L=0.5 with a 2 x 2 um MIM on its output slows that edge, and MBOT is wider.
+- **The off-path cascode saw 2.2 to 2.3 V at hold entry** (typical and slow_cold), because its middle node sat at vdd - Vt while tracking and fell faster than the gate. MMID now holds that node at vdd, MOFFC is a wider lvt device and MOFF is weaker.
+- **Still over 1.95 V by edge overshoot.** At fast_hot the largest terminal voltage is 2.02 V, the sample inverter's output undershooting to -0.07 V, and at slow_cold 1.97 V on the off-path cascode at hold entry. The bench's own logic inverter alone swings from -0.02 to 1.99 V at fast_hot. The row stands in `signoff/pending`.
+- **A `.ic` on the bootstrap capacitor gave a false start.** Its bottom node started at 2.12 V and showed as stress. The stress bench starts from the operating point, and the wake bench covers an empty capacitor.
+
 ## Comparator
 
 - **A standard-Vt input pair did not turn on at 0.75 V common mode.** At slow_cold the pair had only 0.95 V of source-gate voltage, so the comparator never fired. The pair and the latch PMOS are pfet_01v8_lvt.
