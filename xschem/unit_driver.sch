@@ -13,7 +13,7 @@ C {devices/iopin.sym} 40 -480 0 0 {name=p4 lab=vss}
 C {devices/opin.sym} 40 -440 0 0 {name=p5 lab=out}
 T {INVERTER ON THE ROW SUPPLY} 200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -520 0 0 {name=M1
-L=0.5
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 320 -570 1 0 {name=l8 lab=rowsup}
 N 320 -520 340 -520 {lab=vdd}
 C {devices/lab_pin.sym} 340 -520 0 1 {name=l9 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -380 0 0 {name=M2
-L=1
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 320 -330 3 0 {name=l12 lab=vss}
 N 320 -380 340 -380 {lab=vss}
 C {devices/lab_pin.sym} 340 -380 0 1 {name=l13 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -380 0 0 {name=M3
-L=1
+L=0.15
 W=0.42
 nf=1
 mult=1
@@ -78,15 +78,19 @@ N 520 -350 520 -330 {lab=vss}
 C {devices/lab_pin.sym} 520 -330 3 0 {name=l16 lab=vss}
 N 520 -380 540 -380 {lab=vss}
 C {devices/lab_pin.sym} 540 -380 0 1 {name=l17 lab=vss}
-T {M3 L=1: holds the unit low while its row is
-deselected. Without it a unit in the selected
-column floats, and M2's channel charge kicks
-its bottom plate below ground as colb falls} 600 -300 0 0 0.25 0.25 {}
-T {L=0.5 hvt, body on vdd: off by vdd - vref
-or more, and one unit (4 fF) needs no speed} 420 -540 0 0 0.25 0.25 {}
-T {L=1: holds vref across it in power-down,
-512 of them within the leakage budget} 420 -470 0 0 0.25 0.25 {}
-T {The row supply is vref only while the row
-is selected or the side is not switched
-down, so this inverter decodes row and
-column, and M3 grounds deselected rows} 420 -660 0 0 0.25 0.25 {}
+T {M3 minimum size: holds the unit low while its
+row is deselected in authenticate mode. Without
+it a unit in the selected column floats. rowdn
+stays low in convert mode, so M3 costs no energy there} 600 -300 0 0 0.25 0.25 {}
+T {M1 minimum size, hvt, body on vdd: off by
+vdd - vref or more, one unit (4 fF) needs no
+speed, and its gate is charged every conversion} 420 -540 0 0 0.25 0.25 {}
+T {M2 minimum size: it alone pulls the unit down
+in convert mode, and its gate is charged every
+conversion. With vref across it in power-down it
+leaks about 10 pA at fast_hot, against 1 nA} 420 -470 0 0 0.25 0.25 {}
+T {The row supply falls only for a deselected
+row in authenticate mode, so this inverter
+decodes row and column, and M3 grounds the
+deselected rows. In convert mode colb alone
+moves} 420 -660 0 0 0.25 0.25 {}
