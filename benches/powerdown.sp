@@ -18,6 +18,7 @@ vinn_src inn_src 0 {vcm}
 
 .control
 set num_threads=1
+save i(vdd) i(vref_src) v(xdut.vddl)
 run
 meas tran idd_avg avg i(vdd) from=3u to=4u
 meas tran iref_avg avg i(vref_src) from=3u to=4u
