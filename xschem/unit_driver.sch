@@ -84,13 +84,13 @@ it a unit in the selected column floats. rowdn
 stays low in convert mode, so M3 costs no energy there} 600 -300 0 0 0.25 0.25 {}
 T {M1 minimum size, hvt, body on vdd: off by
 vdd - vref or more, one unit (4 fF) needs no
-speed, and its gate is charged every conversion} 420 -540 0 0 0.25 0.25 {}
+speed, and its gate is charged every conversion} 640 -560 0 0 0.25 0.25 {}
 T {M2 minimum size: it alone pulls the unit down
 in convert mode, and its gate is charged every
 conversion. With vref across it in power-down it
-leaks about 10 pA at fast_hot, against 1 nA} 420 -470 0 0 0.25 0.25 {}
+leaks about 10 pA at fast_hot, against 1 nA} 640 -460 0 0 0.25 0.25 {}
 T {The row supply falls only for a deselected
 row in authenticate mode, so this inverter
 decodes row and column, and M3 grounds the
 deselected rows. In convert mode colb alone
-moves} 420 -660 0 0 0.25 0.25 {}
+moves} 640 -700 0 0 0.25 0.25 {}
