@@ -35,8 +35,8 @@ def split(data, vdd, vref, start, stop):
     """Power in W from the logic (through the header), the rest of vdd, and vref.
 
     ngspice gives a source's current into its positive node, so a supply that
-    delivers power reads negative. The header's drain current reads negative
-    while it feeds vddl."""
+    delivers power reads negative. The PMOS header's drain current (BSIM4 id)
+    reads positive while it feeds vddl."""
     columns = {}
     for name in ("time", SUPPLY, REFERENCE, HEADER):
         if name not in data:
@@ -45,7 +45,7 @@ def split(data, vdd, vref, start, stop):
     time = columns["time"]
 
     supply = -vdd * mean_between(time, columns[SUPPLY], start, stop)
-    logic = -vdd * mean_between(time, columns[HEADER], start, stop)
+    logic = vdd * mean_between(time, columns[HEADER], start, stop)
     reference = -vref * mean_between(time, columns[REFERENCE], start, stop)
     for name, power in (("vdd", supply), ("logic", logic), ("vref", reference)):
         if power <= 0:

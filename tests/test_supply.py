@@ -88,7 +88,7 @@ def test_split_refuses_a_swapped_sign(name):
 
 def test_split_refuses_logic_above_supply():
     data = read_wrdata(f"{CASES}/power_steps.txt")
-    data[HEADER] = 2 * data[supply.SUPPLY]
+    data[HEADER] = -2 * data[supply.SUPPLY]
     with pytest.raises(MeasureError):
         supply.split(data, 1.8, 1.5, 1e-6, 3e-6)
 
@@ -107,7 +107,7 @@ def write_run(folder, header=True):
     columns = [time, sample, idd, np.full_like(time, -3e-6)]
     if header:
         names.append(HEADER)
-        columns.append(np.full_like(time, -5e-6))
+        columns.append(np.full_like(time, 5e-6))
     with open(os.path.join(folder, "power.txt"), "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in zip(*columns):
