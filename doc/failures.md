@@ -6,7 +6,8 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 
 - **Whole-circuit runs were too slow to sign off.** The first unit driver was an AOI21 on vdd ahead of an inverter from vref, eight devices for each of 512 units. With the kit's binned models every device carries its own model cards, so ngspice took 76 s to expand 256 such drivers and about twice that per microsecond of transient, which put an eight-level run near an hour. We now build each unit driver as a single inverter whose PMOS source is a row supply, decoded once for each row and side (`rowsup` is vref while the row is selected or the side is not switched down), and whose gate is a column line decoded the same way. That is two devices a unit and 1,400 fewer than before for the arrays. A unit in a selected column but an unselected row then had both devices off and floated.
 - **Authenticate pairs flipped up to two C_OF codes apart.** In the first signature runs (R = 1, two seeds at typical) only one or two of the four pairs flipped in both windows, and their flip points spread by more than 150 uV where capacitor mismatch allows about 16 uV. The two-device unit driver left the 15 other units of the selected column floating, and the channel charge of their NMOS kicked each bottom plate below ground as the column line fell. Fifteen such plates move a top plate by millivolts, with a column-dependent mismatch between the sides. A third device (M3, gated by the row's own deselect line) now holds every unit of a deselected row at 0 V, so no bottom plate floats in either mode. The signature bench also runs at reltol 1e-4, because its decisions rest on inputs of tens of microvolts.
-- **Power rose to 51.3 uW with the third device.** M2 and M3 are L=1 for leakage, so each carries about 3.5 fF of gate on the column and row lines, and one side's 512 such gates toggle every conversion, about 4 uW at 1 MS/s (48.7 uW before M3, 51.3 uW after, power bench at typical). Shorter M2 and M3 (L=0.35) are the next attempt, with the power-down leakage of 512 drivers rechecked at fast_hot. The row stands in `signoff/pending` until then.
+- **Power rose to 51.3 uW with the third device.** M2 and M3 were L=1 for leakage, so each carried about 3.5 fF of gate on the column and row lines, and one side's 512 such gates toggled every conversion. A four-conversion power bench with a split priced the MSB decode at about 7.7 pJ a conversion (6.4 pJ from vdd, `block_msb_decode`). The row lines are now decoded against each other rather than against the MSB line, so in convert mode only the 16 column lines and the MSB inverter toggle and the row supplies stay at vref, and M1 to M3 are at minimum length. The decode now costs about 1.5 pJ, and power fell from 47.9 to 41.7 uW at typical, with power-down current at 0.167 uA at fast_hot and 0.035 nA a driver.
+- **Authenticate-mode glitch on the selected column.** When a unit is selected its column line falls a couple of gate delays before the other rows' supplies fall, so units of that column in other rows rise for about 0.3 ns. They are back at 0 V long before the comparator fires, so the charge they moved returns.
 - **Expansion time grew faster than the device count.** Even at two devices a unit the kit's subcircuit models made ngspice's expansion grow faster than the square of the device count, 72 s for 2,048 devices against 12 s for 1,024 and over 13 minutes unfinished for the synthesized logic alone. `set ngbehavior=hs` in the simulator's start-up brings 2,048 devices down to 4 s, so every signoff run now sets it.
 
 ## Bit driver
@@ -47,3 +48,8 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 ## Benches
 
 - **The first whole-circuit runs took 3.5 minutes a microsecond.** The `.tran` step of 0.1 ns also capped the internal step, forcing 87,000 points on an eight-level run. Each whole-circuit deck now gives a maximum step of 2 ns, and KLU, which cut the matrix time by a quarter.
+- **The power bench read the logic's power with the wrong sign.** The PMOS header's drain current reads positive while it feeds vddl. The sign check in the split refused the run, as it should, and the sign is now taken as positive.
+- **Transistor-logic runs were killed for memory.** Each run with the synthesized logic takes about 7 GB, and two of them beside six whole-circuit runs filled the 23 GB machine. CI runs at most six simulations at once.
+- **xtrtol=7 moved codes, so it is not used.** With any XSPICE device ngspice cuts trtol to 1, and `set xtrtol=7` restores 7, which halved the time of the convert and wake decks. It was kept only if every code and decision stayed the same. Over the first cut's design it did not: the wake deck at typical gave 711 712 711 711 against 712 712 712 712, and pair 3 of signature seed 3 flipped one code later, while convert at slow_cold and fast_hot, wake at slow_cold and fast_hot and signature seed 1 were unchanged. Every deck runs with trtol at 1.
+- **reltol 1e-3 breaks the signature decisions.** With the signature deck at reltol 1e-3 (and xtrtol 7), seed 3 found null code 68 against 52, and the three seeds gave 7, 2 and 1 order errors against 0. The deck stays at reltol 1e-4.
+- **A block bench with tight tolerances ran for over 10 minutes.** `block_msb_decode` with gmin and abstol at 1e-15 and 256 drivers was far too slow, and with default tolerances, gear and KLU it takes 8 s.
