@@ -50,6 +50,6 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **The first whole-circuit runs took 3.5 minutes a microsecond.** The `.tran` step of 0.1 ns also capped the internal step, forcing 87,000 points on an eight-level run. Each whole-circuit deck now gives a maximum step of 2 ns, and KLU, which cut the matrix time by a quarter.
 - **The power bench read the logic's power with the wrong sign.** The PMOS header's drain current reads positive while it feeds vddl. The sign check in the split refused the run, as it should, and the sign is now taken as positive.
 - **Transistor-logic runs were killed for memory.** Each run with the synthesized logic takes about 7 GB, and two of them beside six whole-circuit runs filled the 23 GB machine. CI runs at most six simulations at once.
-- **xtrtol=7 moved codes, so it is not used.** With any XSPICE device ngspice cuts trtol to 1, and `set xtrtol=7` restores 7, which halved the time of the convert and wake decks. It was kept only if every code and decision stayed the same. Over the first cut's design it did not: the wake deck at typical gave 711 712 711 711 against 712 712 712 712, and pair 3 of signature seed 3 flipped one code later, while convert at slow_cold and fast_hot, wake at slow_cold and fast_hot and signature seed 1 were unchanged. Every deck runs with trtol at 1.
+- **xtrtol=7 moved codes, so it is not used.** With any XSPICE device ngspice cuts trtol to 1, and `set xtrtol=7` restores 7, which halved the time of the convert and wake decks. It was kept only if every code and decision stayed the same. Over the first cut's design it did not. Convert at slow_cold gave 200 and 823 against 199 and 824 at two of its eight levels, wake at typical gave 711 712 711 711 against 712 712 712 712, and pair 3 of signature seed 3 stayed at 1 through window A where it had flipped. Convert at fast_hot, wake at slow_cold and fast_hot and signature seed 1 were unchanged (`signoff sim`, both settings, 2026-12-23). Every deck runs with trtol at 1.
 - **reltol 1e-3 breaks the signature decisions.** With the signature deck at reltol 1e-3 (and xtrtol 7), seed 3 found null code 68 against 52, and the three seeds gave 7, 2 and 1 order errors against 0. The deck stays at reltol 1e-4.
 - **A block bench with tight tolerances ran for over 10 minutes.** `block_msb_decode` with gmin and abstol at 1e-15 and 256 drivers was far too slow, and with default tolerances, gear and KLU it takes 8 s.
