@@ -5,7 +5,8 @@ from pathlib import Path
 UNIT = "W=1 L=1 MF=1"
 MSB_UNITS = 256
 BITS = 8
-BRIDGE_UNITS = 7
+BRIDGE_UNITS = 15
+REDUNDANT_BIT = 3                   # the second step of 8 units follows bit 3
 COLUMNS = 32
 PITCH_X = 120
 PITCH_Y = 100
@@ -16,7 +17,10 @@ def port_names():
     for side in "pn":
         names += [f"msb_{side}_{i}" for i in range(MSB_UNITS)]
     for side in "pn":
-        names += [f"bit_{side}_{k}" for k in reversed(range(BITS))]
+        for k in reversed(range(BITS)):
+            names.append(f"bit_{side}_{k}")
+            if k == REDUNDANT_BIT:
+                names.append(f"redundant_{side}")
         names.append(f"dum_{side}")
     for side in "pn":
         names += [f"cof_{side}_{k}" for k in reversed(range(BITS))]
@@ -35,6 +39,9 @@ def units(side):
     for k in reversed(range(BITS)):
         for j in range(2 ** k):
             yield f"CB{side.upper()}{k}_{j}", top, f"bit_{side}_{k}"
+        if k == REDUNDANT_BIT:
+            for j in range(2 ** k):
+                yield f"CE{side.upper()}_{j}", top, f"redundant_{side}"
     yield f"CD{side.upper()}", top, f"dum_{side}"
 
     # offset bank
