@@ -36,7 +36,8 @@ xdac top_p top_n br_p br_n low low low low low low low low low low low low low l
 + low low low low low low low low low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low step low low low low low low low low
++ low low low low low low low low low low low low low low low low low step low low low low low low
++ low low
 + vss cdac_core
 
 * TOP-PLATE AND BRIDGE RESET
@@ -60,10 +61,10 @@ xln outn vdd vss logic_load
 * PMOS starts to conduct. The inputs see the array as capacitance only.
 vcm cm 0 0
 rfp cm fp 1G noisy=0
-cfp fp 0 1.36p
+cfp fp 0 1.42p
 vac fp np dc 0 ac 1
 rfn cm nn 1G noisy=0
-cfn nn 0 1.36p
+cfn nn 0 1.42p
 xnoise np nn vdd noutp noutn vdd vss comparator
 rzp xnoise.dp 0 3k noisy=0
 rzn xnoise.dn 0 3k noisy=0

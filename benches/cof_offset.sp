@@ -14,8 +14,8 @@ vinp inpsrc 0 dc {vcm}
 vinn innsrc 0 dc {vcm}
 rinp inpsrc inp 1k
 rinn innsrc inn 1k
-cinp inp 0 1.36p
-cinn inn 0 1.36p
+cinp inp 0 1.42p
+cinn inn 0 1.42p
 vclk clksrc 0 pulse(0 {vdd} {period/2} 0.3n 0.3n {period/2-0.3n} {period})
 rclk clksrc clk 100
 xdut inp inn clk outp outn vdd vss comparator
@@ -50,7 +50,8 @@ xdac top_p top_n br_p br_n low low low low low low low low low low low low low l
 + low low low low low low low low low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low step low low low low low low low low
++ low low low low low low low low low low low low low low low low low step low low low low low low
++ low low
 + vss cdac_core
 vrst rst 0 pwl(0 {vdd} 40n {vdd} 41n 0)
 xrtp top_p rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
@@ -117,7 +118,9 @@ if abs(offset_mv) > 99.9
   echo offset search hit its window edge
   quit 1
 end
-let offset_over_range = offset_mv * 1e3 / (127.5 * abs(step_uv))
+* Only the opposing bank nulls the offset, and window B needs null+2 inside it, so the
+* half range is 255 - 2 = 253 steps.
+let offset_over_range = offset_mv * 1e3 / (253 * abs(step_uv))
 print step_uv offset_mv offset_over_range
 .endc
 .end
