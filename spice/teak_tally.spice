@@ -76,9 +76,9 @@ xcore top_p top_n br_p br_n msb_p_0 msb_p_1 msb_p_2 msb_p_3 msb_p_4 msb_p_5 msb_
 + msb_n_204 msb_n_205 msb_n_206 msb_n_207 msb_n_208 msb_n_209 msb_n_210 msb_n_211 msb_n_212 msb_n_213 msb_n_214 msb_n_215 msb_n_216 msb_n_217 msb_n_218 msb_n_219
 + msb_n_220 msb_n_221 msb_n_222 msb_n_223 msb_n_224 msb_n_225 msb_n_226 msb_n_227 msb_n_228 msb_n_229 msb_n_230 msb_n_231 msb_n_232 msb_n_233 msb_n_234 msb_n_235
 + msb_n_236 msb_n_237 msb_n_238 msb_n_239 msb_n_240 msb_n_241 msb_n_242 msb_n_243 msb_n_244 msb_n_245 msb_n_246 msb_n_247 msb_n_248 msb_n_249 msb_n_250 msb_n_251
-+ msb_n_252 msb_n_253 msb_n_254 msb_n_255 bit_p_7 bit_p_6 bit_p_5 bit_p_4 bit_p_3 bit_p_2 bit_p_1 bit_p_0 dum_p bit_n_7 bit_n_6 bit_n_5
-+ bit_n_4 bit_n_3 bit_n_2 bit_n_1 bit_n_0 dum_n cof_p_7 cof_p_6 cof_p_5 cof_p_4 cof_p_3 cof_p_2 cof_p_1 cof_p_0 cof_n_7 cof_n_6
-+ cof_n_5 cof_n_4 cof_n_3 cof_n_2 cof_n_1 cof_n_0 vss
++ msb_n_252 msb_n_253 msb_n_254 msb_n_255 bit_p_7 bit_p_6 bit_p_5 bit_p_4 bit_p_3 redundant_p bit_p_2 bit_p_1 bit_p_0 dum_p bit_n_7 bit_n_6
++ bit_n_5 bit_n_4 bit_n_3 redundant_n bit_n_2 bit_n_1 bit_n_0 dum_n cof_p_7 cof_p_6 cof_p_5 cof_p_4 cof_p_3 cof_p_2 cof_p_1 cof_p_0
++ cof_n_7 cof_n_6 cof_n_5 cof_n_4 cof_n_3 cof_n_2 cof_n_1 cof_n_0 vss
 + cdac_core
 
 * top-plate wiring, metal 4 over the array and out to the comparator
@@ -101,8 +101,8 @@ xrst_br_n br_n c_br_rst vss reset_switch
 * A unit rises to vref when its side is not switched down, or when both its
 * row and its column are selected. Row and column lines are shared by both
 * arrays, and each side decodes them against its own MSB line.
-xdnb_p c_dn_p_9 vss vss vdd vdd dnb_p sky130_fd_sc_hd__inv_2
-xdnb_n c_dn_n_9 vss vss vdd vdd dnb_n sky130_fd_sc_hd__inv_2
+xdnb_p c_dn_p_10 vss vss vdd vdd dnb_p sky130_fd_sc_hd__inv_2
+xdnb_n c_dn_n_10 vss vss vdd vdd dnb_n sky130_fd_sc_hd__inv_2
 xrowsel_p0 l_row_0 dnb_p vss vss vdd vdd rowdn_p_0 sky130_fd_sc_hd__nor2_1
 xrowsup_p0 rowdn_p_0 vref vdd vss rowsup_p_0 bit_driver
 xrowsel_p1 l_row_1 dnb_p vss vss vdd vdd rowdn_p_1 sky130_fd_sc_hd__nor2_1
@@ -332,21 +332,23 @@ cwire_col13 l_col_13 vss 10f
 cwire_col14 l_col_14 vss 10f
 cwire_col15 l_col_15 vss 10f
 
-* bits 7 to 0 and the dummy
-xbit_p7 c_dn_p_8 vref vdd vss bit_p_7 bit_driver
-xbit_p6 c_dn_p_7 vref vdd vss bit_p_6 bit_driver
-xbit_p5 c_dn_p_6 vref vdd vss bit_p_5 bit_driver
-xbit_p4 c_dn_p_5 vref vdd vss bit_p_4 bit_driver
-xbit_p3 c_dn_p_4 vref vdd vss bit_p_3 bit_driver
+* bits 7 to 3, the second step of 8, bits 2 to 0 and the dummy
+xbit_p7 c_dn_p_9 vref vdd vss bit_p_7 bit_driver
+xbit_p6 c_dn_p_8 vref vdd vss bit_p_6 bit_driver
+xbit_p5 c_dn_p_7 vref vdd vss bit_p_5 bit_driver
+xbit_p4 c_dn_p_6 vref vdd vss bit_p_4 bit_driver
+xbit_p3 c_dn_p_5 vref vdd vss bit_p_3 bit_driver
+xredundant_p c_dn_p_4 vref vdd vss redundant_p bit_driver
 xbit_p2 c_dn_p_3 vref vdd vss bit_p_2 bit_driver
 xbit_p1 c_dn_p_2 vref vdd vss bit_p_1 bit_driver
 xbit_p0 c_dn_p_1 vref vdd vss bit_p_0 bit_driver
 xdum_p c_dn_p_0 vref vdd vss dum_p bit_driver
-xbit_n7 c_dn_n_8 vref vdd vss bit_n_7 bit_driver
-xbit_n6 c_dn_n_7 vref vdd vss bit_n_6 bit_driver
-xbit_n5 c_dn_n_6 vref vdd vss bit_n_5 bit_driver
-xbit_n4 c_dn_n_5 vref vdd vss bit_n_4 bit_driver
-xbit_n3 c_dn_n_4 vref vdd vss bit_n_3 bit_driver
+xbit_n7 c_dn_n_9 vref vdd vss bit_n_7 bit_driver
+xbit_n6 c_dn_n_8 vref vdd vss bit_n_6 bit_driver
+xbit_n5 c_dn_n_7 vref vdd vss bit_n_5 bit_driver
+xbit_n4 c_dn_n_6 vref vdd vss bit_n_4 bit_driver
+xbit_n3 c_dn_n_5 vref vdd vss bit_n_3 bit_driver
+xredundant_n c_dn_n_4 vref vdd vss redundant_n bit_driver
 xbit_n2 c_dn_n_3 vref vdd vss bit_n_2 bit_driver
 xbit_n1 c_dn_n_2 vref vdd vss bit_n_1 bit_driver
 xbit_n0 c_dn_n_1 vref vdd vss bit_n_0 bit_driver
@@ -356,6 +358,7 @@ cwire_bit_p6 bit_p_6 vss 10f
 cwire_bit_p5 bit_p_5 vss 6f
 cwire_bit_p4 bit_p_4 vss 4f
 cwire_bit_p3 bit_p_3 vss 3f
+cwire_redundant_p redundant_p vss 3f
 cwire_bit_p2 bit_p_2 vss 2f
 cwire_bit_p1 bit_p_1 vss 2f
 cwire_bit_p0 bit_p_0 vss 2f
@@ -365,6 +368,7 @@ cwire_bit_n6 bit_n_6 vss 10f
 cwire_bit_n5 bit_n_5 vss 6f
 cwire_bit_n4 bit_n_4 vss 4f
 cwire_bit_n3 bit_n_3 vss 3f
+cwire_redundant_n redundant_n vss 3f
 cwire_bit_n2 bit_n_2 vss 2f
 cwire_bit_n1 bit_n_1 vss 2f
 cwire_bit_n0 bit_n_0 vss 2f
@@ -437,6 +441,7 @@ xdecap_vddl10 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * column level.
 xiso_sample l_sample iso_n vss vss vdd vdd c_sample sky130_fd_sc_hd__and2_1
 xiso_cmp_clk l_cmp_clk iso_n vss vss vdd vdd c_cmp_clk sky130_fd_sc_hd__and2_1
+xiso_dn_p_10 l_dn_p_10 iso_n vss vss vdd vdd c_dn_p_10 sky130_fd_sc_hd__and2_1
 xiso_dn_p_9 l_dn_p_9 iso_n vss vss vdd vdd c_dn_p_9 sky130_fd_sc_hd__and2_1
 xiso_dn_p_8 l_dn_p_8 iso_n vss vss vdd vdd c_dn_p_8 sky130_fd_sc_hd__and2_1
 xiso_dn_p_7 l_dn_p_7 iso_n vss vss vdd vdd c_dn_p_7 sky130_fd_sc_hd__and2_1
@@ -447,6 +452,7 @@ xiso_dn_p_3 l_dn_p_3 iso_n vss vss vdd vdd c_dn_p_3 sky130_fd_sc_hd__and2_1
 xiso_dn_p_2 l_dn_p_2 iso_n vss vss vdd vdd c_dn_p_2 sky130_fd_sc_hd__and2_1
 xiso_dn_p_1 l_dn_p_1 iso_n vss vss vdd vdd c_dn_p_1 sky130_fd_sc_hd__and2_1
 xiso_dn_p_0 l_dn_p_0 iso_n vss vss vdd vdd c_dn_p_0 sky130_fd_sc_hd__and2_1
+xiso_dn_n_10 l_dn_n_10 iso_n vss vss vdd vdd c_dn_n_10 sky130_fd_sc_hd__and2_1
 xiso_dn_n_9 l_dn_n_9 iso_n vss vss vdd vdd c_dn_n_9 sky130_fd_sc_hd__and2_1
 xiso_dn_n_8 l_dn_n_8 iso_n vss vss vdd vdd c_dn_n_8 sky130_fd_sc_hd__and2_1
 xiso_dn_n_7 l_dn_n_7 iso_n vss vss vdd vdd c_dn_n_7 sky130_fd_sc_hd__and2_1
@@ -493,12 +499,12 @@ xiso_dout_0 l_dout_0 iso_n vss vss vdd vdd dout_0 sky130_fd_sc_hd__and2_1
 xiso_valid l_valid iso_n vss vss vdd vdd valid sky130_fd_sc_hd__and2_1
 
 * logic
-xlogic clk_l rst_n mode reps_1 reps_0 cmp_p cmp_n l_sample l_cmp_clk l_dn_p_9 l_dn_p_8 l_dn_p_7 l_dn_p_6 l_dn_p_5 l_dn_p_4 l_dn_p_3
-+ l_dn_p_2 l_dn_p_1 l_dn_p_0 l_dn_n_9 l_dn_n_8 l_dn_n_7 l_dn_n_6 l_dn_n_5 l_dn_n_4 l_dn_n_3 l_dn_n_2 l_dn_n_1 l_dn_n_0 l_row_15 l_row_14 l_row_13
-+ l_row_12 l_row_11 l_row_10 l_row_9 l_row_8 l_row_7 l_row_6 l_row_5 l_row_4 l_row_3 l_row_2 l_row_1 l_row_0 l_col_15 l_col_14 l_col_13
-+ l_col_12 l_col_11 l_col_10 l_col_9 l_col_8 l_col_7 l_col_6 l_col_5 l_col_4 l_col_3 l_col_2 l_col_1 l_col_0 l_cofdn_p_7 l_cofdn_p_6 l_cofdn_p_5
-+ l_cofdn_p_4 l_cofdn_p_3 l_cofdn_p_2 l_cofdn_p_1 l_cofdn_p_0 l_cofdn_n_7 l_cofdn_n_6 l_cofdn_n_5 l_cofdn_n_4 l_cofdn_n_3 l_cofdn_n_2 l_cofdn_n_1 l_cofdn_n_0 l_tp_rst l_br_rst l_dout_14
-+ l_dout_13 l_dout_12 l_dout_11 l_dout_10 l_dout_9 l_dout_8 l_dout_7 l_dout_6 l_dout_5 l_dout_4 l_dout_3 l_dout_2 l_dout_1 l_dout_0 l_valid vddl
-+ vss
+xlogic clk_l rst_n mode reps_1 reps_0 cmp_p cmp_n l_sample l_cmp_clk l_dn_p_10 l_dn_p_9 l_dn_p_8 l_dn_p_7 l_dn_p_6 l_dn_p_5 l_dn_p_4
++ l_dn_p_3 l_dn_p_2 l_dn_p_1 l_dn_p_0 l_dn_n_10 l_dn_n_9 l_dn_n_8 l_dn_n_7 l_dn_n_6 l_dn_n_5 l_dn_n_4 l_dn_n_3 l_dn_n_2 l_dn_n_1 l_dn_n_0 l_row_15
++ l_row_14 l_row_13 l_row_12 l_row_11 l_row_10 l_row_9 l_row_8 l_row_7 l_row_6 l_row_5 l_row_4 l_row_3 l_row_2 l_row_1 l_row_0 l_col_15
++ l_col_14 l_col_13 l_col_12 l_col_11 l_col_10 l_col_9 l_col_8 l_col_7 l_col_6 l_col_5 l_col_4 l_col_3 l_col_2 l_col_1 l_col_0 l_cofdn_p_7
++ l_cofdn_p_6 l_cofdn_p_5 l_cofdn_p_4 l_cofdn_p_3 l_cofdn_p_2 l_cofdn_p_1 l_cofdn_p_0 l_cofdn_n_7 l_cofdn_n_6 l_cofdn_n_5 l_cofdn_n_4 l_cofdn_n_3 l_cofdn_n_2 l_cofdn_n_1 l_cofdn_n_0 l_tp_rst
++ l_br_rst l_dout_14 l_dout_13 l_dout_12 l_dout_11 l_dout_10 l_dout_9 l_dout_8 l_dout_7 l_dout_6 l_dout_5 l_dout_4 l_dout_3 l_dout_2 l_dout_1 l_dout_0
++ l_valid vddl vss
 + tally_fsm
 .ends teak_tally
