@@ -11,8 +11,8 @@ module tally_fsm (
     input  logic        cmp_n,      // unused, decisions read cmp_p
     output logic        sample,
     output logic        cmp_clk,
-    output logic [9:0]  dn_p,
-    output logic [9:0]  dn_n,
+    output logic [10:0] dn_p,       // 10 MSB array, 9..5 128..8, 4 second 8, 3..1 4..1, 0 dummy
+    output logic [10:0] dn_n,
     output logic [15:0] row,
     output logic [15:0] col,
     output logic [7:0]  cofdn_p,
@@ -60,15 +60,17 @@ module tally_fsm (
 
     assign phase        = cycle[1:0];
     assign boundary     = auth_on ? (sequence_last && phase == 2'd3) : (cycle == 4'd15);
-    assign pre_boundary = auth_on ? (sequence_last && phase == 2'd2) : (cycle == 4'd13);
+    assign pre_boundary = auth_on ? (sequence_last && phase == 2'd2) : (cycle == 4'd14);
 
     // SAMPLE AND DECISIONS
-    logic [10:1] decision;
+    logic [11:1] decision;
     logic        frame_enable;
     logic        clk_frame;
 
-    assign frame_enable = boundary
-                       || (!auth_on && (cycle == 4'd0 || (cycle >= 4'd2 && cycle <= 4'd12)));
+    // Held off until the synchronizer releases, so the frame register and the
+    // synchronizer never take the same edge.
+    assign frame_enable = rst_sync_n
+                       && (boundary || (!auth_on && (cycle == 4'd0 || (cycle >= 4'd2 && cycle <= 4'd13))));
 
     tally_clock_gate gate_frame (.clk(clk), .enable(frame_enable), .gated(clk_frame));
 
@@ -82,21 +84,21 @@ module tally_fsm (
             decision <= '0;
         end else begin
             if (cycle == 4'd2) sample <= 1'b0;
-            for (int j = 1; j <= 10; j++)
+            for (int j = 1; j <= 11; j++)
                 if (cycle == 4'(j + 2)) decision[j] <= cmp_p;
         end
 
     // BOTTOM-PLATE LINES
-    // Step j switches at the start of cycle 3 + j and is released at cycle 14.
+    // Step j switches at the start of cycle 3 + j and is released at cycle 15.
     // The decisions are cleared in cycle 1, so a P line rises cleanly with its
     // step. An N line whose decision is 1 can pulse for a gate delay there.
-    logic [10:1] switched;
+    logic [11:1] switched;
 
     always_comb
-        for (int j = 1; j <= 10; j++) begin
-            switched[j]  = cycle >= 4'(j + 3) && cycle <= 4'd13;
-            dn_p[10 - j] = auth_on || (decision[j] && switched[j]);
-            dn_n[10 - j] = auth_on || (!decision[j] && switched[j]);
+        for (int j = 1; j <= 11; j++) begin
+            switched[j]  = cycle >= 4'(j + 3) && cycle <= 4'd14;
+            dn_p[11 - j] = auth_on || (decision[j] && switched[j]);
+            dn_n[11 - j] = auth_on || (!decision[j] && switched[j]);
         end
 
     // COMPARATOR CLOCK
@@ -106,7 +108,7 @@ module tally_fsm (
     logic clk_n;
     logic clk_compare;
 
-    assign compare_enable = auth_on ? (phase == 2'd3) : (cycle >= 4'd3 && cycle <= 4'd13);
+    assign compare_enable = auth_on ? (phase == 2'd3) : (cycle >= 4'd3 && cycle <= 4'd14);
     assign clk_n          = !clk;
 
     tally_clock_gate gate_compare (.clk(clk_n), .enable(compare_enable), .gated(clk_compare));
@@ -114,20 +116,22 @@ module tally_fsm (
     assign cmp_clk = clk_compare && rst_sync_n;
 
     // CONVERSION CODE
-    // code = 2 (D + d10) + d11 - 1 with D = d1..d9 as a binary number, which is
-    // the signed-weight sum with 512 added, clipped to ten bits.
-    logic [9:0]  msb_sum;
+    // code = 2 S + d12 - 9, where S is the sum of the weights of the steps
+    // decided 1 (256 to 16, 8, 8, 4, 2, 1, 1). This is the signed-weight sum
+    // with 512 added, clipped to ten bits.
+    logic [9:0]  weight_sum;
     logic [10:0] code_total;
     logic [9:0]  code;
 
-    assign msb_sum    = {1'b0, decision[1], decision[2], decision[3], decision[4], decision[5],
-                         decision[6], decision[7], decision[8], decision[9]} + {9'd0, decision[10]};
-    assign code_total = {msb_sum, cmp_p};
+    assign weight_sum = {1'b0, decision[1], decision[2], decision[3], decision[4], decision[5],
+                         decision[6], decision[8], decision[9], decision[10]}
+                      + {6'd0, decision[7], 3'd0} + {9'd0, decision[11]};
+    assign code_total = {weight_sum, cmp_p};
 
     always_comb
-        if (code_total == 11'd0)        code = 10'd0;
-        else if (code_total >= 11'd1025) code = 10'd1023;
-        else                             code = 10'(code_total - 11'd1);
+        if (code_total < 11'd9)          code = 10'd0;
+        else if (code_total >= 11'd1032) code = 10'd1023;
+        else                             code = 10'(code_total - 11'd9);
 
     // AUTHENTICATE STATE
     stage_t      stage;
@@ -185,7 +189,7 @@ module tally_fsm (
     // repeats its end code rather than wrapping.
     assign window_b    = step[2];
     assign window_step = step[1:0];
-    assign window_low  = {2'b00, null_code} + {8'd0, window_step} - 10'd2;
+    assign window_low  = {2'b00, null_code} + {8'd0, window_step} - 10'd1;
     assign window_code = window_low[9] ? 8'd0 : (window_low[8] ? 8'd255 : window_low[7:0]);
     assign window_high = (null_code >= 8'd254) ? 8'd255 : null_code + 8'd2;
 
@@ -304,25 +308,34 @@ module tally_fsm (
 
     assign load_auth = auth_on && phase == 2'd3 && final_repeat
                     && ((stage == SEARCH && search_bit == 3'd0) || stage == WINDOWS);
-    assign load      = load_auth || (!auth_on && cycle == 4'd13);
+    assign load      = load_auth || (!auth_on && cycle == 4'd14);
 
     always_comb
         if (!auth_on)            result = {5'd0, code};
         else if (stage == SEARCH) result = {6'd0, side, null_final};
         else                     result = ones_total;
 
-    tally_clock_gate gate_out (.clk(clk), .enable(load || valid || pre_boundary), .gated(clk_out));
+    tally_clock_gate gate_out (.clk(clk), .enable(load || pre_boundary), .gated(clk_out));
 
     always_ff @(posedge clk_out or negedge rst_sync_n)
         if (!rst_sync_n) begin
             dout[9:0] <= 10'd0;
-            valid     <= 1'b0;
             mode_next <= 1'b0;
         end else begin
-            valid <= load;
             if (load)         dout[9:0] <= result[9:0];
             if (pre_boundary) mode_next <= mode;
         end
+
+    // valid falls on the boundary edge, which also clocks the frame register.
+    // Its own gate keeps the output register off that edge, so no more than
+    // 17 flip-flops see any edge in convert mode.
+    logic clk_valid;
+
+    tally_clock_gate gate_valid (.clk(clk), .enable(load || valid), .gated(clk_valid));
+
+    always_ff @(posedge clk_valid or negedge rst_sync_n)
+        if (!rst_sync_n) valid <= 1'b0;
+        else             valid <= load;
 
     // The count bits stay gated while they hold zero in convert mode.
     tally_clock_gate gate_high (.clk(clk), .enable(load && (auth_on || dout[14:10] != 5'd0)),

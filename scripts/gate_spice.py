@@ -13,8 +13,8 @@ SUPPLY_PINS = {"VPWR": "vddl", "VPB": "vddl", "VGND": "vss", "VNB": "vss"}
 
 def port_order():
     order = ["clk", "rst_n", "mode", "reps_1", "reps_0", "cmp_p", "cmp_n", "sample", "cmp_clk"]
-    order += [f"dn_p_{i}" for i in range(9, -1, -1)]
-    order += [f"dn_n_{i}" for i in range(9, -1, -1)]
+    order += [f"dn_p_{i}" for i in range(10, -1, -1)]
+    order += [f"dn_n_{i}" for i in range(10, -1, -1)]
     order += [f"row_{i}" for i in range(15, -1, -1)]
     order += [f"col_{i}" for i in range(15, -1, -1)]
     order += [f"cofdn_p_{i}" for i in range(7, -1, -1)]

@@ -15,8 +15,8 @@ module tally_fsm_reset_tb;
     logic        cmp_n;
     logic        sample;
     logic        cmp_clk;
-    logic [9:0]  dn_p;
-    logic [9:0]  dn_n;
+    logic [10:0] dn_p;
+    logic [10:0] dn_n;
     logic [15:0] row;
     logic [15:0] col;
     logic [7:0]  cofdn_p;
@@ -28,8 +28,8 @@ module tally_fsm_reset_tb;
 
     tally_fsm dut (.*);
 
-    logic [87:0] outputs;
-    logic [87:0] unknown;             // output bits seen as x or z
+    logic [89:0] outputs;
+    logic [89:0] unknown;             // output bits seen as x or z
     int          checks = 0;
     int          wrong_values = 0;
 
@@ -38,12 +38,12 @@ module tally_fsm_reset_tb;
     // CHECKS
     task automatic check_known();
         checks++;
-        for (int i = 0; i < 88; i++)
+        for (int i = 0; i < 90; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown[i] = 1'b1;
     endtask
 
     task automatic check_reset_values();
-        if (outputs !== {1'b1, 87'd0}) begin
+        if (outputs !== {1'b1, 89'd0}) begin
             wrong_values++;
             $display("reset outputs at %0.1f ns: %h", $realtime, outputs);
         end
@@ -94,8 +94,8 @@ module tally_fsm_reset_tb;
         clock_cycles(3 * 16);
 
         $display("checks: %0d, wrong reset values: %0d", checks, wrong_values);
-        for (int i = 0; i < 88; i++)
-            if (unknown[i]) $display("unknown output bit %0d", 87 - i);
+        for (int i = 0; i < 90; i++)
+            if (unknown[i]) $display("unknown output bit %0d", 89 - i);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end

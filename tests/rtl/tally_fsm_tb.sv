@@ -18,8 +18,8 @@ module tally_fsm_tb;
     logic        cmp_n = 1'b0;
     logic        sample;
     logic        cmp_clk;
-    logic [9:0]  dn_p;
-    logic [9:0]  dn_n;
+    logic [10:0] dn_p;
+    logic [10:0] dn_n;
     logic [15:0] row;
     logic [15:0] col;
     logic [7:0]  cofdn_p;
@@ -35,8 +35,13 @@ module tally_fsm_tb;
 
     // COMPARATOR AND ARRAY MODEL
     // Convert mode works in LSB at the top plates, authenticate mode in C_OF
-    // steps. Both are noise-free, so the decision is the sign alone.
+    // steps. Both are noise-free, so the decision is the sign alone. In
+    // convert mode the comparator can be given a threshold for each of the
+    // first six decisions, as its offset moves with the falling common mode.
     pattern_t pattern = ANALOG;
+    real      threshold_lsb[1:12];     // convert mode, LSB at the top plates
+    real      drift_lsb[] = '{3.7, -4.4, 8.3, -8.6, 5.2, -2.9};
+    int       convert_fire = 0;
     real      offset_steps = 0.0;      // authenticate offset, C_OF steps at P
     real      mismatch[256];           // pair mismatch, C_OF steps at P
     real      input_lsb[$];            // inputs for the coming conversions
@@ -44,7 +49,8 @@ module tally_fsm_tb;
     int       fire_count = 0;
     integer   seed = 20261222;
     real      edge_levels[] = '{0.5, -0.5, 0.95, -0.95, 1.5, 255.5, 256.5, -255.5, -256.5,
-                                511.5, -511.5, 511.05, -511.95, 600.3, -600.3, 1000.7, -1000.7};
+                                511.5, -511.5, 511.05, -511.95, 512.5, -512.5, 519.7, -519.7,
+                                600.3, -600.3, 1000.7, -1000.7};
 
     function automatic int code_of(input logic [7:0] cofdn);
         return int'(~cofdn);
@@ -68,15 +74,20 @@ module tally_fsm_tb;
         return offset_steps + mismatch[unit] + code_p - code_n > 0.0;
     endfunction
 
-    function automatic bit convert_decision();
+    function automatic int step_weight(input int line);
+        case (line)
+            4:       return 8;
+            0:       return 1;
+            default: return line > 4 ? 1 << (line - 2) : 1 << (line - 1);
+        endcase
+    endfunction
+
+    function automatic bit convert_decision(input int index);
         real level;
         level = held_lsb;
-        for (int b = 9; b >= 0; b--) begin
-            int weight;
-            weight = (b == 0) ? 1 : (1 << (b - 1));
-            level -= weight * (int'(dn_p[b]) - int'(dn_n[b]));
-        end
-        return level > 0.0;
+        for (int line = 10; line >= 0; line--)
+            level -= step_weight(line) * (int'(dn_p[line]) - int'(dn_n[line]));
+        return level > threshold_lsb[index];
     endfunction
 
     // A reset on the clock edge can pulse sample low for zero time, so the
@@ -85,6 +96,7 @@ module tally_fsm_tb;
         #1;
         if (sample === 1'b0) begin
             held_lsb = (input_lsb.size() > 0) ? input_lsb.pop_front() : 0.5;
+            convert_fire = 0;
             expect_code(held_lsb);
         end
     end
@@ -92,14 +104,20 @@ module tally_fsm_tb;
     always @(posedge cmp_clk) begin
         bit decision;
         #2;
-        if (row == 16'd0)
-            decision = convert_decision();
-        else if (pattern != ANALOG) begin
-            decision = pattern_decision(fire_count);
-            fire_count = fire_count + 1;
-        end else
-            decision = auth_decision(code_of(cofdn_p), code_of(cofdn_n),
-                                     16 * one_hot_index(row) + one_hot_index(col));
+        if (row == 16'd0) begin
+            convert_fire = convert_fire + 1;
+            if (convert_fire > 12) fail("more than twelve decisions in a conversion");
+            decision = convert_decision(convert_fire > 12 ? 12 : convert_fire);
+        end else begin
+            if (dn_p !== '1 || dn_n !== '1)
+                fail("a bottom plate of the array is not low in authenticate mode");
+            if (pattern != ANALOG) begin
+                decision = pattern_decision(fire_count);
+                fire_count = fire_count + 1;
+            end else
+                decision = auth_decision(code_of(cofdn_p), code_of(cofdn_n),
+                                         16 * one_hot_index(row) + one_hot_index(col));
+        end
         cmp_p = decision;
         cmp_n = !decision;
     end
@@ -180,7 +198,7 @@ module tally_fsm_tb;
 
         for (int pair = 0; pair < 256 && pushed < limit; pair++)
             for (int step = 0; step < 8 && pushed < limit; step++) begin
-                opposing = (step < 4) ? clamp_code(null_code - 2 + step) : clamp_code(null_code + 2);
+                opposing = (step < 4) ? clamp_code(null_code - 1 + step) : clamp_code(null_code + 2);
                 other    = (step < 4) ? 0 : step - 4;
                 code_p   = side ? other : opposing;
                 code_n   = side ? opposing : other;
@@ -231,7 +249,7 @@ module tally_fsm_tb;
         sequence_left = 0;
         cycles(3);
         if ({sample, cmp_clk, dn_p, dn_n, row, col, cofdn_p, cofdn_n, tp_rst, br_rst, dout, valid}
-            !== {1'b1, 87'd0})
+            !== {1'b1, 89'd0})
             fail("outputs in reset are not sample high and all else low");
         #(PERIOD * 0.37);
         rst_n = 1'b1;
@@ -257,7 +275,7 @@ module tally_fsm_tb;
             level = whole + 0.05 + 0.9 * (fraction < 0 ? -fraction : fraction) / 1000.0;
             input_lsb.push_back(level);
         end
-        cycles(16 * (count + 2));
+        cycles(16 * (input_lsb.size() + 2));
         wait_drained(64, what);
     endtask
 
@@ -283,6 +301,8 @@ module tally_fsm_tb;
     initial begin
         for (int i = 0; i < 256; i++)
             mismatch[i] = (((i * 73 + 11) % 17) - 8) * 0.13;
+        for (int j = 1; j <= 12; j++)
+            threshold_lsb[j] = 0.0;
 
         cycles(2);
         #(PERIOD * 0.21);
@@ -291,6 +311,15 @@ module tally_fsm_tb;
         // Conversion codes, with the ends of the range
         foreach (edge_levels[i]) input_lsb.push_back(edge_levels[i]);
         convert_levels(200, "conversions");
+
+        // Thresholds of the first six decisions off by up to 8.6 LSB, which the
+        // second 8-unit step must absorb without a code error
+        for (int j = 1; j <= 6; j++)
+            threshold_lsb[j] = drift_lsb[j - 1];
+        foreach (edge_levels[i]) input_lsb.push_back(edge_levels[i]);
+        convert_levels(200, "conversions with moving thresholds");
+        for (int j = 1; j <= 6; j++)
+            threshold_lsb[j] = 0.0;
 
         // Authenticate, both offset signs, then the clamped ends of the bank
         run_sequence(ANALOG, 37.4, 2'd0, SEQUENCE_RESULTS, "sequence with positive offset");
