@@ -4,9 +4,9 @@ teak-tally convert: eight DC levels through the whole circuit
 
 * LEVELS
 * Eight differential levels from -0.875 to +0.875 of the actual full scale,
-* taken as 2 vref / (1 + cp_budget); the measured Cp/Cs is printed beside.
+* taken as 2 vref (512/520) / (1 + cp_budget). The measured Cp/Cs is printed beside.
 .param cp_budget=0.05
-.param fs_half={vref/(1+cp_budget)}
+.param fs_half={vref*(512/520)/(1+cp_budget)}
 .param vcm={vref/2}
 .param frame=1u
 .param first_change=900n

@@ -3,10 +3,10 @@ teak-tally wake: power-down release from forced worst states, four conversions o
 .include ../spice/tally_fsm_cosim.spice
 
 * HELD INPUT
-* 0.7 of the actual full scale, taken as 2 vref / (1 + cp_budget).
+* 0.7 of the actual full scale, taken as 2 vref (512/520) / (1 + cp_budget).
 .param cp_budget=0.05
 .param vcm={vref/2}
-.param held={0.4*vref/(1+cp_budget)}
+.param held={0.4*vref*(512/520)/(1+cp_budget)}
 vinp_src inp_src 0 {vcm+held/2}
 vinn_src inn_src 0 {vcm-held/2}
 

@@ -83,11 +83,13 @@ def convert_figures(differential_inputs, codes, vref, bits=10):
     return fit_error, gain_error
 
 
-def parasitic_ratio(top_step, vref, units_switched=256, units_total=512):
+def parasitic_ratio(top_step, vref, units_switched, units_total):
     """Cp/Cs from the top-plate step when units_switched of units_total
     bottom plates fall by vref."""
     if top_step <= 0 or vref <= 0:
         raise MeasureError("the step and vref must be positive")
+    if not 0 < units_switched <= units_total:
+        raise MeasureError(f"{units_switched} units switched of {units_total}")
     return vref * units_switched / units_total / top_step - 1
 
 

@@ -83,11 +83,34 @@ def test_convert_refuses_too_few_or_equal_inputs():
 
 def test_parasitic_ratio_from_msb_step():
     vref = 1.5
-    step = vref * 0.5 / 1.05
-    assert measure.parasitic_ratio(step, vref) == pytest.approx(0.05, rel=1e-9)
-    assert measure.parasitic_ratio(vref * 0.5, vref) == pytest.approx(0.0, abs=1e-12)
+    step = vref * 256 / 520 / 1.05
+    assert measure.parasitic_ratio(step, vref, 256, 520) == pytest.approx(0.05, rel=1e-9)
+    assert measure.parasitic_ratio(vref * 256 / 520, vref, 256, 520) == pytest.approx(0.0, abs=1e-12)
+
+    # a step from a 512-unit array, then a doubled step
+    assert measure.parasitic_ratio(vref * 0.5 / 1.05, vref, 256, 520) == pytest.approx(1.05 * 512 / 520 - 1, rel=1e-9)
+    assert measure.parasitic_ratio(2 * step, vref, 256, 520) == pytest.approx(0.525 - 1, rel=1e-9)
+
+
+def test_parasitic_ratio_follows_the_units_switched():
+    vref = 1.5
+    step = vref * 128 / 520 / 1.04
+    assert measure.parasitic_ratio(step, vref, 128, 520) == pytest.approx(0.04, rel=1e-9)
+    assert measure.parasitic_ratio(step, vref, 256, 520) == pytest.approx(2 * 1.04 - 1, rel=1e-9)
+
+
+def test_parasitic_ratio_refuses_bad_input():
+    vref = 1.5
     with pytest.raises(MeasureError):
-        measure.parasitic_ratio(-0.7, vref)
+        measure.parasitic_ratio(-0.7, vref, 256, 520)
+    with pytest.raises(MeasureError):
+        measure.parasitic_ratio(0.0, vref, 256, 520)
+    with pytest.raises(MeasureError):
+        measure.parasitic_ratio(0.7, 0.0, 256, 520)
+    with pytest.raises(MeasureError):
+        measure.parasitic_ratio(0.7, vref, 521, 520)
+    with pytest.raises(MeasureError):
+        measure.parasitic_ratio(0.7, vref, 0, 520)
 
 
 # WAKE

@@ -2,6 +2,9 @@ import numpy as np
 
 from tally import bench, measure
 
+MSB_UNITS = 256
+ARRAY_UNITS = 520
+
 
 def main():
     vdd = float(bench.environment("SIGNOFF_VDD"))
@@ -30,7 +33,7 @@ def main():
         steps.append(np.interp(after, time, top) - np.interp(before, time, top))
     switched = min(steps)
     other = max(steps)
-    bench.report("cp_over_cs", measure.parasitic_ratio(other - switched, vref))
+    bench.report("cp_over_cs", measure.parasitic_ratio(other - switched, vref, MSB_UNITS, ARRAY_UNITS))
 
 
 bench.run(main)
