@@ -11,7 +11,7 @@ module tally_fsm (
     input  logic        cmp_n,      // unused, decisions read cmp_p
     output logic        sample,
     output logic        cmp_clk,
-    output logic [10:0] dn_p,       // 10 MSB array, 9..5 128..8, 4 second 8, 3..1 4..1, 0 dummy
+    output logic [10:0] dn_p,       // 10 to 0: MSB array, 128, 64, 32, 16, 8, 8, 4, 2, 1, dummy
     output logic [10:0] dn_n,
     output logic [15:0] row,
     output logic [15:0] col,
