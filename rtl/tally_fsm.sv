@@ -67,8 +67,8 @@ module tally_fsm (
     logic        frame_enable;
     logic        clk_frame;
 
-    // Held off until the synchronizer releases, so the frame register and the
-    // synchronizer never take the same edge.
+    // Held off until the synchronizer releases. The frame register and the
+    // synchronizer would otherwise share an edge, 18 flip-flops on it.
     assign frame_enable = rst_sync_n
                        && (boundary || (!auth_on && (cycle == 4'd0 || (cycle >= 4'd2 && cycle <= 4'd13))));
 
