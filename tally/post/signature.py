@@ -22,6 +22,10 @@ def main():
     null = int(words[1]) & 0xFF
     raise_n = bool(int(words[1]) >> 8 & 1)
     print(f"null code {null}, searched on the {'N' if raise_n else 'P'} input")
+    # The null follows each seed's comparator offset, so it shows that mismatch
+    # acts even when the counts of different seeds agree. Positive when the
+    # search ran on the N bank.
+    bench.report("null_code", null if raise_n else -null)
 
     counts = [int(word) for word in words[2:needed]]
     windows_a, windows_b = [], []
