@@ -237,9 +237,9 @@ xcore top_p top_n br_p br_n msb_p_0 msb_p_1 msb_p_2 msb_p_3 msb_p_4 msb_p_5 msb_
 + msb_n_204 msb_n_205 msb_n_206 msb_n_207 msb_n_208 msb_n_209 msb_n_210 msb_n_211 msb_n_212 msb_n_213 msb_n_214 msb_n_215 msb_n_216 msb_n_217 msb_n_218 msb_n_219
 + msb_n_220 msb_n_221 msb_n_222 msb_n_223 msb_n_224 msb_n_225 msb_n_226 msb_n_227 msb_n_228 msb_n_229 msb_n_230 msb_n_231 msb_n_232 msb_n_233 msb_n_234 msb_n_235
 + msb_n_236 msb_n_237 msb_n_238 msb_n_239 msb_n_240 msb_n_241 msb_n_242 msb_n_243 msb_n_244 msb_n_245 msb_n_246 msb_n_247 msb_n_248 msb_n_249 msb_n_250 msb_n_251
-+ msb_n_252 msb_n_253 msb_n_254 msb_n_255 bit_p_7 bit_p_6 bit_p_5 bit_p_4 bit_p_3 bit_p_2 bit_p_1 bit_p_0 dum_p bit_n_7 bit_n_6 bit_n_5
-+ bit_n_4 bit_n_3 bit_n_2 bit_n_1 bit_n_0 dum_n cof_p_7 cof_p_6 cof_p_5 cof_p_4 cof_p_3 cof_p_2 cof_p_1 cof_p_0 cof_n_7 cof_n_6
-+ cof_n_5 cof_n_4 cof_n_3 cof_n_2 cof_n_1 cof_n_0 vss
++ msb_n_252 msb_n_253 msb_n_254 msb_n_255 bit_p_7 bit_p_6 bit_p_5 bit_p_4 bit_p_3 redundant_p bit_p_2 bit_p_1 bit_p_0 dum_p bit_n_7 bit_n_6
++ bit_n_5 bit_n_4 bit_n_3 redundant_n bit_n_2 bit_n_1 bit_n_0 dum_n cof_p_7 cof_p_6 cof_p_5 cof_p_4 cof_p_3 cof_p_2 cof_p_1 cof_p_0
++ cof_n_7 cof_n_6 cof_n_5 cof_n_4 cof_n_3 cof_n_2 cof_n_1 cof_n_0 vss
 + cdac_core
 
 * top-plate wiring, metal 4 over the array and out to the comparator
@@ -262,7 +262,7 @@ xrst_br_n br_n c_br_rst vss reset_switch
 * A unit rises to vref when its side is not switched down, or when both its
 * row and its column are selected. Row and column lines are shared by both
 * arrays, and each side decodes them itself.
-xmsb_p c_dn_p_9 l_row_0 l_row_1 l_row_2 l_row_3 l_row_4 l_row_5 l_row_6 l_row_7 l_row_8 l_row_9 l_row_10 l_row_11 l_row_12 l_row_13 l_row_14
+xmsb_p c_dn_p_10 l_row_0 l_row_1 l_row_2 l_row_3 l_row_4 l_row_5 l_row_6 l_row_7 l_row_8 l_row_9 l_row_10 l_row_11 l_row_12 l_row_13 l_row_14
 + l_row_15 l_col_0 l_col_1 l_col_2 l_col_3 l_col_4 l_col_5 l_col_6 l_col_7 l_col_8 l_col_9 l_col_10 l_col_11 l_col_12 l_col_13 l_col_14
 + l_col_15 vref vdd vss msb_p_0 msb_p_1 msb_p_2 msb_p_3 msb_p_4 msb_p_5 msb_p_6 msb_p_7 msb_p_8 msb_p_9 msb_p_10 msb_p_11 msb_p_12 msb_p_13
 + msb_p_14 msb_p_15 msb_p_16 msb_p_17 msb_p_18 msb_p_19 msb_p_20 msb_p_21 msb_p_22 msb_p_23 msb_p_24 msb_p_25 msb_p_26 msb_p_27 msb_p_28
@@ -283,7 +283,7 @@ xmsb_p c_dn_p_9 l_row_0 l_row_1 l_row_2 l_row_3 l_row_4 l_row_5 l_row_6 l_row_7 
 + msb_p_221 msb_p_222 msb_p_223 msb_p_224 msb_p_225 msb_p_226 msb_p_227 msb_p_228 msb_p_229 msb_p_230 msb_p_231 msb_p_232 msb_p_233
 + msb_p_234 msb_p_235 msb_p_236 msb_p_237 msb_p_238 msb_p_239 msb_p_240 msb_p_241 msb_p_242 msb_p_243 msb_p_244 msb_p_245 msb_p_246
 + msb_p_247 msb_p_248 msb_p_249 msb_p_250 msb_p_251 msb_p_252 msb_p_253 msb_p_254 msb_p_255 msb_side
-xmsb_n c_dn_n_9 l_row_0 l_row_1 l_row_2 l_row_3 l_row_4 l_row_5 l_row_6 l_row_7 l_row_8 l_row_9 l_row_10 l_row_11 l_row_12 l_row_13 l_row_14
+xmsb_n c_dn_n_10 l_row_0 l_row_1 l_row_2 l_row_3 l_row_4 l_row_5 l_row_6 l_row_7 l_row_8 l_row_9 l_row_10 l_row_11 l_row_12 l_row_13 l_row_14
 + l_row_15 l_col_0 l_col_1 l_col_2 l_col_3 l_col_4 l_col_5 l_col_6 l_col_7 l_col_8 l_col_9 l_col_10 l_col_11 l_col_12 l_col_13 l_col_14
 + l_col_15 vref vdd vss msb_n_0 msb_n_1 msb_n_2 msb_n_3 msb_n_4 msb_n_5 msb_n_6 msb_n_7 msb_n_8 msb_n_9 msb_n_10 msb_n_11 msb_n_12 msb_n_13
 + msb_n_14 msb_n_15 msb_n_16 msb_n_17 msb_n_18 msb_n_19 msb_n_20 msb_n_21 msb_n_22 msb_n_23 msb_n_24 msb_n_25 msb_n_26 msb_n_27 msb_n_28
@@ -339,21 +339,23 @@ cwire_col13 l_col_13 vss 10f
 cwire_col14 l_col_14 vss 10f
 cwire_col15 l_col_15 vss 10f
 
-* bits 7 to 0 and the dummy
-xbit_p7 c_dn_p_8 vref vdd vss bit_p_7 bit_driver
-xbit_p6 c_dn_p_7 vref vdd vss bit_p_6 bit_driver
-xbit_p5 c_dn_p_6 vref vdd vss bit_p_5 bit_driver
-xbit_p4 c_dn_p_5 vref vdd vss bit_p_4 bit_driver
-xbit_p3 c_dn_p_4 vref vdd vss bit_p_3 bit_driver
+* bits 7 to 3, the second step of 8, bits 2 to 0 and the dummy
+xbit_p7 c_dn_p_9 vref vdd vss bit_p_7 bit_driver
+xbit_p6 c_dn_p_8 vref vdd vss bit_p_6 bit_driver
+xbit_p5 c_dn_p_7 vref vdd vss bit_p_5 bit_driver
+xbit_p4 c_dn_p_6 vref vdd vss bit_p_4 bit_driver
+xbit_p3 c_dn_p_5 vref vdd vss bit_p_3 bit_driver
+xredundant_p c_dn_p_4 vref vdd vss redundant_p bit_driver
 xbit_p2 c_dn_p_3 vref vdd vss bit_p_2 bit_driver
 xbit_p1 c_dn_p_2 vref vdd vss bit_p_1 bit_driver
 xbit_p0 c_dn_p_1 vref vdd vss bit_p_0 bit_driver
 xdum_p c_dn_p_0 vref vdd vss dum_p bit_driver
-xbit_n7 c_dn_n_8 vref vdd vss bit_n_7 bit_driver
-xbit_n6 c_dn_n_7 vref vdd vss bit_n_6 bit_driver
-xbit_n5 c_dn_n_6 vref vdd vss bit_n_5 bit_driver
-xbit_n4 c_dn_n_5 vref vdd vss bit_n_4 bit_driver
-xbit_n3 c_dn_n_4 vref vdd vss bit_n_3 bit_driver
+xbit_n7 c_dn_n_9 vref vdd vss bit_n_7 bit_driver
+xbit_n6 c_dn_n_8 vref vdd vss bit_n_6 bit_driver
+xbit_n5 c_dn_n_7 vref vdd vss bit_n_5 bit_driver
+xbit_n4 c_dn_n_6 vref vdd vss bit_n_4 bit_driver
+xbit_n3 c_dn_n_5 vref vdd vss bit_n_3 bit_driver
+xredundant_n c_dn_n_4 vref vdd vss redundant_n bit_driver
 xbit_n2 c_dn_n_3 vref vdd vss bit_n_2 bit_driver
 xbit_n1 c_dn_n_2 vref vdd vss bit_n_1 bit_driver
 xbit_n0 c_dn_n_1 vref vdd vss bit_n_0 bit_driver
@@ -363,6 +365,7 @@ cwire_bit_p6 bit_p_6 vss 10f
 cwire_bit_p5 bit_p_5 vss 6f
 cwire_bit_p4 bit_p_4 vss 4f
 cwire_bit_p3 bit_p_3 vss 3f
+cwire_redundant_p redundant_p vss 3f
 cwire_bit_p2 bit_p_2 vss 2f
 cwire_bit_p1 bit_p_1 vss 2f
 cwire_bit_p0 bit_p_0 vss 2f
@@ -372,6 +375,7 @@ cwire_bit_n6 bit_n_6 vss 10f
 cwire_bit_n5 bit_n_5 vss 6f
 cwire_bit_n4 bit_n_4 vss 4f
 cwire_bit_n3 bit_n_3 vss 3f
+cwire_redundant_n redundant_n vss 3f
 cwire_bit_n2 bit_n_2 vss 2f
 cwire_bit_n1 bit_n_1 vss 2f
 cwire_bit_n0 bit_n_0 vss 2f
@@ -439,11 +443,13 @@ xdecap_vddl10 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * isolation clamps
 * Every line from the logic into a vdd or vref gate is held low in power-down.
-* Row and column lines need none, because a clamped MSB line holds dnb high,
-* and each decoder nor2 then has its pull-up stack off whatever the row or
-* column level.
+* Column lines need none, because a clamped MSB line holds dnb high and each
+* column nor2 then has its pull-up stack off. Row lines need none either,
+* because their drivers sit on vddl, which falls to 0 V in power-down, so the
+* row decoder's inputs stay low (0.167 uA at fast_hot, powerdown bench).
 xiso_sample l_sample iso_n vss vss vdd vdd c_sample sky130_fd_sc_hd__and2_1
 xiso_cmp_clk l_cmp_clk iso_n vss vss vdd vdd c_cmp_clk sky130_fd_sc_hd__and2_1
+xiso_dn_p_10 l_dn_p_10 iso_n vss vss vdd vdd c_dn_p_10 sky130_fd_sc_hd__and2_1
 xiso_dn_p_9 l_dn_p_9 iso_n vss vss vdd vdd c_dn_p_9 sky130_fd_sc_hd__and2_1
 xiso_dn_p_8 l_dn_p_8 iso_n vss vss vdd vdd c_dn_p_8 sky130_fd_sc_hd__and2_1
 xiso_dn_p_7 l_dn_p_7 iso_n vss vss vdd vdd c_dn_p_7 sky130_fd_sc_hd__and2_1
@@ -454,6 +460,7 @@ xiso_dn_p_3 l_dn_p_3 iso_n vss vss vdd vdd c_dn_p_3 sky130_fd_sc_hd__and2_1
 xiso_dn_p_2 l_dn_p_2 iso_n vss vss vdd vdd c_dn_p_2 sky130_fd_sc_hd__and2_1
 xiso_dn_p_1 l_dn_p_1 iso_n vss vss vdd vdd c_dn_p_1 sky130_fd_sc_hd__and2_1
 xiso_dn_p_0 l_dn_p_0 iso_n vss vss vdd vdd c_dn_p_0 sky130_fd_sc_hd__and2_1
+xiso_dn_n_10 l_dn_n_10 iso_n vss vss vdd vdd c_dn_n_10 sky130_fd_sc_hd__and2_1
 xiso_dn_n_9 l_dn_n_9 iso_n vss vss vdd vdd c_dn_n_9 sky130_fd_sc_hd__and2_1
 xiso_dn_n_8 l_dn_n_8 iso_n vss vss vdd vdd c_dn_n_8 sky130_fd_sc_hd__and2_1
 xiso_dn_n_7 l_dn_n_7 iso_n vss vss vdd vdd c_dn_n_7 sky130_fd_sc_hd__and2_1
@@ -500,12 +507,12 @@ xiso_dout_0 l_dout_0 iso_n vss vss vdd vdd dout_0 sky130_fd_sc_hd__and2_1
 xiso_valid l_valid iso_n vss vss vdd vdd valid sky130_fd_sc_hd__and2_1
 
 * logic
-xlogic clk_l rst_n mode reps_1 reps_0 cmp_p cmp_n l_sample l_cmp_clk l_dn_p_9 l_dn_p_8 l_dn_p_7 l_dn_p_6 l_dn_p_5 l_dn_p_4 l_dn_p_3
-+ l_dn_p_2 l_dn_p_1 l_dn_p_0 l_dn_n_9 l_dn_n_8 l_dn_n_7 l_dn_n_6 l_dn_n_5 l_dn_n_4 l_dn_n_3 l_dn_n_2 l_dn_n_1 l_dn_n_0 l_row_15 l_row_14 l_row_13
-+ l_row_12 l_row_11 l_row_10 l_row_9 l_row_8 l_row_7 l_row_6 l_row_5 l_row_4 l_row_3 l_row_2 l_row_1 l_row_0 l_col_15 l_col_14 l_col_13
-+ l_col_12 l_col_11 l_col_10 l_col_9 l_col_8 l_col_7 l_col_6 l_col_5 l_col_4 l_col_3 l_col_2 l_col_1 l_col_0 l_cofdn_p_7 l_cofdn_p_6 l_cofdn_p_5
-+ l_cofdn_p_4 l_cofdn_p_3 l_cofdn_p_2 l_cofdn_p_1 l_cofdn_p_0 l_cofdn_n_7 l_cofdn_n_6 l_cofdn_n_5 l_cofdn_n_4 l_cofdn_n_3 l_cofdn_n_2 l_cofdn_n_1 l_cofdn_n_0 l_tp_rst l_br_rst l_dout_14
-+ l_dout_13 l_dout_12 l_dout_11 l_dout_10 l_dout_9 l_dout_8 l_dout_7 l_dout_6 l_dout_5 l_dout_4 l_dout_3 l_dout_2 l_dout_1 l_dout_0 l_valid vddl
-+ vss
+xlogic clk_l rst_n mode reps_1 reps_0 cmp_p cmp_n l_sample l_cmp_clk l_dn_p_10 l_dn_p_9 l_dn_p_8 l_dn_p_7 l_dn_p_6 l_dn_p_5 l_dn_p_4
++ l_dn_p_3 l_dn_p_2 l_dn_p_1 l_dn_p_0 l_dn_n_10 l_dn_n_9 l_dn_n_8 l_dn_n_7 l_dn_n_6 l_dn_n_5 l_dn_n_4 l_dn_n_3 l_dn_n_2 l_dn_n_1 l_dn_n_0 l_row_15
++ l_row_14 l_row_13 l_row_12 l_row_11 l_row_10 l_row_9 l_row_8 l_row_7 l_row_6 l_row_5 l_row_4 l_row_3 l_row_2 l_row_1 l_row_0 l_col_15
++ l_col_14 l_col_13 l_col_12 l_col_11 l_col_10 l_col_9 l_col_8 l_col_7 l_col_6 l_col_5 l_col_4 l_col_3 l_col_2 l_col_1 l_col_0 l_cofdn_p_7
++ l_cofdn_p_6 l_cofdn_p_5 l_cofdn_p_4 l_cofdn_p_3 l_cofdn_p_2 l_cofdn_p_1 l_cofdn_p_0 l_cofdn_n_7 l_cofdn_n_6 l_cofdn_n_5 l_cofdn_n_4 l_cofdn_n_3 l_cofdn_n_2 l_cofdn_n_1 l_cofdn_n_0 l_tp_rst
++ l_br_rst l_dout_14 l_dout_13 l_dout_12 l_dout_11 l_dout_10 l_dout_9 l_dout_8 l_dout_7 l_dout_6 l_dout_5 l_dout_4 l_dout_3 l_dout_2 l_dout_1 l_dout_0
++ l_valid vddl vss
 + tally_fsm
 .ends teak_tally
