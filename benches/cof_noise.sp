@@ -79,7 +79,7 @@ cw in vss 1f
 
 .control
 set num_threads=1
-save v(top_p) v(top_n) v(outp) v(outn) v(clk) v(vdd)
+save v(top_p) v(top_n) v(xcmp.latp) v(xcmp.latn) v(clk) v(vdd)
 tran 0.1n 240n
 
 * STEP
@@ -89,9 +89,10 @@ meas tran after find top_diff at=180n
 let step_uv = (after - before) * 1e6
 
 * INTEGRATION TIME
-* Taken to end when the output common mode reaches 0.4 V, near where the latch NMOS turn on.
+* Taken to end when the latch common mode reaches 0.4 V, near where the latch NMOS turn on.
+* The latch nodes are read inside the cell, ahead of its output buffers.
 let clk_mid = v(clk) - v(vdd) / 2
-let out_sum = v(outp) + v(outn)
+let out_sum = v(xcmp.latp) + v(xcmp.latn)
 meas tran t_clk when clk_mid=0 rise=1
 meas tran t_latch when out_sum=0.8 rise=1
 let t_int = t_latch - t_clk

@@ -18,8 +18,8 @@ vinn_src inn_src 0 {vcm}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(valid) v(dout_14) v(dout_13) v(dout_12) v(dout_11) v(dout_10) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
+save v(xdut.top_p) v(xdut.top_n) v(xdut.c_cmp_clk) v(valid) v(dout_14) v(dout_13) v(dout_12) v(dout_11) v(dout_10) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
 run
-wrdata signature.txt v(valid) v(dout_14) v(dout_13) v(dout_12) v(dout_11) v(dout_10) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
+wrdata signature.txt v(xdut.top_p) v(xdut.top_n) v(xdut.c_cmp_clk) v(valid) v(dout_14) v(dout_13) v(dout_12) v(dout_11) v(dout_10) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
 .endc
 .end

@@ -144,3 +144,26 @@ def signature_figures(windows_a, windows_b, raise_n):
         errors += order_error(sequence_b, rising=raise_n)
         both += flips(sequence_a) and flips(sequence_b)
     return errors, both
+
+
+# TOP PLATES AT EACH DECISION
+
+def levels_before_decisions(time, clock, value, results, threshold, lead):
+    """value at lead seconds before the comparator clock's last rising edge
+    ahead of each result strobe, one level for each result."""
+    if lead <= 0:
+        raise MeasureError("the lead before the clock edge must be positive")
+    edges = crossings(time, clock, threshold, "rise")
+    value = np.asarray(value, dtype=float)
+    if value.shape != np.asarray(time).shape:
+        raise MeasureError("value and time must be equal arrays")
+    levels = []
+    for result in results:
+        earlier = edges[edges < result]
+        if earlier.size == 0:
+            raise MeasureError(f"no comparator clock edge before the result at {result:g} s")
+        instant = earlier[-1] - lead
+        if instant < time[0]:
+            raise MeasureError(f"the level {lead:g} s before {earlier[-1]:g} s lies before the run")
+        levels.append(float(np.interp(instant, time, value)))
+    return np.array(levels)

@@ -173,3 +173,41 @@ def test_signature_refuses_garbled_windows():
         measure.signature_figures([[1, 1, 0, 2]], [[0, 0, 1, 1]], raise_n=True)
     with pytest.raises(MeasureError):
         measure.signature_figures([], [], raise_n=True)
+
+
+# TOP PLATES AT EACH DECISION
+
+def decision_trace():
+    # comparator clock high from 10 to 20 ns and from 40 to 50 ns; the plate
+    # difference steps from 5 uV to -3 uV at 30 ns and to 9 uV at 45 ns
+    time = np.linspace(0, 80e-9, 8001)
+    clock = np.where(((time > 10e-9) & (time < 20e-9)) | ((time > 40e-9) & (time < 50e-9)), 1.8, 0.0)
+    value = np.where(time < 30e-9, 5e-6, np.where(time < 45e-9, -3e-6, 9e-6))
+    return time, clock, value
+
+
+def test_level_taken_before_the_last_rising_edge():
+    time, clock, value = decision_trace()
+    levels = measure.levels_before_decisions(time, clock, value, [25e-9, 70e-9], 0.9, 1e-9)
+    assert levels == pytest.approx([5e-6, -3e-6], abs=1e-9)
+
+
+def test_level_after_the_falling_edge_is_not_taken():
+    # Taken at the falling edge, the second result would read 9 uV.
+    time, clock, value = decision_trace()
+    levels = measure.levels_before_decisions(time, clock, value, [70e-9, 25e-9], 0.9, 1e-9)
+    assert levels == pytest.approx([-3e-6, 5e-6], abs=1e-9)
+
+
+def test_level_refuses_a_result_with_no_edge_before_it():
+    time, clock, value = decision_trace()
+    with pytest.raises(measure.MeasureError):
+        measure.levels_before_decisions(time, clock, value, [5e-9], 0.9, 1e-9)
+
+
+def test_level_refuses_bad_lead_and_unequal_arrays():
+    time, clock, value = decision_trace()
+    with pytest.raises(measure.MeasureError):
+        measure.levels_before_decisions(time, clock, value, [25e-9], 0.9, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.levels_before_decisions(time, clock, value[:-1], [25e-9], 0.9, 1e-9)
