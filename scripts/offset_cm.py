@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import datetime
 import concurrent.futures
 import math
 import os
@@ -263,7 +264,7 @@ The offset sigma at each common mode and the mean at 0 V are given in mV. The of
 
 {newline.join(sigma_table)}
 
-Made in {run}, on commit {revision()}, by:
+Made on {datetime.date.today().isoformat()}, on commit {revision()}, by:
 
 ```
 {command}
@@ -331,8 +332,6 @@ def main():
         command = "python3 scripts/offset_cm.py" + ("" if args.corners == list(CORNERS) else " --corners " + " ".join(args.corners))
         if args.seeds != 20:
             command += f" --seeds {args.seeds}"
-        if args.out:
-            command += f" --out {args.out}"
         write_doc(rows, checks, levels, offsets, command, work)
     if not all(check[-1] for check in checks):
         sys.exit(1)

@@ -1,43 +1,24 @@
 # teak-tally
 
-teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled sensor hub. It samples on the top plates of two binary arrays of cap_mim_m3_1 units and switches them monotonically downward. A StrongARM comparator with no static bias makes eleven decisions a conversion, the last on a dummy unit for one LSB of redundancy. A wake gate holds the logic behind a supply header between bursts. In authenticate mode the same arrays compare single unit capacitors of the two sides against each other, with an 8-bit offset bank (C_OF) on each input, and the comparator's noise dithers those decisions into per-pair counts that identify the die without a database.
+teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled sensor hub. It samples on the top plates of two binary arrays of cap_mim_m3_1 units and switches them monotonically downward. Each side holds 520 units, switched in steps of 256, 128, 64, 32, 16, 8, 8, 4, 2, 1 and a dummy 1, so the six decisions before the second 8-unit step have 9 LSB of redundancy against the comparator's offset moving with common mode. A StrongARM comparator with no static bias and a buffer on each output makes twelve decisions a conversion. A wake gate holds the logic behind a supply header between bursts. In authenticate mode the same arrays compare single unit capacitors of the two sides against each other, with an 8-bit offset bank (C_OF) behind a 15-unit bridge on each input, and the comparator's noise dithers those decisions into per-pair counts that identify the die without a database.
 
 ## Block diagram
 
 ```
  vinp -[bootstrap_switch]-+- top_p ---+--------------+        +------- tally_fsm (sky130_fd_sc_hd, on vddl) -------+
-                          |  cdac_core (512 + 512 units,|        | sample, cmp_clk, dn_p/dn_n[9:0], row/col[15:0],     |
+                          |  cdac_core (520 + 520 units,|        | sample, cmp_clk, dn_p/dn_n[10:0], row/col[15:0],    |
  vinn -[bootstrap_switch]-+- top_n ---+ C_OF banks)  comparator->| cofdn_p/cofdn_n[7:0], tp_rst, br_rst, dout, valid   |
                                                        (StrongARM) +----------------------------------------------------+
-  unit_driver x 512 (row supply and column decode), bit_driver x 66          isolation clamps (and2 on vdd)
-  reset_switch on top plates and C_OF bridge nodes                            wake_gate: header vdd->vddl, vddl detector,
+  msb_side x 2 (decode, 16 row supplies, 256 unit drivers), bit_driver x 20,   isolation clamps (and2 on vdd)
+  C_OF drivers x 16, reset_switch on top plates and C_OF bridge nodes          wake_gate: header vdd->vddl, vddl detector,
   vref decoupling 18 pF                                                        reset, clock gate, iso_n, ready
 ```
 
 ## Results
 
-Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints.
+Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. Every figure comes from schematics with estimated wire loads, because the core is not drawn yet.
 
-Figures come from schematics with estimated wire loads. Unless a line says otherwise they are from the CI run of 2026-12-22 (`bash .ci/run` on a clean clone, `signoff run signoff/teak_tally.toml`), which ran every row at every corner it names. Its verdict was SIGNOFF FAIL because the power and signature_flips rows were not yet in `signoff/pending`; they stand there now with these figures.
-
-| Row | Limit | Figure | Corners |
-|---|---|---|---|
-| convert_typical, largest deviation from the fitted line | 2 LSB max | 0.00 LSB (codes 74 to 949 in equal steps of 125) | typical |
-| convert_corners | 2 LSB max | 0.00, 0.42, 0.81 LSB | typical, slow_cold, fast_hot |
-| convert_gain | 10 % max | 2.54, 2.40, 2.85 % | typical, slow_cold, fast_hot |
-| Cp/Cs from the MSB step (printed by convert) | 7 % budget | 2.85, 2.54, 3.29 % | typical, slow_cold, fast_hot |
-| wake_delay | 1000 ns max | 419.0, 419.2, 418.9 ns | typical, slow_cold, fast_hot |
-| wake_error | 2 LSB max | 0, 0, 0 LSB | typical, slow_cold, fast_hot |
-| power at 1 MS/s, synthesized logic on transistors | 50 uW max | 51.3 uW (vdd 46.9, vref 4.4), not met | typical |
-| powerdown_current | 2 uA max | 0.16 uA | fast_hot |
-| signature_order | 0 max | 0, 0, 0 | typical, three seeds |
-| signature_flips, pairs that flip in both windows | 4 min | 4, 4, 2, not met | typical, three seeds |
-| cof_step | 1 max | 0.27, 0.36, 0.22 (step 76 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
-| cof_range, mean +- 3 sigma | -1 to 1 | -1.91 to 2.55 over the corners, not met | 20 seeds at each corner |
-| logic_bench, logic_reset | 0 max | 0 failures over 10,869 results, 0 unknown outputs | none (Icarus) |
-| comparator offset change, 0.75 V to 0 V | 1 mV sigma budget | 2.35 mV at fast_hot, over budget | `make offset-cm`, 20 seeds a corner |
-
-The model rows (SNDR, DNL, missing codes, separation, model match) and the flow rows are not built yet. One whole-circuit eight-level run (convert, typical) took 15.6 minutes on one core with four other runs sharing the machine (`signoff sim`). The CI run took 62 minutes (3,727 s) on 8 cores, of which the three signature runs took about 50 minutes each.
+@@RESULTS@@
 
 ## Commands
 
@@ -46,9 +27,9 @@ make convert            # eight DC levels through the whole circuit (CORNER=tt|s
 make check              # the tests
 ```
 
-`make wake CORNER=ss TEMP=-40`, `make signature SEED=7`, `make power`, `make powerdown` and `make cof` run the other benches. `make signature` runs two mismatch draws starting from the seed given, because `signoff sim` takes either no samples or two and more. `make offset-cm` runs the comparator's offset against common mode over 20 seeds at each corner and rewrites the comparator offset note. `make model` and `make datasheet` are not built yet and say so.
+Both set themselves up, the Python packages included (`make setup`). `make wake CORNER=ss TEMP=-40`, `make signature SEED=7`, `make power`, `make powerdown` and `make cof` run the other benches. `make signature` runs two mismatch draws starting from the seed given, because `signoff sim` takes either no samples or two and more. `make offset-cm` runs the comparator's offset against common mode over 20 seeds at each corner and rewrites `doc/comparator_offset.md`. `make model` and `make datasheet` are not built yet and say so.
 
-The benches are judged by `signoff`, which the project needs installed. `signoff run signoff/teak_tally.toml` runs every row of the specification at every corner, and only a last line of SIGNOFF PASS means signed off. CI (`.ci/run`) builds everything, runs the tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+The benches are judged by `signoff`, which the project needs installed. `signoff run signoff/teak_tally.toml` runs every row of the specification at every corner, and only a last line of SIGNOFF PASS means signed off. CI (`.ci/run`) builds everything, runs `make check`, runs `signoff run` on every configuration in `signoff/`, prints the CPU minutes of every ngspice run (sampled from /proc by `tally/cost.py`) and prints `signoff/pending`.
 
 ## Ports
 
@@ -65,9 +46,11 @@ The benches are judged by `signoff`, which the project needs installed. `signoff
 | valid | out | vdd | one-cycle strobe for each result |
 | ready | out | vdd | high once awake |
 
+The actual full scale is 2 vref (512/520) Cs/(Cs+Cp), and the benches place their levels against it.
+
 ## Logic
 
-`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (807 cells, 141 flip-flops, 6 clock gates, 8,279 transistors). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. mode and reps are read only at the start of a conversion or sequence.
+`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (807 cells, 142 flip-flops, 7 clock gates, 8,351 transistors). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. mode and reps are read only at the start of a conversion or sequence.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -77,7 +60,7 @@ The benches are judged by `signoff`, which the project needs installed. `signoff
 | cmp_p, cmp_n | in | comparator outputs (cmp_p is the decision) |
 | sample | out | bootstrap switches track while high |
 | cmp_clk | out | comparator evaluates while high, the low half of clk |
-| dn_p[9:0], dn_n[9:0] | out | bottom plates pulled to 0 V while high (9 the MSB array, 8..1 bits of 128..1 units, 0 the dummy) |
+| dn_p[10:0], dn_n[10:0] | out | bottom plates pulled to 0 V while high (10 the MSB array, 9..5 the steps of 128..8 units, 4 the second 8, 3..1 the steps of 4..1, 0 the dummy) |
 | row[15:0], col[15:0] | out | one-hot unit select, authenticate mode only |
 | cofdn_p[7:0], cofdn_n[7:0] | out | C_OF bank bottom plates, same sense |
 | tp_rst, br_rst | out | top-plate and bridge-node resets |
@@ -89,33 +72,32 @@ A conversion takes 16 cycles.
 |---|---|---|---|
 | 0 to 2 | 1 | off | all at vref, bridge nodes grounded |
 | 3 | 0 | fires (d1) | all at vref |
-| 4 to 13 | 0 | fires (d2 to d11) | step j = cycle - 3 pulled down on the side that was higher |
-| 14 | 0 | off | all back to vref; dout loads and valid is high |
-| 15 | 0 | off | all at vref |
+| 4 to 14 | 0 | fires (d2 to d12) | step j = cycle - 3 (j = 1 to 11) pulled down on the side that was higher |
+| 15 | 0 | off | all back to vref; dout holds the code and valid is high |
 
-The code is 512 + sum of s_j k_j + (s_11 - 1)/2 with s = 2d - 1 and k = 256, 128, ..., 1, 1, clipped to 0..1023. At most 16 flip-flops see a clock edge in convert mode (14.4 on average), because the authenticate counters, the output register and the reset synchronizer sit behind their own clock gates.
+The code is 512 + sum of s_j k_j + (s_12 - 1)/2 with s = 2d - 1 and k = 256, 128, 64, 32, 16, 8, 8, 4, 2, 1, 1 (the last the dummy), clipped to 0..1023. At most 17 flip-flops see a clock edge in convert mode (15.3 on average), because the authenticate counters, the output register, valid and the reset synchronizer sit behind their own clock gates.
 
-In authenticate mode a decision takes four cycles: both top plates and bridge nodes are reset with every bottom plate low, the resets open, unit i rises on both sides with the C_OF codes, and the comparator fires. A sign vote at zero codes picks the input that opposes the offset, and an 8-bit search on that input's bank finds the null code, the largest code that has not flipped. One result then gives the null code in dout[7:0] and the side in dout[8] (1 when P was higher and the search ran on the N bank). For pairs 0 to 255 in order, window A steps the opposing bank through null-2 to null+1 with the other bank at 0, and window B holds the opposing bank at null+2 and steps the other bank through 0 to 3, codes clamped to 0..255. Each code gives a 15-bit count of ones over R decisions. A result's valid is high in the first cycle of the next decision. At R = 1 a whole sequence takes 8,228 cycles (514 us).
+In authenticate mode a decision takes four cycles: both top plates and bridge nodes are reset with every bottom plate low, the resets open, unit i rises on both sides with the C_OF codes, and the comparator fires. A sign vote at zero codes picks the input that opposes the offset, and an 8-bit search on that input's bank finds the null code, the largest code at which pair 0 has not flipped. One result then gives the null code in dout[7:0] and the side in dout[8] (1 when P was higher and the search ran on the N bank). For pairs 0 to 255 in order, window A steps the opposing bank through null-1 to null+2 with the other bank at 0, and window B holds the opposing bank at null+2 and steps the other bank through 0 to 3, codes clamped to 0..255. Each code gives a 15-bit count of ones over R decisions. A result's valid is high in the first cycle of the next decision. At R = 1 a whole sequence takes 8,228 cycles (514 us). The readout is still pair-major. Sweeps over all pairs with partial counts arrive with the authentication model.
 
-Note that the dn lines are decoded from the sequence counter and the decision register, which keeps the clocked flip-flops at 16. A counter step such as 7 to 8 can glitch a line for a gate delay. The bottom plate returns before the comparator fires half a cycle later, so the decision is unaffected, but the glitch costs a little switching energy.
+In convert mode only the 16 column lines and the MSB line of the switched side toggle in the MSB decode. The row lines are decoded against each other, so the row supplies stay at vref through a conversion.
 
 ## Layout
 
-The drawn core (both arrays and both C_OF banks, common-centroid) is not drawn yet, so every figure above comes from schematics with estimated wire loads. It stands in `signoff/pending`.
+The drawn core (both arrays and both C_OF banks, common-centroid) is not drawn yet, so every figure above comes from schematics with estimated wire loads. `signoff/cdac_core.toml` holds the core's analog configuration, whose dac_dnl row stands in `signoff/pending` until the core and its `cdac_steps` bench exist.
 
 ## Tools
 
-ngspice 45, xschem, Yosys with read_slang, Icarus Verilog and `signoff` are used as installed on the machine. Python packages (numpy, scipy, matplotlib, pytest) are installed by `.ci/run` from PyPI. Every ngspice run sets `ngbehavior=hs`, without which the kit's binned transistor models make netlist expansion grow faster than the square of the device count.
+ngspice 45, xschem, Yosys with read_slang, Icarus Verilog and `signoff` are used as installed on the machine. Python packages (numpy, scipy, matplotlib, pytest) come from PyPI. Every ngspice run sets `ngbehavior=hs`, without which the kit's binned transistor models make netlist expansion grow faster than the square of the device count. The runs keep ngspice's trtol of 1 with XSPICE devices, because `set xtrtol=7` moved codes and decisions (`doc/failures.md`, Benches).
 
 ## Folders
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one schematic each (`cdac_core.sch` is written by `scripts/gen_cdac_core.py`) |
-| `spice/` | the hand-written top level `teak_tally` and the logic's co-simulation wrapper |
+| `spice/` | the hand-written top level `teak_tally` with its MSB decode, and the logic's co-simulation wrapper |
 | `rtl/` | `tally_fsm.sv` and its co-simulation pin packing |
-| `benches/` | the signoff benches, the shared harness in `lib/`, and block benches in `block/` |
-| `tally/` | measurement code the benches call |
+| `benches/` | the signoff benches, the shared harness in `lib/`, block benches in `block/`, and `crossings.toml` for the block runs at the crossings |
+| `tally/` | measurement code the benches call, and the CPU record of CI |
 | `tests/` | pytest tests, the logic's Icarus benches, inputs in `cases/`, planted faults in `faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, failures, comparator offset record |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | design review, failures, comparator offset record, crossings |

@@ -45,10 +45,10 @@ The offset sigma at each common mode and the mean at 0 V are given in mV. The of
 | slow_cold | 20 | 6.30 | 6.13 | 6.68 | 7.21 | 7.58 | 7.79 | 8.03 | 8.30 | 8.59 | -1.20 |
 | fast_hot | 20 | 4.90 | 4.93 | 5.30 | 5.62 | 5.83 | 5.94 | 6.07 | 6.21 | 6.36 | 0.12 |
 
-Made in /work/runs/h2_offset_cm_final, on commit 4e1f57f, by:
+Made on 2026-12-23, on commit 4e1f57f, by:
 
 ```
-python3 scripts/offset_cm.py --out /work/runs/h2_offset_cm_final
+python3 scripts/offset_cm.py
 ```
 
 ## Offsets of every seed (mV)

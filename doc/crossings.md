@@ -64,3 +64,40 @@ Every crossing releases the reset only with vddl at 0.94 of vdd or more, and the
 | fast_hot_low_supply | 0.940 | 0.588 |
 | fast_slow_passives | 0.952 | 0.601 |
 | slow_fast_passives | 0.915 | 0.427 |
+
+## Unit driver and MSB decode
+
+`block_unit_driver` drives one unit from its row and column lines, and `block_msb_decode` runs one side's decode with its 256 drivers through a conversion and an authenticate selection (runs of 2026-12-23, after the decode change).
+
+| Corner | Slowest settling (ns) | Leakage a driver (nA) | Convert energy, vdd and vref (pJ) | Units up when one is selected |
+|---|---|---|---|---|
+| slow_cold | 1.49 | 0.004 | 1.27, 1.70 | 1.00 |
+| fast_hot_low_supply | 0.67 | 0.032 | 1.40, 1.51 | 1.00 |
+| fast_slow_passives | 0.92 | 0.035 | 1.81, 1.64 | 1.00 |
+| slow_fast_passives | 1.12 | 0.004 | 1.27, 1.56 | 1.00 |
+
+## Comparator
+
+`cof_noise` gives the C_OF step at the comparator and the comparator's input-referred noise from its frozen-integration .noise estimate (runs of 2026-12-23, with the output buffers).
+
+| Corner | C_OF step (uV) | Noise (uV) | Step over noise | Integration (ns) |
+|---|---|---|---|---|
+| slow_cold | 154.7 | 211.8 | 0.73 | 1.09 |
+| fast_hot_low_supply | 154.2 | 331.9 | 0.46 | 0.75 |
+| fast_slow_passives | 154.7 | 353.5 | 0.44 | 0.56 |
+| slow_fast_passives | 154.2 | 211.8 | 0.73 | 1.08 |
+
+The comparator resolves at every crossing, and the step stays under 0.75 of the noise.
+
+## Bootstrap switch
+
+`bootstrap_stress` tracks a full-scale 500 kHz sine and prints the largest terminal voltage of any device in the switch (runs of 2026-12-23).
+
+| Corner | Largest terminal voltage (V) | Gate over input (V) | Held error (mV) |
+|---|---|---|---|
+| slow_cold | 1.97 | 1.44 | 9.4 |
+| fast_hot_low_supply | 1.77 | 1.36 | 11.3 |
+| fast_slow_passives | 2.02 | 1.63 | 12.1 |
+| slow_fast_passives | 1.91 | 1.38 | 10.6 |
+
+The switch works at every crossing, but it misses the 1.95 V stress limit where it misses at the CI corners: 2.02 V with fast transistors at 1.95 V, whatever the passives, and 1.97 V at slow_cold. The row bootstrap_stress stands in `signoff/pending` with these figures.
