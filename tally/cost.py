@@ -32,20 +32,24 @@ def parse_stat(text):
     return text[start + 1:end], (user + system) / TICKS
 
 
-def run_of(argv):
+def run_of(argv, under="/"):
     """The (bench, corner) of an ngspice command line whose deck lies in a
-    signoff run folder (.../spec/BENCH/CORNER/run.sp), else None."""
+    signoff run folder (.../spec/BENCH/CORNER/run.sp) below the folder
+    under, else None."""
     if not argv or not os.path.basename(argv[0]).startswith("ngspice"):
         return None
     for word in argv[1:]:
         parts = Path(word).parts
         if word.endswith(".sp") and len(parts) >= 4 and parts[-4] == "spec":
+            if not Path(os.path.abspath(word)).is_relative_to(os.path.abspath(under)):
+                return None
             return parts[-3], parts[-2]
     return None
 
 
-def snapshot(proc="/proc"):
-    """CPU seconds so far of every ngspice run, by process id."""
+def snapshot(proc="/proc", under="/"):
+    """CPU seconds so far of every ngspice run below the folder under, by
+    process id."""
     runs = {}
     for entry in os.scandir(proc):
         if not entry.name.isdigit():
@@ -55,7 +59,7 @@ def snapshot(proc="/proc"):
             stat = Path(entry.path, "stat").read_text()
         except OSError:
             continue
-        key = run_of([word.decode(errors="replace") for word in argv if word])
+        key = run_of([word.decode(errors="replace") for word in argv if word], under)
         if key is not None:
             runs[int(entry.name)] = (key, parse_stat(stat)[1])
     return runs
@@ -63,14 +67,14 @@ def snapshot(proc="/proc"):
 
 # RECORD
 
-def watch(record, interval, proc="/proc"):
+def watch(record, interval, proc="/proc", under="/"):
     """Append 'pid bench corner seconds' lines until SIGTERM or SIGINT."""
     stopping = []
     signal.signal(signal.SIGTERM, lambda *_: stopping.append(1))
     signal.signal(signal.SIGINT, lambda *_: stopping.append(1))
     with open(record, "a") as out:
         while not stopping:
-            for pid, ((bench, corner), seconds) in snapshot(proc).items():
+            for pid, ((bench, corner), seconds) in snapshot(proc, under).items():
                 out.write(f"{pid} {bench} {corner} {seconds:.2f}\n")
             out.flush()
             time.sleep(interval)
@@ -124,10 +128,11 @@ def main(argv=None):
     parser.add_argument("record")
     parser.add_argument("--watch", action="store_true", help="sample /proc until stopped")
     parser.add_argument("--interval", type=float, default=5.0)
+    parser.add_argument("--under", default=".", help="count only runs whose deck lies below this folder")
     args = parser.parse_args(argv)
     try:
         if args.watch:
-            watch(args.record, args.interval)
+            watch(args.record, args.interval, under=args.under)
         else:
             print(report(read_record(args.record)))
     except CostError as error:

@@ -33,6 +33,12 @@ def test_run_of_ngspice_deck():
     assert cost.run_of(argv) == ("wake", "slow_cold")
 
 
+def test_run_of_keeps_only_runs_below_the_folder():
+    argv = ["ngspice", "-b", "/ci/main/build/signoff/x/spec/wake/typical/run.sp"]
+    assert cost.run_of(argv, "/ci/main") == ("wake", "typical")
+    assert cost.run_of(argv, "/elsewhere") is None
+
+
 @pytest.mark.parametrize("argv", [
     ["python3", "/x/spec/wake/typical/run.sp"],
     ["ngspice", "-b", "/tmp/deck.sp"],
