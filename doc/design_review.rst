@@ -89,22 +89,22 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - The comparator offset moves by 2.4 to 4.1 mV sigma between 0.75 V and 0 V common mode. With one LSB of redundancy the 20-seed record gives 1.7 LSB worst DNL at typical, and 2.7 LSB with four missing codes at slow_cold.
      - serious
      - A second 8-unit step after the 8 step (520 units a side, twelve decisions in cycles 3 to 14), which gives decisions one to six 9 LSB of redundancy.
-     - ``make offset-cm`` prints the worst offset change against the redundancy at each corner. Rows dnl and missing_codes arrive with the model.
+     - ``make offset-cm`` prints the worst change against the redundancy: 2.46, 3.40 and 1.66 LSB at typical, slow_cold and fast_hot against 9 LSB. Rows dnl and missing_codes arrive with the model.
    * - 13
      - A 76 uV C_OF step sits at a quarter to a third of the noise, and the half range was taken as 127.5 steps, so mean plus three sigma of the offset read 1.9 to 2.6 of it.
      - serious
      - A bridge of 15 units for about 150 uV a step. The offset is divided by the 253-step half range, because the opposing bank alone nulls it and window B needs null+2 inside the bank.
-     - Rows cof_step and cof_range at every corner (``cof_noise``, ``cof_offset`` over 20 seeds).
+     - Rows cof_step (0.44 to 0.73) and cof_range (-0.47 to 0.63) at every corner (``cof_noise``, ``cof_offset`` over 20 seeds), CI run of 2026-12-23.
    * - 14
      - Power came from one frame after wake at one held level with no split, so the cost of the 32 MSB decode lines (about 8 uW) did not show.
      - serious
      - The power bench averages several conversions at different levels and prints the logic, the rest of vdd and vref apart. The decode's energy is priced and cut.
-     - Row power at typical (``power``), row powerdown_current at fast_hot after the driver change.
+     - Row power at typical (``power``, 47.7 uW, so the 45 uW aimed at is still open) and row powerdown_current at fast_hot (0.30 uA) after the driver change.
    * - 15
      - The bootstrap PMOS from the capacitor top to the switch gate sees vin + vdd, up to 3.45 V, across a 1.8 V oxide. Tying its gate to the switch gate would make it a diode that conducts in hold.
      - serious
      - Its gate is pulled to the capacitor's bottom plate through an NMOS while tracking and to the capacitor top in hold, as in the Abo and Gray switch.
-     - Row bootstrap_stress of the project's configuration (``bootstrap_stress`` bench at fast_hot, every device's largest terminal voltage at most 1.95 V).
+     - Row bootstrap_stress of the project's configuration (every device's largest terminal voltage at most 1.95 V). It reads 2.02 V at fast_hot from edge overshoot on the switch's logic nodes and stands in the pending list.
    * - 16
      - CI took about 430 CPU-minutes and 100 minutes on 8 cores, more than half in the three signature runs, before the model, extraction, flow and faults were added. A machine of this kind may have 2 cores.
      - serious
@@ -114,12 +114,12 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - The null is the largest code at which pair 0 has not flipped, so window A from null-2 to null+1 sees only pairs less than a step above pair 0. A noiseless Monte Carlo misses four flips for 11 to 22 % of seeds.
      - serious
      - Window A runs from null-1 to null+2.
-     - Rows signature_flips and signature_order, and the self-checking logic bench (row logic_bench).
+     - Rows signature_flips (4, 4, 4) and signature_order (0), and the self-checking logic bench (row logic_bench).
    * - 18
      - The gain row reads (N/512)(1 + Cp/Cs) - 1, so a 528-unit array with 7 % of Cp already reads 10.3 %.
      - serious
      - The redundant step has 8 units (520 a side), and Cp with the bridge stays at or below 6 % of the low-corner array.
-     - Row convert_gain at every corner. The ``convert`` bench prints Cp/Cs against 520 units.
+     - Row convert_gain at every corner (5.8 to 6.4 %). The ``convert`` bench prints Cp/Cs against 520 units (4.1 to 4.9 %).
    * - 19
      - Where an MSB unit's own bottom-plate wire crosses a gap between bottom plates under a metal-4 strap, it couples about 3.5 aF to a top plate, and two crossings give that unit a systematic 0.8 LSB.
      - serious
@@ -134,7 +134,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - Pairs of the first cut flipped up to two codes apart where mismatch allows about 23 uV, and nothing showed that the comparator's input was the capacitor mismatch.
      - moderate
      - The signature bench prints the top-plate difference before each decision against the difference that the seed's drawn capacitances predict.
-     - Not built yet. It stands in the pending list as signature_signal.
+     - The bench prints the difference before every decision (C_OF step 151.5 to 151.9 uV, spread over pairs 26 to 41 uV). The prediction from the drawn capacitances is not built yet and stands in the pending list as signature_prediction.
    * - 22
      - With Cp the common mode ends near 35 mV, and the offset record had no point between 0 and 0.25 V, where the last eight decisions are made.
      - moderate

@@ -40,10 +40,11 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 
 - **A standard-Vt input pair did not turn on at 0.75 V common mode.** At slow_cold the pair had only 0.95 V of source-gate voltage, so the comparator never fired. The pair and the latch PMOS are pfet_01v8_lvt.
 - **Offset far too large at 0 V common mode.** A small latch gave 27 mV sigma at typical, and standard-Vt latch PMOS made it worse (over 200 mV), because the pair leaves saturation before the latch starts. A long-L pair (W=4, L=1) and a large lvt PMOS and NMOS latch bring it to 7.3 mV at typical (`make offset-cm`).
-- **Still open: offset against the C_OF range and its change with common mode.** The kit's lvt PMOS mismatch needs about 15 um2 a device for 4 mV, about 100 fF of gate on each top plate, which the 70 fF parasitic budget cannot take. At 7.3 mV sigma (typical) the offset spans 2 to 3 times the C_OF half range at 3 sigma (row cof_range), and the offset moves by 2.35 mV sigma between 0.75 V and 0 V common mode at fast_hot against the 1 mV budget. Candidate fixes are a 10-bit C_OF bank at the same step, or a preamplifying first stage with its own offset storage; both change the architecture and go through review first.
+- **Offset against the C_OF range, and its change with common mode.** The kit's lvt PMOS mismatch needs about 15 um2 a device for 4 mV, about 100 fF of gate on each top plate, which the parasitic budget cannot take, so the offset stays at 6 to 9 mV sigma at 0 V common mode. With a 7-unit bridge and the half range taken as 127.5 steps, the offset spanned 2 to 3 times the range at 3 sigma, and it moved by 2.35 mV sigma between 0.75 V and 0 V at fast_hot. A 15-unit bridge (154 uV a step) against the 253-step half range now holds it (cof_range -0.47 to 0.63), and the second 8-unit step gives the early decisions 9 LSB of redundancy against a worst change of 3.4 LSB (`make offset-cm`).
 - **Noise is twice the budgeted estimate.** The frozen-integration .noise estimate gives 282 uV at typical and 212 uV at slow_cold against 150 and 110 uV. The C_OF step stays below it at every corner (row cof_step), and the authentication model must use these figures.
 - **Offset search by slow ramp was unreliable or slow.** With default tolerances the ramp gave false crossings, and with tight ones a run took 40 to 90 s. A binary search that alters the sources between short transients takes about 4 s.
 - **Noise at the balanced DC point meant nothing,** because the input pair sits in triode there. The noise copy of the comparator is frozen at the end of integration by noiseless loads.
+- **The noise bench read the buffered outputs after the buffers went in.** `cof_noise` finds the end of integration from the latch outputs, and with the buffers in the cell it read the ports and printed 92.6 uV at slow_cold. It now reads the latch nodes inside the cell (212 uV at slow_cold, as before the buffers).
 
 ## Benches
 
@@ -53,3 +54,5 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **xtrtol=7 moved codes, so it is not used.** With any XSPICE device ngspice cuts trtol to 1, and `set xtrtol=7` restores 7, which halved the time of the convert and wake decks. It was kept only if every code and decision stayed the same. Over the first cut's design it did not. Convert at slow_cold gave 200 and 823 against 199 and 824 at two of its eight levels, wake at typical gave 711 712 711 711 against 712 712 712 712, and pair 3 of signature seed 3 stayed at 1 through window A where it had flipped. Convert at fast_hot, wake at slow_cold and fast_hot and signature seed 1 were unchanged (`signoff sim`, both settings, 2026-12-23). Every deck runs with trtol at 1.
 - **reltol 1e-3 breaks the signature decisions.** With the signature deck at reltol 1e-3 (and xtrtol 7), seed 3 found null code 68 against 52, and the three seeds gave 7, 2 and 1 order errors against 0. The deck stays at reltol 1e-4.
 - **A block bench with tight tolerances ran for over 10 minutes.** `block_msb_decode` with gmin and abstol at 1e-15 and 256 drivers was far too slow, and with default tolerances, gear and KLU it takes 8 s.
+- **Signoff would not judge the signature rows when every seed gave the same counts.** With a 154 uV step, ten times the pair signal, all four pairs of a seed flip at the same code, so the three seeds gave equal figures and nothing showed that mismatch acted. The bench now prints the top-plate difference before each decision, its spread over the pairs (26 to 41 uV) and the C_OF step seen at the comparator (151.5 to 151.9 uV) beside the counts.
+- **Power rose again when the parts were merged.** The decode change alone gave 41.7 uW, but with the twelve-decision logic (one more clock gate and a flop for valid), the comparator's output buffers and the larger bootstrap switch the CI run reads 47.7 uW (logic 27.6, rest of vdd 17.0, vref 3.2). The row is met, and the 10 % margin aimed at stands open in `signoff/pending`.
