@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/teak_tally.toml
 CELLS := bootstrap_switch comparator unit_driver bit_driver reset_switch wake_gate cdac_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -15,7 +16,7 @@ at_temp = $(if $(TEMP),--at temp=$(TEMP))
 
 PYTHON_PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all setup build netlist logic rtl-bench rtl-reset check wake convert signature power powerdown cof offset-cm model datasheet signoff clean
+.PHONY: all setup build netlist layout logic rtl-bench rtl-reset check wake convert signature power powerdown cof offset-cm model datasheet signoff clean
 
 all: build
 
@@ -27,7 +28,7 @@ build/setup.done:
 	python3 -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
 	@touch $@
 
-build: setup netlist logic
+build: setup netlist logic layout
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -39,6 +40,15 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# LAYOUT
+layout: build/layout/cdac_core.gds
+
+build/layout/cdac_core.gds: layout/cdac_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/cdac_core.log 2>&1 || { tail -20 build/layout/cdac_core.log; exit 1; }
+	@grep 'cdac_core:' build/layout/cdac_core.log
+	@test -s $@
 
 # LOGIC
 logic: build/logic/tally_fsm.spice build/logic/tally_fsm_cosim.vvp
