@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from gen_cdac_core import port_names  # noqa: E402
+from tally import cdac  # noqa: E402
+
+EDGE = 0.2e-9
+
+
+def driver_width(line):
+    """NMOS width in um for the units a line carries; the PMOS is twice as wide."""
+    if line.startswith("msb_") or line.startswith("dum_") or line.startswith("cof_"):
+        return 0.42
+    bit = line.rsplit("_", 1)[1]
+    units = 8 if line.startswith("redundant_") else 2 ** int(bit)
+    return 0.42 if units <= 8 else 1.0 if units <= 32 else 4.0
+
+
+def junctions(width):
+    return f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} ps={2 * (width + 0.29):.4g}"
+
+
+def deck():
+    names = cdac.lines()
+    stop = cdac.slot(len(names)) + 10e-9
+    out = [
+        "teak-tally cdac_steps: each bottom-plate line of the drawn core pulled from vref to 0 in turn",
+        "",
+        "* SUPPLIES",
+        "vsupply vdd 0 {vdd}",
+        "vreference vrefs 0 {vref}",
+        "vcommon vcm 0 {vref/2}",
+        "",
+        "* TOP-PLATE AND BRIDGE RESETS",
+        "* The top plates start at the sampled common mode and the bridge nodes at ground, as in a conversion.",
+        "vreset rst 0 pwl 0 {vdd} 100n {vdd} 100.2n 0",
+        f"xresetp top_p rst vcm 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 {junctions(0.84)}",
+        f"xresetn top_n rst vcm 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 {junctions(0.84)}",
+        f"xresetbp br_p rst 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 {junctions(0.84)}",
+        f"xresetbn br_n rst 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 {junctions(0.84)}",
+        "",
+        "* COMPARATOR INPUTS",
+        "* The input pair's devices load the top plates, biased on as in evaluation.",
+        f"xloadp vdd top_p vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 {junctions(4)}",
+        f"xloadn vdd top_n vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 {junctions(4)}",
+        "",
+        "* CORE",
+    ]
+    ports = port_names()
+    out.append("xcore " + " ".join(ports[:16]))
+    for first in range(16, len(ports), 16):
+        out.append("+ " + " ".join(ports[first:first + 16]))
+    out.append("+ cdac_core")
+    out += ["", "* LINE DRIVERS", "* Inverters from vref, sized to the units each line carries."]
+    for index, line in enumerate(names):
+        if line not in ports:
+            raise SystemExit(f"{line} is not a port of cdac_core")
+        width = driver_width(line)
+        fall = cdac.slot(index)
+        rise = fall + cdac.PERIOD / 2
+        out.append(f"vin{index} in{index} 0 pwl 0 0 {fall:.4g} 0 {fall + EDGE:.4g} {{vdd}} {rise:.4g} {{vdd}} {rise + EDGE:.4g} 0")
+        out.append(f"xdn{index} {line} in{index} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={width} {junctions(width)}")
+        out.append(f"xup{index} {line} in{index} vrefs vrefs sky130_fd_pr__pfet_01v8 l=0.15 w={2 * width} {junctions(2 * width)}")
+    out += [
+        "vground vss 0 0",
+        "",
+        ".options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14",
+        f".tran 0.1n {stop:.4g} 0 1n",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(top_p) v(top_n)",
+        "run",
+        "wrdata cdac_steps.txt v(top_p) v(top_n)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(out) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the cdac_steps bench.")
+    parser.add_argument("output", nargs="?", type=Path, default=ROOT / "benches" / "cdac_steps.sp")
+    args = parser.parse_args()
+    args.output.write_text(deck())
+
+
+if __name__ == "__main__":
+    main()

@@ -101,7 +101,22 @@ Note that the dn lines are decoded from the sequence counter and the decision re
 
 ## Layout
 
-The drawn core (both arrays and both C_OF banks, common-centroid) is not drawn yet, so every figure above comes from schematics with estimated wire loads. It stands in `signoff/pending`.
+`layout/cdac_core.tcl` draws cdac_core in Magic (`make layout`, part of `make build`) and writes `build/layout/cdac_core.gds`. The unit is the kit generator's cap_mim_m3_1 at w = l = 1 um, with the generator's 2 um floor lowered to the 1 um of capm.1, and the script stops if Magic's DRC finds anything in it before it is arrayed. `signoff/cdac_core.toml` checks the core on its own (DRC, LVS, extraction and the cdac_steps bench). The whole-circuit benches still use the schematic core.
+
+![cdac_core](doc/cdac_core.png)
+
+| Item | Value |
+|---|---|
+| Array | 50 columns by 32 rows of units, and a ring of 168 dummy units |
+| Columns, left to right | 8 of the P offset bank, 34 of the main arrays (P and N alternating), 8 of the N offset bank |
+| Unit pitch | 3.0 um across the columns, 7.7 um along them |
+| Size | 190.7 by 277.5 um (52,918 um2) |
+
+Each pair of main columns holds unit i of P and unit i of N side by side in every row. The main array is placed common-centroid: each step's units fill point-symmetric pairs of sites, dealt out from the centre so that every step spreads evenly to the edge, and the N array repeats the P array's placement one column to the right. The 1-unit step and the dummy step take the two central sites. The 9 sites a side that the 535 units leave over sit in the innermost column, shorted to the top plate, where no other unit's wire runs under them. The offset banks are placed the same way, the terminating unit opposite the 1-unit bit, and the N bank is the P bank reflected. The dummy units of the ring have both plates on vss, and their bottom plates merge into one metal3 ring.
+
+The top plates of a column are joined by a metal4 strap over its units. At one end the strap steps into the column gap beside it and runs over the ring to a metal4 bus: top_p and br_n along the top, top_n and br_p along the bottom. The bottom plates are extended in metal3 to 7.4 um, and each row half carries one metal2 track for every net in it under those plates, 21 at most, to the nearer edge. The tracks cross only the column gaps, where no strap runs, and the straps cross only the row gaps, where no track runs, so no grounded cover is needed. MSB tracks end at the edge with their labels. The other nets reach vertical metal1 buses beyond the ring, and the buses of nets that reach both edges are joined on metal2 below the array, clear of the top-plate buses.
+
+The unit pitch is set by capm.11 (1.34 um from a capm to another plate) across the columns and by the 21 tracks along them. The long straps make the largest parasitic: Magic extracts 214 fF between top_p and top_n, mostly sidewall coupling between neighbouring P and N straps, and with one plate switched while the other floats this acts on the difference as about twice that to ground.
 
 ## Tools
 
@@ -118,4 +133,5 @@ ngspice 45, xschem, Yosys with read_slang, Icarus Verilog and `signoff` are used
 | `tally/` | measurement code the benches call |
 | `tests/` | pytest tests, the logic's Icarus benches, inputs in `cases/`, planted faults in `faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review, failures, comparator offset record |
+| `layout/` | the Magic script that draws cdac_core |
+| `doc/` | design review, failures, comparator offset record, layout picture |

@@ -53,3 +53,8 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **xtrtol=7 moved codes, so it is not used.** With any XSPICE device ngspice cuts trtol to 1, and `set xtrtol=7` restores 7, which halved the time of the convert and wake decks. It was kept only if every code and decision stayed the same. Over the first cut's design it did not. Convert at slow_cold gave 200 and 823 against 199 and 824 at two of its eight levels, wake at typical gave 711 712 711 711 against 712 712 712 712, and pair 3 of signature seed 3 stayed at 1 through window A where it had flipped. Convert at fast_hot, wake at slow_cold and fast_hot and signature seed 1 were unchanged (`signoff sim`, both settings, 2026-12-23). Every deck runs with trtol at 1.
 - **reltol 1e-3 breaks the signature decisions.** With the signature deck at reltol 1e-3 (and xtrtol 7), seed 3 found null code 68 against 52, and the three seeds gave 7, 2 and 1 order errors against 0. The deck stays at reltol 1e-4.
 - **A block bench with tight tolerances ran for over 10 minutes.** `block_msb_decode` with gmin and abstol at 1e-15 and 256 drivers was far too slow, and with default tolerances, gear and KLU it takes 8 s.
+
+## Drawn core
+
+- **Top plates shorted to bottom plates in the first extraction.** Magic's `load` reopens a cell saved by an earlier run and paints over it, so a wide m4 jog from a first draft stayed in the cell and touched the bottom-plate contact of every unit in the last row. The script now deletes its own cells before drawing, and the jog leaves the strap at least 0.3 um above that contact.
+- **Ring rows were wide metal3.** The merged dummy plates along the top and bottom rows are over 3 um tall, so they need 0.4 um to the array (met3.3d) where 0.3 um had been left. Both ring rows step back by 0.1 um on their inner side.
