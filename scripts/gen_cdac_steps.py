@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from gen_cdac_core import port_names  # noqa: E402
 from tally import cdac  # noqa: E402
 
-EDGE = 0.2e-9
+EDGE = 0.5e-9
 
 
 def driver_width(line):
@@ -64,14 +64,15 @@ def deck():
         width = driver_width(line)
         fall = cdac.slot(index)
         rise = fall + cdac.PERIOD / 2
-        out.append(f"vin{index} in{index} 0 pwl 0 0 {fall:.4g} 0 {fall + EDGE:.4g} {{vdd}} {rise:.4g} {{vdd}} {rise + EDGE:.4g} 0")
+        times = [f"{value * 1e9:.3f}n" for value in (fall, fall + EDGE, rise, rise + EDGE)]
+        out.append(f"vin{index} in{index} 0 pwl 0 0 {times[0]} 0 {times[1]} {{vdd}} {times[2]} {{vdd}} {times[3]} 0")
         out.append(f"xdn{index} {line} in{index} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={width} {junctions(width)}")
         out.append(f"xup{index} {line} in{index} vrefs vrefs sky130_fd_pr__pfet_01v8 l=0.15 w={2 * width} {junctions(2 * width)}")
     out += [
         "vground vss 0 0",
         "",
         ".options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14",
-        f".tran 0.1n {stop:.4g} 0 1n",
+        f".tran 1n {stop * 1e9:.1f}n 0 5n",
         "",
         ".control",
         "set num_threads=1",
