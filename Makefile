@@ -16,7 +16,7 @@ at_temp = $(if $(TEMP),--at temp=$(TEMP))
 
 PYTHON_PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all setup build netlist layout logic rtl-bench rtl-reset check wake convert signature power powerdown cof offset-cm model datasheet signoff clean
+.PHONY: all setup build netlist layout picture logic rtl-bench rtl-reset check wake convert signature power powerdown cof offset-cm model datasheet signoff clean
 
 all: build
 
@@ -49,6 +49,9 @@ build/layout/cdac_core.gds: layout/cdac_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/cdac_core.log 2>&1 || { tail -20 build/layout/cdac_core.log; exit 1; }
 	@grep 'cdac_core:' build/layout/cdac_core.log
 	@test -s $@
+
+picture: build/layout/cdac_core.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/cdac_core.png
 
 # LOGIC
 logic: build/logic/tally_fsm.spice build/logic/tally_fsm_cosim.vvp

@@ -1,4 +1,3 @@
-# klayout -zz -r scripts/layout_png.py -rd gds=build/layout/cdac_core.gds -rd png=doc/cdac_core.png
 import pya
 
 SHOWN = {(68, 20): "#8080ff", (69, 20): "#ff60ff", (70, 20): "#40c0c0", (89, 44): "#e0a000", (71, 20): "#40a040"}
