@@ -1,6 +1,3 @@
-# Draws cdac_core into build/layout: magic -dnull -noconsole -rcfile <kit magicrc> layout/cdac_core.tcl
-# Coordinates are Magic internal units of 5 nm (200 to the um).
-
 drc off
 set out_dir [file normalize build/layout]
 file mkdir $out_dir
@@ -31,6 +28,7 @@ if {$unit_errors != 0} {
 save cdac_unit
 
 # UNIT OUTLINE
+# Coordinates are in Magic's internal units of 5 nm, 200 to the um.
 set plate_left -178
 set plate_right 177
 set strap_left -111
