@@ -118,6 +118,15 @@ The top plates of a column are joined by a metal4 strap over its units. At one e
 
 The unit pitch is set by capm.11 (1.34 um from a capm to another plate) across the columns and by the 21 tracks along them. The long straps make the largest parasitic: Magic extracts 214 fF between top_p and top_n, mostly sidewall coupling between neighbouring P and N straps, and with one plate switched while the other floats this acts on the difference as about twice that to ground.
 
+The cdac_steps bench pulls each of the 548 bottom-plate lines of the extracted core from vref to 0 in turn, through inverters from vref, with both top plates loaded by the comparator's input devices, and takes each line's step as the difference between the plates.
+
+| Figure (`signoff run signoff/cdac_core.toml`) | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| dac_dnl, largest DNL at the steps (limit 0.8 LSB) | 0.99 LSB (N-side MSB), not met | 0.67 LSB | not run yet |
+| Cp/Cs from the summed differential steps | 39.0 % | 32.1 % | not run yet |
+| C_OF step | 91 uV | 92 uV | not run yet |
+| spread of the 256 MSB lines of a side | 0.29 LSB | 0.24 LSB | not run yet |
+
 ## Tools
 
 ngspice 45, xschem, Yosys with read_slang, Icarus Verilog and `signoff` are used as installed on the machine. Python packages (numpy, scipy, matplotlib, pytest) are installed by `.ci/run` from PyPI. Every ngspice run sets `ngbehavior=hs`, without which the kit's binned transistor models make netlist expansion grow faster than the square of the device count.
