@@ -56,3 +56,8 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **A block bench with tight tolerances ran for over 10 minutes.** `block_msb_decode` with gmin and abstol at 1e-15 and 256 drivers was far too slow, and with default tolerances, gear and KLU it takes 8 s.
 - **Signoff would not judge the signature rows when every seed gave the same counts.** With a 154 uV step, ten times the pair signal, all four pairs of a seed flip at the same code, so the three seeds gave equal figures and nothing showed that mismatch acted. The bench now prints the top-plate difference before each decision, its spread over the pairs (26 to 41 uV) and the C_OF step seen at the comparator (151.5 to 151.9 uV) beside the counts.
 - **Power rose again when the parts were merged.** The decode change alone gave 41.7 uW, but with the twelve-decision logic (one more clock gate and a flop for valid), the comparator's output buffers and the larger bootstrap switch the CI run reads 47.7 uW (logic 27.6, rest of vdd 17.0, vref 3.2). The row is met, and the 10 % margin aimed at stands open in `signoff/pending`.
+
+## Drawn core
+
+- **Top plates shorted to bottom plates in the first extraction.** Magic's `load` reopens a cell saved by an earlier run and paints over it, so a wide m4 jog from a first draft stayed in the cell and touched the bottom-plate contact of every unit in the last row. The script now deletes its own cells before drawing, and the jog leaves the strap at least 0.3 um above that contact.
+- **Ring rows were wide metal3.** The merged dummy plates along the top and bottom rows are over 3 um tall, so they need 0.4 um to the array (met3.3d) where 0.3 um had been left. Both ring rows step back by 0.1 um on their inner side.
