@@ -16,7 +16,7 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
 
 ## Results
 
-Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. Every figure comes from schematics with estimated wire loads, because the core is not drawn yet.
+Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. Every figure of the whole circuit comes from schematics with estimated wire loads, because the drawn core's extraction is not yet used there (see Layout).
 
 Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`bash .ci/run` on a clean clone of commit cf80f20, with `signoff run` on both configurations), which ran every row at every corner it names and ended SIGNOFF OPEN on both.
 
@@ -139,12 +139,14 @@ The unit pitch is set by capm.11 (1.34 um from a capm to another plate) across t
 
 The cdac_steps bench pulls each of the 548 bottom-plate lines of the extracted core from vref to 0 in turn, through inverters from vref, with both top plates loaded by the comparator's input devices, and takes each line's step as the difference between the plates.
 
-| Figure (`signoff run signoff/cdac_core.toml`) | typical | slow_cold | fast_hot |
+| Figure (`cdac_steps`, signoff run of the core's configuration, 2026-12-23) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| dac_dnl, largest DNL at the steps (limit 0.8 LSB) | 0.99 LSB (N-side MSB), not met | 0.67 LSB | not run yet |
-| Cp/Cs from the summed differential steps | 39.0 % | 32.1 % | not run yet |
-| C_OF step | 91 uV | 92 uV | not run yet |
-| spread of the 256 MSB lines of a side | 0.29 LSB | 0.24 LSB | not run yet |
+| dac_dnl, largest DNL at the steps (limit 0.8 LSB) | 0.99 LSB (N-side MSB), not met | 0.67 LSB | not run |
+| Cp/Cs from the summed differential steps | 39.0 % | 32.1 % | not run |
+| C_OF step | 91 uV | 92 uV | not run |
+| spread of the 256 MSB lines of a side | 0.29 LSB | 0.24 LSB | not run |
+
+The core misses its Cp budget by a factor of six and dac_dnl at typical, so the whole-circuit benches still simulate the schematic core. The cdac_steps bench takes about 30 CPU-minutes a corner, and it is left out of `signoff/cdac_core.toml` until the straps are shortened, so in CI the dac_dnl row fails for want of its bench and stands in `signoff/pending` with these figures. CI checks the drawn core's DRC, LVS and extraction, and the planted layout fault (a missing via on the bottom-plate wire of msb_p_0), which LVS catches.
 
 ## Tools
 
