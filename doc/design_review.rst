@@ -124,7 +124,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - Where an MSB unit's own bottom-plate wire crosses a gap between bottom plates under a metal-4 strap, it couples about 3.5 aF to a top plate, and two crossings give that unit a systematic 0.8 LSB.
      - serious
      - Straps run over the units and not along the wire channels, or a grounded strip covers each gap. The model takes its weights from the extracted core.
-     - Row dac_dnl on the drawn core (``cdac_steps``). The drawn core keeps its straps over the units and off the wire channels, and reads 0.99 LSB at typical from coupling between neighbouring P and N straps, so the row stands in the pending list.
+     - Row dac_dnl on the drawn core (``cdac_steps``). The drawn core runs its straps over the units, except where each steps aside at the array's end over up to about seven bare tracks of the end rows, and reads 0.99 LSB at typical from coupling between neighbouring P and N straps, so the row stands in the pending list.
    * - 20
      - cmp_n drives nothing in the logic, so the two latch outputs regenerate into different loads, which gives an offset and a kickback asymmetry.
      - moderate
