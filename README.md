@@ -146,7 +146,7 @@ The cdac_steps bench pulls each of the 548 bottom-plate lines of the extracted c
 | C_OF step | 91 uV | 92 uV | not run |
 | spread of the 256 MSB lines of a side | 0.29 LSB | 0.24 LSB | not run |
 
-The core misses its Cp budget by a factor of six and dac_dnl at typical, so the whole-circuit benches still simulate the schematic core. The cdac_steps bench takes about 30 CPU-minutes a corner, and it is left out of `signoff/cdac_core.toml` until the straps are shortened, so in CI the dac_dnl row fails for want of its bench and stands in `signoff/pending` with these figures. CI checks the drawn core's DRC, LVS and extraction, and the planted layout fault (a missing via on the bottom-plate wire of msb_p_0), which LVS catches.
+The core misses its Cp budget by a factor of six and dac_dnl at typical, so the whole-circuit benches still simulate the schematic core. The cdac_steps bench takes about 30 CPU-minutes a corner, and it is left out of `signoff/cdac_core.toml` until the straps are shortened, so in CI the dac_dnl row fails for want of its bench and stands in `signoff/pending` with these figures. The deck feeds vref to the drivers straight from its source, with no series resistance, which must be mended before it enters CI. CI checks the drawn core's DRC, LVS and extraction, and the planted layout fault (a missing via on the bottom-plate wire of msb_p_0), which LVS catches.
 
 ## Tools
 
