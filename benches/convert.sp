@@ -33,7 +33,9 @@ vinn_src inn_src 0 pwl(0 {vcm-d0/2}
 + {first_change+4*frame} {vcm-d4/2} {first_change+4*frame+5n} {vcm-d5/2}
 + {first_change+5*frame} {vcm-d5/2} {first_change+5*frame+5n} {vcm-d6/2}
 + {first_change+6*frame} {vcm-d6/2} {first_change+6*frame+5n} {vcm-d7/2})
-.options method=gear reltol=1e-3 klu
+* Device bypass: a transistor whose terminal voltages and currents moved less than the
+* tolerances since its last evaluation keeps that evaluation (record in doc/ci_cost.md).
+.options method=gear reltol=1e-3 klu bypass=1
 .tran 0.1n 8.7u 0 2n
 
 .control

@@ -11,7 +11,9 @@ vinn_src inn_src 0 {vcm}
 .param release=50n mode=1 reps_1=0 reps_0=0
 .include lib/harness.spice
 
-.options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 klu
+* Device bypass: a transistor whose terminal voltages and currents moved less than the
+* tolerances since its last evaluation keeps that evaluation (record in doc/ci_cost.md).
+.options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 klu bypass=1
 .tran 0.1n 12.2u 0 2n
 
 .control
