@@ -11,6 +11,7 @@ from gen_cdac_core import port_names  # noqa: E402
 from tally import cdac  # noqa: E402
 
 EDGE = 0.5e-9
+DECOUPLING = 10                     # 30 x 30 um MIM capacitors, 18 pF
 
 
 def driver_width(line):
@@ -27,14 +28,21 @@ def junctions(width):
 
 
 def deck():
-    names = cdac.lines()
-    stop = cdac.slot(len(names)) + 10e-9
+    order = cdac.slots()
+    stop = cdac.slot(len(order)) + 10e-9
     out = [
-        "teak-tally cdac_steps: each bottom-plate line of the drawn core pulled from vref to 0 in turn",
+        "teak-tally cdac_steps: each binary step of the drawn core pulled from vref to 0 in turn",
+        "* Written by scripts/gen_cdac_steps.py, so edit the script and rerun it rather than this deck.",
         "",
         "* SUPPLIES",
+        "* vref keeps the harness's 50 ohm source and the converter's own 18 pF of decoupling, so the",
+        "* charge that a step draws moves vref as it does in a conversion.",
         "vsupply vdd 0 {vdd}",
-        "vreference vrefs 0 {vref}",
+        "vreference vref_source 0 {vref}",
+        "rreference vref_source vrefs 50",
+    ]
+    out += [f"xdecouple{index} vrefs 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30" for index in range(DECOUPLING)]
+    out += [
         "vcommon vcm 0 {vref/2}",
         "",
         "* TOP-PLATE AND BRIDGE RESETS",
@@ -57,17 +65,18 @@ def deck():
     for first in range(16, len(ports), 16):
         out.append("+ " + " ".join(ports[first:first + 16]))
     out.append("+ cdac_core")
-    out += ["", "* LINE DRIVERS", "* Inverters from vref, sized to the units each line carries."]
-    for index, line in enumerate(names):
-        if line not in ports:
-            raise SystemExit(f"{line} is not a port of cdac_core")
-        width = driver_width(line)
+    out += ["", "* LINE DRIVERS", "* Inverters from vref, sized to the units each line carries, one input for each slot."]
+    for index, (name, lines) in enumerate(order):
         fall = cdac.slot(index)
         rise = fall + cdac.PERIOD / 2
         times = [f"{value * 1e9:.3f}n" for value in (fall, fall + EDGE, rise, rise + EDGE)]
-        out.append(f"vin{index} in{index} 0 pwl 0 0 {times[0]} 0 {times[1]} {{vdd}} {times[2]} {{vdd}} {times[3]} 0")
-        out.append(f"xdn{index} {line} in{index} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={width} {junctions(width)}")
-        out.append(f"xup{index} {line} in{index} vrefs vrefs sky130_fd_pr__pfet_01v8 l=0.15 w={2 * width} {junctions(2 * width)}")
+        out.append(f"vin_{name} in_{name} 0 pwl 0 0 {times[0]} 0 {times[1]} {{vdd}} {times[2]} {{vdd}} {times[3]} 0")
+        for line in lines:
+            if line not in ports:
+                raise SystemExit(f"{line} is not a port of cdac_core")
+            width = driver_width(line)
+            out.append(f"xdn_{line} {line} in_{name} 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w={width} {junctions(width)}")
+            out.append(f"xup_{line} {line} in_{name} vrefs vrefs sky130_fd_pr__pfet_01v8 l=0.15 w={2 * width} {junctions(2 * width)}")
     out += [
         "vground vss 0 0",
         "",

@@ -9,24 +9,37 @@ ARRAY_UNITS = sum(units for _, units in STEPS)
 COF_BITS = 8
 
 # STEP SCHEDULE
-# Every line is pulled from vref to 0 at its own slot and returns half a period later.
+# Each slot pulls one step of one side from vref to 0 and returns it half a period later.
 START = 200e-9
 PERIOD = 40e-9
 SETTLE = 2e-9                       # sample this long before each edge
 
 
-def lines():
-    names = []
+def step_name(step, side):
+    return step.replace("bit_", f"bit_{side}_") if step.startswith("bit_") else f"{step}_{side}"
+
+
+def slots():
+    """Name and bottom-plate lines of each slot in turn. The 256 MSB lines of a
+    side share one slot, as their drivers share one input in a conversion."""
+    order = []
     for side in "pn":
-        names += [f"msb_{side}_{i}" for i in range(MSB_UNITS)]
-        for step, _ in STEPS[1:]:
-            names.append(step.replace("bit_", f"bit_{side}_") if step.startswith("bit_") else f"{step}_{side}")
-        names += [f"cof_{side}_{bit}" for bit in reversed(range(COF_BITS))]
-    return names
+        for step, _ in STEPS:
+            name = step_name(step, side)
+            if step == "msb":
+                order.append((name, tuple(f"msb_{side}_{i}" for i in range(MSB_UNITS))))
+            else:
+                order.append((name, (name,)))
+        order += [(f"cof_{side}_{bit}", (f"cof_{side}_{bit}",)) for bit in reversed(range(COF_BITS))]
+    return order
 
 
-def side_of(line):
-    parts = line.split("_")
+def slot_names():
+    return [name for name, _ in slots()]
+
+
+def side_of(name):
+    parts = name.split("_")
     return parts[1] if len(parts) == 3 else parts[-1]
 
 
@@ -55,31 +68,25 @@ def line_steps(time, value, count):
 
 
 def differential_steps(top_p, top_n, names):
-    """Step between the plates for each line, own side less the other, since the
+    """Step between the plates for each slot, own side less the other, since the
     comparator sees the difference and the plates are coupled."""
     top_p = np.asarray(top_p, dtype=float)
     top_n = np.asarray(top_n, dtype=float)
     if top_p.shape != (len(names),) or top_n.shape != (len(names),):
-        raise MeasureError(f"{top_p.size} and {top_n.size} steps for {len(names)} lines")
+        raise MeasureError(f"{top_p.size} and {top_n.size} steps for {len(names)} slots")
     own_p = np.array([side_of(name) == "p" for name in names])
     return np.where(own_p, top_p - top_n, top_n - top_p)
 
 
 def side_weights(steps, names, side):
-    """Step of each switched step of one side, the MSB being the sum of its lines."""
+    """Step of each binary step of one side, in the order of STEPS."""
     index = {name: number for number, name in enumerate(names)}
     weights = []
     for step, _ in STEPS:
-        if step == "msb":
-            members = [f"msb_{side}_{i}" for i in range(MSB_UNITS)]
-        elif step.startswith("bit_"):
-            members = [step.replace("bit_", f"bit_{side}_")]
-        else:
-            members = [f"{step}_{side}"]
-        missing = [name for name in members if name not in index]
-        if missing:
-            raise MeasureError(f"no step for {missing[0]}")
-        weights.append(sum(steps[index[name]] for name in members))
+        name = step_name(step, side)
+        if name not in index:
+            raise MeasureError(f"no step for {name}")
+        weights.append(steps[index[name]])
     return np.array(weights, dtype=float)
 
 
@@ -111,11 +118,6 @@ def parasitic_ratio(weights, vref):
     if total <= 0 or total >= vref:
         raise MeasureError(f"the summed step {total:g} V is outside 0 to vref")
     return vref / total - 1
-
-
-def unit_spread(steps, names, side, lsb):
-    values = np.array([steps[names.index(f"msb_{side}_{i}")] for i in range(MSB_UNITS)])
-    return (values.max() - values.min()) / lsb
 
 
 def cof_step(steps, names, side):

@@ -6,7 +6,7 @@ from tally import bench, cdac
 def main():
     vref = float(bench.environment("SIGNOFF_VREF"))
     data = bench.load("cdac_steps.txt")
-    names = cdac.lines()
+    names = cdac.slot_names()
     time = bench.column(data, "time")
     top = {side: cdac.line_steps(time, bench.column(data, f"v(top_{side})"), len(names)) for side in "pn"}
     steps = cdac.differential_steps(top["p"], top["n"], names)
@@ -19,7 +19,6 @@ def main():
         lsb = weights.sum() / cdac.ARRAY_UNITS
         print(f"side {side}: LSB {lsb * 1e3:.4f} mV, DNL at the steps (LSB):", " ".join(f"{value:+.3f}" for value in dnl))
         bench.report(f"dnl_{side}_lsb", cdac.worst(dnl))
-        bench.report(f"msb_spread_{side}_lsb", cdac.unit_spread(steps, names, side, lsb))
         bench.report(f"cof_step_{side}_uv", cdac.cof_step(steps, names, side) * 1e6)
         worst_dnl.append(cdac.worst(dnl))
         ratios.append(cdac.parasitic_ratio(weights, vref))
