@@ -160,6 +160,16 @@ if {[dict size $role] != $columns * $rows} {
 
 # TRACKS
 # Each row half carries one m2 track for every net in it, under the bottom plates, to its own edge.
+# The bridge nodes float during a conversion, so a switched track beside one would couple into its
+# top plate through the bridge. Their tracks are kept together between two grounded guard tracks.
+proc guard_bridges {nets} {
+    set bridges [lsearch -all -inline -glob $nets br_*]
+    if {[llength $bridges] == 0} {return $nets}
+    set at [lsearch -glob $nets br_*]
+    set nets [lsearch -all -inline -not -glob $nets br_*]
+    return [linsert $nets $at guard_0 {*}$bridges guard_1]
+}
+
 set track_count 0
 set tracks [dict create]
 for {set r 0} {$r < $rows} {incr r} {
@@ -169,6 +179,7 @@ for {set r 0} {$r < $rows} {incr r} {
             set net [lindex [dict get $role $g,$r] 1]
             if {$net ne "spare" && [lsearch -exact $nets $net] < 0} {lappend nets $net}
         }
+        set nets [guard_bridges $nets]
         dict set tracks $r,$side $nets
         if {[llength $nets] > $track_count} {set track_count [llength $nets]}
     }
@@ -254,20 +265,23 @@ foreach g [list -1 $columns] {
 
 # EDGE BUSES
 # Every net but an MSB line gets a vertical m1 bus beyond the ring on each edge it reaches.
-# The bridge node's bus is innermost, so its tie to the m4 bus crosses no other bus.
-foreach side {left right} bridge {br_p br_n} {
+# The bridge node's bus is innermost, so its tie to the m4 bus crosses no other bus. The other
+# bridge node's bus comes next, between the vss bus and a grounded guard bus, and so does its join.
+foreach side {left right} bridge {br_p br_n} other {br_n br_p} {
     set nets {}
     for {set r 0} {$r < $rows} {incr r} {
         foreach net [dict get $tracks $r,$side] {
+            if {[string match guard_* $net]} continue
             if {![string match msb_* $net] && [lsearch -exact $nets $net] < 0} {lappend nets $net}
         }
     }
     set nets [lsort $nets]
-    foreach first [list vss $bridge] {
+    set leading [list $bridge vss]
+    if {[lsearch -exact $nets $other] >= 0} {lappend leading $other guard}
+    foreach first $leading {
         set nets [lsearch -all -inline -not -exact $nets $first]
-        set nets [linsert $nets 0 $first]
     }
-    dict set buses $side $nets
+    dict set buses $side [concat $leading $nets]
 }
 proc bus_x {side net} {
     global buses ring_left ring_right
@@ -306,6 +320,12 @@ for {set r 0} {$r < $rows} {incr r} {
     foreach side {left right} first [list 0 $half] {
         set nets [dict get $tracks $r,$side]
         set count [llength $nets]
+        set bridge_far ""
+        for {set g $first} {$g < $first + $half} {incr g} {
+            if {![string match br_* [lindex [dict get $role $g,$r] 1]]} continue
+            set x [expr {$g * $pitch_x + $via2_x}]
+            if {$bridge_far eq "" || ($side eq "left" ? $x > $bridge_far : $x < $bridge_far)} {set bridge_far $x}
+        }
         foreach net $nets {
             set y [track_y $r [lsearch -exact $nets $net] $count]
             set far ""
@@ -315,7 +335,13 @@ for {set r 0} {$r < $rows} {incr r} {
                 via2_pad $x $y
                 if {$far eq "" || ($side eq "left" ? $x > $far : $x < $far)} {set far $x}
             }
-            if {[string match msb_* $net]} {
+            if {[string match guard_* $net]} {
+                set far [expr {$side eq "left" ? $bridge_far + 100 : $bridge_far - 100}]
+                set end [bus_x $side vss]
+                rect m2 $far [expr {$y - $track_width / 2}] $end [expr {$y + $track_width / 2}]
+                via1_pad $end $y
+                reach $side vss $y
+            } elseif {[string match msb_* $net]} {
                 set end [expr {$side eq "left" ? $ring_left - 60 : $ring_right + 60}]
                 rect m2 $far [expr {$y - $track_width / 2}] $end [expr {$y + $track_width / 2}]
                 set label_x [expr {$side eq "left" ? $end + 30 : $end - 30}]
@@ -398,7 +424,15 @@ foreach net [dict get $buses left] {
     foreach side {left right} {
         via1_pad [bus_x $side $net] $y
         reach $side $net $y
+        if {$net eq "guard"} {
+            via1_pad [bus_x $side vss] $y
+            reach $side vss $y
+        }
     }
+}
+foreach side {left right} other {br_n br_p} {
+    if {[bus_x $side guard] eq ""} continue
+    foreach y [dict get $bus_span $side,$other] {reach $side guard $y}
 }
 
 # BUSES AND LABELS
@@ -407,7 +441,7 @@ dict for {key span} $bus_span {
     lassign $span low high
     set x [bus_x $side $net]
     rect m1 [expr {$x - 30}] [expr {$low - 40}] [expr {$x + 30}] [expr {$high + 40}]
-    if {[lsearch -exact $labelled $net] < 0} {
+    if {$net ne "guard" && [lsearch -exact $labelled $net] < 0} {
         lappend labelled $net
         box values [expr {$x - 30}] [expr {$high - 20}] [expr {$x + 30}] [expr {$high + 40}]
         label $net center m1
