@@ -385,6 +385,25 @@ for {set g 0} {$g < $columns} {incr g} {
         dict set bus_ends $net [list $x $x]
     }
 }
+
+# STRAP SHIELDS
+# A grounded m4 shield runs in each gap between a P and an N strap of the main array, tied to the
+# dummy ring at the end where neither strap leaves the array.
+proc tie_m4_to_ring {x y} {
+    rect m4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+}
+for {set g $cof_columns} {$g < $cof_columns + 2 * $main_pairs - 1} {incr g} {
+    set x [expr {$g * $pitch_x + 298}]
+    if {[lindex [dict get $role $g,0] 0] eq "top_p"} {
+        rect m4 [expr {$x - 30}] [expr {-$pitch_y}] [expr {$x + 30}] [expr {$last_y + 61}]
+        tie_m4_to_ring $x [expr {-$pitch_y}]
+    } else {
+        rect m4 [expr {$x - 30}] -61 [expr {$x + 30}] [expr {$rows * $pitch_y}]
+        tie_m4_to_ring $x [expr {$rows * $pitch_y}]
+    }
+}
+
 foreach net {top_p top_n br_p br_n} {
     lassign [dict get $bus_ends $net] low high
     lassign [expr {$net eq "top_p" || $net eq "br_n" ? $top_bus : $bottom_bus}] y1 y2
