@@ -394,7 +394,7 @@ proc tie_m4_to_ring {x y} {
     rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
 }
 for {set g $cof_columns} {$g < $cof_columns + 2 * $main_pairs - 1} {incr g} {
-    set x [expr {$g * $pitch_x + 298}]
+    set x [expr {$g * $pitch_x + 298}]     ;# midway between a unit's m4 and the next unit's plate
     if {[lindex [dict get $role $g,0] 0] eq "top_p"} {
         rect m4 [expr {$x - 30}] [expr {-$pitch_y}] [expr {$x + 30}] [expr {$last_y + 61}]
         tie_m4_to_ring $x [expr {-$pitch_y}]
@@ -448,6 +448,10 @@ foreach net [dict get $buses left] {
             reach $side vss $y
         }
     }
+}
+if {([bus_x left guard] eq "") != ([bus_x right guard] eq "")} {
+    puts stderr "cdac_core: a guard bus on one edge only would have no join to vss"
+    exit 1
 }
 foreach side {left right} other {br_n br_p} {
     if {[bus_x $side guard] eq ""} continue
