@@ -1,6 +1,8 @@
+import os
+
 import numpy as np
 
-from tally import bench, measure
+from tally import bench, charge, measure
 
 PAIRS = 4
 CODES = 4
@@ -9,6 +11,7 @@ LEAD = 0.5e-9
 
 def main():
     vdd = float(bench.environment("SIGNOFF_VDD"))
+    vref = float(bench.environment("SIGNOFF_VREF"))
     data = bench.load("signature.txt")
     time = data["time"]
     threshold = vdd / 2
@@ -39,16 +42,42 @@ def main():
     clock = bench.column(data, "v(xdut.c_cmp_clk)")
     levels = measure.levels_before_decisions(time, clock, difference, strobes[2:needed], threshold, LEAD) * 1e6
 
+    # PREDICTION
+    # The comparator offset, reset charge and kickback are the same at every
+    # decision and cancel when pairs and codes are compared, so only those
+    # differences are predicted, and the prediction is moved onto the mean of
+    # the simulated levels. Transistor capacitance on the plates is not in the
+    # list, so the predicted C_OF step runs about 1 % above the simulated one.
+    values = charge.read_capacitances(os.path.join(bench.environment("SIGNOFF_DIR"), "signature_caps.txt"))
+    side_p = charge.side_capacitances(values, "p")
+    side_n = charge.side_capacitances(values, "n")
+    predicted = charge.predicted_differences(side_p, side_n, range(PAIRS), null, raise_n, vref, CODES) * 1e6
+    predicted, error = charge.departures(predicted, levels)
+    step = abs(charge.cof_step(side_n if raise_n else side_p, null, vref, CODES)) * 1e6
+
+    for name, side in (("P", side_p), ("N", side_n)):
+        units = " ".join(f"{value * 1e15:.5f}" for value in side["units"][:PAIRS])
+        print(f"side {name} (fF): units {units}  bridge {side['bridge'] * 1e15:.4f}"
+              f"  bank {side['bank'].sum() * 1e15:.3f}  termination {side['termination'] * 1e15:.4f}"
+              f"  top {side['top'] * 1e15:.3f}  bridge node {side['node'] * 1e15:.3f}")
+        print(f"  C_OF bits 0 to 7 (fF): {' '.join(f'{value * 1e15:.4f}' for value in side['bank'])}")
+
     windows_a, windows_b, levels_a = [], [], []
     for pair in range(PAIRS):
         block = counts[pair * 2 * CODES:(pair + 1) * 2 * CODES]
         level = levels[pair * 2 * CODES:(pair + 1) * 2 * CODES]
+        expected = predicted[pair * 2 * CODES:(pair + 1) * 2 * CODES]
         windows_a.append(block[:CODES])
         windows_b.append(block[CODES:])
         levels_a.append(level[:CODES])
         print(f"pair {pair}: window A {block[:CODES]}  window B {block[CODES:]}")
         print(f"  top_p - top_n (uV): window A {' '.join(f'{v:8.1f}' for v in level[:CODES])}"
               f"  window B {' '.join(f'{v:8.1f}' for v in level[CODES:])}")
+        print(f"  predicted (uV):     window A {' '.join(f'{v:8.1f}' for v in expected[:CODES])}"
+              f"  window B {' '.join(f'{v:8.1f}' for v in expected[CODES:])}")
+
+    bench.report("prediction_error_uv", charge.largest_departure(error))
+    bench.report("cof_step_uv", step)
 
     # At one code of window A every pair sees the same offset banks, so the
     # spread over pairs is the units' mismatch, and the change from code to
