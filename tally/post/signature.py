@@ -76,8 +76,10 @@ def main():
         print(f"  predicted (uV):     window A {' '.join(f'{v:8.1f}' for v in expected[:CODES])}"
               f"  window B {' '.join(f'{v:8.1f}' for v in expected[CODES:])}")
 
-    bench.report("prediction_error_uv", charge.largest_departure(error))
+    largest = charge.largest_departure(error)
+    bench.report("prediction_error_uv", largest)
     bench.report("cof_step_uv", step)
+    bench.report("prediction_error_steps", largest / step)
 
     # At one code of window A every pair sees the same offset banks, so the
     # spread over pairs is the units' mismatch, and the change from code to
