@@ -2,10 +2,9 @@ import re
 
 import numpy as np
 
+from tally.cdac import COF_BITS as BITS, MSB_UNITS
 from tally.measure import MeasureError
 
-MSB_UNITS = 256
-BITS = 8
 REDUNDANT = 8
 BRIDGE = 15
 BANK_MAX = 2 ** BITS - 1
