@@ -124,7 +124,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - Where an MSB unit's own bottom-plate wire crosses a gap between bottom plates under a metal-4 strap, it couples about 3.5 aF to a top plate, and two crossings give that unit a systematic 0.8 LSB.
      - serious
      - Straps run over the units and not along the wire channels, or a grounded strip covers each gap. The model takes its weights from the extracted core.
-     - Row dac_dnl on the drawn core (``cdac_steps``). The drawn core runs its straps over the units, except where each steps aside at the array's end over up to about seven bare tracks of the end rows, and reads 0.99 LSB at typical from coupling between neighbouring P and N straps, so the row stands in the pending list.
+     - Row dac_dnl on the drawn core (``cdac_steps``), met at every corner (0.44, 0.40 and 0.52 LSB). The straps run over the units, except where each steps aside at the array's end over up to about seven bare tracks of the end rows (pending ``layout``). The largest DNL had come from switched wires beside the floating bridge tracks, which now have grounded guards. The extracted core is not yet in the whole-circuit benches, because its Cp/Cs (28 to 41 %) is far over the 6 % budget.
    * - 20
      - cmp_n drives nothing in the logic, so the two latch outputs regenerate into different loads, which gives an offset and a kickback asymmetry.
      - moderate
@@ -134,7 +134,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - Pairs of the first cut flipped up to two codes apart where mismatch allows about 23 uV, and nothing showed that the comparator's input was the capacitor mismatch.
      - moderate
      - The signature bench prints the top-plate difference before each decision against the difference that the seed's drawn capacitances predict.
-     - The bench prints the difference before every decision (C_OF step 151.5 to 151.9 uV, spread over pairs 26 to 41 uV). The prediction from the drawn capacitances is not built yet and stands in the pending list as signature_prediction.
+     - Row signature_prediction (project row, at most 0.1 C_OF step over three seeds). The bench prints every drawn capacitance of the core after the run, and the post solves the charge on each top plate and bridge node for every decision. Two seeds departed by at most 2.4 uV (0.015 of a step), all of it a 0.9 % scale error from the transistor capacitance on the plates, which the prediction leaves out, so no pair departs and no circuit cause was found.
    * - 22
      - With Cp the common mode ends near 35 mV, and the offset record had no point between 0 and 0.25 V, where the last eight decisions are made.
      - moderate

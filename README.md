@@ -128,29 +128,32 @@ In convert mode only the 16 column lines and the MSB line of the switched side t
 |---|---|
 | Array | 50 columns by 32 rows of units, and a ring of 168 dummy units |
 | Columns, left to right | 8 of the P offset bank, 34 of the main arrays (P and N alternating), 8 of the N offset bank |
-| Unit pitch | 3.0 um across the columns, 7.7 um along them |
-| Size | 190.7 by 277.5 um (52,918 um2) |
+| Unit pitch | 3.0 um across the columns, 8.4 um along them |
+| Size | 191.9 by 301.9 um (57,933 um2) |
 
 Each pair of main columns holds unit i of P and unit i of N side by side in every row. The main array is placed common-centroid: each step's units fill point-symmetric pairs of sites, dealt out from the centre so that every step spreads evenly to the edge, and the N array repeats the P array's placement one column to the right. The 1-unit step and the dummy step take the two central sites. The 9 sites a side that the 535 units leave over sit in the innermost column, shorted to the top plate, where no other unit's wire runs under them. The offset banks are placed the same way, the terminating unit opposite the 1-unit bit, and the N bank is the P bank reflected. The dummy units of the ring have both plates on vss, and their bottom plates merge into one metal3 ring.
 
-The top plates of a column are joined by a metal4 strap over its units. At one end the strap steps into the column gap beside it and runs over the ring to a metal4 bus: top_p and br_n along the top, top_n and br_p along the bottom. The bottom plates are extended in metal3 to 7.4 um, and each row half carries one metal2 track for every net in it under those plates, 21 at most, to the nearer edge. The tracks cross only the column gaps, where no strap runs, and the straps cross only the row gaps, where no track runs, so no grounded cover is needed. MSB tracks end at the edge with their labels. The other nets reach vertical metal1 buses beyond the ring, and the buses of nets that reach both edges are joined on metal2 below the array, clear of the top-plate buses.
+The top plates of a column are joined by a metal4 strap over its units. At one end the strap steps into the column gap beside it and runs over the ring to a metal4 bus: top_p and br_n along the top, top_n and br_p along the bottom. The bottom plates are extended in metal3 to 7.4 um, and each row half carries one metal2 track for every net in it under those plates, 23 at most, to the nearer edge. The tracks cross only the column gaps, where no strap runs, and the straps cross only the row gaps, where no track runs, so no grounded cover is needed. MSB tracks end at the edge with their labels. The other nets reach vertical metal1 buses beyond the ring, and the buses of nets that reach both edges are joined on metal2 below the array, clear of the top-plate buses.
 
-The unit pitch is set by capm.11 (1.34 um from a capm to another plate) across the columns and by the 21 tracks along them. The long straps make the largest parasitic: Magic extracts 214 fF between top_p and top_n, mostly sidewall coupling between neighbouring P and N straps, and with one plate switched while the other floats this acts on the difference as about twice that to ground.
+The bridge nodes (br_p, br_n) float during a conversion, so every switched wire beside them adds to the C_OF and LSB steps. Each bridge track has a grounded metal2 guard track on both sides, and the other side's bridge bus and its join run between the vss bus and a grounded guard bus. A grounded metal4 shield runs in each gap between a P and an N strap and is tied to the dummy ring, so the two top plates see each other through about 0.5 fF.
 
-The cdac_steps bench pulls each of the 548 bottom-plate lines of the extracted core from vref to 0 in turn, through inverters from vref, with both top plates loaded by the comparator's input devices, and takes each line's step as the difference between the plates.
+The unit pitch is set by capm.11 (1.34 um from a capm to another plate) across the columns and by the 23 tracks and guards along them. The shields turn the strap coupling into capacitance to ground, which is now the largest parasitic of the top plates, with about 1 fF a unit of overlap between bottom plate and strap.
 
-| Figure (`cdac_steps`, signoff run of the core's configuration, 2026-12-23) | typical | slow_cold | fast_hot |
+The cdac_steps bench drives the extracted core through inverters from vref, which comes through 50 ohm onto the converter's 18 pF of kit decoupling. It switches each step as a conversion does, the 256 MSB lines of a side together and every other step and C_OF bit alone (38 slots), with both top plates loaded by the comparator's input devices, and takes each step as the difference between the plates. The deck is written by `scripts/gen_cdac_steps.py`.
+
+| Figure (`cdac_steps`, `signoff sim` of the core's configuration, 2026-12-23) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| dac_dnl, largest DNL at the steps (limit 0.8 LSB) | 0.99 LSB (N-side MSB), not met | 0.67 LSB | not run |
-| Cp/Cs from the summed differential steps | 39.0 % | 32.1 % | not run |
-| C_OF step | 91 uV | 92 uV | not run |
-| spread of the 256 MSB lines of a side | 0.29 LSB | 0.24 LSB | not run |
+| dac_dnl, largest DNL at the steps (limit 0.8 LSB) | 0.44 LSB | 0.40 LSB | 0.52 LSB |
+| Cp/Cs from the summed differential steps | 34.3 % | 28.6 % | 41.3 % |
+| C_OF step | 93.4 uV | 93.6 uV | 87.2 uV |
 
-The core misses its Cp budget by a factor of six and dac_dnl at typical, so the whole-circuit benches still simulate the schematic core. The cdac_steps bench takes about 30 CPU-minutes a corner, and it is left out of `signoff/cdac_core.toml` until the straps are shortened, so in CI the dac_dnl row fails for want of its bench and stands in `signoff/pending` with these figures. The deck feeds vref to the drivers straight from its source, with no series resistance, which must be mended before it enters CI. CI checks the drawn core's DRC, LVS and extraction, and the planted layout fault (a missing via on the bottom-plate wire of msb_p_0), which LVS catches.
+Before the guards the same bench read 1.07, 0.96 and 1.25 LSB. The DNL came from wires beside the bridge tracks, not from the strap coupling: deleting the 237 fF between the straps from the extracted netlist moved it from 0.48 to 0.49 LSB, while Cp/Cs fell from 41 % to 16 %. The bench takes about 2.6 CPU-minutes a corner.
+
+The core meets dac_dnl, but its Cp/Cs is five to seven times the 6 % budget of the plan, so the whole-circuit benches still simulate the schematic core, whose convert levels and gain assume that budget (pending `layout`). The extracted C_OF step is about 60 % of the schematic's 154.5 uV, because the parasitics of the top plates and the bridge nodes divide it, so the offset range of the bank shrinks by the same factor once the extracted core is simulated. CI checks the drawn core's DRC, LVS, extraction and dac_dnl at every corner, and the planted layout fault (a missing via on the bottom-plate wire of msb_p_0), which LVS catches.
 
 ## Tools
 
-ngspice 45, xschem, Yosys with read_slang, Icarus Verilog and `signoff` are used as installed on the machine. Python packages (numpy, scipy, matplotlib, pytest) come from PyPI. Every ngspice run sets `ngbehavior=hs`, without which the kit's binned transistor models make netlist expansion grow faster than the square of the device count. The runs keep ngspice's trtol of 1 with XSPICE devices, because `set xtrtol=7` moved codes and decisions (`doc/failures.md`, Benches).
+ngspice 45, xschem, Yosys with read_slang, Icarus Verilog and `signoff` are used as installed on the machine. Python packages (numpy, scipy, matplotlib, pytest) come from PyPI. Every ngspice run sets `ngbehavior=hs`, without which the kit's binned transistor models make netlist expansion grow faster than the square of the device count. The runs keep ngspice's trtol of 1 with XSPICE devices, because `set xtrtol=7` moved codes and decisions (`doc/failures.md`, Benches). The whole-circuit decks set `bypass=1`, which left every code and decision unchanged (see CI cost).
 
 ## Folders
 

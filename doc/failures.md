@@ -53,6 +53,7 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **Transistor-logic runs were killed for memory.** Each run with the synthesized logic takes about 7 GB, and two of them beside six whole-circuit runs filled the 23 GB machine. CI runs at most six simulations at once.
 - **xtrtol=7 moved codes, so it is not used.** With any XSPICE device ngspice cuts trtol to 1, and `set xtrtol=7` restores 7, which halved the time of the convert and wake decks. It was kept only if every code and decision stayed the same. Over the first cut's design it did not. Convert at slow_cold gave 200 and 823 against 199 and 824 at two of its eight levels, wake at typical gave 711 712 711 711 against 712 712 712 712, and pair 3 of signature seed 3 stayed at 1 through window A where it had flipped. Convert at fast_hot, wake at slow_cold and fast_hot and signature seed 1 were unchanged (`signoff sim`, both settings, 2026-12-23). Every deck runs with trtol at 1.
 - **reltol 1e-3 breaks the signature decisions.** With the signature deck at reltol 1e-3 (and xtrtol 7), seed 3 found null code 68 against 52, and the three seeds gave 7, 2 and 1 order errors against 0. The deck stays at reltol 1e-4.
+- **The whole-circuit runs cost twice the CI budget.** A profile of the signature deck (`rusage all`, first 0.6 us at typical) showed 77 % of the analysis time in device evaluation of about 2,500 transistors, 25 % of the time points rejected, and 70 to 95 s of netlist expansion before the first step. Device bypass (`bypass=1` in the decks' options) cut the load time from 68 to 37 s on that profile. Over a whole signoff run it left every code of convert and wake, the null code and all 96 decisions of the three signature seeds and the powerdown current unchanged, moved the top-plate levels by at most 0.5 uV and the power by 0.2 uW (47.7 to 47.9 uW), and took the ngspice runs from 301 to 201 CPU-minutes.
 - **A block bench with tight tolerances ran for over 10 minutes.** `block_msb_decode` with gmin and abstol at 1e-15 and 256 drivers was far too slow, and with default tolerances, gear and KLU it takes 8 s.
 - **Signoff would not judge the signature rows when every seed gave the same counts.** With a 154 uV step, ten times the pair signal, all four pairs of a seed flip at the same code, so the three seeds gave equal figures and nothing showed that mismatch acted. The bench now prints the top-plate difference before each decision, its spread over the pairs (26 to 41 uV) and the C_OF step seen at the comparator (151.5 to 151.9 uV) beside the counts.
 - **Power rose again when the parts were merged.** The decode change alone gave 41.7 uW, but with the twelve-decision logic (one more clock gate and a flop for valid), the comparator's output buffers and the larger bootstrap switch the CI run reads 47.7 uW (logic 27.6, rest of vdd 17.0, vref 3.2). The row is met, and the 10 % margin aimed at stands open in `signoff/pending`.
@@ -61,3 +62,6 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 
 - **Top plates shorted to bottom plates in the first extraction.** Magic's `load` reopens a cell saved by an earlier run and paints over it, so a wide m4 jog from a first draft stayed in the cell and touched the bottom-plate contact of every unit in the last row. The script now deletes its own cells before drawing, and the jog leaves the strap at least 0.3 um above that contact.
 - **Ring rows were wide metal3.** The merged dummy plates along the top and bottom rows are over 3 um tall, so they need 0.4 um to the array (met3.3d) where 0.3 um had been left. Both ring rows step back by 0.1 um on their inner side.
+- **dac_dnl missed by up to 1.25 LSB.** The floating bridge nodes' metal2 tracks ran beside switched tracks (the msb_n lines beside br_p gave 57.7 fF, and the alphabetical order of the buses put br_n beside bit_p_7 and redundant_n), so switching those lines moved the bridge nodes and changed the steps. Grounded guard tracks on both sides of each bridge track, and the other side's bridge bus placed between vss and a guard, brought it to 0.44 to 0.52 LSB. Deleting the 237 fF between the P and N straps from the extracted netlist had moved it only from 0.48 to 0.49 LSB.
+- **The first strap shield broke metal4 spacing.** A shield centred in the gap came too close to the unit's own metal4, which reaches 173 nm into the gap. The shield now sits at 298 nm.
+- **The cdac_steps bench took 30 CPU-minutes a corner.** It stepped each of the 548 bottom-plate lines in turn. It now switches the 256 MSB lines of a side together, as a conversion does, in 38 slots, and takes about 2.6 CPU-minutes a corner.
