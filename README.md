@@ -18,7 +18,7 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
 
 Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. Every figure of the whole circuit comes from schematics with estimated wire loads, because the drawn core's extraction is not yet used there (see Layout).
 
-Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`bash .ci/run` on a clean clone of commit cf80f20, with `signoff run` on both configurations), which ran every row at every corner it names and ended SIGNOFF OPEN on both.
+Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`bash .ci/run` on a clean clone of commit 2915fe1, with `signoff run` on both configurations), which ran every row at every corner it names and ended SIGNOFF OPEN on teak_tally and SIGNOFF PASS on cdac_core. Only the README, the failures note and the review table changed after that commit.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -28,34 +28,39 @@ Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`ba
 | Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array | 4.42, 4.08, 4.90 % | typical, slow_cold, fast_hot |
 | wake_delay | 1000 ns max | 419.0, 419.2, 418.9 ns | typical, slow_cold, fast_hot |
 | wake_error | 2 LSB max | 0, 0, 1 LSB | typical, slow_cold, fast_hot |
-| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 47.7 uW (logic 27.6, rest of vdd 17.0, vref 3.2), 4.6 % margin against the 10 % aimed at | typical |
+| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 47.9 uW (logic 27.8, rest of vdd 17.0, vref 3.2), 4.2 % margin against the 10 % aimed at | typical |
 | powerdown_current | 2 uA max | 0.30 uA | fast_hot |
 | signature_order | 0 max | 0, 0, 0 | typical, three seeds |
 | signature_flips, pairs that flip in both windows | 4 min | 4, 4, 4 (null codes 29 N, 35 P, 19 P) | typical, three seeds |
-| top-plate difference in the signature bench (printed) | none | C_OF step 151.5 to 151.9 uV, spread over the four pairs 26 to 41 uV | typical, three seeds |
+| top-plate difference in the signature bench (printed) | none | C_OF step 151.6 to 151.9 uV, spread over the four pairs 26 to 42 uV | typical, three seeds |
+| signature_prediction, departure from the drawn capacitances' prediction (project row) | 0.1 C_OF step max | 0.015, 0.015, 0.016 step (2.2, 2.4, 2.5 uV) | typical, three seeds |
+| dac_dnl on the extracted core (cdac_core configuration) | 0.8 LSB max | 0.44, 0.40, 0.52 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
 | cof_step, C_OF step over comparator noise | 1 max | 0.55, 0.73, 0.44 (step 154.5 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
 | cof_range, mean +- 3 sigma over the 253-step half range | -1 to 1 | -0.41 to 0.52, -0.47 to 0.63, -0.45 to 0.52 | 20 seeds at each corner |
 | bootstrap_stress, largest terminal voltage (project row) | 1.95 V max | 1.89, 1.97, 2.02 V, not met | typical, slow_cold, fast_hot |
 | logic_bench, logic_reset | 0 max | 0 failures over 11,113 results, 0 unknown outputs | none (Icarus) |
 | planted fault (C_OF bank on the top plate) | caught | caught by cof_step | every corner |
+| planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS | none (layout) |
 
 The comparator's offset against common mode (`make offset-cm`, 20 seeds a corner, run of 2026-12-23, recorded in `doc/comparator_offset.md`) moves by at most 2.46, 3.40 and 1.66 LSB between any of decisions 1 to 6 and decision 12 at typical, slow_cold and fast_hot, against the 9 LSB of redundancy, which is at least twice that change at every corner. The model rows (SNDR, DNL, missing codes, separation, model match) and the flow rows are not built yet.
 
 ### CI cost
 
-The CI run took 4,946 s (82 minutes) on 8 cores, with two to three cores of other simulations running beside it, and 360 CPU-minutes (21,493 s user and 85 s system for the whole of `.ci/run`). Its CPU record of the ngspice runs gives:
+The CI run took 2,542 s (42 minutes) on an otherwise idle 8-core machine and 194 CPU-minutes (11,579 s user and 66 s system for the whole of `.ci/run`). Its CPU record of the ngspice runs gives:
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| signature | 3 | 176.4 | 59.3 |
-| convert | 3 | 73.4 | 25.2 |
-| power | 1 | 53.0 | 53.0 |
-| wake | 3 | 39.9 | 13.6 |
-| powerdown | 1 | 7.1 | 7.1 |
-| cof_offset | 60 | 4.2 | 0.1 |
-| cof_noise, bootstrap_stress, planted fault | 9 | under 0.5 | under 0.1 |
+| signature | 3 | 88.1 | 29.9 |
+| convert | 3 | 36.7 | 13.2 |
+| power | 1 | 31.8 | 31.8 |
+| wake | 3 | 18.4 | 6.5 |
+| cdac_steps (core configuration) | 3 | 6.9 | 2.4 |
+| powerdown | 1 | 4.3 | 4.3 |
+| cof_offset | 58 | 2.5 | 0.1 |
+| cof_noise, bootstrap_stress, planted faults | 3 | under 0.1 | under 0.1 |
+| all ngspice runs | 74 | 188.7 | |
 
-This is twice the 180 CPU-minutes that would let a 2-core machine finish inside CI's 120 minutes. There it would take about three hours, so CI on a 2-core machine would fail. The three signature runs are half of it. Halving the signature deck's time with `xtrtol=7` or reltol 1e-3 moved decisions, so neither is used. What it would take is a signature deck of about 20 CPU-minutes a seed, with every speed-up shown to leave each decision unchanged. Starting the authenticate sequence straight after wake, without the conversion that now comes first, would save about a twelfth of it.
+The whole-circuit decks set device bypass (`bypass=1`). A whole signoff run with it against the previous CI run without it (commit f654c79, 301 CPU-minutes of ngspice runs) gave the same codes of convert and wake at every corner, the same null code and 96 decisions for the three signature seeds and the same powerdown current, with the top-plate levels within 0.5 uV and the power 0.2 uW higher (47.7 to 47.9 uW). The total is still 14 CPU-minutes over the 180 aimed at, so a 2-core machine would need about 100 minutes for CI. `set xtrtol=7` and reltol 1e-3 would save more but move codes and decisions, so neither is used. Most of what is left is the signature deck, where every clock edge costs a few hundred time points at its tolerances; starting the authenticate sequence straight after wake, without the conversion that comes first, would save about a tenth of it.
 
 ## Commands
 
