@@ -108,7 +108,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
    * - 16
      - CI took about 430 CPU-minutes and 100 minutes on 8 cores, more than half in the three signature runs, before the model, extraction, flow and faults were added. A machine of this kind may have 2 cores.
      - serious
-     - The CPU time of every ngspice run is sampled in CI and recorded. ``set xtrtol=7`` (SPICE's truncation-error factor, which ngspice cuts to 1 with XSPICE devices) and reltol 1e-3 in the signature deck were tried over the first cut's design and dropped, because both moved codes or decisions. The total stays over 180 CPU-minutes.
+     - The CPU time of every ngspice run is sampled in CI and recorded. ``set xtrtol=7`` (SPICE's truncation-error factor, which ngspice cuts to 1 with XSPICE devices) and reltol 1e-3 in the signature deck were tried over the first cut's design and dropped, because both moved codes or decisions. Device bypass in the whole-circuit decks left every code and decision unchanged and took the whole CI to 194 CPU-minutes, still over 180.
      - CPU minutes of every bench and of the whole CI in the README for each CI run. Still open against the 180 CPU-minute aim.
    * - 17
      - The null is the largest code at which pair 0 has not flipped, so window A from null-2 to null+1 sees only pairs less than a step above pair 0. A noiseless Monte Carlo misses four flips for 11 to 22 % of seeds.
