@@ -32,7 +32,7 @@ save cdac_unit
 set plate_left -178
 set plate_right 177
 set strap_left -111
-set strap_right 11
+set strap_width 60
 set contact_right 173
 set via2_x 100
 
@@ -84,14 +84,39 @@ proc deal {pairs groups} {
 
 set role [dict create]
 
-# Main array: units of pair site (j, r) are P at column 2j and N at 2j + 1 of the main block.
-# Spares sit in the innermost column, where no other unit's wire runs under them.
+# Main array: pair site (j, r) holds its P and N units side by side in columns 2j and 2j + 1 of
+# the main block, P on the left in even pairs and on the right in odd ones. Same-side columns
+# are then neighbours, and a P strap meets an N strap only inside a pair.
+proc main_column {j side} {
+    global cof_columns
+    return [expr {$cof_columns + 2 * $j + (($j % 2 == 1) == ($side eq "p"))}]
+}
+
+# Units of the right-hand column of each pair, and of the P bank, are mirrored, so that every
+# strap sits on the outer side of its pair, the last bank strap faces the first main strap, and
+# the N half is the P half reflected.
+proc flipped {g} {
+    global cof_columns main_pairs columns
+    if {$g == -1 || $g == $columns} {return [expr {$g == $columns}]}
+    if {$g < $cof_columns} {return 1}
+    if {$g >= $cof_columns + 2 * $main_pairs} {return 0}
+    return [expr {($g - $cof_columns) % 2}]
+}
+
+proc via_x {g} {
+    global pitch_x via2_x
+    return [expr {$g * $pitch_x + ([flipped $g] ? -$via2_x : $via2_x)}]
+}
+
+# Spares sit in the innermost column, where no other unit's wire runs under them. The bridge
+# units take the outermost pair column on each side, so that their tracks to the edges are short.
 set centre_j [expr {($main_pairs - 1) / 2}]
 set last_row [expr {$rows - 1}]
 set special {}
 lappend special [list $centre_j [expr {$rows / 2 - 1}]] lsb_dummy
 for {set r 0} {$r < 4} {incr r} {lappend special [list $centre_j $r] spares}
 lappend special [list $centre_j 4] bridge_spare
+foreach r {1 3 5 7 9 11 13} {lappend special [list 0 $r] bridge}
 set free {}
 for {set j 0} {$j < $main_pairs} {incr j} {
     for {set r 0} {$r < $rows / 2} {incr r} {
@@ -99,7 +124,7 @@ for {set j 0} {$j < $main_pairs} {incr j} {
     }
 }
 set dealt [deal [distance_sort $free $centre_j [expr {($rows - 1) / 2.0}] [expr {2 * $pitch_x}] 1400] \
-    {msb 128 bit_7 64 bit_6 32 bit_5 16 bit_4 8 bit_3 4 redundant 4 bit_2 2 bit_1 1 bridge 7}]
+    {msb 128 bit_7 64 bit_6 32 bit_5 16 bit_4 8 bit_3 4 redundant 4 bit_2 2 bit_1 1}]
 foreach {site kind} $special {lappend dealt [list $site $kind]}
 
 set msb 0
@@ -107,7 +132,7 @@ foreach item $dealt {
     lassign $item site kind
     lassign $site j r
     set mirror [list [expr {$main_pairs - 1 - $j}] [expr {$last_row - $r}]]
-    foreach side {p n} offset {0 1} {
+    foreach side {p n} {
         set top top_$side
         switch $kind {
             msb {set nets [list msb_${side}_$msb msb_${side}_[expr {$msb + 1}]]}
@@ -120,8 +145,7 @@ foreach item $dealt {
         }
         foreach place [list $site $mirror] net $nets {
             lassign $place jj rr
-            set g [expr {$cof_columns + 2 * $jj + $offset}]
-            dict set role $g,$rr [list $top $net]
+            dict set role [main_column $jj $side],$rr [list $top $net]
         }
     }
     if {$kind eq "msb"} {incr msb 2}
@@ -158,16 +182,45 @@ if {[dict size $role] != $columns * $rows} {
     exit 1
 }
 
+# STRAP RUNS
+# Neighbouring columns with the same top-plate net share one exit, through the column gap
+# between them, or beside the strap of a column on its own.
+set runs {}
+for {set g 0} {$g < $columns} {incr g} {
+    set net [lindex [dict get $role $g,0] 0]
+    if {[llength $runs] > 0 && [lindex $runs end 0] eq $net} {
+        lset runs end 2 $g
+    } else {
+        lappend runs [list $net $g $g]
+    }
+}
+
+proc exit_gap {first last} {
+    if {$first == $last} {
+        return [expr {[flipped $first] ? $first : $first - 1}]
+    }
+    return [expr {($first + $last - 1) / 2}]
+}
+
+set open_gaps [dict create top {} bottom {}]
+foreach run $runs {
+    lassign $run net first last
+    dict lappend open_gaps [expr {$net eq "top_p" || $net eq "br_n" ? "top" : "bottom"}] [exit_gap $first $last]
+}
+
 # TRACKS
 # Each row half carries one m2 track for every net in it, under the bottom plates, to its own edge.
 # The bridge nodes float during a conversion, so a switched track beside one would couple into its
-# top plate through the bridge. Their tracks are kept together between two grounded guard tracks.
+# top plate through the bridge, and the two bridge nodes beside each other would couple the banks.
+# Their tracks are kept together, with a grounded guard track on each side of each one.
 proc guard_bridges {nets} {
     set bridges [lsearch -all -inline -glob $nets br_*]
     if {[llength $bridges] == 0} {return $nets}
     set at [lsearch -glob $nets br_*]
     set nets [lsearch -all -inline -not -glob $nets br_*]
-    return [linsert $nets $at guard_0 {*}$bridges guard_1]
+    set group [list guard_0]
+    foreach bridge $bridges {lappend group $bridge guard_[llength $group]}
+    return [linsert $nets $at {*}$group]
 }
 
 set track_count 0
@@ -206,61 +259,100 @@ box values 0 0 0 0
 proc place_unit {g r} {
     global pitch_x pitch_y
     box values [expr {$g * $pitch_x}] [expr {$r * $pitch_y}] [expr {$g * $pitch_x}] [expr {$r * $pitch_y}]
-    getcell cdac_unit child 0 0
+    if {[flipped $g]} {
+        getcell cdac_unit h child 0 0
+    } else {
+        getcell cdac_unit child 0 0
+    }
+}
+
+# x1 and x2 measured from the centre of an unflipped unit of column g
+proc unit_rect {layer g y1 y2 x1 x2} {
+    global pitch_x
+    set x [expr {$g * $pitch_x}]
+    if {[flipped $g]} {
+        rect $layer [expr {$x - $x1}] $y1 [expr {$x - $x2}] $y2
+    } else {
+        rect $layer [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
+    }
 }
 
 # Ties a unit's top plate to its own bottom plate, as LVS drops shorted units.
-proc short_unit {x y} {
-    rect m4 [expr {$x + 11}] [expr {$y - 61}] [expr {$x + 77}] [expr {$y + 61}]
+proc short_unit {g r} {
+    global pitch_y
+    set y [expr {$r * $pitch_y}]
+    unit_rect m4 $g [expr {$y - 61}] [expr {$y + 61}] 11 77
 }
 
 # The extension stays off the capm, which Magic keeps on the metal3 plane.
-proc extend_plate {x y} {
-    global plate_left plate_right plate_half
-    rect m3 [expr {$x + $plate_left}] [expr {$y + 110}] [expr {$x + $plate_right}] [expr {$y + $plate_half}]
-    rect m3 [expr {$x + $plate_left}] [expr {$y - $plate_half}] [expr {$x + $plate_right}] [expr {$y - 110}]
+proc extend_plate {g r} {
+    global plate_left plate_right plate_half pitch_y
+    set y [expr {$r * $pitch_y}]
+    unit_rect m3 $g [expr {$y + 110}] [expr {$y + $plate_half}] $plate_left $plate_right
+    unit_rect m3 $g [expr {$y - $plate_half}] [expr {$y - 110}] $plate_left $plate_right
+}
+
+# Magic couples parallel m4 edges up to 8 um apart, so a P strap would see the N strap of its
+# pair along the whole column. The bottom plate's own m4 contact is drawn up the whole row
+# instead, between the two, so that each strap faces its own unit and the coupling is signal.
+proc bottom_plate_bar {g r} {
+    global plate_half pitch_y
+    set y [expr {$r * $pitch_y}]
+    unit_rect m4 $g [expr {$y - $plate_half}] [expr {$y + $plate_half}] 77 173
 }
 
 # ARRAY
 for {set r 0} {$r < $rows} {incr r} {
     for {set g 0} {$g < $columns} {incr g} {
-        set x [expr {$g * $pitch_x}]
-        set y [expr {$r * $pitch_y}]
         place_unit $g $r
         lassign [dict get $role $g,$r] top net
         if {$net eq "spare"} {
-            short_unit $x $y
+            short_unit $g $r
             continue
         }
-        extend_plate $x $y
+        extend_plate $g $r
+        if {[string match top_* $top]} {bottom_plate_bar $g $r}
     }
 }
 
 # DUMMY RING
 set ring_left [expr {-$pitch_x + $plate_left}]
-set ring_right [expr {$columns * $pitch_x + $plate_right}]
-set ring_bottom [expr {-$pitch_y - $plate_half}]
-set ring_top [expr {$rows * $pitch_y + $plate_half}]
+set ring_right [expr {$columns * $pitch_x - $plate_left}]
+set ring_bottom [expr {-$pitch_y - 128}]
+set ring_top [expr {$rows * $pitch_y + 128}]
 for {set g -1} {$g <= $columns} {incr g} {
     foreach r [list -1 $rows] {
         place_unit $g $r
-        short_unit [expr {$g * $pitch_x}] [expr {$r * $pitch_y}]
+        short_unit $g $r
     }
 }
 for {set r 0} {$r < $rows} {incr r} {
     foreach g [list -1 $columns] {
         place_unit $g $r
-        short_unit [expr {$g * $pitch_x}] [expr {$r * $pitch_y}]
+        short_unit $g $r
     }
 }
-# The ring rows are wide metal3 (met3.3d), so they step back from the array to 0.4 um.
-foreach r [list -1 $rows] inner {-20 20} {
-    set low [expr {$r * $pitch_y - $plate_half + max($inner, 0)}]
-    set high [expr {$r * $pitch_y + $plate_half + min($inner, 0)}]
-    rect m3 $ring_left $low $ring_right $high
+# The ring rows reach only the dummies' own plates on their outer side, which keeps the strap
+# exits across them short. They are wide metal3 (met3.3d), so they step back from the array to
+# 0.4 um. They leave the column gaps open where straps cross them, and an m2 line under each row
+# ties every piece to vss.
+foreach r [list -1 $rows] end {bottom top} {
+    if {$r < 0} {
+        set low $ring_bottom
+        set high [expr {$r * $pitch_y + $plate_half - 20}]
+    } else {
+        set low [expr {$r * $pitch_y - $plate_half + 20}]
+        set high $ring_top
+    }
+    set x $ring_left
+    foreach gap [lsort -integer [dict get $open_gaps $end]] {
+        rect m3 $x $low [expr {$gap * $pitch_x + 180}] $high
+        set x [expr {($gap + 1) * $pitch_x - 180}]
+    }
+    rect m3 $x $low $ring_right $high
 }
 foreach g [list -1 $columns] {
-    rect m3 [expr {$g * $pitch_x + $plate_left}] $ring_bottom [expr {$g * $pitch_x + $plate_right}] $ring_top
+    unit_rect m3 $g $ring_bottom $ring_top $plate_left $plate_right
 }
 
 # EDGE BUSES
@@ -283,11 +375,26 @@ foreach side {left right} bridge {br_p br_n} other {br_n br_p} {
     }
     dict set buses $side [concat $leading $nets]
 }
+# The floating bridge nodes keep 2.1 um from their neighbours, on the buses and on the joins,
+# because their capacitance to ground divides the C_OF step.
+proc spaced_offset {names name} {
+    set offset 0
+    set previous ""
+    foreach item $names {
+        if {$previous ne ""} {
+            incr offset 120
+            if {[string match br_* $item] || [string match br_* $previous]} {incr offset 360}
+        }
+        if {$item eq $name} {return $offset}
+        set previous $item
+    }
+    return ""
+}
 proc bus_x {side net} {
     global buses ring_left ring_right
-    set k [lsearch -exact [dict get $buses $side] $net]
-    if {$k < 0} {return ""}
-    return [expr {$side eq "left" ? $ring_left - 200 - 120 * $k : $ring_right + 200 + 120 * $k}]
+    set k [spaced_offset [dict get $buses $side] $net]
+    if {$k eq ""} {return ""}
+    return [expr {$side eq "left" ? $ring_left - 200 - $k : $ring_right + 200 + $k}]
 }
 proc via1_pad {x y} {
     rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
@@ -298,6 +405,7 @@ proc via2_pad {x y} {
     rect m2 [expr {$x - 37}] [expr {$y - 28}] [expr {$x + 37}] [expr {$y + 28}]
 }
 proc stack_m4_m1 {x y} {
+    rect m4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
     rect m3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
     rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
     via2_pad $x $y
@@ -323,7 +431,7 @@ for {set r 0} {$r < $rows} {incr r} {
         set bridge_far ""
         for {set g $first} {$g < $first + $half} {incr g} {
             if {![string match br_* [lindex [dict get $role $g,$r] 1]]} continue
-            set x [expr {$g * $pitch_x + $via2_x}]
+            set x [via_x $g]
             if {$bridge_far eq "" || ($side eq "left" ? $x > $bridge_far : $x < $bridge_far)} {set bridge_far $x}
         }
         foreach net $nets {
@@ -331,7 +439,7 @@ for {set r 0} {$r < $rows} {incr r} {
             set far ""
             for {set g $first} {$g < $first + $half} {incr g} {
                 if {[lindex [dict get $role $g,$r] 1] ne $net} continue
-                set x [expr {$g * $pitch_x + $via2_x}]
+                set x [via_x $g]
                 via2_pad $x $y
                 if {$far eq "" || ($side eq "left" ? $x > $far : $x < $far)} {set far $x}
             }
@@ -359,86 +467,93 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # TOP-PLATE STRAPS
-# Straps run over the units of a column and leave it in the column gap, away from the tracks.
+# Each strap is a minimum-width m4 line over its own units' bottom plates, on the outer side of
+# its pair. Same-side neighbours are joined in the row gap beyond the last row, where no track
+# runs, and leave the array together through the column gap between them, over the ring.
 set last_y [expr {($rows - 1) * $pitch_y}]
-set top_bus [list [expr {$ring_top + 200}] [expr {$ring_top + 400}]]
-set bottom_bus [list [expr {$ring_bottom - 400}] [expr {$ring_bottom - 200}]]
-set bus_ends [dict create]
-for {set g 0} {$g < $columns} {incr g} {
+set top_bus [list [expr {$ring_top + 240}] [expr {$ring_top + 300}]]
+set bottom_bus [list [expr {$ring_bottom - 300}] [expr {$ring_bottom - 240}]]
+set top_joiner [list [expr {$last_y + $plate_half + 10}] [expr {$rows * $pitch_y - $plate_half + 10}]]
+set bottom_joiner [list [expr {-$pitch_y + $plate_half - 10}] [expr {-$plate_half - 10}]]
+
+proc strap_x {g} {
+    global pitch_x strap_left strap_width
     set x [expr {$g * $pitch_x}]
-    set net [lindex [dict get $role $g,0] 0]
-    set upward [expr {$net eq "top_p" || $net eq "br_n"}]
-    rect m4 [expr {$x + $strap_left}] -61 [expr {$x + $strap_right}] [expr {$last_y + 61}]
-    if {$upward} {
-        rect m4 [expr {$x + $strap_left}] [expr {$last_y + 61}] [expr {$x + $strap_right}] [expr {$last_y + 176}]
-        rect m4 [expr {$x + $strap_left}] [expr {$last_y + 176}] [expr {$x + 391}] [expr {$last_y + 296}]
-        rect m4 [expr {$x + 271}] [expr {$last_y + 176}] [expr {$x + 391}] [lindex $top_bus 1]
-    } else {
-        rect m4 [expr {$x + $strap_left}] -176 [expr {$x + $strap_right}] -61
-        rect m4 [expr {$x + $strap_left}] -296 [expr {$x + 391}] -176
-        rect m4 [expr {$x + 271}] [lindex $bottom_bus 0] [expr {$x + 391}] -176
+    if {[flipped $g]} {
+        return [list [expr {$x - $strap_left - $strap_width}] [expr {$x - $strap_left}]]
     }
-    if {[dict exists $bus_ends $net]} {
-        lassign [dict get $bus_ends $net] low high
-        dict set bus_ends $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set bus_ends $net [list $x $x]
-    }
+    return [list [expr {$x + $strap_left}] [expr {$x + $strap_left + $strap_width}]]
 }
 
-# STRAP SHIELDS
-# A grounded m4 shield runs in each gap between a P and an N strap of the main array, tied to the
-# dummy ring at the end where neither strap leaves the array.
-proc tie_m4_to_ring {x y} {
-    rect m4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
-    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-}
-for {set g $cof_columns} {$g < $cof_columns + 2 * $main_pairs - 1} {incr g} {
-    set x [expr {$g * $pitch_x + 298}]     ;# midway between a unit's m4 and the next unit's plate
-    if {[lindex [dict get $role $g,0] 0] eq "top_p"} {
-        rect m4 [expr {$x - 30}] [expr {-$pitch_y}] [expr {$x + 30}] [expr {$last_y + 61}]
-        tie_m4_to_ring $x [expr {-$pitch_y}]
-    } else {
-        rect m4 [expr {$x - 30}] -61 [expr {$x + 30}] [expr {$rows * $pitch_y}]
-        tie_m4_to_ring $x [expr {$rows * $pitch_y}]
+
+set exits [dict create]
+foreach run $runs {
+    lassign $run net first last
+    set upward [expr {$net eq "top_p" || $net eq "br_n"}]
+    lassign [expr {$upward ? $top_joiner : $bottom_joiner}] jy1 jy2
+    set gap [exit_gap $first $last]
+    set exit_x [expr {$gap * $pitch_x + $pitch_x / 2}]
+    set low $exit_x
+    set high $exit_x
+    for {set g $first} {$g <= $last} {incr g} {
+        lassign [strap_x $g] x1 x2
+        if {$upward} {
+            rect m4 $x1 [expr {-$plate_half}] $x2 $jy2
+        } else {
+            rect m4 $x1 $jy1 $x2 [expr {$last_y + $plate_half}]
+        }
+        set low [expr {min($low, $x1)}]
+        set high [expr {max($high, $x2)}]
     }
+    rect m4 $low $jy1 $high $jy2
+    if {$upward} {
+        rect m4 [expr {$exit_x - 30}] $jy1 [expr {$exit_x + 30}] [lindex $top_bus 1]
+    } else {
+        rect m4 [expr {$exit_x - 30}] [lindex $bottom_bus 0] [expr {$exit_x + 30}] $jy2
+    }
+    dict lappend exits $net $exit_x
 }
 
 foreach net {top_p top_n br_p br_n} {
-    lassign [dict get $bus_ends $net] low high
+    set xs [lsort -integer [dict get $exits $net]]
     lassign [expr {$net eq "top_p" || $net eq "br_n" ? $top_bus : $bottom_bus}] y1 y2
-    set x1 [expr {$low + 271}]
-    set x2 [expr {$high + 391}]
-    if {$net eq "br_p"} {set x1 [expr {[bus_x left br_p] - 50}]}
-    if {$net eq "br_n"} {set x2 [expr {[bus_x right br_n] + 50}]}
-    rect m4 $x1 $y1 $x2 $y2
+    set x1 [expr {[lindex $xs 0] - 30}]
+    set x2 [expr {[lindex $xs end] + 30}]
     set yc [expr {($y1 + $y2) / 2}]
-    if {$net eq "br_p"} {stack_m4_m1 [bus_x left br_p] $yc; reach left br_p $yc}
-    if {$net eq "br_n"} {stack_m4_m1 [bus_x right br_n] $yc; reach right br_n $yc}
-    box values [expr {($x1 + $x2) / 2 - 50}] [expr {$yc - 50}] [expr {($x1 + $x2) / 2 + 50}] [expr {$yc + 50}]
+    if {$net eq "br_p"} {
+        set x1 [expr {[bus_x left br_p] - 30}]
+        stack_m4_m1 [bus_x left br_p] $yc
+        reach left br_p $yc
+    }
+    if {$net eq "br_n"} {
+        set x2 [expr {[bus_x right br_n] + 30}]
+        stack_m4_m1 [bus_x right br_n] $yc
+        reach right br_n $yc
+    }
+    rect m4 $x1 $y1 $x2 $y2
+    box values [expr {($x1 + $x2) / 2 - 30}] $y1 [expr {($x1 + $x2) / 2 + 30}] $y2
     label $net center m4
     port make
 }
 
 # RING TO VSS
-foreach side {left right} g [list -1 $columns] {
-    set x [expr {$g * $pitch_x + $via2_x}]
-    set end [bus_x $side vss]
-    foreach y [list [expr {-$pitch_y}] [expr {$rows * $pitch_y}]] {
-        via2_pad $x $y
-        rect m2 $x [expr {$y - 30}] $end [expr {$y + 30}]
-        via1_pad $end $y
+foreach y [list [expr {-$pitch_y}] [expr {$rows * $pitch_y}]] {
+    for {set g -1} {$g <= $columns} {incr g} {via2_pad [via_x $g] $y}
+    rect m2 [bus_x left vss] [expr {$y - 30}] [bus_x right vss] [expr {$y + 30}]
+    foreach side {left right} {
+        via1_pad [bus_x $side vss] $y
         reach $side vss $y
     }
 }
 
 # JOINS
 # Nets with a bus on both edges are joined on m2 below the array, clear of the top-plate buses.
-set join 0
+set joined {}
 foreach net [dict get $buses left] {
-    if {[bus_x right $net] eq ""} continue
-    set y [expr {[lindex $bottom_bus 0] - 200 - 120 * $join}]
-    incr join
+    if {[bus_x right $net] ne ""} {lappend joined $net}
+}
+foreach net $joined {
+    set y [expr {[lindex $bottom_bus 0] - 200 - [spaced_offset $joined $net]}]
     rect m2 [bus_x left $net] [expr {$y - 30}] [bus_x right $net] [expr {$y + 30}]
     foreach side {left right} {
         via1_pad [bus_x $side $net] $y
