@@ -16,7 +16,7 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
 
 ## Results
 
-Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. Every figure of the whole circuit comes from schematics with estimated wire loads, because the drawn core's extraction is not yet used there (see Layout).
+Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. The whole-circuit benches now simulate the drawn core's extracted netlist (see Layout), but only convert, cof_noise and cof_offset at typical have run on it so far. Every other figure of the whole circuit still comes from the schematic core with its estimated wire loads.
 
 Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`bash .ci/run` on a clean clone of commit 2915fe1, with `signoff run` on both configurations), which ran every row at every corner it names and ended SIGNOFF OPEN on teak_tally and SIGNOFF PASS on cdac_core. Only the README, the failures note and the review table changed after that commit.
 
@@ -34,13 +34,23 @@ Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`ba
 | signature_flips, pairs that flip in both windows | 4 min | 4, 4, 4 (null codes 29 N, 35 P, 19 P) | typical, three seeds |
 | top-plate difference in the signature bench (printed) | none | C_OF step 151.6 to 151.9 uV, spread over the four pairs 26 to 42 uV | typical, three seeds |
 | signature_prediction, departure from the drawn capacitances' prediction (project row) | 0.1 C_OF step max | 0.015, 0.015, 0.016 step (2.2, 2.4, 2.5 uV) | typical, three seeds |
-| dac_dnl on the extracted core (cdac_core configuration) | 0.8 LSB max | 0.44, 0.40, 0.52 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
+| dac_dnl on the extracted core (cdac_core configuration, `signoff run` of the layout of commit 6c5a4fc, SIGNOFF PASS) | 0.8 LSB max | 0.03, 0.17, 0.04 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
 | cof_step, C_OF step over comparator noise | 1 max | 0.55, 0.73, 0.44 (step 154.5 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
 | cof_range, mean +- 3 sigma over the 253-step half range | -1 to 1 | -0.41 to 0.52, -0.47 to 0.63, -0.45 to 0.52 | 20 seeds at each corner |
 | bootstrap_stress, largest terminal voltage (project row) | 1.95 V max | 1.89, 1.97, 2.02 V, not met | typical, slow_cold, fast_hot |
 | logic_bench, logic_reset | 0 max | 0 failures over 11,113 results, 0 unknown outputs | none (Icarus) |
 | planted fault (C_OF bank on the top plate) | caught | caught by cof_step | every corner |
-| planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS | none (layout) |
+| planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS (same run as dac_dnl) | none (layout) |
+
+The extracted core in the whole circuit, `signoff sim` at typical on the tree of commit 76ba490. The convert run took 26.9 CPU-minutes, against 12 to 13 on the schematic core, so every whole-circuit run and CI will cost more. cof_noise and cof_offset took 7.4 CPU-minutes together.
+
+| Row | Limit | Figure on the extracted core | Schematic core (CI run) |
+|---|---|---|---|
+| convert_typical | 2 LSB max | 0.45 LSB (codes 55 to 968 over eight levels) | 0.46 LSB |
+| convert_gain | 10 % max | 8.64 % | 6.11 % |
+| Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array | 6.89 % | 4.42 % |
+| cof_step | 1 max | 0.48 (step 134.4 uV, noise 281.5 uV) | 0.55 (step 154.5 uV) |
+| cof_range, 20 seeds | -1 to 1 | -0.48 to 0.60 | -0.41 to 0.52 |
 
 The comparator's offset against common mode (`make offset-cm`, 20 seeds a corner, run of 2026-12-23, recorded in `doc/comparator_offset.md`) moves by at most 2.46, 3.40 and 1.66 LSB between any of decisions 1 to 6 and decision 12 at typical, slow_cold and fast_hot, against the 9 LSB of redundancy, which is at least twice that change at every corner. The model rows (SNDR, DNL, missing codes, separation, model match) and the flow rows are not built yet.
 
@@ -125,36 +135,62 @@ In convert mode only the 16 column lines and the MSB line of the switched side t
 
 ## Layout
 
-`layout/cdac_core.tcl` draws cdac_core in Magic (`make layout`, part of `make build`) and writes `build/layout/cdac_core.gds`. The unit is the kit generator's cap_mim_m3_1 at w = l = 1 um, with the generator's 2 um floor lowered to the 1 um of capm.1, and the script stops if Magic's DRC finds anything in it before it is arrayed. `signoff/cdac_core.toml` checks the core on its own (DRC, LVS, extraction and the cdac_steps bench). The whole-circuit benches still use the schematic core.
+`layout/cdac_core.tcl` draws cdac_core in Magic (`make layout`, part of `make build`) and writes `build/layout/cdac_core.gds`. The unit is the kit generator's cap_mim_m3_1 at w = l = 1 um, with the generator's 2 um floor lowered to the 1 um of capm.1, and the script stops if Magic's DRC finds anything in it before it is arrayed. `signoff/cdac_core.toml` checks the core on its own (DRC, LVS, extraction and the cdac_steps bench), and `signoff/teak_tally.toml` gives the core its layout, so every whole-circuit bench simulates its extracted netlist.
 
 ![cdac_core](doc/cdac_core.png)
 
 | Item | Value |
 |---|---|
 | Array | 50 columns by 32 rows of units, and a ring of 168 dummy units |
-| Columns, left to right | 8 of the P offset bank, 34 of the main arrays (P and N alternating), 8 of the N offset bank |
-| Unit pitch | 3.0 um across the columns, 8.4 um along them |
-| Size | 191.9 by 301.9 um (57,933 um2) |
+| Columns, left to right | 8 of the P offset bank, 34 of the main arrays (pairs P N and N P in turn), 8 of the N offset bank |
+| Unit pitch | 3.0 um across the columns, 8.75 um along them |
+| Size | 202.7 by 311.1 um (63,066 um2) |
 
-Each pair of main columns holds unit i of P and unit i of N side by side in every row. The main array is placed common-centroid: each step's units fill point-symmetric pairs of sites, dealt out from the centre so that every step spreads evenly to the edge, and the N array repeats the P array's placement one column to the right. The 1-unit step and the dummy step take the two central sites. The 9 sites a side that the 535 units leave over sit in the innermost column, shorted to the top plate, where no other unit's wire runs under them. The offset banks are placed the same way, the terminating unit opposite the 1-unit bit, and the N bank is the P bank reflected. The dummy units of the ring have both plates on vss, and their bottom plates merge into one metal3 ring.
+### Placement
 
-The top plates of a column are joined by a metal4 strap over its units. At one end the strap steps into the column gap beside it and runs over the ring to a metal4 bus: top_p and br_n along the top, top_n and br_p along the bottom. The bottom plates are extended in metal3 to 7.4 um, and each row half carries one metal2 track for every net in it under those plates, 23 at most, to the nearer edge. The tracks cross only the column gaps, where no strap runs, and the straps cross only the row gaps, where no track runs, so no grounded cover is needed. MSB tracks end at the edge with their labels. The other nets reach vertical metal1 buses beyond the ring, and the buses of nets that reach both edges are joined on metal2 below the array, clear of the top-plate buses.
+Each pair of main columns holds unit i of P and unit i of N side by side in every row, P on the left in even pairs and on the right in odd ones, so the columns run P N N P P N and so on. The right-hand unit of each pair is mirrored, and so are the P bank's units, so each half of the core is the other half reflected. The main array is placed common-centroid: each step's units fill point-symmetric pairs of sites, dealt out from the centre so that every step spreads evenly to the edge. The 1-unit step and the dummy step take the two central sites. The 15 bridge units of a side sit in the outermost pair columns, next to the banks, so that their tracks to the edges are short. The 9 sites a side left over sit in the innermost column, shorted to the top plate, where no other unit's wire runs under them. The offset banks are placed the same way, the terminating unit opposite the 1-unit bit, and the N bank is the P bank reflected. The dummy units of the ring have both plates on vss.
 
-The bridge nodes (br_p, br_n) float during a conversion, so every switched wire beside them adds to the C_OF and LSB steps. Each bridge track has a grounded metal2 guard track on both sides, and the other side's bridge bus and its join run between the vss bus and a grounded guard bus. A grounded metal4 shield runs in each gap between a P and an N strap and is tied to the dummy ring, so the two top plates see each other through about 0.5 fF.
+### Top plates
 
-The unit pitch is set by capm.11 (1.34 um from a capm to another plate) across the columns and by the 23 tracks and guards along them. The shields turn the strap coupling into capacitance to ground, which is now the largest parasitic of the top plates, with about 1 fF a unit of overlap between bottom plate and strap.
+Each column's top plates are joined by a minimum-width metal4 strap over its own units, on the outer side of its pair. Neighbouring straps of the same net are joined in the row gap beyond the last row, where no track runs, and leave through the column gap between them to a metal4 bus beyond the ring: top_p and br_n along the top, top_n and br_p along the bottom. The ring's metal3 is open under each exit, and a metal2 line under each ring row ties its pieces to vss.
+
+Magic couples parallel metal4 edges up to 8 um apart, so without anything between them the P and N straps of a pair, 3.5 um apart, coupled by 93 fF. Each unit's bottom-plate contact is therefore drawn up its whole row as a metal4 bar between the two straps. A strap then faces its own units' bars, which is about 1.5 fF a unit in parallel with the unit and the same for every unit, and the two top plates see each other through 6.2 fF.
+
+### Bottom plates and bridge nodes
+
+The bottom plates are extended in metal3 along the row to 8.45 um, and each row half carries one metal2 track for every net in it under those plates, 24 at most, to the nearer edge. The tracks cross only the column gaps, where no strap runs, and the straps cross only the row gaps, where no track runs. MSB tracks end at the edge with their labels. The other nets reach vertical metal1 buses beyond the ring, and the buses of nets that reach both edges are joined on metal2 below the array.
+
+The bridge nodes (br_p, br_n) float during a conversion, so every switched wire beside them adds to the C_OF and LSB steps. Each bridge track has a grounded metal2 guard track on each side, one guard between the two bridge tracks. The bridge buses and their joins keep 2.1 um from their neighbours, because the nodes' capacitance to ground divides the C_OF step.
+
+### Extracted parasitics
+
+The capacitance of each plate net to the other nets, from `signoff extract signoff/cdac_core.toml` of commit 6c5a4fc (before the redraw in brackets):
+
+| Other net | top_p | br_p |
+|---|---|---|
+| own bottom plates, in parallel with their units | 760 fF (548) | 284 fF (302) |
+| vss | 9.4 fF (519) | 135 fF (181) |
+| substrate | 38.5 fF (24.9) | 61.1 fF (54.8) |
+| its own bridge node or top plate | 32.7 fF (22.8) | 32.7 fF (22.8) |
+| other top plate | 6.2 fF (0.5) | 0.5 fF (1.3) |
+| other bridge node | 0.03 fF (0.6) | 14.2 fF (72.8) |
+| other side's bottom plates | 3.6 fF (6.7) | 24.4 fF (27.6) |
+
+The N side's figures are within a few percent of these, except br_n's 65.3 fF to the substrate. About 22 fF of the 32.7 fF between a top plate and its bridge node is the bridge units' own share of the 1.5 fF a unit, and about 10 fF is the first main strap beside the last bank strap. Between the two units of a pair, the wiring in parallel differs by 15 aF rms (111 aF before), 0.4 % of the 4.1 fF that a unit now presents, a systematic difference that every die shares.
+
+### cdac_steps
 
 The cdac_steps bench drives the extracted core through inverters from vref, which comes through 50 ohm onto the converter's 18 pF of kit decoupling. It switches each step as a conversion does, the 256 MSB lines of a side together and every other step and C_OF bit alone (38 slots), with both top plates loaded by the comparator's input devices, and takes each step as the difference between the plates. The deck is written by `scripts/gen_cdac_steps.py`.
 
-| Figure (`cdac_steps`, `signoff sim` of the core's configuration, 2026-12-23) | typical | slow_cold | fast_hot |
+| Figure (`cdac_steps`, `signoff sim` of the core's configuration on commit 6c5a4fc) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| dac_dnl, largest DNL at the steps (limit 0.8 LSB) | 0.44 LSB | 0.40 LSB | 0.52 LSB |
-| Cp/Cs from the summed differential steps | 34.3 % | 28.6 % | 41.3 % |
-| C_OF step | 93.4 uV | 93.6 uV | 87.2 uV |
+| dac_dnl, largest DNL at the steps (limit 0.8 LSB) | 0.03 LSB | 0.17 LSB | 0.04 LSB |
+| Cp/Cs from the summed differential steps | 7.84 % | 6.98 % | 8.84 % |
+| C_OF step | 131.5 uV | 125.8 uV | 129.3 uV |
 
-Before the guards the same bench read 1.07, 0.96 and 1.25 LSB. The DNL came from wires beside the bridge tracks, not from the strap coupling: deleting the 237 fF between the straps from the extracted netlist moved it from 0.48 to 0.49 LSB, while Cp/Cs fell from 41 % to 16 %. The bench takes about 2.6 CPU-minutes a corner.
+The first drawn core read 0.44, 0.40 and 0.52 LSB, Cp/Cs of 34.3, 28.6 and 41.3 % and a C_OF step of 93.4, 93.6 and 87.2 uV in the same bench. Its grounded metal4 shields between alternating P and N straps made 519 fF to vss on each top plate.
 
-The core meets dac_dnl, but its Cp/Cs is five to seven times the 6 % budget of the plan, so the whole-circuit benches still simulate the schematic core, whose convert levels and gain assume that budget (pending `layout`). The extracted C_OF step is about 60 % of the schematic's 154.5 uV, because the parasitics of the top plates and the bridge nodes divide it, so the offset range of the bank shrinks by the same factor once the extracted core is simulated. CI checks the drawn core's DRC, LVS, extraction and dac_dnl at every corner, and the planted layout fault (a missing via on the bottom-plate wire of msb_p_0), which LVS catches.
+This bench's Cp/Cs holds the comparator's input devices and the bridge in series with its node as well as the wiring. At typical the 168 fF it implies is about 72 fF of wiring, 69 fF of bridge and 27 fF of input devices. The wiring alone is 3.4 % of the 2.14 pF array, against the 2 % aimed at, so the extracted core still exceeds the plan's 6 % budget for Cp with the bridge included.
 
 ## Tools
 

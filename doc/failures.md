@@ -65,3 +65,10 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **dac_dnl missed by up to 1.25 LSB.** The floating bridge nodes' metal2 tracks ran beside switched tracks (the msb_n lines beside br_p gave 57.7 fF, and the alphabetical order of the buses put br_n beside bit_p_7 and redundant_n), so switching those lines moved the bridge nodes and changed the steps. Grounded guard tracks on both sides of each bridge track, and the other side's bridge bus placed between vss and a guard, brought it to 0.44 to 0.52 LSB. Deleting the 237 fF between the P and N straps from the extracted netlist had moved it only from 0.48 to 0.49 LSB.
 - **The first strap shield broke metal4 spacing.** A shield centred in the gap came too close to the unit's own metal4, which reaches 173 nm into the gap. The shield now sits at 298 nm.
 - **The cdac_steps bench took 30 CPU-minutes a corner.** It stepped each of the 548 bottom-plate lines in turn. It now switches the 256 MSB lines of a side together, as a conversion does, in 38 slots, and takes about 2.6 CPU-minutes a corner.
+- **Cp/Cs of 34 to 41 % with the strap shields.** The grounded metal4 shield between each P and N strap of the alternating columns held 519 fF of each top plate to vss. The pairs now alternate P N and N P, so same-side straps are neighbours, each strap sits on the outer side of its pair, and the shields are gone.
+- **The P and N straps of a pair still coupled by 93 fF.** Magic couples parallel metal4 edges up to 8 um apart, and the two straps of a pair were 3.5 um apart with nothing between them, which counts twice against the differential step. Each unit's bottom-plate contact is now drawn up its whole row as a metal4 bar between the straps, which left 6.2 fF between the top plates and added about 0.5 fF a unit in parallel with the unit.
+- **Units of the first and last rows were light on one side.** The straps ended at the top-plate contacts of the end rows, so the far half of those plates had no strap over it, and units there were up to 0.64 fF lighter than the rest on the side whose strap left at the other end. The straps now cover every plate from end to end, and the wiring in parallel with the two units of a pair differs by 15 aF rms (111 aF in the first drawn core).
+- **Strap exits over the ring.** Nine exits a side crossing the ring's merged metal3 gave 20 fF to vss on each top plate. The ring rows now leave the column gap open under each exit, reach only the dummies' own plates on their outer side, and are tied to vss by a metal2 line under each row, which brought it to 9.4 fF.
+- **The two bridge nodes coupled by 73 fF.** Their tracks ran side by side between one pair of guards. A guard track now runs between them too (24 tracks a row half, pitch 8.75 um instead of 8.4), the bridge units sit in the outermost pair columns next to the banks, and the bridge buses and joins keep 2.1 um from their neighbours. The coupling fell to 14 fF and br_p's capacitance to vss from 181 to 135 fF. An empty track on each side of every bridge track took that to 99 fF but the pitch to 10.15 um, so it was not kept.
+- **Metal1 floors under the capm did nothing.** Magic keeps the capm on the metal3 plane, and an isolated unit shows 65 aF from its top plate to the substrate. An m1 floor under each capm, tied to the unit's own track, left the 38.5 fF from top_p to the substrate unchanged within 1 fF, so it was removed. That capacitance is still the largest parasitic of the top plates, and its source is not yet found.
+- **DRC after the ring rows were narrowed.** The br_p bus's via stack came within 0.9 um of a corner dummy's capm (capm.11 and capm.2b_a). The top-plate buses now run 1.2 um beyond the ring.
