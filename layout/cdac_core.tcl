@@ -477,8 +477,18 @@ set top_joiner [list [expr {$last_y + $plate_half + 10}] [expr {$rows * $pitch_y
 set bottom_joiner [list [expr {-$pitch_y + $plate_half - 10}] [expr {-$plate_half - 10}]]
 
 proc strap_x {g} {
-    global pitch_x strap_left strap_width
+    global pitch_x strap_left strap_width cof_columns columns plate_left
     set x [expr {$g * $pitch_x}]
+
+    # The bank column beside the main array has its strap widened to the plate's edge. The first
+    # main strap's fringe then lands on the bridge node rather than on C_OF bottom plates, where
+    # it would add to those bits past the bridge, 5 to 10 % of bits 6 and 7.
+    if {$g == $cof_columns - 1} {
+        return [list [expr {$x - $strap_left - $strap_width}] [expr {$x - $plate_left}]]
+    }
+    if {$g == $columns - $cof_columns} {
+        return [list [expr {$x + $plate_left}] [expr {$x + $strap_left + $strap_width}]]
+    }
     if {[flipped $g]} {
         return [list [expr {$x - $strap_left - $strap_width}] [expr {$x - $strap_left}]]
     }
