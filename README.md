@@ -34,7 +34,7 @@ Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`ba
 | signature_flips, pairs that flip in both windows | 4 min | 4, 4, 4 (null codes 29 N, 35 P, 19 P) | typical, three seeds |
 | top-plate difference in the signature bench (printed) | none | C_OF step 151.6 to 151.9 uV, spread over the four pairs 26 to 42 uV | typical, three seeds |
 | signature_prediction, departure from the drawn capacitances' prediction (project row) | 0.1 C_OF step max | 0.015, 0.015, 0.016 step (2.2, 2.4, 2.5 uV) | typical, three seeds |
-| dac_dnl on the extracted core (cdac_core configuration, `signoff run` of the layout of commit 6c5a4fc, SIGNOFF PASS) | 0.8 LSB max | 0.03, 0.17, 0.04 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
+| dac_dnl on the extracted core (cdac_core configuration, `signoff run` on commit 82a90bb, SIGNOFF PASS) | 0.8 LSB max | 0.03, 0.17, 0.04 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
 | cof_step, C_OF step over comparator noise | 1 max | 0.55, 0.73, 0.44 (step 154.5 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
 | cof_range, mean +- 3 sigma over the 253-step half range | -1 to 1 | -0.41 to 0.52, -0.47 to 0.63, -0.45 to 0.52 | 20 seeds at each corner |
 | bootstrap_stress, largest terminal voltage (project row) | 1.95 V max | 1.89, 1.97, 2.02 V, not met | typical, slow_cold, fast_hot |
@@ -42,15 +42,15 @@ Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`ba
 | planted fault (C_OF bank on the top plate) | caught | caught by cof_step | every corner |
 | planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS (same run as dac_dnl) | none (layout) |
 
-The extracted core in the whole circuit, `signoff sim` at typical on the tree of commit 76ba490. The convert run took 26.9 CPU-minutes, against 12 to 13 on the schematic core, so every whole-circuit run and CI will cost more. cof_noise and cof_offset took 7.4 CPU-minutes together.
+The extracted core in the whole circuit, `signoff sim` at typical. Convert ran on the tree of commit 76ba490 and took 26.9 CPU-minutes, against 12 to 13 on the schematic core, so every whole-circuit run and CI will cost more. Its core differs from the present one only in the last bank strap, which moves the top plate's capacitance by 0.05 %. cof_noise and cof_offset ran on commit 82a90bb and took 6.3 CPU-minutes together.
 
 | Row | Limit | Figure on the extracted core | Schematic core (CI run) |
 |---|---|---|---|
 | convert_typical | 2 LSB max | 0.45 LSB (codes 55 to 968 over eight levels) | 0.46 LSB |
 | convert_gain | 10 % max | 8.64 % | 6.11 % |
 | Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array | 6.89 % | 4.42 % |
-| cof_step | 1 max | 0.48 (step 134.4 uV, noise 281.5 uV) | 0.55 (step 154.5 uV) |
-| cof_range, 20 seeds | -1 to 1 | -0.48 to 0.60 | -0.41 to 0.52 |
+| cof_step | 1 max | 0.49 (step 137.1 uV, noise 281.5 uV) | 0.55 (step 154.5 uV) |
+| cof_range, 20 seeds | -1 to 1 | -0.47 to 0.59 | -0.41 to 0.52 |
 
 The comparator's offset against common mode (`make offset-cm`, 20 seeds a corner, run of 2026-12-23, recorded in `doc/comparator_offset.md`) moves by at most 2.46, 3.40 and 1.66 LSB between any of decisions 1 to 6 and decision 12 at typical, slow_cold and fast_hot, against the 9 LSB of redundancy, which is at least twice that change at every corner. The model rows (SNDR, DNL, missing codes, separation, model match) and the flow rows are not built yet.
 
@@ -164,33 +164,34 @@ The bridge nodes (br_p, br_n) float during a conversion, so every switched wire 
 
 ### Extracted parasitics
 
-The capacitance of each plate net to the other nets, from `signoff extract signoff/cdac_core.toml` of commit 6c5a4fc (before the redraw in brackets):
+The capacitance of each plate net to the other nets, from `signoff extract signoff/cdac_core.toml` of commit 82a90bb (the first drawn core in brackets):
 
 | Other net | top_p | br_p |
 |---|---|---|
-| own bottom plates, in parallel with their units | 760 fF (548) | 284 fF (302) |
+| own bottom plates, in parallel with their units | 769 fF (548) | 285 fF (302) |
 | vss | 9.4 fF (519) | 135 fF (181) |
-| substrate | 38.5 fF (24.9) | 61.1 fF (54.8) |
-| its own bridge node or top plate | 32.7 fF (22.8) | 32.7 fF (22.8) |
+| substrate | 38.5 fF (24.9) | 61.2 fF (54.8) |
+| its own bridge node or top plate | 34.4 fF (22.8) | 34.4 fF (22.8) |
 | other top plate | 6.2 fF (0.5) | 0.5 fF (1.3) |
 | other bridge node | 0.03 fF (0.6) | 14.2 fF (72.8) |
-| other side's bottom plates | 3.6 fF (6.7) | 24.4 fF (27.6) |
+| other side's bottom plates | 3.6 fF (6.7) | 25.2 fF (27.7) |
+| own C_OF bottom plates | 0 (2.8) | |
 
-The N side's figures are within a few percent of these, except br_n's 65.3 fF to the substrate. About 22 fF of the 32.7 fF between a top plate and its bridge node is the bridge units' own share of the 1.5 fF a unit, and about 10 fF is the first main strap beside the last bank strap. Between the two units of a pair, the wiring in parallel differs by 15 aF rms (111 aF before), 0.4 % of the 4.1 fF that a unit now presents, a systematic difference that every die shares.
+The N side's figures are within a few percent of these, except br_n's 65.4 fF to the substrate. About 22 fF of the 34.4 fF between a top plate and its bridge node is the bridge units' own share of the 1.5 fF a unit, and about 12 fF is the first main strap beside the last bank strap, which is widened to its plate's edge so that no C_OF line sees a top plate. Between the two units of a pair, the wiring in parallel differs by 15 aF rms (111 aF before), 0.4 % of the 4.1 fF that a unit now presents, a systematic difference that every die shares.
 
 ### cdac_steps
 
 The cdac_steps bench drives the extracted core through inverters from vref, which comes through 50 ohm onto the converter's 18 pF of kit decoupling. It switches each step as a conversion does, the 256 MSB lines of a side together and every other step and C_OF bit alone (38 slots), with both top plates loaded by the comparator's input devices, and takes each step as the difference between the plates. The deck is written by `scripts/gen_cdac_steps.py`.
 
-| Figure (`cdac_steps`, `signoff sim` of the core's configuration on commit 6c5a4fc) | typical | slow_cold | fast_hot |
+| Figure (`cdac_steps`, `signoff run signoff/cdac_core.toml` on commit 82a90bb, SIGNOFF PASS) | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | dac_dnl, largest DNL at the steps (limit 0.8 LSB) | 0.03 LSB | 0.17 LSB | 0.04 LSB |
-| Cp/Cs from the summed differential steps | 7.84 % | 6.98 % | 8.84 % |
-| C_OF step | 131.5 uV | 125.8 uV | 129.3 uV |
+| Cp/Cs from the summed differential steps | 7.88 % | 7.00 % | 8.88 % |
+| C_OF step | 132.5 uV | 126.7 uV | 130.3 uV |
 
 The first drawn core read 0.44, 0.40 and 0.52 LSB, Cp/Cs of 34.3, 28.6 and 41.3 % and a C_OF step of 93.4, 93.6 and 87.2 uV in the same bench. Its grounded metal4 shields between alternating P and N straps made 519 fF to vss on each top plate.
 
-This bench's Cp/Cs holds the comparator's input devices and the bridge in series with its node as well as the wiring. At typical the 168 fF it implies is about 72 fF of wiring, 69 fF of bridge and 27 fF of input devices. The wiring alone is 3.4 % of the 2.14 pF array, against the 2 % aimed at, so the extracted core still exceeds the plan's 6 % budget for Cp with the bridge included.
+The same run took 3.5 minutes on 3 cores and 9.8 CPU-minutes, the planted layout fault included. This bench's Cp/Cs holds the comparator's input devices and the bridge in series with its node as well as the wiring. At typical the 168 fF it implies is about 72 fF of wiring, 70 fF of bridge and 26 fF of input devices. The wiring alone is 3.4 % of the 2.14 pF array, against the 2 % aimed at, so the extracted core still exceeds the plan's 6 % budget for Cp with the bridge included.
 
 ## Tools
 

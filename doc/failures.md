@@ -72,3 +72,4 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **The two bridge nodes coupled by 73 fF.** Their tracks ran side by side between one pair of guards. A guard track now runs between them too (24 tracks a row half, pitch 8.75 um instead of 8.4), the bridge units sit in the outermost pair columns next to the banks, and the bridge buses and joins keep 2.1 um from their neighbours. The coupling fell to 14 fF and br_p's capacitance to vss from 181 to 135 fF. An empty track on each side of every bridge track took that to 99 fF but the pitch to 10.15 um, so it was not kept.
 - **Metal1 floors under the capm did nothing.** Magic keeps the capm on the metal3 plane, and an isolated unit shows 65 aF from its top plate to the substrate. An m1 floor under each capm, tied to the unit's own track, left the 38.5 fF from top_p to the substrate unchanged within 1 fF, so it was removed. That capacitance is still the largest parasitic of the top plates, and its source is not yet found.
 - **DRC after the ring rows were narrowed.** The br_p bus's via stack came within 0.9 um of a corner dummy's capm (capm.11 and capm.2b_a). The top-plate buses now run 1.2 um beyond the ring.
+- **C_OF lines of the last bank column reached the top plate.** The first main strap's fringe fell on the bottom plates of the bank column beside it, 0.34 and 0.37 fF from top_p to the lines of bits 6 and 7, which adds 5 to 10 % to those bits past the bridge. That column's strap is now widened to its plate's edge, which leaves no C_OF line on a top plate and adds 1.7 fF to the bridge.
