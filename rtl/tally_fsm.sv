@@ -31,7 +31,7 @@ module tally_fsm (
 
     // RESET SYNCHRONIZER
     // The pair is clock-gated once released and wakes again through its own
-    // asynchronous clear, so it costs no clock power while converting.
+    // asynchronous clear, so its flip-flops see no edge while converting.
     logic [1:0] sync;
     logic       rst_sync_n;
     logic       clk_sync;
@@ -62,31 +62,53 @@ module tally_fsm (
     assign boundary     = auth_on ? (sequence_last && phase == 2'd3) : (cycle == 4'd15);
     assign pre_boundary = auth_on ? (sequence_last && phase == 2'd2) : (cycle == 4'd14);
 
-    // SAMPLE AND DECISIONS
+    // SAMPLE
+    // On the free clock, because a clock gate of its own would cost more
+    // than this one flip-flop.
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n)   sample <= 1'b1;
+        else if (boundary) sample <= !mode_next;
+        else if (!auth_on && cycle == 4'd2) sample <= 1'b0;
+
+    // DECISIONS
+    // Three banks, each clocked only in cycle 0, which clears it, and in the
+    // cycles that write it. They need no reset, because every conversion
+    // clears them before its first step switches.
     logic [11:1] decision;
-    logic        frame_enable;
-    logic        clk_frame;
+    logic [4:1]  decision_early;
+    logic [8:5]  decision_middle;
+    logic [11:9] decision_late;
+    logic        convert_run;
+    logic [2:0]  bank_enable;
+    logic [2:0]  clk_bank;
 
-    // Held off until the synchronizer releases. The frame register and the
-    // synchronizer would otherwise share an edge, 18 flip-flops on it.
-    assign frame_enable = rst_sync_n
-                       && (boundary || (!auth_on && (cycle == 4'd0 || (cycle >= 4'd2 && cycle <= 4'd13))));
+    // Held off until the synchronizer releases, whose edge would otherwise
+    // clock all three banks, 18 flip-flops on it.
+    assign convert_run    = rst_sync_n && !auth_on;
+    assign bank_enable[0] = convert_run && (cycle == 4'd0 || (cycle >= 4'd3 && cycle <= 4'd6));
+    assign bank_enable[1] = convert_run && (cycle == 4'd0 || (cycle >= 4'd7 && cycle <= 4'd10));
+    assign bank_enable[2] = convert_run && (cycle == 4'd0 || (cycle >= 4'd11 && cycle <= 4'd13));
 
-    tally_clock_gate gate_frame (.clk(clk), .enable(frame_enable), .gated(clk_frame));
+    tally_clock_gate gate_early (.clk(clk), .enable(bank_enable[0]), .gated(clk_bank[0]));
+    tally_clock_gate gate_middle (.clk(clk), .enable(bank_enable[1]), .gated(clk_bank[1]));
+    tally_clock_gate gate_late (.clk(clk), .enable(bank_enable[2]), .gated(clk_bank[2]));
 
-    always_ff @(posedge clk_frame or negedge rst_sync_n)
-        if (!rst_sync_n) begin
-            sample   <= 1'b1;
-            decision <= '0;
-        end else if (boundary) begin
-            sample <= !mode_next;
-        end else if (cycle == 4'd0) begin
-            decision <= '0;
-        end else begin
-            if (cycle == 4'd2) sample <= 1'b0;
-            for (int j = 1; j <= 11; j++)
-                if (cycle == 4'(j + 2)) decision[j] <= cmp_p;
-        end
+    always_ff @(posedge clk_bank[0])
+        for (int j = 1; j <= 4; j++)
+            if (cycle == 4'd0)            decision_early[j] <= 1'b0;
+            else if (cycle == 4'(j + 2)) decision_early[j] <= cmp_p;
+
+    always_ff @(posedge clk_bank[1])
+        for (int j = 5; j <= 8; j++)
+            if (cycle == 4'd0)            decision_middle[j] <= 1'b0;
+            else if (cycle == 4'(j + 2)) decision_middle[j] <= cmp_p;
+
+    always_ff @(posedge clk_bank[2])
+        for (int j = 9; j <= 11; j++)
+            if (cycle == 4'd0)            decision_late[j] <= 1'b0;
+            else if (cycle == 4'(j + 2)) decision_late[j] <= cmp_p;
+
+    assign decision = {decision_late, decision_middle, decision_early};
 
     // BOTTOM-PLATE LINES
     // Step j switches at the start of cycle 3 + j and is released at cycle 15.
@@ -119,14 +141,21 @@ module tally_fsm (
     // code = 2 S + d12 - 9, where S is the sum of the weights of the steps
     // decided 1 (256 to 16, 8, 8, 4, 2, 1, 1). This is the signed-weight sum
     // with 512 added, clipped to ten bits.
+    // The adder sees the decisions in cycle 14 alone, where dout loads, so it
+    // does not ripple at each decision and each comparator firing.
+    logic        code_cycle;
+    logic [11:1] code_decision;
     logic [9:0]  weight_sum;
     logic [10:0] code_total;
     logic [9:0]  code;
 
-    assign weight_sum = {1'b0, decision[1], decision[2], decision[3], decision[4], decision[5],
-                         decision[6], decision[8], decision[9], decision[10]}
-                      + {6'd0, decision[7], 3'd0} + {9'd0, decision[11]};
-    assign code_total = {weight_sum, cmp_p};
+    assign code_cycle    = cycle == 4'd14;
+    assign code_decision = decision & {11{code_cycle}};
+    assign weight_sum    = {1'b0, code_decision[1], code_decision[2], code_decision[3], code_decision[4],
+                            code_decision[5], code_decision[6], code_decision[8], code_decision[9],
+                            code_decision[10]}
+                         + {6'd0, code_decision[7], 3'd0} + {9'd0, code_decision[11]};
+    assign code_total    = {weight_sum, cmp_p && code_cycle};
 
     always_comb
         if (code_total < 11'd9)          code = 10'd0;
@@ -134,6 +163,10 @@ module tally_fsm (
         else                             code = 10'(code_total - 11'd9);
 
     // AUTHENTICATE STATE
+    // The phase and the comparator reach this logic only in authenticate
+    // mode, so its next-state cone holds still through a conversion.
+    logic [1:0]  auth_phase;
+    logic        auth_decision;
     stage_t      stage;
     logic        side;               // 1: search and windows run on code_n
     logic [7:0]  null_code;
@@ -168,6 +201,9 @@ module tally_fsm (
     logic        window_b;
     logic [1:0]  window_step;
 
+    assign auth_phase    = phase & {2{auth_on}};
+    assign auth_decision = cmp_p && auth_on;
+
     always_comb begin
         case (reps_held)
             2'd0:    last_repeat = 14'd0;
@@ -178,7 +214,7 @@ module tally_fsm (
         half_reps = ({1'b0, last_repeat} + 15'd1) >> 1;
     end
 
-    assign ones_total   = ones + {14'd0, cmp_p};
+    assign ones_total   = ones + {14'd0, auth_decision};
     assign final_repeat = repeat_count == last_repeat;
     assign majority     = ones_total > half_reps;
     assign keep_bit     = majority == side;
@@ -246,7 +282,7 @@ module tally_fsm (
             cofdn_p_q    <= {8{mode_next}};
             cofdn_n_q    <= {8{mode_next}};
         end else begin
-            case (phase)
+            case (auth_phase)
                 2'd0: plate_rst <= 1'b0;
                 2'd1: begin
                     row_q     <= 16'd1 << unit[7:4];
