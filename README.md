@@ -28,8 +28,8 @@ Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`ba
 | Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array | 4.42, 4.08, 4.90 % | typical, slow_cold, fast_hot |
 | wake_delay | 1000 ns max | 419.0, 419.2, 418.9 ns | typical, slow_cold, fast_hot |
 | wake_error | 2 LSB max | 0, 0, 1 LSB | typical, slow_cold, fast_hot |
-| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 47.9 uW (logic 27.8, rest of vdd 17.0, vref 3.2), 4.2 % margin against the 10 % aimed at | typical |
-| powerdown_current | 2 uA max | 0.30 uA | fast_hot |
+| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 36.4 uW (logic 15.2, rest of vdd 17.6, vref 3.5), 27 % margin, from `signoff sim` of commit dac4959 (47.9 uW in the CI run, see Power) | typical |
+| powerdown_current | 2 uA max | 0.30 uA (0.29916 uA again from `signoff sim` of commit dac4959) | fast_hot |
 | signature_order | 0 max | 0, 0, 0 | typical, three seeds |
 | signature_flips, pairs that flip in both windows | 4 min | 4, 4, 4 (null codes 29 N, 35 P, 19 P) | typical, three seeds |
 | top-plate difference in the signature bench (printed) | none | C_OF step 151.6 to 151.9 uV, spread over the four pairs 26 to 42 uV | typical, three seeds |
@@ -43,6 +43,32 @@ Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`ba
 | planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS | none (layout) |
 
 The comparator's offset against common mode (`make offset-cm`, 20 seeds a corner, run of 2026-12-23, recorded in `doc/comparator_offset.md`) moves by at most 2.46, 3.40 and 1.66 LSB between any of decisions 1 to 6 and decision 12 at typical, slow_cold and fast_hot, against the 9 LSB of redundancy, which is at least twice that change at every corner. The model rows (SNDR, DNL, missing codes, separation, model match) and the flow rows are not built yet.
+
+### Power
+
+The CI run read 47.9 uW, with 27.8 uW in the logic. The logic change of commit dac4959 (see Logic) brought the power bench to 36.4 uW (`signoff sim signoff/teak_tally.toml power --corner typical`, 32 CPU-minutes), which leaves 8.6 uW under the 45 uW aimed at for the drawn core's wire loads. With the same RTL, convert gives the same eight codes as before (66, 193, 320, 448, 575, 703, 830 and 957, fit error 0.46 LSB at typical), and powerdown gives the same 0.29916 uA at fast_hot.
+
+| Part | CI run (uW) | Commit dac4959 (uW) |
+|---|---|---|
+| Logic, through the header | 27.8 | 15.2 |
+| Rest of vdd | 17.0 | 17.6 |
+| vref | 3.2 | 3.5 |
+| Total | 47.9 | 36.4 |
+
+The rest of vdd and vref read 0.6 and 0.3 uW more than before. The two added clock gates load the wake gate's clock driver with about 0.3 uW more (logic-only runs, see Logic). We have not separated the rest, and the short pulses on bottom-plate lines described under Logic are a likely part of it.
+
+We split the rest of vdd with a copy of the power deck in which each block has its own metered vdd branch and the logic runs as RTL through d_cosim (scratch run of 2026-12-23, 10 CPU-minutes). Its vdd total is 15.5 uW, against 17.6 uW with the logic on transistors, because the RTL puts no load on the clock driver or on cmp_p.
+
+| Block on vdd | Power (uW) |
+|---|---|
+| Comparator | 11.47 |
+| MSB decode, both sides | 1.53 |
+| Wake gate, clock path and detector | 1.32 |
+| Isolation clamps | 0.73 |
+| Bootstrap switches | 0.41 |
+| Bit and C_OF drivers (vdd pin unused) | 0.00 |
+
+The comparator takes three quarters of it, about 0.96 pJ a decision, mostly in its large long-channel latch, which is sized for offset. The MSB decode costs 1.5 pJ a conversion, as the failures note predicted, and is mostly the gates of the 256 unit drivers on the switched side. The wake gate's enable flip-flop sees every clock edge while awake, although it changes only once after wake, and costs about 0.7 uW by its Liberty clock energy (41 fJ a cycle and 1.8 fF of pin). Neither the comparator nor the wake gate was changed here.
 
 ### CI cost
 
@@ -92,7 +118,7 @@ The actual full scale is 2 vref (512/520) Cs/(Cs+Cp), and the benches place thei
 
 ## Logic
 
-`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (807 cells, 142 flip-flops, 7 clock gates, 8,351 transistors). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. mode and reps are read only at the start of a conversion or sequence.
+`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (873 cells, 142 flip-flops, 9 clock gates, 8,532 transistors). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. mode and reps are read only at the start of a conversion or sequence.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -117,11 +143,38 @@ A conversion takes 16 cycles.
 | 4 to 14 | 0 | fires (d2 to d12) | step j = cycle - 3 (j = 1 to 11) pulled down on the side that was higher |
 | 15 | 0 | off | all back to vref; dout holds the code and valid is high |
 
-The code is 512 + sum of s_j k_j + (s_12 - 1)/2 with s = 2d - 1 and k = 256, 128, 64, 32, 16, 8, 8, 4, 2, 1, 1 (the last the dummy), clipped to 0..1023. At most 17 flip-flops see a clock edge in convert mode (15.3 on average), because the authenticate counters, the output register, valid and the reset synchronizer sit behind their own clock gates.
+The code is 512 + sum of s_j k_j + (s_12 - 1)/2 with s = 2d - 1 and k = 256, 128, 64, 32, 16, 8, 8, 4, 2, 1, 1 (the last the dummy), clipped to 0..1023. At most 17 flip-flops see a clock edge in convert mode, and 9.1 on average. Only the cycle counter and sample run on the free clock. The eleven decisions sit in three banks behind their own clock gates, and each bank is clocked only in cycle 0, which clears it, and in the cycles that write it. The authenticate registers, the output register, valid and the reset synchronizer have clock gates of their own as well.
 
 In authenticate mode a decision takes four cycles: both top plates and bridge nodes are reset with every bottom plate low, the resets open, unit i rises on both sides with the C_OF codes, and the comparator fires. A sign vote at zero codes picks the input that opposes the offset, and an 8-bit search on that input's bank finds the null code, the largest code at which pair 0 has not flipped. One result then gives the null code in dout[7:0] and the side in dout[8] (1 when P was higher and the search ran on the N bank). For pairs 0 to 255 in order, window A steps the opposing bank through null-1 to null+2 with the other bank at 0, and window B holds the opposing bank at null+2 and steps the other bank through 0 to 3, codes clamped to 0..255. Each code gives a 15-bit count of ones over R decisions. A result's valid is high in the first cycle of the next decision. At R = 1 a whole sequence takes 8,228 cycles (514 us). The readout is still pair-major. Sweeps over all pairs with partial counts arrive with the authentication model.
 
 In convert mode only the 16 column lines and the MSB line of the switched side toggle in the MSB decode. The row lines are decoded against each other, so the row supplies stay at vref through a conversion.
+
+### Power of the logic
+
+We priced the logic alone on transistors at typical, with each register group, each clock gate and the combinational cells on a 1.8 V source of its own, over three conversions of the power bench's levels with the comparator's decisions replayed from the RTL (logic-only runs of 2026-12-23, 17 and 13 CPU-minutes). The clock inverter that drives the logic's clock pins is on a separate source, as the wake gate's is on vdd in the converter.
+
+| Group | Cells before, after | Before (uW) | After (uW) |
+|---|---|---|---|
+| Combinational cells | 658, 722 | 15.56 | 7.03 |
+| Cycle counter | 4, 4 | 3.02 | 2.66 |
+| sample and the decisions | 12, 12 | 3.39 | 1.74 |
+| Row, column and C_OF registers | 48, 48 | 2.57 | 0.35 |
+| Other authenticate registers | 59, 59 | 0.29 | 0.00 |
+| Output register, mode_next, valid | 17, 17 | 0.38 | 0.42 |
+| Clock gates | 7, 9 | 2.84 | 2.86 |
+| Whole logic, from vddl | 807, 873 | 28.05 | 15.06 |
+| Clock driver, from vdd | | 1.23 | 1.56 |
+
+The registers that hold still through a conversion were already clock-gated, so their clocks were not where the power went. Most of it was data toggling in logic that nothing clocked. The phase bits of the cycle counter and the comparator output reached the authenticate next-state logic in every cycle, so the D inputs of the row, column and C_OF registers moved while their clock was off, and each decision and each comparator firing rippled through the code adder and its clipping. We changed four things.
+
+- The authenticate next-state logic sees the phase and cmp_p only while auth_on is high.
+- The code adder sees the decisions and the twelfth comparator output only in cycle 14, where dout loads.
+- The decisions sit in three banks with a clock gate each, and they have no reset, because cycle 0 of every conversion clears them.
+- sample runs on the free clock, because a clock gate of its own would cost more than the one flip-flop.
+
+What is left is mostly the cycle counter, the combinational cells that follow it, and the clock gates. Each clock gate costs about 0.2 uW from vddl while it runs on the free clock with its enable low, and 4 fF more on the clock driver, so a gate pays only where it stops more than about one flip-flop.
+
+The bottom-plate lines are decoded from the binary cycle counter and are not glitch-free in the synthesized netlist. In the logic-only runs (first two conversions, lines loaded with 2 fF) some lines pulse for 0.27 to 0.64 ns where two to four counter bits change at once. Before the change these were dn_p[1], dn_p[5] and dn_n[8]. After it they are dn_p[10], dn_p[9], dn_n[10], dn_n[8] and dn_n[7], at the step from cycle 7 to cycle 8, so the MSB lines now carry them. The convert and signature benches run the RTL and cannot show them, and they stand in `signoff/pending`.
 
 ## Layout
 
