@@ -16,7 +16,7 @@ at_temp = $(if $(TEMP),--at temp=$(TEMP))
 
 PYTHON_PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all setup build netlist layout picture logic rtl-bench rtl-reset check wake convert signature power powerdown cof offset-cm model datasheet signoff clean
+.PHONY: all setup build netlist layout extract picture logic rtl-bench rtl-reset check wake convert signature power powerdown cof offset-cm model datasheet signoff clean
 
 all: build
 
@@ -28,7 +28,7 @@ build/setup.done:
 	python3 -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
 	@touch $@
 
-build: setup netlist logic layout
+build: setup netlist logic layout extract
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -49,6 +49,14 @@ build/layout/cdac_core.gds: layout/cdac_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/cdac_core.log 2>&1 || { tail -20 build/layout/cdac_core.log; exit 1; }
 	@grep 'cdac_core:' build/layout/cdac_core.log
 	@test -s $@
+
+# The whole-circuit benches simulate the extracted core with the couplings between
+# driven bottom-plate lines lumped to ground.
+extract: build/extracted/cdac_core_lumped.spice
+
+build/extracted/cdac_core_lumped.spice: build/layout/cdac_core.gds build/xschem/cdac_core.spice scripts/lump_couplings.py
+	signoff extract signoff/cdac_core.toml cdac_core > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
+	python3 scripts/lump_couplings.py build/extracted/cdac_core.spice $@
 
 picture: build/layout/cdac_core.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/cdac_core.png

@@ -4,6 +4,10 @@ import pytest
 from tally import charge
 from tally.measure import MeasureError
 
+
+def near(expected):
+    return pytest.approx(expected, rel=1e-6, abs=1e-21)
+
 CASES = "tests/cases"
 UNIT = 2.5e-15
 VREF = 1.5
@@ -42,9 +46,9 @@ def small_side(units=(1.0, 3.0), bank=(3.0, 1.0), top=10.0, node=6.0, bridge=2.0
 def test_printed_capacitances_read_back():
     values = charge.read_printed(f"{CASES}/signature_caps_short.txt")
     assert values == {
-        "x0": pytest.approx(2.649777e-15),
-        "x1": pytest.approx(2.668720e-15),
-        "x2": pytest.approx(2.6413e-15),
+        "x0": near(2.649777e-15),
+        "x1": near(2.668720e-15),
+        "x2": near(2.6413e-15),
     }
 
 
@@ -58,7 +62,7 @@ def test_core_netlist_read_back():
     units, wiring = charge.read_core(f"{CASES}/signature_core_short.spice")
     assert units == {"x0": ("top_p", "msb_p_0"), "x1": ("top_n", "msb_n_0"),
                      "x2": ("br_p", "cof_p_7"), "x3": ("vss", "vss")}
-    assert wiring == [("top_p", "vss", pytest.approx(12e-15)), ("top_p", "msb_p_0", pytest.approx(1.5e-15))]
+    assert wiring == [("top_p", "vss", near(12e-15)), ("top_p", "msb_p_0", near(1.5e-15))]
 
 
 @pytest.mark.parametrize("name", ["signature_core_resistor.spice", "signature_caps_short.txt", "no_such_file.spice"])
@@ -71,11 +75,11 @@ def test_printed_units_join_the_wiring():
     capacitors = charge.read_capacitances(f"{CASES}/signature_caps_short.txt",
                                           f"{CASES}/signature_core_short.spice")
     assert capacitors == [
-        ("unit", "top_p", "msb_p_0", pytest.approx(2.649777e-15)),
-        ("unit", "top_n", "msb_n_0", pytest.approx(2.668720e-15)),
-        ("unit", "br_p", "cof_p_7", pytest.approx(2.6413e-15)),
-        ("wire", "top_p", "vss", pytest.approx(12e-15)),
-        ("wire", "top_p", "msb_p_0", pytest.approx(1.5e-15)),
+        ("unit", "top_p", "msb_p_0", near(2.649777e-15)),
+        ("unit", "top_n", "msb_n_0", near(2.668720e-15)),
+        ("unit", "br_p", "cof_p_7", near(2.6413e-15)),
+        ("wire", "top_p", "vss", near(12e-15)),
+        ("wire", "top_p", "msb_p_0", near(1.5e-15)),
     ]
 
 
@@ -95,24 +99,24 @@ def test_unprinted_or_unknown_units_fail(tmp_path):
 def test_ideal_side_totals():
     side = charge.side_capacitances(ideal_capacitors(), "p")
     assert side["units"].size == charge.MSB_UNITS
-    assert side["bank"] == pytest.approx([UNIT * 2 ** bit for bit in range(charge.BITS)])
-    assert side["bridge"] == pytest.approx(BRIDGE * UNIT)
-    assert side["termination"] == pytest.approx(UNIT)
-    assert side["top"] == pytest.approx((256 + 255 + 8 + 1 + BRIDGE) * UNIT + 12e-15)
-    assert side["node"] == pytest.approx((255 + 1 + BRIDGE) * UNIT + 4e-15)
+    assert side["bank"] == near([UNIT * 2 ** bit for bit in range(charge.BITS)])
+    assert side["bridge"] == near(BRIDGE * UNIT)
+    assert side["termination"] == near(UNIT)
+    assert side["top"] == near((256 + 255 + 8 + 1 + BRIDGE) * UNIT + 12e-15)
+    assert side["node"] == near((255 + 1 + BRIDGE) * UNIT + 4e-15)
 
 
 def test_wiring_beside_a_unit_counts_with_it():
     side = charge.side_capacitances(ideal_capacitors(overlap=1e-15), "n")
-    assert side["units"] == pytest.approx([UNIT + 1e-15] * charge.MSB_UNITS)
-    assert side["top"] == pytest.approx((256 + 255 + 8 + 1 + BRIDGE) * UNIT + 256e-15 + 12e-15)
+    assert side["units"] == near([UNIT + 1e-15] * charge.MSB_UNITS)
+    assert side["top"] == near((256 + 255 + 8 + 1 + BRIDGE) * UNIT + 256e-15 + 12e-15)
 
 
 def test_sides_keep_their_own_units():
     capacitors = ideal_capacitors()
     capacitors.append(("wire", "top_n", "msb_n_3", UNIT))
-    assert charge.side_capacitances(capacitors, "n")["units"][3] == pytest.approx(2 * UNIT)
-    assert charge.side_capacitances(capacitors, "p")["units"][3] == pytest.approx(UNIT)
+    assert charge.side_capacitances(capacitors, "n")["units"][3] == near(2 * UNIT)
+    assert charge.side_capacitances(capacitors, "p")["units"][3] == near(UNIT)
 
 
 def test_missing_unit_or_side_fails():
@@ -129,11 +133,11 @@ def test_missing_unit_or_side_fails():
 def test_top_plate_known_answers():
     side = small_side()
     # (unit*node + bridge*bank) / (top*node - bridge^2), with 60 - 4 = 56
-    assert charge.top_plate(side, 0, 0, VREF) == pytest.approx(VREF * 6 / 56)
-    assert charge.top_plate(side, 1, 0, VREF) == pytest.approx(VREF * 18 / 56)
-    assert charge.top_plate(side, 0, 1, VREF) == pytest.approx(VREF * 12 / 56)
-    assert charge.top_plate(side, 0, 2, VREF) == pytest.approx(VREF * 8 / 56)
-    assert charge.top_plate(side, 1, 3, VREF) == pytest.approx(VREF * 26 / 56)
+    assert charge.top_plate(side, 0, 0, VREF) == near(VREF * 6 / 56)
+    assert charge.top_plate(side, 1, 0, VREF) == near(VREF * 18 / 56)
+    assert charge.top_plate(side, 0, 1, VREF) == near(VREF * 12 / 56)
+    assert charge.top_plate(side, 0, 2, VREF) == near(VREF * 8 / 56)
+    assert charge.top_plate(side, 1, 3, VREF) == near(VREF * 26 / 56)
 
 
 def test_top_plate_refuses_bad_unit_code_and_bridge():
@@ -206,10 +210,10 @@ def test_departures_remove_only_the_common_term():
 
 
 def test_largest_departure_in_either_order():
-    assert charge.largest_departure([3e-6, -5e-6]) == pytest.approx(5e-6)
-    assert charge.largest_departure([-5e-6, 3e-6]) == pytest.approx(5e-6)
-    assert charge.largest_departure([5e-6, -3e-6]) == pytest.approx(5e-6)
-    assert charge.largest_departure([-3e-6, 5e-6]) == pytest.approx(5e-6)
+    assert charge.largest_departure([3e-6, -5e-6]) == near(5e-6)
+    assert charge.largest_departure([-5e-6, 3e-6]) == near(5e-6)
+    assert charge.largest_departure([5e-6, -3e-6]) == near(5e-6)
+    assert charge.largest_departure([-3e-6, 5e-6]) == near(5e-6)
 
 
 def test_departures_refuse_bad_input():
@@ -226,6 +230,6 @@ def test_wiring_across_the_bridge_moves_the_plate():
     side["units_to_node"] = np.array([0.0, 1.0])
     side["bank_to_top"] = np.array([0.5] + [0.0] * (charge.BITS - 1))
     # onto the top plate 1 + 0.5, onto the node 3 + 0: (1.5*6 + 2*3) / 56
-    assert charge.top_plate(side, 0, 1, VREF) == pytest.approx(VREF * 15 / 56)
+    assert charge.top_plate(side, 0, 1, VREF) == near(VREF * 15 / 56)
     # onto the top plate 3, onto the node 0 + 1: (3*6 + 2*1) / 56
-    assert charge.top_plate(side, 1, 0, VREF) == pytest.approx(VREF * 20 / 56)
+    assert charge.top_plate(side, 1, 0, VREF) == near(VREF * 20 / 56)

@@ -1,0 +1,77 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from scripts.lump_couplings import lump, main, value
+
+
+def near(x):
+    return pytest.approx(x, rel=1e-9, abs=1e-21)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def capacitors(lines):
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Cc":
+            found[fields[0]] = (fields[1], fields[2], value(fields[3]))
+    return found
+
+
+def total(caps, net):
+    return sum(farads for first, second, farads in caps.values() if net in (first, second))
+
+
+def test_units():
+    assert value("1.5f") == near(1.5e-15)
+    assert value("100a") == near(1e-16)
+    assert value("3e-16") == near(3e-16)
+
+
+def test_driven_coupling_goes_to_ground_on_both_nets():
+    lines = (CASES / "lump_core.spice").read_text().splitlines(keepends=True)
+    body, moved, kept = lump(lines)
+    caps = capacitors(body)
+    assert moved == 3 and kept == 2
+    assert "Cw0" not in caps
+    assert caps["Clump_msb_p_0"] == ("msb_p_0", "untied_substrate", near(4e-16))
+    assert caps["Clump_msb_p_1"] == ("msb_p_1", "untied_substrate", near(2.3e-15))
+
+
+def test_floating_couplings_kept_and_totals_conserved():
+    lines = (CASES / "lump_core.spice").read_text().splitlines(keepends=True)
+    before = capacitors(lines)
+    body, _, _ = lump(lines)
+    after = capacitors(body)
+    assert after["Cw1"] == before["Cw1"] and after["Cw4"] == before["Cw4"]
+    for net in ("top_p", "br_p", "msb_p_0", "msb_p_1"):
+        assert total(after, net) == near(total(before, net))
+    assert total(after, "msb_p_0") == near(1.9e-15)
+    assert total(after, "msb_p_1") == near(3.0e-15)
+
+
+def test_devices_and_ends_kept_in_order():
+    lines = (CASES / "lump_core.spice").read_text().splitlines(keepends=True)
+    body, _, _ = lump(lines)
+    names = [line.split()[0] for line in body if line.strip() and not line.startswith("*")]
+    assert names[0] == ".subckt" and names[-1] == ".ends"
+    assert names.index("X0") < names.index("X1") < names.index("Rsubstrate")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("lump_core_garbled.spice", "not understood"),
+    ("lump_core_no_ends.spice", "missing .ends"),
+    ("lump_core_no_top.spice", "not an extracted core"),
+])
+def test_bad_netlists_fail(case, message):
+    lines = (CASES / case).read_text().splitlines(keepends=True)
+    with pytest.raises(ValueError, match=re.escape(message)):
+        lump(lines)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")])
