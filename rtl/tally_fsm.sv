@@ -32,15 +32,23 @@ module tally_fsm (
     // RESET SYNCHRONIZER
     // The pair is clock-gated once released and wakes again through its own
     // asynchronous clear, so it costs no clock power while converting.
+    // start takes mode on the release edge and holds the gate open for one
+    // more edge, on which a sequence begins at once when mode was high.
     logic [1:0] sync;
+    logic       start;
     logic       rst_sync_n;
     logic       clk_sync;
 
-    tally_clock_gate gate_sync (.clk(clk), .enable(!sync[1]), .gated(clk_sync));
+    tally_clock_gate gate_sync (.clk(clk), .enable(!sync[1] || start), .gated(clk_sync));
 
     always_ff @(posedge clk_sync or negedge rst_n)
-        if (!rst_n) sync <= 2'b00;
-        else        sync <= {sync[0], 1'b1};
+        if (!rst_n) begin
+            sync  <= 2'b00;
+            start <= 1'b0;
+        end else begin
+            sync  <= {sync[0], 1'b1};
+            start <= sync[0] && !sync[1] && mode;
+        end
 
     assign rst_sync_n = sync[1];
 
@@ -49,17 +57,20 @@ module tally_fsm (
     logic [1:0] phase;
     logic       auth_on;
     logic       mode_next;          // mode of the next conversion or sequence
+    logic       auth_next;
     logic       sequence_last;
     logic       boundary;
     logic       pre_boundary;
 
     always_ff @(posedge clk or negedge rst_sync_n)
         if (!rst_sync_n)  cycle <= 4'd0;
+        else if (start)   cycle <= 4'd0;
         else if (auth_on) cycle <= {2'b00, cycle[1:0] + 2'd1};
         else              cycle <= cycle + 4'd1;
 
     assign phase        = cycle[1:0];
-    assign boundary     = auth_on ? (sequence_last && phase == 2'd3) : (cycle == 4'd15);
+    assign auth_next    = mode_next || start;
+    assign boundary     = auth_on ? (sequence_last && phase == 2'd3) : (cycle == 4'd15 || start);
     assign pre_boundary = auth_on ? (sequence_last && phase == 2'd2) : (cycle == 4'd14);
 
     // SAMPLE AND DECISIONS
@@ -79,7 +90,7 @@ module tally_fsm (
             sample   <= 1'b1;
             decision <= '0;
         end else if (boundary) begin
-            sample <= !mode_next;
+            sample <= !auth_next;
         end else if (cycle == 4'd0) begin
             decision <= '0;
         end else begin
@@ -210,7 +221,7 @@ module tally_fsm (
     // AUTHENTICATE REGISTERS
     logic clk_auth;
 
-    tally_clock_gate gate_auth (.clk(clk), .enable(auth_on || (boundary && mode_next)), .gated(clk_auth));
+    tally_clock_gate gate_auth (.clk(clk), .enable(auth_on || (boundary && auth_next)), .gated(clk_auth));
 
     always_ff @(posedge clk_auth or negedge rst_sync_n)
         if (!rst_sync_n) begin
@@ -230,7 +241,7 @@ module tally_fsm (
             cofdn_p_q    <= 8'd0;
             cofdn_n_q    <= 8'd0;
         end else if (boundary) begin
-            auth_on      <= mode_next;
+            auth_on      <= auth_next;
             stage        <= SIGN;
             side         <= 1'b0;
             null_code    <= 8'd0;
@@ -240,11 +251,11 @@ module tally_fsm (
             repeat_count <= 14'd0;
             ones         <= 15'd0;
             reps_held    <= reps;
-            plate_rst    <= mode_next;
+            plate_rst    <= auth_next;
             row_q        <= 16'd0;
             col_q        <= 16'd0;
-            cofdn_p_q    <= {8{mode_next}};
-            cofdn_n_q    <= {8{mode_next}};
+            cofdn_p_q    <= {8{auth_next}};
+            cofdn_n_q    <= {8{auth_next}};
         end else begin
             case (phase)
                 2'd0: plate_rst <= 1'b0;

@@ -93,6 +93,17 @@ module tally_fsm_reset_tb;
         rst_n = 1'b1;
         clock_cycles(3 * 16);
 
+        // Release with mode high, which starts a sequence at once
+        rst_n = 1'b0;
+        #1;
+        check_reset_values();
+        clock_cycles(4);
+        check_reset_values();
+        mode = 1'b1;
+        #(PERIOD * 0.2);
+        rst_n = 1'b1;
+        clock_cycles(3 * 16);
+
         $display("checks: %0d, wrong reset values: %0d", checks, wrong_values);
         for (int i = 0; i < 90; i++)
             if (unknown[i]) $display("unknown output bit %0d", 89 - i);

@@ -91,10 +91,12 @@ module tally_fsm_tb;
     endfunction
 
     // A reset on the clock edge can pulse sample low for zero time, so the
-    // input is held only once sample has stayed low for a nanosecond.
+    // input is held only once sample has stayed low for a nanosecond. A
+    // sequence that starts straight after reset also drops sample, with the
+    // plates in reset.
     always @(negedge sample) begin
         #1;
-        if (sample === 1'b0) begin
+        if (sample === 1'b0 && tp_rst === 1'b0) begin
             held_lsb = (input_lsb.size() > 0) ? input_lsb.pop_front() : 0.5;
             convert_fire = 0;
             expect_code(held_lsb);
@@ -255,6 +257,20 @@ module tally_fsm_tb;
         rst_n = 1'b1;
     endtask
 
+    // Called just after rst_n rises. Two edges release the synchronizer and
+    // the third must start the sequence, with sample falling and the plates
+    // in reset at once.
+    task automatic check_start(input string what);
+        for (int edge_count = 1; edge_count <= 3; edge_count++) begin
+            @(posedge clk);
+            #1;
+            if (edge_count < 3 && (sample !== 1'b1 || tp_rst !== 1'b0))
+                fail($sformatf("%s: sample or tp_rst moved before the release", what));
+        end
+        if (sample !== 1'b0 || tp_rst !== 1'b1 || dn_p !== '1 || dn_n !== '1)
+            fail($sformatf("%s: the sequence did not start on the first edge after the release", what));
+    endtask
+
     task automatic wait_drained(input int limit_cycles, input string what);
         int waited;
         waited = 0;
@@ -379,17 +395,35 @@ module tally_fsm_tb;
         mode = 1'b0;
         convert_levels(4, "conversions after a reset in a sequence");
 
-        // Reset in a sequence with mode held high: one conversion, then a sequence
+        // Reset in a sequence with mode held high: the sequence starts again on
+        // the first edge after the synchronizer releases, with no conversion
         mode = 1'b1;
         offset_steps = -44.4;
         wait (tp_rst);
         cycles(4 * 30 + 1);
-        input_lsb.push_back(77.7);
         apply_reset(11.0);
-        wait (tp_rst);
+        check_start("sequence after a reset with mode high");
         mode = 1'b0;
         @(negedge clk);
         wait_drained(4 * (SEQUENCE_RESULTS + 9) + 64, "sequence after a reset with mode high");
+        convert_levels(3, "conversions after that sequence");
+
+        // Release with mode high from a conversion, at R = 1024
+        input_lsb.push_back(-310.2);
+        @(negedge sample);
+        cycles(6);
+        mode = 1'b1;
+        offset_steps = 61.8;
+        reps = 2'd1;
+        sequence_limit = 3;
+        apply_reset(PERIOD * 0.6);
+        check_start("sequence after a reset in a conversion");
+        mode = 1'b0;
+        @(negedge clk);
+        wait_drained(4 * 1024 * (3 + 9) + 64, "sequence after a reset in a conversion");
+        reps = 2'd0;
+        apply_reset(PERIOD * 1.3);
+        sequence_limit = SEQUENCE_RESULTS;
         convert_levels(3, "final conversions");
 
         if (results < 2 * SEQUENCE_RESULTS) fail($sformatf("only %0d results seen", results));

@@ -92,7 +92,7 @@ The actual full scale is 2 vref (512/520) Cs/(Cs+Cp), and the benches place thei
 
 ## Logic
 
-`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (807 cells, 142 flip-flops, 7 clock gates, 8,351 transistors). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. mode and reps are read only at the start of a conversion or sequence.
+`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (842 cells, 143 flip-flops, 7 clock gates, 8,522 transistors). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. When mode is high at the release, a third flip-flop beside the synchronizer starts the authenticate sequence on the next edge instead, with no conversion first. mode and reps are read only at the start of a conversion or sequence.
 
 | Port | Direction | Function |
 |---|---|---|
