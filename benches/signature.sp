@@ -12,15 +12,15 @@ vinn_src inn_src 0 {vcm}
 .include lib/harness.spice
 
 * Device bypass: a transistor whose terminal voltages and currents moved less than the
-* tolerances since its last evaluation keeps that evaluation (record in doc/ci_cost.md).
+* tolerances since its last evaluation keeps that evaluation (README, CI cost).
 .options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 klu bypass=1
-.tran 0.1n 12.2u 0 2n
+.tran 0.1n 10.75u 0 2n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.top_p) v(xdut.top_n) v(xdut.c_cmp_clk) v(valid) v(dout_14) v(dout_13) v(dout_12) v(dout_11) v(dout_10) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
+save v(xdut.top_p) v(xdut.top_n) v(xdut.c_cmp_clk) v(xdut.c_sample) v(valid) v(dout_14) v(dout_13) v(dout_12) v(dout_11) v(dout_10) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
 run
 
 * DRAWN CAPACITANCES
@@ -51,6 +51,6 @@ end
 print @c.xdut.xcore.xcdp.c1[capacitance] @c.xdut.xcore.xcdn.c1[capacitance] >> signature_caps.txt
 print @c.xdut.xcore.xcotp.c1[capacitance] @c.xdut.xcore.xcotn.c1[capacitance] >> signature_caps.txt
 
-wrdata signature.txt v(xdut.top_p) v(xdut.top_n) v(xdut.c_cmp_clk) v(valid) v(dout_14) v(dout_13) v(dout_12) v(dout_11) v(dout_10) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
+wrdata signature.txt v(xdut.top_p) v(xdut.top_n) v(xdut.c_cmp_clk) v(xdut.c_sample) v(valid) v(dout_14) v(dout_13) v(dout_12) v(dout_11) v(dout_10) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
 .endc
 .end

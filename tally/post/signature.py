@@ -19,28 +19,37 @@ def main():
     strobes = measure.strobe_centres(time, bench.column(data, "v(valid)"), threshold)
     bits = [bench.column(data, f"v(dout_{bit})") for bit in range(14, -1, -1)]
     words = measure.words_at(time, bits, strobes, threshold)
-    # The first result after wake is always a conversion, then comes the
-    # null code with its side, then the counts.
-    needed = 2 + PAIRS * 2 * CODES
+    needed = 1 + PAIRS * 2 * CODES
     if len(words) < needed:
         raise measure.MeasureError(f"{len(words)} results in the run, expected {needed}")
 
-    null = int(words[1]) & 0xFF
-    raise_n = bool(int(words[1]) >> 8 & 1)
+    # With mode high at wake the sequence starts at once, so the first result
+    # is the null code with its side, after the sign and eight search decisions.
+    # A conversion first would fire the comparator twelve times instead.
+    clock = bench.column(data, "v(xdut.c_cmp_clk)")
+    firings = measure.crossings(time, clock, threshold, "rise")
+    sample_end = measure.crossings(time, bench.column(data, "v(xdut.c_sample)"), threshold, "fall")
+    if sample_end.size != 1:
+        raise measure.MeasureError(f"sample fell {sample_end.size} times in the run, expected once")
+    first = int(np.sum((firings > sample_end[0]) & (firings < strobes[0])))
+    if first != 9:
+        raise measure.MeasureError(f"{first} decisions before the first result, expected 9 of the null search")
+
+    null = int(words[0]) & 0xFF
+    raise_n = bool(int(words[0]) >> 8 & 1)
     print(f"null code {null}, searched on the {'N' if raise_n else 'P'} input")
     # The null follows each seed's comparator offset, so it shows that mismatch
     # acts even when the counts of different seeds agree. Positive when the
     # search ran on the N bank.
     bench.report("null_code", null if raise_n else -null)
 
-    counts = [int(word) for word in words[2:needed]]
+    counts = [int(word) for word in words[1:needed]]
 
     # TOP PLATES
     # The difference is read just before the comparator clock rises for each
     # decision, which is the last rising edge ahead of that decision's result.
     difference = bench.column(data, "v(xdut.top_p)") - bench.column(data, "v(xdut.top_n)")
-    clock = bench.column(data, "v(xdut.c_cmp_clk)")
-    levels = measure.levels_before_decisions(time, clock, difference, strobes[2:needed], threshold, LEAD) * 1e6
+    levels = measure.levels_before_decisions(time, clock, difference, strobes[1:needed], threshold, LEAD) * 1e6
 
     # PREDICTION
     # The comparator offset, reset charge and kickback are the same at every
