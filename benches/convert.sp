@@ -34,9 +34,9 @@ vinn_src inn_src 0 pwl(0 {vcm-d0/2}
 + {first_change+5*frame} {vcm-d5/2} {first_change+5*frame+5n} {vcm-d6/2}
 + {first_change+6*frame} {vcm-d6/2} {first_change+6*frame+5n} {vcm-d7/2})
 * Device bypass: a transistor whose terminal voltages and currents moved less than the
-* tolerances since its last evaluation keeps that evaluation (record in doc/ci_cost.md).
+* tolerances since its last evaluation keeps that evaluation (README, CI cost).
 .options method=gear reltol=1e-3 klu bypass=1
-.tran 0.1n 8.7u 0 2n
+.tran 0.1n 8.4u 0 2n
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ vinn_src inn_src 0 {vcm}
 .ic v(xdut.vddl)=0
 
 * Device bypass: a transistor whose terminal voltages and currents moved less than the
-* tolerances since its last evaluation keeps that evaluation (record in doc/ci_cost.md).
+* tolerances since its last evaluation keeps that evaluation (README, CI cost).
 .options method=gear reltol=1e-3 klu bypass=1
 .tran 1n 4u 0 5n
 

@@ -23,9 +23,9 @@ vinn_src inn_src 0 {vcm-held/2}
 .ic v(xdut.xboot_n.boost)=0 v(xdut.xboot_n.bot)=0
 
 * Device bypass: a transistor whose terminal voltages and currents moved less than the
-* tolerances since its last evaluation keeps that evaluation (record in doc/ci_cost.md).
+* tolerances since its last evaluation keeps that evaluation (README, CI cost).
 .options method=gear reltol=1e-3 klu bypass=1
-.tran 0.1n 4.7u 0 2n
+.tran 0.1n 4.35u 0 2n
 
 .control
 set num_threads=1

@@ -31,9 +31,9 @@ def main():
     sample_end = measure.crossings(time, bench.column(data, "v(xdut.c_sample)"), threshold, "fall")
     if sample_end.size != 1:
         raise measure.MeasureError(f"sample fell {sample_end.size} times in the run, expected once")
-    first = int(np.sum((firings > sample_end[0]) & (firings < strobes[0])))
-    if first != 9:
-        raise measure.MeasureError(f"{first} decisions before the first result, expected 9 of the null search")
+    decisions_before = int(np.sum((firings > sample_end[0]) & (firings < strobes[0])))
+    if decisions_before != 9:
+        raise measure.MeasureError(f"{decisions_before} decisions before the first result, expected 9 of the null search")
 
     null = int(words[0]) & 0xFF
     raise_n = bool(int(words[0]) >> 8 & 1)

@@ -60,7 +60,34 @@ The CI run took 2,542 s (42 minutes) on an otherwise idle 8-core machine and 194
 | cof_noise, bootstrap_stress, planted faults | 3 | under 0.1 | under 0.1 |
 | all ngspice runs | 74 | 188.7 | |
 
-The whole-circuit decks set device bypass (`bypass=1`). A whole signoff run with it against the previous CI run without it (commit f654c79, 301 CPU-minutes of ngspice runs) gave the same codes of convert and wake at every corner, the same null code and 96 decisions for the three signature seeds and the same powerdown current, with the top-plate levels within 0.5 uV and the power 0.2 uW higher (47.7 to 47.9 uW). The total is still 14 CPU-minutes over the 180 aimed at, so a 2-core machine would need about 100 minutes for CI. `set xtrtol=7` and reltol 1e-3 would save more but move codes and decisions, so neither is used. Most of what is left is the signature deck, where every clock edge costs a few hundred time points at its tolerances; starting the authenticate sequence straight after wake, without the conversion that comes first, would save about a tenth of it.
+The whole-circuit decks set device bypass (`bypass=1`). A whole signoff run with it against the previous CI run without it (commit f654c79, 301 CPU-minutes of ngspice runs) gave the same codes of convert and wake at every corner, the same null code and 96 decisions for the three signature seeds and the same powerdown current, with the top-plate levels within 0.5 uV and the power 0.2 uW higher (47.7 to 47.9 uW). `set xtrtol=7` and reltol 1e-3 would save more but move codes and decisions, so neither is used. The CI run was 14 CPU-minutes over the 180 aimed at, so a 2-core machine would need about 100 minutes for it.
+
+#### Where the signature deck spends its time
+
+We profiled the signature deck at the three CI seeds (`signoff sim signoff/teak_tally.toml signature --corner typical --samples 3`, commit 0e0e20e with `rusage all` added, 2026-12-23). Each run took about 83,000 time points, a quarter of them rejected, and 70 % of its analysis time in device load. Subcircuit and parameter expansion took 7 to 9 s in every run of these. Along the run of seed 1:
+
+| Stretch | Time points accepted | Share |
+|---|---|---|
+| wake, up to the start of the first sampling phase | 1,144 | 2 % |
+| conversion before the sequence | 6,310 | 10 % |
+| sign vote, search and 32 counts (41 decisions) | 51,773 | 83 % |
+| after the last count (0.6 us) | 2,974 | 5 % |
+
+A decision takes four cycles and about 1,255 accepted points, nearly all of them within a few nanoseconds of its eight clock edges, 76 to 158 an edge. Edges at which no output of the logic changes still cost about 80, so the points go to the edges and not to idle stretches. Steps at the 2 ns maximum covered 9.1 of the 12.2 us with 4,539 points, so a longer maximum step could save at most about 5 % of the points.
+
+#### Shorter runs
+
+The logic now starts the authenticate sequence on the first edge after the reset synchronizer releases when mode is high at wake, with no conversion first, and the signature deck ends one cycle after the 32nd count (10.75 us in place of 12.2 us). The convert and wake decks end one cycle after their last code (8.4 and 4.35 us in place of 8.7 and 4.7 us). No tolerance, step or edge changed. Before and after, on one machine with other simulations running beside them (`signoff sim`, typical, 2026-12-23):
+
+| Bench | Runs | CPU minutes before | CPU minutes after | Accepted points before | Accepted points after |
+|---|---|---|---|---|---|
+| signature, three CI seeds | 3 | 138.9 | 108.5 | 186,014 | 159,836 |
+| convert | 1 | 16.6 | 15.3 | 25,405 | 24,499 |
+| wake | 1 | 8.7 | 8.2 | 13,546 | 12,574 |
+
+The three signature seeds found the same null codes (29 N, 35 P, 19 P) and all 96 decisions unchanged, the top-plate levels moved by at most 0.3 uV, and the prediction error went from 0.0146, 0.0154 and 0.0161 to 0.0143, 0.0151 and 0.0156 C_OF step. The convert and wake runs after the change repeat the runs before it point for point up to the new end, so their codes (66 to 957 over the eight levels, and 715 four times after wake), fit, gain, Cp/Cs and wake delay are the same.
+
+These runs were slower than CI's because other simulations shared the machine, so we scale the CI figures by the time points. That gives about 75.7 CPU-minutes for signature, 35.4 for convert and 17.1 for wake, 15 fewer in all. The ngspice runs of teak_tally would take about 167 CPU-minutes against 182 before, still well over the 140 aimed at before the drawn core goes in, and the whole of `.ci/run` about 179. A whole CI run has not been made since, so the totals above are estimates. What is left of the signature deck is the cost of each clock edge at reltol 1e-4 and trtol 1. We see no way to cut it without a change of tolerance or of the bench's clock edge, and neither has been tried.
 
 ## Commands
 
