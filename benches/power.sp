@@ -28,7 +28,7 @@ vinn_src inn_src 0 pwl(0 {vcm-d0/2}
 + {first_change+3*frame} {vcm-d3/2} {first_change+3*frame+5n} {vcm-d4/2})
 
 * Device bypass: a transistor whose terminal voltages and currents moved less than the
-* tolerances since its last evaluation keeps that evaluation (record in doc/ci_cost.md).
+* tolerances since its last evaluation keeps that evaluation (README, CI cost).
 .options method=gear reltol=1e-3 klu bypass=1
 .tran 0.1n 5.53u 0 2n
 

@@ -49,7 +49,7 @@ Findings of the first review
      - With R of 256 or more the signature bench needs 2.9 ms of whole-circuit transient a seed.
      - serious
      - R = 1 setting, pair-major order, and a bench that stops after four pairs.
-     - Rows signature_order and signature_flips, three seeds at typical. The bench simulates 12.2 us and takes about 50 minutes a seed at reltol 1e-4, so it is the longest run in CI.
+     - Rows signature_order and signature_flips, three seeds at typical. The bench simulates 10.75 us from wake, with the sequence starting at release, and is the longest run in CI.
    * - 8
      - 14 whole-circuit runs, a transistor-level logic bench and about 240 other runs come to about 375 CPU-minutes.
      - serious
