@@ -99,7 +99,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - Power came from one frame after wake at one held level with no split, so the cost of the 32 MSB decode lines (about 8 uW) did not show.
      - serious
      - The power bench averages several conversions at different levels and prints the logic, the rest of vdd and vref apart. The decode's energy is priced and cut.
-     - Row power at typical (``power``, 47.7 uW, so the 45 uW aimed at is still open) and row powerdown_current at fast_hot (0.30 uA) after the driver change.
+     - Row power at typical (``power``). The decision registers now sit in three gated banks and the idle logic sees no toggling inputs, which took the logic from 27.8 to 15.2 uW and the total to 36.4 uW on the schematic core (``signoff sim`` of 2026-12-23). Row powerdown_current at fast_hot (0.30 uA) after the change.
    * - 15
      - The bootstrap PMOS from the capacitor top to the switch gate sees vin + vdd, up to 3.45 V, across a 1.8 V oxide. Tying its gate to the switch gate would make it a diode that conducts in hold.
      - serious
@@ -108,7 +108,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
    * - 16
      - CI took about 430 CPU-minutes and 100 minutes on 8 cores, more than half in the three signature runs, before the model, extraction, flow and faults were added. A machine of this kind may have 2 cores.
      - serious
-     - The CPU time of every ngspice run is sampled in CI and recorded. ``set xtrtol=7`` (SPICE's truncation-error factor, which ngspice cuts to 1 with XSPICE devices) and reltol 1e-3 in the signature deck were tried over the first cut's design and dropped, because both moved codes or decisions. Device bypass in the whole-circuit decks left every code and decision unchanged and took the whole CI to 194 CPU-minutes, still over 180.
+     - The CPU time of every ngspice run is sampled in CI and recorded. ``set xtrtol=7`` (SPICE's truncation-error factor, which ngspice cuts to 1 with XSPICE devices) and reltol 1e-3 in the signature deck were tried over the first cut's design and dropped, because both moved codes or decisions. Device bypass in the whole-circuit decks left every code and decision unchanged and took the whole CI to 194 CPU-minutes. The authenticate sequence now starts at wake with no conversion first, and the decks end one cycle after their last result. Magic's netlist of the extracted core doubled the cost of a convert run; lumping its couplings between driven bottom-plate lines to ground brought that down but overstated the power, so the core is not yet in the whole-circuit benches.
      - CPU minutes of every bench and of the whole CI in the README for each CI run. Still open against the 180 CPU-minute aim.
    * - 17
      - The null is the largest code at which pair 0 has not flipped, so window A from null-2 to null+1 sees only pairs less than a step above pair 0. A noiseless Monte Carlo misses four flips for 11 to 22 % of seeds.
@@ -119,12 +119,12 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - The gain row reads (N/512)(1 + Cp/Cs) - 1, so a 528-unit array with 7 % of Cp already reads 10.3 %.
      - serious
      - The redundant step has 8 units (520 a side), and Cp with the bridge stays at or below 6 % of the low-corner array.
-     - Row convert_gain at every corner (5.8 to 6.4 %). The ``convert`` bench prints Cp/Cs against 520 units (4.1 to 4.9 %).
+     - Row convert_gain at every corner, 5.8 to 6.4 % on the schematic core. On the extracted core, in a CI run of 364ba7b, it read 8.70, 8.01 and 9.63 % with Cp/Cs of 6.27 to 7.68 % printed by ``convert``, over the 6 % budget (pending ``layout``).
    * - 19
      - Where an MSB unit's own bottom-plate wire crosses a gap between bottom plates under a metal-4 strap, it couples about 3.5 aF to a top plate, and two crossings give that unit a systematic 0.8 LSB.
      - serious
      - Straps run over the units and not along the wire channels, or a grounded strip covers each gap. The model takes its weights from the extracted core.
-     - Row dac_dnl on the drawn core (``cdac_steps``), met at every corner (0.44, 0.40 and 0.52 LSB). The straps run over the units, except where each steps aside at the array's end over up to about seven bare tracks of the end rows (pending ``layout``). The largest DNL had come from switched wires beside the floating bridge tracks, which now have grounded guards. The extracted core is not yet in the whole-circuit benches, because its Cp/Cs (28 to 41 %) is far over the 6 % budget.
+     - Row dac_dnl on the drawn core (``cdac_steps``), met at every corner. Same-side straps now join beyond the last row and leave through one exit, so no strap steps aside over bare tracks. The largest DNL had come from switched wires beside the floating bridge tracks, which now have grounded guards. The redrawn core has mirrored pair columns, no strap shields and straps over every plate end to end, with dac_dnl of 0.03, 0.17 and 0.04 LSB. The whole-circuit benches still simulate the schematic core, because the power row failed on the extracted one (pending ``layout``).
    * - 20
      - cmp_n drives nothing in the logic, so the two latch outputs regenerate into different loads, which gives an offset and a kickback asymmetry.
      - moderate

@@ -16,9 +16,9 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
 
 ## Results
 
-Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. The whole-circuit benches now simulate the drawn core's extracted netlist (see Layout), but only convert, cof_noise and cof_offset at typical have run on it so far. Every other figure of the whole circuit still comes from the schematic core with its estimated wire loads.
+Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. The whole-circuit benches simulate the schematic core with its estimated wire loads. The drawn core's extracted netlist was tried in them this session and taken out again, because the power row failed on it (see the extracted core in the whole circuit, below).
 
-Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`bash .ci/run` on a clean clone of commit 2915fe1, with `signoff run` on both configurations), which ran every row at every corner it names and ended SIGNOFF OPEN on teak_tally and SIGNOFF PASS on cdac_core. Only the README, the failures note and the review table changed after that commit.
+Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`bash .ci/run` on a clean clone of commit 2915fe1, with `signoff run` on both configurations), which ran every row at every corner it names and ended SIGNOFF OPEN on teak_tally and SIGNOFF PASS on cdac_core. Since then the logic has changed (gated decision banks, the authenticate sequence starting at wake) and the decks end one cycle after their last result. `signoff sim` runs at typical after those changes gave the same convert and wake codes, the same signature decisions and the same powerdown current (see Power and CI cost).
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -34,25 +34,43 @@ Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`ba
 | signature_flips, pairs that flip in both windows | 4 min | 4, 4, 4 (null codes 29 N, 35 P, 19 P) | typical, three seeds |
 | top-plate difference in the signature bench (printed) | none | C_OF step 151.6 to 151.9 uV, spread over the four pairs 26 to 42 uV | typical, three seeds |
 | signature_prediction, departure from the drawn capacitances' prediction (project row) | 0.1 C_OF step max | 0.015, 0.015, 0.016 step (2.2, 2.4, 2.5 uV) | typical, three seeds |
-| dac_dnl on the extracted core (cdac_core configuration, `signoff run` on commit 82a90bb, SIGNOFF PASS) | 0.8 LSB max | 0.03, 0.17, 0.04 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
+| dac_dnl on the extracted core (cdac_core configuration, CI run of commit 364ba7b, SIGNOFF PASS) | 0.8 LSB max | 0.03, 0.17, 0.04 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
 | cof_step, C_OF step over comparator noise | 1 max | 0.55, 0.73, 0.44 (step 154.5 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
 | cof_range, mean +- 3 sigma over the 253-step half range | -1 to 1 | -0.41 to 0.52, -0.47 to 0.63, -0.45 to 0.52 | 20 seeds at each corner |
 | bootstrap_stress, largest terminal voltage (project row) | 1.95 V max | 1.89, 1.97, 2.02 V, not met | typical, slow_cold, fast_hot |
-| logic_bench, logic_reset | 0 max | 0 failures over 11,113 results, 0 unknown outputs | none (Icarus) |
-| planted fault (C_OF bank on the top plate) | caught | caught by cof_step | every corner |
+| logic_bench, logic_reset | 0 max | 0 failures over 11,109 results, 0 unknown outputs (`make rtl-bench`, `make rtl-reset` on the merged logic, 2026-12-23) | none (Icarus) |
+| planted circuit fault (one comparator input device at W=3.5, its partner at 4) | caught | cof_range -2.5 at typical in a `signoff sim` of the patched copy (2026-12-23) | every corner of cof_range |
 | planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS (same run as dac_dnl) | none (layout) |
 
-The extracted core in the whole circuit, `signoff sim` at typical. Convert ran on the tree of commit 76ba490 and took 26.9 CPU-minutes, against 12 to 13 on the schematic core, so every whole-circuit run and CI will cost more. Its core differs from the present one only in the last bank strap, which moves the top plate's capacitance by 0.05 %. cof_noise and cof_offset ran on commit 82a90bb and took 6.3 CPU-minutes together.
-
-| Row | Limit | Figure on the extracted core | Schematic core (CI run) |
-|---|---|---|---|
-| convert_typical | 2 LSB max | 0.45 LSB (codes 55 to 968 over eight levels) | 0.46 LSB |
-| convert_gain | 10 % max | 8.64 % | 6.11 % |
-| Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array | 6.89 % | 4.42 % |
-| cof_step | 1 max | 0.49 (step 137.1 uV, noise 281.5 uV) | 0.55 (step 154.5 uV) |
-| cof_range, 20 seeds | -1 to 1 | -0.47 to 0.59 | -0.41 to 0.52 |
-
 The comparator's offset against common mode (`make offset-cm`, 20 seeds a corner, run of 2026-12-23, recorded in `doc/comparator_offset.md`) moves by at most 2.46, 3.40 and 1.66 LSB between any of decisions 1 to 6 and decision 12 at typical, slow_cold and fast_hot, against the 9 LSB of redundancy, which is at least twice that change at every corner. The model rows (SNDR, DNL, missing codes, separation, model match) and the flow rows are not built yet.
+
+### The extracted core in the whole circuit
+
+We ran the whole circuit on the drawn core's extracted netlist in a CI run of commit 364ba7b (`bash .ci/run` on a clean clone, 2026-12-23), stopped once its power bench had failed and before the last signature run had ended, and in `signoff sim` runs of the same benches. The power row failed, so `signoff/teak_tally.toml` names no layout for cdac_core again (commit c0ab110).
+
+| Row | Limit | Extracted core | Run |
+|---|---|---|---|
+| convert_corners | 2 LSB max | 0.31, 0.39, 0.42 LSB | CI run of 364ba7b |
+| convert_gain | 10 % max | 8.70, 8.01, 9.63 % | CI run of 364ba7b |
+| Cp/Cs printed by convert | 6 % of the low-corner array (plan) | 6.92, 6.27, 7.68 % | CI run of 364ba7b |
+| wake_delay, wake_error | 1000 ns, 2 LSB max | 419.0, 419.2, 418.9 ns, 0 LSB | CI run of 364ba7b |
+| power | 50 uW max | 53.0 uW (logic 15.4, rest of vdd 16.9, vref 20.7), failed | CI run of 364ba7b |
+| powerdown_current | 2 uA max | 0.30 uA | CI run of 364ba7b |
+| signature_order, signature_flips | 0 max, 4 min | 0, 0, 0 and 4, 4, 4 (null codes 0, 19 P, 87 N) | `signoff sim` of 855c92b |
+| signature_prediction | 0.1 C_OF step max | 0.057, 0.058, 0.060 step | `signoff sim` of 855c92b |
+| cof_step | 1 max | 0.49, 0.66, 0.38 | `signoff sim` of 855c92b |
+| cof_range | -1 to 1 | -0.47 to 0.59, -0.52 to 0.70, -0.52 to 0.60 | `signoff sim` of 855c92b, 20 seeds |
+
+In those runs the core's netlist had the couplings between two bottom-plate lines lumped to ground (`make extract`, `scripts/lump_couplings.py`), because Magic's full netlist doubled the cost of a convert run. Every such line is held by its driver through a conversion, and each net keeps its total capacitance. Couplings that touch a top plate or a bridge node stay as extracted (1,769 of Magic's 10,897 capacitors). Convert at typical on the full and the lumped netlist of the same layout (commit 82a90bb), each a `signoff sim` of 2026-12-23 with other simulations beside it:
+
+| Netlist of the core | Capacitors | Codes of the eight levels | Fit error | convert_gain | Run time |
+|---|---|---|---|---|---|
+| Magic's extraction | 10,897 | 55, 185, 316, 446, 576, 707, 838, 968 | 0.61 LSB | 8.69 % | 29 minutes wall, seven runs beside it |
+| couplings between driven lines lumped | 2,318 | 55, 185, 316, 446, 577, 707, 838, 968 | 0.31 LSB | 8.70 % | 17.7 CPU-minutes, three runs beside it |
+
+The 175.8 mV level lands one code apart, so it sits within a fraction of an LSB of a code edge. Every other code and the gain agree. The cause of the difference at that level was not looked into.
+
+The power failure is in vref, 20.7 uW against 3.5 uW on the schematic core. The extracted bottom-plate lines carry 18.6 fF each on the MSB lines and 1.25 pF on the 128-unit line, against estimates of 1 to 18 fF. The lumping adds to that, because lines that switch together (the 256 MSB lines of a side) draw no charge through their couplings but do through the lumped capacitors. Power on Magic's full netlist was not run. About 1.5 fF a unit of well-matched wiring sits in parallel with every 2.65 fF unit, so the spread of the four pairs before a decision fell from 26 to 42 uV to 8.5 to 28 uV and the four pairs of a seed flip at the same code.
 
 ### Power
 

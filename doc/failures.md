@@ -75,3 +75,4 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **C_OF lines of the last bank column reached the top plate.** The first main strap's fringe fell on the bottom plates of the bank column beside it, 0.34 and 0.37 fF from top_p to the lines of bits 6 and 7, which adds 5 to 10 % to those bits past the bridge. That column's strap is now widened to its plate's edge, which leaves no C_OF line on a top plate and adds 1.7 fF to the bridge.
 - **The extracted core doubled the cost of a whole-circuit run.** Magic's netlist of the core holds 10,897 capacitors over 554 nets, most of them couplings between bottom-plate lines, and the convert deck took 26.9 CPU-minutes at typical instead of about 13. Every bottom-plate line is held by its driver through a conversion, so `scripts/lump_couplings.py` moves each coupling between two such lines to ground on both nets and keeps every coupling that touches a top plate or a bridge node (1,769 of them). Each net keeps its total capacitance. Convert at typical on the lumped netlist took 17.7 CPU-minutes.
 - **The planted bank fault no longer reached a bench.** It moved the offset bank onto the top plate in the schematic generator, but once the benches simulate the extracted core, the schematic only feeds LVS, and cof_step would not move. The planted circuit fault is now a comparator input device resized to W=3.5 while its partner stays at W=4. At half width, or with a regular-threshold device in place of the lvt one, the offset passed the cof_offset search's 100 mV window (and a widened 400 mV one), so the row got no value, which is no catch. At W=3.5 the offset is -57 to -79 mV over 20 seeds at typical and cof_range reads -2.5.
+- **The power row failed on the extracted core.** With the lumped netlist, the CI run of 364ba7b read 53.0 uW against the 50 uW row, with vref at 20.7 uW instead of 3.5. The extracted MSB lines carry 18.6 fF of wire each and the 128-unit line 1.25 pF, against estimates of 1 to 18 fF, and lumping charges the couplings between lines that switch together, which draw no charge in the circuit. The layout key of cdac_core was taken out of the models configuration again, so the whole-circuit benches simulate the schematic core. Power on Magic's full netlist has not been run.
