@@ -11,7 +11,13 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 TEMP ?=
 SEED ?= 1
-corner_name = $(if $(filter ss,$(CORNER)),slow_cold,$(if $(filter ff,$(CORNER)),fast_hot,typical))
+corner_tt := typical
+corner_typical := typical
+corner_ss := slow_cold
+corner_slow_cold := slow_cold
+corner_ff := fast_hot
+corner_fast_hot := fast_hot
+corner_name = $(or $(corner_$(CORNER)),$(error unknown CORNER=$(CORNER), use tt, ss, ff, typical, slow_cold or fast_hot))
 at_temp = $(if $(TEMP),--at temp=$(TEMP))
 
 PYTHON_PACKAGES := numpy scipy matplotlib pytest

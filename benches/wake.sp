@@ -31,8 +31,8 @@ vinn_src inn_src 0 {vcm-held/2}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pd) v(inp_src) v(inn_src) v(xdut.c_sample) v(xdut.vddl) v(valid) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
+save v(pd) v(inp_src) v(inn_src) v(xdut.c_sample) v(xdut.top_p) v(xdut.top_n) v(xdut.vddl) v(valid) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
 run
-wrdata wake.txt v(pd) v(inp_src) v(inn_src) v(xdut.c_sample) v(xdut.vddl) v(valid) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
+wrdata wake.txt v(pd) v(inp_src) v(inn_src) v(xdut.c_sample) v(xdut.top_p) v(xdut.top_n) v(xdut.vddl) v(valid) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
 .endc
 .end

@@ -27,8 +27,8 @@ def column(data, name):
 
 
 def conversions(data, vdd, bits=10):
-    """Codes at each valid strobe, and the differential input at the end of
-    the sampling phase that each code belongs to."""
+    """Codes at each valid strobe, the differential input at the end of the
+    sampling phase that each code belongs to, and the end of that phase."""
     time = data["time"]
     threshold = vdd / 2
     strobes = measure.strobe_centres(time, column(data, "v(valid)"), threshold)
@@ -40,7 +40,7 @@ def conversions(data, vdd, bits=10):
     starts = measure.crossings(time, sample, threshold, "rise")
     differential = column(data, "v(inp_src)") - column(data, "v(inn_src)")
 
-    held = []
+    held, own_ends = [], []
     for strobe in strobes:
         end = ends[ends < strobe]
         if end.size == 0:
@@ -52,7 +52,8 @@ def conversions(data, vdd, bits=10):
         if window.any() and np.ptp(differential[window]) > 1e-5:
             raise measure.MeasureError(f"the input moved during the sampling phase ending at {end:g} s")
         held.append(level)
-    return codes, np.array(held), ends
+        own_ends.append(end)
+    return codes, np.array(held), np.array(own_ends)
 
 
 def report(name, value):

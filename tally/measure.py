@@ -106,10 +106,33 @@ def wake_delay(time, pd, sample, threshold):
     return sample_fall - start
 
 
-def wake_error(codes, settled_index=3):
-    if len(codes) <= settled_index:
-        raise MeasureError(f"need {settled_index + 1} codes, got {len(codes)}")
-    return abs(int(codes[0]) - int(codes[settled_index]))
+def msb_step_ratio(time, top_p, top_n, sample_end, vref, cycle, units=256, total=520):
+    """Cp/Cs from the first step of a conversion. Both instants fall in the
+    comparator's reset half, before it fires in the first two cycles after
+    sampling, so its input capacitance is the same at each."""
+    before = sample_end + 0.35 * cycle
+    after = sample_end + 1.45 * cycle
+    if after > time[-1]:
+        raise MeasureError(f"the run ends before the first step after {sample_end:g} s")
+    steps = [np.interp(after, time, top) - np.interp(before, time, top) for top in (top_p, top_n)]
+    switched, other = min(steps), max(steps)
+    return parasitic_ratio(other - switched, vref, units, total)
+
+
+def ideal_code(differential, vref, cp_over_cs, bits=10):
+    """Code, as a real number, that a converter with no error but its top-plate
+    parasitic gives for a held differential input. Code k spans k to k + 1."""
+    if vref <= 0 or cp_over_cs < 0:
+        raise MeasureError("vref must be positive and Cp/Cs not negative")
+    full_scale = 2 * vref * (512 / 520) / (1 + cp_over_cs)
+    return 2 ** (bits - 1) + 2 ** bits * differential / full_scale
+
+
+def wake_error(code, predicted):
+    """Distance in LSB from the centre of a code to the level it should read."""
+    if not np.isfinite(predicted):
+        raise MeasureError("the predicted code is not finite")
+    return abs(int(code) + 0.5 - float(predicted))
 
 
 # SIGNATURE

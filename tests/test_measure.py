@@ -133,12 +133,39 @@ def test_wake_delay_fails_without_release_or_sampling():
         measure.wake_delay(time, pd, np.zeros_like(time), 0.9)
 
 
-def test_wake_error_both_signs_and_short_list():
-    assert measure.wake_error([700, 690, 701, 702]) == 2
-    assert measure.wake_error([702, 690, 701, 700]) == 2
-    assert measure.wake_error([670, 700, 700, 700]) == 30
+def test_wake_error_both_signs_and_bad_prediction():
+    assert measure.wake_error(700, 700.5) == pytest.approx(0)
+    assert measure.wake_error(700, 703.0) == pytest.approx(2.5)
+    assert measure.wake_error(703, 700.0) == pytest.approx(3.5)
     with pytest.raises(MeasureError):
-        measure.wake_error([700, 700, 700])
+        measure.wake_error(700, float("nan"))
+
+
+def test_ideal_code_against_the_actual_full_scale():
+    full_scale = 2 * 1.5 * (512 / 520) / 1.05
+    assert measure.ideal_code(0.0, 1.5, 0.05) == pytest.approx(512)
+    assert measure.ideal_code(full_scale / 4, 1.5, 0.05) == pytest.approx(768)
+    assert measure.ideal_code(-full_scale / 2, 1.5, 0.05) == pytest.approx(0)
+    assert measure.ideal_code(full_scale / 4, 1.5, 0.0) == pytest.approx(512 + 256 / 1.05)
+    with pytest.raises(MeasureError):
+        measure.ideal_code(0.1, 1.5, -0.1)
+
+
+def test_msb_step_ratio_from_either_side():
+    time = np.linspace(0, 400e-9, 4001)
+    step = 1.5 * 256 / 520 / 1.07
+    falling = np.where(time > 162.5e-9, step, 0.0)
+    still = np.full_like(time, 0.75)
+    for top_p, top_n in ((still - falling, still), (still, still - falling)):
+        assert measure.msb_step_ratio(time, top_p, top_n, 100e-9, 1.5, 62.5e-9) == pytest.approx(0.07, abs=1e-9)
+    # the other side's small coupling step counts against the switched one
+    coupled = np.where(time > 162.5e-9, 0.01, 0.0)
+    ratio = measure.msb_step_ratio(time, still - falling, still - coupled, 100e-9, 1.5, 62.5e-9)
+    assert ratio == pytest.approx(1.5 * 256 / 520 / (step - 0.01) - 1, abs=1e-9)
+    with pytest.raises(MeasureError):
+        measure.msb_step_ratio(time, still, still, 100e-9, 1.5, 62.5e-9)
+    with pytest.raises(MeasureError):
+        measure.msb_step_ratio(time, still - falling, still, 350e-9, 1.5, 62.5e-9)
 
 
 # SIGNATURE

@@ -1,9 +1,4 @@
-import numpy as np
-
 from tally import bench, measure
-
-MSB_UNITS = 256
-ARRAY_UNITS = 520
 
 
 def main():
@@ -21,19 +16,9 @@ def main():
     bench.report("fit_error_lsb", fit_error)
     bench.report("gain_error_pct", gain_error)
 
-    # MSB step, first conversion
-    # Both instants fall in the comparator's reset half, before it fires in
-    # cycles 3 and 4, so its input capacitance is the same at each.
     time = data["time"]
-    before = sample_ends[0] + 0.35 * bench.CYCLE
-    after = sample_ends[0] + 1.45 * bench.CYCLE
-    steps = []
-    for side in ("p", "n"):
-        top = data[f"v(xdut.top_{side})"]
-        steps.append(np.interp(after, time, top) - np.interp(before, time, top))
-    switched = min(steps)
-    other = max(steps)
-    bench.report("cp_over_cs", measure.parasitic_ratio(other - switched, vref, MSB_UNITS, ARRAY_UNITS))
+    top_p, top_n = bench.column(data, "v(xdut.top_p)"), bench.column(data, "v(xdut.top_n)")
+    bench.report("cp_over_cs", measure.msb_step_ratio(time, top_p, top_n, sample_ends[0], vref, bench.CYCLE))
 
 
 bench.run(main)
