@@ -79,35 +79,30 @@ cw in vss 1f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(top_p) v(top_n) v(xcmp.latp) v(xcmp.latn) v(clk) v(vdd)
 tran 0.1n 240n
-
-* STEP
-let top_diff = v(top_p) - v(top_n)
-meas tran before find top_diff at=95n
-meas tran after find top_diff at=180n
-let step_uv = (after - before) * 1e6
+wrdata cof_noise_tran.txt v(top_p) v(top_n) v(xcmp.latp) v(xcmp.latn) v(clk) v(vdd)
 
 * INTEGRATION TIME
 * Taken to end when the latch common mode reaches 0.4 V, near where the latch NMOS turn on.
-* The latch nodes are read inside the cell, ahead of its output buffers.
+* The latch nodes are read inside the cell, ahead of its output buffers. The post script
+* measures it again from the waveforms and holds the noise band's edge to it.
 let clk_mid = v(clk) - v(vdd) / 2
 let out_sum = v(xcmp.latp) + v(xcmp.latn)
 meas tran t_clk when clk_mid=0 rise=1
 meas tran t_latch when out_sum=0.8 rise=1
-let t_int = t_latch - t_clk
-let f_noise = 1 / (2 * t_int)
+let f_noise = 1 / (2 * (t_latch - t_clk))
 
 * NOISE
-* Input-referred density of the frozen comparator, integrated from 1 MHz to 1/(2 t_int),
-* the noise bandwidth of an integrator open for t_int. Slower noise counts as offset.
+* Input-referred density of the frozen comparator from 1 MHz to 1/(2 t_int), the noise
+* bandwidth of an integrator open for t_int. Slower noise counts as offset.
 delete all
 noise v(xnoise.dp,xnoise.dn) vac dec 20 1meg $&f_noise
+setplot noise1
+wrdata cof_noise_spectrum.txt inoise_spectrum
 setplot noise2
-let noise_uv = inoise_total * 1e6
-let step_over_noise = abs(tran1.step_uv) / noise_uv
-let step_uv = tran1.step_uv
-let t_int_ns = tran1.t_int * 1e9
-print step_uv noise_uv step_over_noise t_int_ns
+echo "inoise_total $&inoise_total" > cof_noise_total.txt
 .endc
 .end

@@ -68,33 +68,30 @@ cw in vss 1f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * Search state lives in the constant plot, so it outlives each transient.
-let step_uv = 0
-let threshold = 0
-let common_mode = 0
 let low = -0.1
 let high = 0.1
 let count = 0
-save v(top_p) v(top_n) v(outp) v(outn) v(vdd) v(inp)
+let threshold = 0
+let common_mode = 0
+save v(top_p) v(top_n) v(outp) v(outn) v(inp) v(vdd)
 tran 0.2n 200n
 
 * STEP
-let top_diff = v(top_p) - v(top_n)
-meas tran before find top_diff at=95n
-meas tran after find top_diff at=180n
-let step_uv = (after - before) * 1e6
+wrdata cof_step.txt v(top_p) v(top_n)
 let threshold = v(vdd)[0] / 2
 let common_mode = v(inp)[0]
 destroy all
-if step_uv < 1
-  echo no C_OF step measured
-  quit 1
-end
 
 * SEARCH
 * A binary search over the input difference, one fresh two-cycle transient a step. The sources
-* change by alter, so the mismatch drawn at parse time holds for the whole search.
+* change by alter, so the mismatch drawn at parse time holds for the whole search. Each step
+* writes its input, both outputs and the transient's last time point, which the post script
+* checks before it takes the offset.
+echo "step middle outp outn end" > cof_search.txt
 while count < 14
   let middle = (low + high) / 2
   let plus = common_mode + middle / 2
@@ -103,6 +100,9 @@ while count < 14
   alter vinn dc = $&minus
   tran 0.5n 59n
   meas tran decision find v(outp) at=56n
+  meas tran other find v(outn) at=56n
+  let last = time[length(time) - 1]
+  echo "$&count $&middle $&decision $&other $&last" >> cof_search.txt
   if decision > threshold
     let high = middle
   else
@@ -111,16 +111,5 @@ while count < 14
   destroy all
   let count = count + 1
 end
-
-* A search pinned at either edge has not found the offset.
-let offset_mv = 1e3 * (low + high) / 2
-if abs(offset_mv) > 99.9
-  echo offset search hit its window edge
-  quit 1
-end
-* Only the opposing bank nulls the offset, and window B needs null+2 inside it, so the
-* half range is 255 - 2 = 253 steps.
-let offset_over_range = offset_mv * 1e3 / (253 * abs(step_uv))
-print step_uv offset_mv offset_over_range
 .endc
 .end

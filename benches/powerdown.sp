@@ -20,17 +20,10 @@ vinn_src inn_src 0 {vcm}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save i(vdd) i(vref_src) v(xdut.vddl)
 run
-meas tran idd_avg avg i(vdd) from=3u to=4u
-meas tran iref_avg avg i(vref_src) from=3u to=4u
-meas tran vddl_late avg v(xdut.vddl) from=3u to=4u
-let idd_ua = -(idd_avg + iref_avg) * 1e6
-let vdd_ua = -idd_avg * 1e6
-let vref_ua = -iref_avg * 1e6
-echo "idd_ua = $&idd_ua"
-echo "vdd_ua = $&vdd_ua"
-echo "vref_ua = $&vref_ua"
-echo "vddl_v = $&vddl_late"
+wrdata powerdown.txt i(vdd) i(vref_src) v(xdut.vddl)
 .endc
 .end

@@ -59,3 +59,24 @@ def split(data, vdd, vref, start, stop):
         "vref": reference,
         "total": supply + reference,
     }
+
+
+def delivered_currents(data, start, stop, sources=(SUPPLY, REFERENCE)):
+    """Mean current that each source delivers into the circuit over the window,
+    one figure a source. A source that takes current in reads negative."""
+    if "time" not in data:
+        raise measure.MeasureError("no time vector in the run's data")
+    currents = {}
+    for name in sources:
+        if name not in data:
+            raise measure.MeasureError(f"no vector {name} in the run's data")
+        currents[name] = -mean_between(data["time"], data[name], start, stop)
+    return currents
+
+
+def total_drawn(currents):
+    """Sum of the magnitudes, so that a current flowing back into one source
+    never cancels the current that another delivers."""
+    if not currents:
+        raise measure.MeasureError("no currents to add")
+    return float(sum(abs(value) for value in currents.values()))

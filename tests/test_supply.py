@@ -137,3 +137,51 @@ def test_post_fails_without_the_header_current(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "no vector" in result.stderr
+
+
+# POWER-DOWN CURRENTS
+
+def standby(vdd_current, vref_current, drop=()):
+    time = np.linspace(0, 4e-6, 401)
+    data = {
+        "time": time,
+        supply.SUPPLY: np.full_like(time, -vdd_current),
+        supply.REFERENCE: np.full_like(time, -vref_current),
+        "v(xdut.vddl)": np.full_like(time, 0.05),
+    }
+    for name in drop:
+        del data[name]
+    return data
+
+
+@pytest.mark.parametrize("vdd_current, vref_current", [(1.0e-6, -0.4e-6), (-0.4e-6, 1.0e-6), (0.3e-6, 0.2e-6)])
+def test_each_source_is_printed_apart_and_added_by_magnitude(vdd_current, vref_current):
+    currents = supply.delivered_currents(standby(vdd_current, vref_current), 3e-6, 4e-6)
+    assert currents[supply.SUPPLY] == pytest.approx(vdd_current)
+    assert currents[supply.REFERENCE] == pytest.approx(vref_current)
+    assert supply.total_drawn(currents) == pytest.approx(abs(vdd_current) + abs(vref_current))
+
+
+def test_current_back_into_vref_never_hides_vdd_current():
+    currents = supply.delivered_currents(standby(1.0e-6, -1.0e-6), 3e-6, 4e-6)
+    assert supply.total_drawn(currents) == pytest.approx(2.0e-6)
+
+
+def test_standby_currents_need_both_sources_and_the_window():
+    with pytest.raises(MeasureError):
+        supply.delivered_currents(standby(1e-6, 1e-6, drop=[supply.REFERENCE]), 3e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        supply.delivered_currents(standby(1e-6, 1e-6), 3e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        supply.total_drawn({})
+
+
+def test_powerdown_script_prints_each_source(tmp_path):
+    from tests import runs
+    runs.write_wrdata(tmp_path / "powerdown.txt", standby(0.25e-6, -0.05e-6))
+    status, figures, output = runs.run_post("tally.post.powerdown", tmp_path)
+    assert status == 0, output
+    assert figures == pytest.approx({"vdd_ua": 0.25, "vref_ua": -0.05, "idd_ua": 0.30, "vddl_v": 0.05})
+    (tmp_path / "powerdown.txt").unlink()
+    status, figures, _ = runs.run_post("tally.post.powerdown", tmp_path)
+    assert status != 0 and "idd_ua" not in figures
