@@ -113,8 +113,8 @@ cof: build
 offset-cm: setup netlist
 	python3 scripts/offset_cm.py $(if $(OUT),--out $(OUT))
 
-model:
-	@echo "make model: not built yet"; exit 1
+model: build
+	signoff sim $(CONFIG) model_adc --corner $(corner_name) --samples 20
 
 datasheet:
 	@echo "make datasheet: not built yet"; exit 1

@@ -14,6 +14,8 @@ from tally.waves import read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "spice" / "teak_tally.spice"
 NOISE_BENCH = ROOT / "benches" / "cof_noise.sp"
+CONVERT_BENCH = ROOT / "benches" / "convert.sp"
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 CORE = "cdac_core"
 UNIT_MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -121,7 +123,10 @@ def read_printed(path):
         match = PRINTED.match(line)
         if not match:
             raise MeasureError(f"{path}:{number}: not a printed capacitance")
-        value = float(match.group(2))
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from error
         if not np.isfinite(value) or value <= 0 or match.group(1) in values:
             raise MeasureError(f"{path}:{number}: {match.group(1)} is {value:g} F or printed twice")
         values[match.group(1)] = value
@@ -329,3 +334,48 @@ def held_errors(path, vdd, levels=SWITCH_LEVELS, settle=40e-9):
             raise MeasureError(f"{path}: the input reads {source:g} V while {level:g} V is held")
         errors.append(np.interp(instant, time, data["v(out)"]) - level)
     return np.array(errors)
+
+
+# WHOLE CIRCUIT
+
+def inline(path):
+    """Lines of a deck with its includes read in, as signoff prepares a deck."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include":
+            lines += inline((path.parent / fields[1]).resolve())
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def subcircuits(text):
+    return {line.split()[1] for line in logical_lines(text) if line.lower().startswith(".subckt")}
+
+
+def standard_cells(names, library=STANDARD_CELLS):
+    """Subcircuits of the named standard cells, from the kit's library."""
+    wanted, lines, inside = set(names), [], False
+    for line in Path(library).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = fields[1] in wanted
+            if inside:
+                wanted.discard(fields[1])
+        if inside:
+            lines.append(line)
+            if fields and fields[0].lower() == ".ends":
+                inside = False
+    if wanted:
+        raise MeasureError(f"the kit's library holds no {sorted(wanted)[0]}")
+    return lines
+
+
+def convert_deck(header, netlist):
+    """The eight-level convert deck on the cells of this run."""
+    body = inline(CONVERT_BENCH)
+    have = subcircuits(Path(netlist).read_text()) | subcircuits("\n".join(body))
+    used = set(re.findall(r"\bsky130_fd_sc_hd__\w+", "\n".join(body))) - have
+    return "\n".join([body[0], *includes(header, netlist), *standard_cells(used), *body[1:]]) + "\n"

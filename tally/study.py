@@ -6,9 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from tally import blocks, model, spectrum
+from tally import bench, blocks, model, spectrum
 from tally.bench import environment, report
 from tally.measure import MeasureError
+from tally.waves import read_wrdata
 
 SAMPLES = 4096
 HISTOGRAM = 2 ** 18
@@ -84,16 +85,37 @@ def adc(folder, header, netlist, vdd, vref, seed):
     report("missing_codes", linearity["missing"])
 
 
+def match(folder, header, netlist, vdd, vref):
+    """The eight levels of the convert deck through the transistors and
+    through the model fitted at the same corner, code against code."""
+    blocks.run_ngspice(folder / "convert", "convert", blocks.convert_deck(header, netlist))
+    codes, levels, _ = bench.conversions(read_wrdata(folder / "convert" / "convert.txt"), vdd)
+    if len(codes) < 8:
+        raise MeasureError(f"{len(codes)} codes from the transistors, expected 8")
+    codes, levels = np.asarray(codes[:8]), levels[:8]
+
+    converter, figures = fit(folder / "model", header, netlist, vdd, vref)
+    describe(converter, figures)
+    common_mode = vref / 2
+    predicted = converter.convert(common_mode + levels / 2, common_mode - levels / 2)
+    for level, code, model_code in zip(levels, codes, predicted):
+        print(f"level {level * 1e3:9.3f} mV: transistors {code}, model {model_code}")
+    report("code_error_lsb", int(np.max(np.abs(predicted - codes))))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("study", choices=["adc"])
+    parser.add_argument("study", choices=["adc", "match"])
     args = parser.parse_args(argv)
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     vdd, vref = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VREF"))
-    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     try:
-        adc(folder, header, netlist, vdd, vref, seed)
+        if args.study == "adc":
+            adc(folder, header, netlist, vdd, vref, seed)
+        else:
+            match(folder, header, netlist, vdd, vref)
     except (MeasureError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
