@@ -76,3 +76,12 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **The extracted core doubled the cost of a whole-circuit run.** Magic's netlist of the core holds 10,897 capacitors over 554 nets, most of them couplings between bottom-plate lines, and the convert deck took 26.9 CPU-minutes at typical instead of about 13. Every bottom-plate line is held by its driver through a conversion, so `scripts/lump_couplings.py` moves each coupling between two such lines to ground on both nets and keeps every coupling that touches a top plate or a bridge node (1,769 of them). Each net keeps its total capacitance. Convert at typical on the lumped netlist took 17.7 CPU-minutes.
 - **The planted bank fault no longer reached a bench.** It moved the offset bank onto the top plate in the schematic generator, but once the benches simulate the extracted core, the schematic only feeds LVS, and cof_step would not move. The planted circuit fault is now a comparator input device resized to W=3.5 while its partner stays at W=4. At half width, or with a regular-threshold device in place of the lvt one, the offset passed the cof_offset search's 100 mV window (and a widened 400 mV one), so the row got no value, which is no catch. At W=3.5 the offset is -57 to -79 mV over 20 seeds at typical and cof_range reads -2.5.
 - **The power row failed on the extracted core.** With the lumped netlist, the CI run of 364ba7b read 53.0 uW against the 50 uW row, with vref at 20.7 uW instead of 3.5. The extracted MSB lines carry 18.6 fF of wire each and the 128-unit line 1.25 pF, against estimates of 1 to 18 fF, and lumping charges the couplings between lines that switch together, which draw no charge in the circuit. The layout key of cdac_core was taken out of the models configuration again, so the whole-circuit benches simulate the schematic core. Power on Magic's full netlist has not been run.
+
+## Measurement code and model
+
+- **Five one-line slips in the measurement scripts passed every test.** Reversed dout bits, swapped min and max in the MSB step, the side read from bit 9, the moving-input guard removed and the null code cut to 7 bits all left the tests green, because no test ran the post scripts. `tests/test_posts.py` now runs convert, wake and signature on synthetic runs with known codes, sides and null codes (29 N, 35 P, 135 P, 200 N), and each of the five slips fails it.
+- **A failed offset-search step read as a low decision.** ngspice keeps a failed measure's old value, so a transient that stopped early still gave a plausible offset. The deck now writes each step's input, both outputs and last time point, and `tally/offset.py` replays the search and refuses a step that stopped short, did not resolve, or does not follow the decisions before it.
+- **Power-down current netted the supplies.** The deck added the signed currents of vdd and vref, so current flowing back into vref would have hidden current drawn from vdd. Each source's delivered current is now printed apart and the row adds their magnitudes (0.285 and 0.014 uA at fast_hot, 0.299 uA in all, as before).
+- **wake_error compared a run with itself.** The first code was held against the fourth of the same run, so an error lasting four conversions passed. Each code is now held against the level that the input and the run's own Cp/Cs (from the last conversion's MSB step) predict.
+- **The noise band stops short of its edge.** A sweep of 20 points a decade ends at its last point below 1/(2 t_int), 631 MHz against 652 MHz at typical. It is kept, because more noise would only lower the step over noise, and the post script checks that the sweep ends within a twentieth of a decade of the edge.
+- **A node named vref became a parameter.** The model's array deck tied the bottom-plate lines to a node named vref on continuation lines of the core's instance, and ngspice's compatibility mode read that name as the parameter {vref}, a floating node. The MSB fall read 0.98 V instead of 0.71 V. The node is now named held, and a run whose log names a node in braces fails.
