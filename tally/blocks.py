@@ -30,11 +30,12 @@ SAMPLE = 3 * PERIOD
 OFFSET_COMMON_MODES = (0.0, 0.06, 0.12, 0.25, 0.45, 0.75)
 SWITCH_LEVELS = tuple(np.round(np.arange(0.0, 1.51, 0.1), 3))
 TIMEOUT = 600
+WHOLE_CIRCUIT_TIMEOUT = 3600
 
 
 # RUNS
 
-def run_ngspice(folder, name, text):
+def run_ngspice(folder, name, text, timeout=TIMEOUT):
     """Writes name.sp in folder and runs it there. A non-zero exit, or an error
     that ngspice reports and carries on past, fails."""
     folder = Path(folder)
@@ -43,9 +44,9 @@ def run_ngspice(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT)
+                                timeout=timeout)
     except subprocess.TimeoutExpired as error:
-        raise MeasureError(f"{name} ran past {TIMEOUT} s") from error
+        raise MeasureError(f"{name} ran past {timeout} s") from error
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode:

@@ -88,7 +88,7 @@ def adc(folder, header, netlist, vdd, vref, seed):
 def match(folder, header, netlist, vdd, vref):
     """The eight levels of the convert deck through the transistors and
     through the model fitted at the same corner, code against code."""
-    blocks.run_ngspice(folder / "convert", "convert", blocks.convert_deck(header, netlist))
+    blocks.run_ngspice(folder / "convert", "convert", blocks.convert_deck(header, netlist), blocks.WHOLE_CIRCUIT_TIMEOUT)
     codes, levels, _ = bench.conversions(read_wrdata(folder / "convert" / "convert.txt"), vdd)
     if len(codes) < 8:
         raise MeasureError(f"{len(codes)} codes from the transistors, expected 8")
