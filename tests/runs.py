@@ -30,9 +30,10 @@ def write_wrdata(path, columns):
         np.savetxt(handle, table, fmt="%.9e")
 
 
-def run_post(module, folder, vdd=VDD, vref=VREF):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_VREF=str(vref))
-    result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
+def run_post(module, folder, vdd=VDD, vref=VREF, cwd=ROOT):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_VREF=str(vref),
+                       PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", module], cwd=cwd, env=environment,
                             capture_output=True, text=True, timeout=120)
     figures = {}
     for line in result.stdout.splitlines():

@@ -142,3 +142,29 @@ def test_signature_fails_without_capacitances(tmp_path):
     (tmp_path / "signature_caps.txt").unlink()
     status, _, _ = runs.run_post("tally.post.signature", tmp_path)
     assert status != 0
+
+
+# BOOTSTRAP STRESS
+
+def stress_project(tmp_path, waves="stress_waves.txt"):
+    netlist = tmp_path / "build" / "xschem" / "bootstrap_switch.spice"
+    netlist.parent.mkdir(parents=True)
+    with open(f"{runs.ROOT}/tests/cases/stress_netlist.spice") as handle:
+        netlist.write_text(handle.read().replace(" pair ", " bootstrap_switch "))
+    with open(f"{runs.ROOT}/tests/cases/{waves}") as handle:
+        (tmp_path / "bootstrap.txt").write_text(handle.read())
+    return runs.run_post("tally.post.bootstrap", tmp_path, cwd=tmp_path)
+
+
+def test_bootstrap_script_reports_the_largest_terminal_voltage(tmp_path):
+    status, figures, output = stress_project(tmp_path)
+    assert status == 0, output
+    assert figures["max_terminal_v"] == pytest.approx(1.9)
+    assert "largest: C1 v" in output
+
+
+def test_bootstrap_script_fails_on_garbled_waves_or_no_netlist(tmp_path):
+    status, figures, _ = stress_project(tmp_path, waves="wrdata_text.txt")
+    assert status != 0 and "max_terminal_v" not in figures
+    status, figures, _ = runs.run_post("tally.post.bootstrap", tmp_path / "build", cwd=tmp_path / "build")
+    assert status != 0 and "max_terminal_v" not in figures
