@@ -169,8 +169,8 @@ def plate_loads(path=TOP_LEVEL):
 def array_deck(header, netlist, ports, units, loads):
     """Both top plates sampled at vref/2 by the bootstrap switches, held, and
     loaded by the comparator in reset, then each side's MSB lines fall. The
-    other lines sit on node held, because ngspice's compatibility mode reads a
-    node named after a parameter (vref) on a continuation line as that parameter."""
+    other lines sit on node held, because ngspice's compatibility mode read a
+    node named vref in the core's long instance line as the parameter vref."""
     nodes = []
     for port in ports:
         if port in PLATES:
