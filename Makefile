@@ -16,7 +16,7 @@ at_temp = $(if $(TEMP),--at temp=$(TEMP))
 
 PYTHON_PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all setup build netlist layout extract picture logic rtl-bench rtl-reset check wake convert signature power powerdown cof offset-cm model datasheet signoff clean
+.PHONY: all setup build netlist layout extract picture logic rtl-bench rtl-reset check wake convert convert-gates signature power powerdown cof offset-cm model datasheet signoff clean
 
 all: build
 
@@ -62,7 +62,7 @@ picture: build/layout/cdac_core.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/cdac_core.png
 
 # LOGIC
-logic: build/logic/tally_fsm.spice build/logic/tally_fsm_cosim.vvp
+logic: build/logic/tally_fsm.spice build/logic/tally_fsm_cosim.vvp build/logic/convert_gates.sp
 
 build/logic/tally_fsm.json: rtl/tally_fsm.sv scripts/synth.tcl
 	@mkdir -p build/logic
@@ -74,6 +74,17 @@ build/logic/tally_fsm.spice: build/logic/tally_fsm.json scripts/gate_spice.py
 build/logic/tally_fsm_cosim.vvp: rtl/tally_fsm.sv rtl/tally_fsm_cosim.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -s tally_fsm_cosim -o $@ $^
+
+# The convert deck with the synthesized logic in place of the RTL, written
+# beside the netlist, so its includes are one folder deeper.
+build/logic/convert_gates.sp: benches/convert.sp
+	@mkdir -p build/logic
+	sed -e '1s/$$/, synthesized logic on transistors/' \
+	    -e 's#^\.include \.\./spice/tally_fsm_cosim\.spice#.include tally_fsm.spice#' \
+	    -e 's#^\.include \.\./#.include ../../#' \
+	    -e 's#^\.include lib/#.include ../../benches/lib/#' \
+	    -e 's#^\.endc#rusage all\n.endc#' $< > $@
+	@grep -q '^\.include tally_fsm\.spice' $@ || { echo "no logic include in $@"; rm -f $@; exit 1; }
 
 rtl-bench:
 	sh scripts/rtl_test.sh tally_fsm_tb build/logic/rtl_bench
@@ -91,6 +102,10 @@ wake: build
 
 convert: build
 	signoff sim $(CONFIG) convert --corner $(corner_name) $(at_temp)
+
+# Outside CI: about 7 GB and tens of CPU-minutes a corner
+convert-gates: build
+	signoff sim $(CONFIG) convert_gates --corner $(corner_name) $(at_temp) --out build/signoff/convert_gates_$(corner_name)
 
 signature: build
 	signoff sim $(CONFIG) signature --corner typical --samples 2 --seed $(SEED)

@@ -5,11 +5,12 @@ teak-tally power: supply, logic and reference power at 1 MS/s over four conversi
 * LEVELS
 * The first frame after wake is left out. Power is averaged from the end of
 * the second sampling phase to the end of the sixth, over four conversions of
-* the levels d1 to d4, which cover both MSB decisions.
+* the levels d1 to d4, which cover both MSB decisions. d3 sits 1.5 LSB above
+* mid-scale, where the MSB and the steps after it switch on both sides.
 .param vcm={vref/2}
 .param frame=1u
 .param first_change=900n
-.param d0={-0.4*vref} d1={0.6*vref} d2={-0.25*vref} d3={0.1*vref} d4={-0.75*vref}
+.param d0={-0.4*vref} d1={0.6*vref} d2={-0.25*vref} d3={0.003*vref} d4={-0.75*vref}
 
 .param release=50n mode=0 reps_1=0 reps_0=0
 .include lib/harness.spice
@@ -42,7 +43,9 @@ set wr_vecnames
 * (M1), which reaches vddl alone. This needs the wake gate as a schematic,
 * and the post script fails if the vector is missing.
 save v(xdut.c_sample) i(vdd) i(vref_src) @m.xdut.xwake.xm1.msky130_fd_pr__pfet_01v8_hvt[id]
+save v(inp_src) v(inn_src) v(valid) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
 run
-wrdata power.txt v(xdut.c_sample) i(vdd) i(vref_src) @m.xdut.xwake.xm1.msky130_fd_pr__pfet_01v8_hvt[id]
+wrdata power.txt v(xdut.c_sample) i(vdd) i(vref_src) @m.xdut.xwake.xm1.msky130_fd_pr__pfet_01v8_hvt[id] v(inp_src) v(inn_src) v(valid) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
+rusage all
 .endc
 .end

@@ -61,6 +61,7 @@ module tally_fsm (
     logic       sequence_last;
     logic       boundary;
     logic       pre_boundary;
+    logic       entering;           // first four cycles of a sequence, no decision
 
     always_ff @(posedge clk or negedge rst_sync_n)
         if (!rst_sync_n)  cycle <= 4'd0;
@@ -73,66 +74,109 @@ module tally_fsm (
     assign boundary     = auth_on ? (sequence_last && phase == 2'd3) : (cycle == 4'd15 || start);
     assign pre_boundary = auth_on ? (sequence_last && phase == 2'd2) : (cycle == 4'd14);
 
-    // SAMPLE
-    // On the free clock, because a clock gate of its own would cost more
-    // than this one flip-flop.
-    always_ff @(posedge clk or negedge rst_sync_n)
-        if (!rst_sync_n)   sample <= 1'b1;
-        else if (boundary) sample <= !auth_next;
-        else if (!auth_on && cycle == 4'd2) sample <= 1'b0;
+    // TRACKING AND BRIDGE RESET
+    // The bridge reset follows sample in convert mode, one edge late after the
+    // release so that it stays low in reset. A sequence begins with a tracking
+    // cycle, lowers every bottom plate while the sampling switches still hold
+    // the top plates, opens them on the next edge and closes the plate resets
+    // on the one after, so the plates fall from the input to 0 V.
+    logic clk_track;
 
-    // DECISIONS
-    // Three banks, each clocked only in cycle 0, which clears it, and in the
-    // cycles that write it. They need no reset, because every conversion
-    // clears them before its first step switches.
+    tally_clock_gate gate_track (.clk(clk),
+                                 .enable(boundary || auth_on || cycle == 4'd2 || (sample && !br_rst)),
+                                 .gated(clk_track));
+
+    always_ff @(posedge clk_track or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            sample <= 1'b1;
+            br_rst <= 1'b0;
+        end else if (boundary) begin
+            sample <= 1'b1;
+            br_rst <= 1'b1;
+        end else if (!auth_on) begin
+            if (cycle == 4'd2) begin
+                sample <= 1'b0;
+                br_rst <= 1'b0;
+            end else
+                br_rst <= sample;
+        end else if (entering) begin
+            if (phase == 2'd1) sample <= 1'b0;
+        end else if (phase == 2'd0)
+            br_rst <= 1'b0;
+        else if (phase == 2'd3)
+            br_rst <= 1'b1;
+
+    // BOTTOM-PLATE LINES
+    // Step j's two lines take {cmp_p, !cmp_p} on the edge that starts cycle
+    // 3 + j and clear on the edge that starts cycle 15. In a sequence every
+    // line is set on the edge after the tracking cycle and cleared at its end.
+    // The lines sit in three banks behind their own clock gates, and the P
+    // lines are the decisions that the code adder reads.
     logic [11:1] decision;
-    logic [4:1]  decision_early;
-    logic [8:5]  decision_middle;
-    logic [11:9] decision_late;
     logic        convert_run;
+    logic        convert_clear;
+    logic        auth_edge;
     logic [2:0]  bank_enable;
     logic [2:0]  clk_bank;
 
     // Held off until the synchronizer releases, whose edge would otherwise
-    // clock all three banks, 18 flip-flops on it.
+    // clock all three banks.
     assign convert_run    = rst_sync_n && !auth_on;
-    assign bank_enable[0] = convert_run && (cycle == 4'd0 || (cycle >= 4'd3 && cycle <= 4'd6));
-    assign bank_enable[1] = convert_run && (cycle == 4'd0 || (cycle >= 4'd7 && cycle <= 4'd10));
-    assign bank_enable[2] = convert_run && (cycle == 4'd0 || (cycle >= 4'd11 && cycle <= 4'd13));
+    assign convert_clear  = convert_run && cycle == 4'd14;
+    assign auth_edge      = auth_on && (boundary || (entering && phase == 2'd0));
+    assign bank_enable[0] = auth_edge || convert_clear || (convert_run && cycle >= 4'd3 && cycle <= 4'd6);
+    assign bank_enable[1] = auth_edge || convert_clear || (convert_run && cycle >= 4'd7 && cycle <= 4'd10);
+    assign bank_enable[2] = auth_edge || convert_clear || (convert_run && cycle >= 4'd11 && cycle <= 4'd13);
 
     tally_clock_gate gate_early (.clk(clk), .enable(bank_enable[0]), .gated(clk_bank[0]));
     tally_clock_gate gate_middle (.clk(clk), .enable(bank_enable[1]), .gated(clk_bank[1]));
     tally_clock_gate gate_late (.clk(clk), .enable(bank_enable[2]), .gated(clk_bank[2]));
 
-    always_ff @(posedge clk_bank[0])
-        for (int j = 1; j <= 4; j++)
-            if (cycle == 4'd0)            decision_early[j] <= 1'b0;
-            else if (cycle == 4'(j + 2)) decision_early[j] <= cmp_p;
+    always_ff @(posedge clk_bank[0] or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            dn_p[10:7] <= 4'd0;
+            dn_n[10:7] <= 4'd0;
+        end else if (boundary || convert_clear) begin
+            dn_p[10:7] <= 4'd0;
+            dn_n[10:7] <= 4'd0;
+        end else if (auth_on) begin
+            dn_p[10:7] <= 4'hf;
+            dn_n[10:7] <= 4'hf;
+        end else
+            for (int j = 1; j <= 4; j++)
+                if (cycle == 4'(j + 2)) {dn_p[11 - j], dn_n[11 - j]} <= {cmp_p, !cmp_p};
 
-    always_ff @(posedge clk_bank[1])
-        for (int j = 5; j <= 8; j++)
-            if (cycle == 4'd0)            decision_middle[j] <= 1'b0;
-            else if (cycle == 4'(j + 2)) decision_middle[j] <= cmp_p;
+    always_ff @(posedge clk_bank[1] or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            dn_p[6:3] <= 4'd0;
+            dn_n[6:3] <= 4'd0;
+        end else if (boundary || convert_clear) begin
+            dn_p[6:3] <= 4'd0;
+            dn_n[6:3] <= 4'd0;
+        end else if (auth_on) begin
+            dn_p[6:3] <= 4'hf;
+            dn_n[6:3] <= 4'hf;
+        end else
+            for (int j = 5; j <= 8; j++)
+                if (cycle == 4'(j + 2)) {dn_p[11 - j], dn_n[11 - j]} <= {cmp_p, !cmp_p};
 
-    always_ff @(posedge clk_bank[2])
-        for (int j = 9; j <= 11; j++)
-            if (cycle == 4'd0)            decision_late[j] <= 1'b0;
-            else if (cycle == 4'(j + 2)) decision_late[j] <= cmp_p;
-
-    assign decision = {decision_late, decision_middle, decision_early};
-
-    // BOTTOM-PLATE LINES
-    // Step j switches at the start of cycle 3 + j and is released at cycle 15.
-    // The decisions are cleared in cycle 1, so a P line rises cleanly with its
-    // step. An N line whose decision is 1 can pulse for a gate delay there.
-    logic [11:1] switched;
+    always_ff @(posedge clk_bank[2] or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            dn_p[2:0] <= 3'd0;
+            dn_n[2:0] <= 3'd0;
+        end else if (boundary || convert_clear) begin
+            dn_p[2:0] <= 3'd0;
+            dn_n[2:0] <= 3'd0;
+        end else if (auth_on) begin
+            dn_p[2:0] <= 3'h7;
+            dn_n[2:0] <= 3'h7;
+        end else
+            for (int j = 9; j <= 11; j++)
+                if (cycle == 4'(j + 2)) {dn_p[11 - j], dn_n[11 - j]} <= {cmp_p, !cmp_p};
 
     always_comb
-        for (int j = 1; j <= 11; j++) begin
-            switched[j]  = cycle >= 4'(j + 3) && cycle <= 4'd14;
-            dn_p[11 - j] = auth_on || (decision[j] && switched[j]);
-            dn_n[11 - j] = auth_on || (!decision[j] && switched[j]);
-        end
+        for (int j = 1; j <= 11; j++)
+            decision[j] = dn_p[11 - j];
 
     // COMPARATOR CLOCK
     // Gated on the low half of clk. The enable moves just after a rising edge
@@ -141,7 +185,7 @@ module tally_fsm (
     logic clk_n;
     logic clk_compare;
 
-    assign compare_enable = auth_on ? (phase == 2'd3) : (cycle >= 4'd3 && cycle <= 4'd14);
+    assign compare_enable = auth_on ? (phase == 2'd3 && !entering) : (cycle >= 4'd3 && cycle <= 4'd14);
     assign clk_n          = !clk;
 
     tally_clock_gate gate_compare (.clk(clk_n), .enable(compare_enable), .gated(clk_compare));
@@ -257,11 +301,19 @@ module tally_fsm (
     // AUTHENTICATE REGISTERS
     logic clk_auth;
 
-    tally_clock_gate gate_auth (.clk(clk), .enable(auth_on || (boundary && auth_next)), .gated(clk_auth));
+    // The C_OF bottom plates are lowered once after the release, an edge after
+    // the bridge reset closes, and stay low outside authenticate codes.
+    logic cof_low;
+
+    assign cof_low = &cofdn_p_q && &cofdn_n_q;
+
+    tally_clock_gate gate_auth (.clk(clk), .enable(auth_on || (boundary && auth_next) || (br_rst && !cof_low)),
+                                .gated(clk_auth));
 
     always_ff @(posedge clk_auth or negedge rst_sync_n)
         if (!rst_sync_n) begin
             auth_on      <= 1'b0;
+            entering     <= 1'b0;
             stage        <= SIGN;
             side         <= 1'b0;
             null_code    <= 8'd0;
@@ -278,6 +330,7 @@ module tally_fsm (
             cofdn_n_q    <= 8'd0;
         end else if (boundary) begin
             auth_on      <= auth_next;
+            entering     <= auth_next;
             stage        <= SIGN;
             side         <= 1'b0;
             null_code    <= 8'd0;
@@ -287,11 +340,26 @@ module tally_fsm (
             repeat_count <= 14'd0;
             ones         <= 15'd0;
             reps_held    <= reps;
-            plate_rst    <= auth_next;
+            plate_rst    <= 1'b0;
             row_q        <= 16'd0;
             col_q        <= 16'd0;
-            cofdn_p_q    <= {8{auth_next}};
-            cofdn_n_q    <= {8{auth_next}};
+            if (auth_on) begin
+                cofdn_p_q <= 8'hff;
+                cofdn_n_q <= 8'hff;
+            end
+        end else if (!auth_on) begin
+            cofdn_p_q <= 8'hff;
+            cofdn_n_q <= 8'hff;
+        end else if (entering) begin
+            case (phase)
+                2'd0: begin
+                    cofdn_p_q <= 8'hff;
+                    cofdn_n_q <= 8'hff;
+                end
+                2'd2:    plate_rst <= 1'b1;
+                2'd3:    entering <= 1'b0;
+                default: ;
+            endcase
         end else begin
             case (auth_phase)
                 2'd0: plate_rst <= 1'b0;
@@ -341,10 +409,6 @@ module tally_fsm (
     assign cofdn_p = cofdn_p_q;
     assign cofdn_n = cofdn_n_q;
     assign tp_rst  = plate_rst;
-
-    // The bridge reset follows sample in convert mode. Holding it off until
-    // the synchronizer releases keeps every output but sample low in reset.
-    assign br_rst = plate_rst || (sample && rst_sync_n);
 
     // OUTPUT REGISTER
     logic        load;

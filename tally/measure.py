@@ -57,6 +57,28 @@ def words_at(time, bits, instants, threshold):
     return words
 
 
+def codes_in_window(codes, levels, strobes, sample_ends, start, stop, count):
+    """Codes and levels of the conversions whose sampling phase ends in
+    [start, stop), each code taken with the last sampling end before its
+    strobe. Exactly count of them must be there."""
+    codes = np.asarray(codes)
+    levels = np.asarray(levels, dtype=float)
+    strobes = np.asarray(strobes, dtype=float)
+    sample_ends = np.asarray(sample_ends, dtype=float)
+    if not codes.shape == levels.shape == strobes.shape:
+        raise MeasureError("codes, levels and strobes must be equal arrays")
+    if not stop > start:
+        raise MeasureError(f"window from {start:g} s to {stop:g} s is empty or reversed")
+    keep = []
+    for index, strobe in enumerate(strobes):
+        earlier = sample_ends[sample_ends < strobe]
+        if earlier.size and start <= earlier[-1] < stop:
+            keep.append(index)
+    if len(keep) != count:
+        raise MeasureError(f"{len(keep)} codes in the window, expected {count}")
+    return codes[keep], levels[keep]
+
+
 # CONVERTER TRANSFER
 
 def fit_line(inputs, codes):

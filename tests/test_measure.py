@@ -211,3 +211,29 @@ def test_level_refuses_bad_lead_and_unequal_arrays():
         measure.levels_before_decisions(time, clock, value, [25e-9], 0.9, 0)
     with pytest.raises(measure.MeasureError):
         measure.levels_before_decisions(time, clock, value[:-1], [25e-9], 0.9, 1e-9)
+
+
+# CODES IN A WINDOW
+
+def test_codes_in_window_take_the_last_sampling_end_before_each_strobe():
+    ends = [0.5, 1.5, 2.5, 3.5]
+    strobes = [1.2, 2.2, 3.2, 4.2]
+    codes, levels = measure.codes_in_window([10, 20, 30, 40], [0.1, 0.2, 0.3, 0.4], strobes, ends, 1.5, 3.5, 2)
+    assert list(codes) == [20, 30]
+    assert list(levels) == [0.2, 0.3]
+    # the same window one frame later, and strobes given out of order
+    codes, _ = measure.codes_in_window([40, 30], [0.4, 0.3], [4.2, 3.2], ends, 2.5, 4.5, 2)
+    assert list(codes) == [40, 30]
+
+
+def test_codes_in_window_refuse_a_wrong_count_or_window():
+    ends = [0.5, 1.5, 2.5]
+    with pytest.raises(measure.MeasureError):
+        measure.codes_in_window([1, 2], [0.1, 0.2], [1.2, 2.2], ends, 0.5, 2.5, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.codes_in_window([1, 2], [0.1, 0.2], [1.2, 2.2], ends, 2.5, 0.5, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.codes_in_window([1, 2], [0.1], [1.2, 2.2], ends, 0.5, 2.5, 2)
+    # a strobe before any sampling end belongs to no conversion
+    with pytest.raises(measure.MeasureError):
+        measure.codes_in_window([1, 2], [0.1, 0.2], [0.2, 1.2], ends, 0.0, 1.0, 2)

@@ -95,10 +95,19 @@ def test_split_refuses_logic_above_supply():
 
 # POST SCRIPT
 
-def write_run(folder, header=True):
+# Held levels of the five conversions and their codes. The last four lie on
+# x = 3, -1, 1, -3 (times 0.3 V) and leave the line by +2, -2, -2, +2 LSB, a
+# pattern that the fitted line cannot take up, so the fit error is 2 LSB. The
+# first conversion is outside the window and off the line.
+LEVELS = [-0.6, 0.9, -0.3, 0.3, -0.9]
+CODES = [1023, 820, 408, 612, 208]
+
+
+def write_run(folder, header=True, codes=True):
     """Six sampling phases ending at 0.47 us + k us, 20 uA from vdd of which
     5 uA reach the logic, and 3 uA from vref, except a 100 uA burst from vdd
-    in the first frame, which the window must leave out."""
+    in the first frame, which the window must leave out. Each input level
+    steps at 0.9 us + k us, and each code strobes at 1.2 us + k us."""
     time = np.arange(0, 5.6e-6, 1e-9)
     phase = (time - 0.28e-6) % 1e-6
     sample = np.where(phase < 0.19e-6, 1.8, 0.0)
@@ -108,6 +117,17 @@ def write_run(folder, header=True):
     if header:
         names.append(HEADER)
         columns.append(np.full_like(time, 5e-6))
+    if codes:
+        frame = np.clip(np.floor((time - 0.9e-6) / 1e-6).astype(int) + 1, 0, 4)
+        level = np.array(LEVELS)[frame]
+        strobe = np.floor((time - 1.2e-6) / 1e-6).astype(int)
+        valid = np.where((strobe >= 0) & ((time - 1.2e-6) % 1e-6 < 60e-9), 1.8, 0.0)
+        word = np.array(CODES)[np.clip(strobe, 0, 4)]
+        names += ["v(inp_src)", "v(inn_src)", "v(valid)"]
+        columns += [0.75 + level / 2, 0.75 - level / 2, valid]
+        for bit in range(9, -1, -1):
+            names.append(f"v(dout_{bit})")
+            columns.append(1.8 * ((word >> bit) & 1))
     with open(os.path.join(folder, "power.txt"), "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in zip(*columns):
@@ -130,6 +150,10 @@ def test_post_prints_the_split(tmp_path):
     assert float(figures["rest_vdd_uw"]) == pytest.approx(27.0, rel=1e-3)
     assert float(figures["vref_uw"]) == pytest.approx(4.5, rel=1e-3)
     assert float(figures["total_uw"]) == pytest.approx(40.5, rel=1e-3)
+    assert float(figures["code_fit_lsb"]) == pytest.approx(2.0, abs=1e-6)
+    for index, code in enumerate(CODES[1:], start=1):
+        assert f"level {index}: " in result.stdout and f"code {code}" in result.stdout
+    assert "code 1023" not in result.stdout
 
 
 def test_post_fails_without_the_header_current(tmp_path):
@@ -137,3 +161,10 @@ def test_post_fails_without_the_header_current(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "no vector" in result.stderr
+
+
+def test_post_fails_without_the_codes(tmp_path):
+    write_run(tmp_path, codes=False)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "no vector v(valid)" in result.stderr

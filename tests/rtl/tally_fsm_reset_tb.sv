@@ -30,8 +30,12 @@ module tally_fsm_reset_tb;
 
     logic [89:0] outputs;
     logic [89:0] unknown;             // output bits seen as x or z
+    logic [89:0] wrong;               // output bits off their reset value in reset
+    logic [89:0] reset_values;
     int          checks = 0;
     int          wrong_values = 0;
+
+    assign reset_values = {1'b1, 89'd0};
 
     assign outputs = {sample, cmp_clk, dn_p, dn_n, row, col, cofdn_p, cofdn_n, tp_rst, br_rst, dout, valid};
 
@@ -43,9 +47,11 @@ module tally_fsm_reset_tb;
     endtask
 
     task automatic check_reset_values();
-        if (outputs !== {1'b1, 89'd0}) begin
+        if (outputs !== reset_values) begin
             wrong_values++;
             $display("reset outputs at %0.1f ns: %h", $realtime, outputs);
+            for (int i = 0; i < 90; i++)
+                if (outputs[i] !== reset_values[i]) wrong[i] = 1'b1;
         end
     endtask
 
@@ -64,6 +70,7 @@ module tally_fsm_reset_tb;
 
     initial begin
         unknown = '0;
+        wrong = '0;
 
         // Clock held low in reset, as in power-down
         clk = 1'b0;
@@ -105,9 +112,14 @@ module tally_fsm_reset_tb;
         clock_cycles(3 * 16);
 
         $display("checks: %0d, wrong reset values: %0d", checks, wrong_values);
-        for (int i = 0; i < 90; i++)
+        for (int i = 0; i < 90; i++) begin
             if (unknown[i]) $display("unknown output bit %0d", 89 - i);
-        $display("unknown_outputs = %0d", $countones(unknown));
+            if (wrong[i]) $display("output bit %0d off its reset value", 89 - i);
+        end
+
+        // The figure counts every output bit that was unknown after reset or
+        // held a wrong value in reset.
+        $display("unknown_outputs = %0d", $countones(unknown | wrong));
         $finish;
     end
 

@@ -92,15 +92,38 @@ module tally_fsm_tb;
 
     // A reset on the clock edge can pulse sample low for zero time, so the
     // input is held only once sample has stayed low for a nanosecond. A
-    // sequence that starts straight after reset also drops sample, with the
-    // plates in reset.
+    // sequence also drops sample, after its tracking cycle has lowered every
+    // bottom plate.
     always @(negedge sample) begin
         #1;
-        if (sample === 1'b0 && tp_rst === 1'b0) begin
+        if (sample === 1'b0 && dn_p === '0 && dn_n === '0) begin
             held_lsb = (input_lsb.size() > 0) ? input_lsb.pop_front() : 0.5;
             convert_fire = 0;
             expect_code(held_lsb);
         end
+    end
+
+    // TIMING AT A FIRING
+    // The resets and the sampling switches must be open when the comparator
+    // fires, and the unit and C_OF lines must have settled for a cycle. In
+    // authenticate mode those lines must also move after the resets open, or
+    // the plates are held at 0 V while the unit and the code rise.
+    realtime select_change = 0.0;
+    realtime reset_open = 0.0;
+
+    always @(row or col or cofdn_p or cofdn_n)
+        select_change = $realtime;
+
+    always @(negedge tp_rst or negedge br_rst)
+        reset_open = $realtime;
+
+    always @(posedge cmp_clk) begin
+        if (tp_rst !== 1'b0 || br_rst !== 1'b0 || sample !== 1'b0)
+            fail($sformatf("firing with tp_rst %b, br_rst %b, sample %b", tp_rst, br_rst, sample));
+        if ($realtime - select_change < PERIOD)
+            fail($sformatf("row, col or cofdn changed %0.1f ns before a firing", $realtime - select_change));
+        if (row !== 16'd0 && select_change <= reset_open)
+            fail("unit or code applied before the plate resets opened");
     end
 
     always @(posedge cmp_clk) begin
@@ -258,17 +281,26 @@ module tally_fsm_tb;
     endtask
 
     // Called just after rst_n rises. Two edges release the synchronizer and
-    // the third must start the sequence, with sample falling and the plates
-    // in reset at once.
+    // the third must start the sequence from tracking: the bridge reset closes
+    // there, every bottom plate falls on the fourth edge with the C_OF lines,
+    // sample falls on the fifth and the top-plate reset closes on the sixth.
     task automatic check_start(input string what);
-        for (int edge_count = 1; edge_count <= 3; edge_count++) begin
+        logic [6:0] want[1:6];
+        want[1] = 7'b1000000;
+        want[2] = 7'b1000000;
+        want[3] = 7'b1010000;
+        want[4] = 7'b1011111;
+        want[5] = 7'b0011111;
+        want[6] = 7'b0111111;
+        for (int edge_count = 1; edge_count <= 6; edge_count++) begin
+            logic [6:0] seen;
             @(posedge clk);
             #1;
-            if (edge_count < 3 && (sample !== 1'b1 || tp_rst !== 1'b0))
-                fail($sformatf("%s: sample or tp_rst moved before the release", what));
+            seen = {sample, tp_rst, br_rst, dn_p === '1, dn_n === '1, cofdn_p === '1, cofdn_n === '1};
+            if (seen !== want[edge_count])
+                fail($sformatf("%s: edge %0d after the release gave sample, tp_rst, br_rst, dn, cofdn %b, expected %b",
+                               what, edge_count, seen, want[edge_count]));
         end
-        if (sample !== 1'b0 || tp_rst !== 1'b1 || dn_p !== '1 || dn_n !== '1)
-            fail($sformatf("%s: the sequence did not start on the first edge after the release", what));
     endtask
 
     task automatic wait_drained(input int limit_cycles, input string what);
