@@ -76,3 +76,9 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **The extracted core doubled the cost of a whole-circuit run.** Magic's netlist of the core holds 10,897 capacitors over 554 nets, most of them couplings between bottom-plate lines, and the convert deck took 26.9 CPU-minutes at typical instead of about 13. Every bottom-plate line is held by its driver through a conversion, so `scripts/lump_couplings.py` moves each coupling between two such lines to ground on both nets and keeps every coupling that touches a top plate or a bridge node (1,769 of them). Each net keeps its total capacitance. Convert at typical on the lumped netlist took 17.7 CPU-minutes.
 - **The planted bank fault no longer reached a bench.** It moved the offset bank onto the top plate in the schematic generator, but once the benches simulate the extracted core, the schematic only feeds LVS, and cof_step would not move. The planted circuit fault is now a comparator input device resized to W=3.5 while its partner stays at W=4. At half width, or with a regular-threshold device in place of the lvt one, the offset passed the cof_offset search's 100 mV window (and a widened 400 mV one), so the row got no value, which is no catch. At W=3.5 the offset is -57 to -79 mV over 20 seeds at typical and cof_range reads -2.5.
 - **The power row failed on the extracted core.** With the lumped netlist, the CI run of 364ba7b read 53.0 uW against the 50 uW row, with vref at 20.7 uW instead of 3.5. The extracted MSB lines carry 18.6 fF of wire each and the 128-unit line 1.25 pF, against estimates of 1 to 18 fF, and lumping charges the couplings between lines that switch together, which draw no charge in the circuit. The layout key of cdac_core was taken out of the models configuration again, so the whole-circuit benches simulate the schematic core. Power on Magic's full netlist has not been run.
+
+## Logic
+
+- **Bottom-plate lines pulsed in the synthesized logic.** The lines were decoded from the binary cycle counter and the decisions (an N line was the decision inverted and gated by the step's cycle), so two to four counter bits changing at once pulsed some lines for 0.27 to 0.64 ns in logic-only transistor runs. A pulse that pulls a lower side's line down pushes its floating plate below ground, and the charge taken by the junctions stays. Every line to the analog blocks but cmp_clk is now a flip-flop output: step j's two lines load {cmp_p, !cmp_p} on the edge that starts cycle 3 + j and clear on the edge that starts cycle 15, and the P lines are the decisions. A pytest test reads the synthesized netlist and fails if any such port is driven by anything but a flip-flop's Q.
+- **The sequence entry from a tracking cycle still drives the plates below ground.** Lowering every bottom plate while the sampling switches hold the top plates moves about 2 pC through each switch, and with the bench's 1 kohm source the top plate cannot follow a driver edge of a fraction of a nanosecond. With a full-scale input top_n fell from 0 V to -1.03 V at typical and the vinn pin to -0.78 V (entry bench, after a conversion). Lowering the plates in groups of at most about 30 units a side on successive edges (the MSB units a few columns at a time, with row and column select held) would keep each step near 0.1 V, but the 128 and 64-unit lines would have to fall while MSB columns rise by the same count. Not done yet.
+- **The C_OF plates pull the bridge nodes below ground when they fall.** With the bridge reset closed a cycle before, lowering the whole bank at once took br_p and br_n to -1.08 V and put 2.87 V between the reset switch's gate and drain at typical (entry bench, from wake with mode high). The reset switch cannot hold 0.7 pF against an edge of under a nanosecond. The bank has to fall a bit or a few bits at a time, or more slowly. Not done yet.
