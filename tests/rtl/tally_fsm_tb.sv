@@ -422,7 +422,7 @@ module tally_fsm_tb;
         mode = 1'b1;
         offset_steps = 3.3;
         wait (tp_rst);
-        cycles(4 * 50 + 2);
+        cycles(4 * 51 + 2);
         apply_reset(7.0);
         mode = 1'b0;
         convert_levels(4, "conversions after a reset in a sequence");
