@@ -28,7 +28,7 @@ build/setup.done:
 	python3 -m pip install -q --disable-pip-version-check $(PYTHON_PACKAGES)
 	@touch $@
 
-build: setup netlist logic layout
+build: setup netlist logic layout extract
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -50,8 +50,8 @@ build/layout/cdac_core.gds: layout/cdac_core.tcl
 	@grep 'cdac_core:' build/layout/cdac_core.log
 	@test -s $@
 
-# The extracted core with the couplings between driven bottom-plate lines lumped to
-# ground. It overstates the charge of lines that switch together (see the failures note).
+# The whole-circuit benches simulate the extracted core with the couplings between
+# driven bottom-plate lines lumped to ground.
 extract: build/extracted/cdac_core_lumped.spice
 
 build/extracted/cdac_core_lumped.spice: build/layout/cdac_core.gds build/xschem/cdac_core.spice scripts/lump_couplings.py
