@@ -1,16 +1,22 @@
-"""Lump the extracted core's couplings between driven lines to ground.
+"""Reduce the extracted core's couplings between driven lines.
 
 Every bottom-plate line of cdac_core is held by a driver during a conversion, so a
-coupling between two of them only loads those drivers. Each such coupling is moved to
-ground on both of its nets, which keeps every net's total capacitance. Couplings that
-touch a top plate or a bridge node are kept as drawn, because they set the step weights.
+coupling between two of them only loads those drivers. The default moves each such
+coupling to ground on both of its nets, which keeps every net's total capacitance but
+charges couplings between lines that switch together. With --together only the couplings
+between two MSB lines of one side are removed, because those lines always switch
+together in convert mode, and every other coupling is kept as extracted. Couplings that
+touch a top plate or a bridge node are kept in both modes, because they set the step
+weights.
 """
 
 import argparse
+import re
 import sys
 from collections import defaultdict
 
 FLOATING = ("top_p", "top_n", "br_p", "br_n")
+TOGETHER = (re.compile(r"msb_p_\d+$"), re.compile(r"msb_n_\d+$"))
 GROUND = "untied_substrate"
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
@@ -70,18 +76,70 @@ def lump(lines, floating=FLOATING, ground=GROUND):
     return body, moved, kept
 
 
+def group(net, groups):
+    for index, pattern in enumerate(groups):
+        if pattern.match(net):
+            return index
+    return None
+
+
+def drop_together(lines, groups=TOGETHER, floating=FLOATING):
+    body = []
+    inside = False
+    dropped = kept = floating_kept = 0
+    for line in lines:
+        fields = line.split()
+        if line.lower().startswith(".subckt"):
+            if inside:
+                raise ValueError("nested .subckt")
+            inside = True
+        elif line.lower().startswith(".ends"):
+            if not inside:
+                raise ValueError(".ends without .subckt")
+            inside = False
+        elif inside and fields and fields[0][0] in "Cc":
+            if len(fields) != 4:
+                raise ValueError(f"capacitor line not understood: {line.strip()}")
+            first, second = fields[1], fields[2]
+            if value(fields[3]) < 0:
+                raise ValueError(f"negative capacitance: {line.strip()}")
+            if first in floating or second in floating:
+                floating_kept += 1
+            else:
+                side = group(first, groups)
+                if side is not None and side == group(second, groups):
+                    dropped += 1
+                    continue
+            kept += 1
+        body.append(line)
+    if inside:
+        raise ValueError("missing .ends")
+    if floating_kept == 0:
+        raise ValueError("no coupling to a top plate or bridge node: not an extracted core")
+    if dropped == 0:
+        raise ValueError("no coupling between lines that switch together: not an extracted core")
+    return body, dropped, kept
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--together", action="store_true",
+                        help="remove only the couplings between MSB lines of one side")
     parser.add_argument("source")
     parser.add_argument("target")
     args = parser.parse_args(argv)
     with open(args.source) as handle:
         lines = handle.readlines()
-    body, moved, kept = lump(lines)
+    if args.together:
+        body, dropped, kept = drop_together(lines)
+        summary = f"{dropped} couplings between MSB lines of one side removed, {kept} kept"
+    else:
+        body, moved, kept = lump(lines)
+        summary = f"{moved} couplings between driven lines lumped to ground, {kept} kept"
     with open(args.target, "w") as handle:
         handle.write("* Written by scripts/lump_couplings.py from " + args.source + "\n")
         handle.writelines(body)
-    print(f"lump_couplings: {moved} couplings between driven lines lumped to ground, {kept} kept")
+    print("lump_couplings: " + summary)
     return 0
 
 
