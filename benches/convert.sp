@@ -5,6 +5,8 @@ teak-tally convert: eight DC levels through the whole circuit
 * LEVELS
 * Eight differential levels from -0.875 to +0.875 of the actual full scale,
 * taken as 2 vref (512/520) / (1 + cp_budget). The measured Cp/Cs is printed beside.
+* d4 sits 2.5 LSB above mid-scale, where the switched plate settles lowest after the MSB
+* step and so dips lowest on its way.
 .param cp_budget=0.05
 .param fs_half={vref*(512/520)/(1+cp_budget)}
 .param vcm={vref/2}
@@ -16,7 +18,7 @@ teak-tally convert: eight DC levels through the whole circuit
 
 * INPUTS, each level held for one frame
 .param d0={-0.875*fs_half} d1={-0.625*fs_half} d2={-0.375*fs_half} d3={-0.125*fs_half}
-.param d4={0.125*fs_half} d5={0.375*fs_half} d6={0.625*fs_half} d7={0.875*fs_half}
+.param d4={0.005*fs_half} d5={0.375*fs_half} d6={0.625*fs_half} d7={0.875*fs_half}
 vinp_src inp_src 0 pwl(0 {vcm+d0/2}
 + {first_change+0*frame} {vcm+d0/2} {first_change+0*frame+5n} {vcm+d1/2}
 + {first_change+1*frame} {vcm+d1/2} {first_change+1*frame+5n} {vcm+d2/2}

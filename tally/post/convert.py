@@ -4,6 +4,26 @@ from tally import bench, measure
 
 MSB_UNITS = 256
 ARRAY_UNITS = 520
+PLATES = ("v(xdut.top_p)", "v(xdut.top_n)")
+
+
+def plate_min(time, plates, start):
+    """Lowest voltage of any top plate from start to the end of the run, with its
+    plate and instant."""
+    window = time >= start
+    if not window.any():
+        raise measure.MeasureError(f"no time point after {start:g} s")
+    lowest = None
+    for name, value in plates.items():
+        value = np.asarray(value)[window]
+        if not np.all(np.isfinite(value)):
+            raise measure.MeasureError(f"{name} is not finite")
+        index = int(np.argmin(value))
+        if lowest is None or value[index] < lowest[0]:
+            lowest = (float(value[index]), name, float(time[window][index]))
+    if lowest is None:
+        raise measure.MeasureError("no top plate in the run")
+    return lowest
 
 
 def main():
@@ -35,5 +55,15 @@ def main():
     other = max(steps)
     bench.report("cp_over_cs", measure.parasitic_ratio(other - switched, vref, MSB_UNITS, ARRAY_UNITS))
 
+    # LOWEST TOP PLATE, from the first sampling phase on
+    starts = measure.crossings(time, bench.column(data, "v(xdut.c_sample)"), vdd / 2, "rise")
+    if starts.size == 0:
+        raise measure.MeasureError("no sampling phase in the run")
+    plates = {name: bench.column(data, name) for name in PLATES}
+    lowest, plate, instant = plate_min(time, plates, starts[0])
+    print(f"lowest top plate: {plate} at {instant * 1e9:.2f} ns")
+    bench.report("plate_min_v", lowest)
 
-bench.run(main)
+
+if __name__ == "__main__":
+    bench.run(main)
