@@ -2,22 +2,26 @@
 * Sixteen unit drivers share a row supply and its complement, each on its own
 * column line.
 .subckt msb_driver_row rowsup rowdn colb_0 colb_1 colb_2 colb_3 colb_4 colb_5 colb_6 colb_7 colb_8 colb_9 colb_10 colb_11 colb_12 colb_13 colb_14 colb_15 vdd vss out_0 out_1 out_2 out_3 out_4 out_5 out_6 out_7 out_8 out_9 out_10 out_11 out_12 out_13 out_14 out_15
-x0 rowsup rowdn colb_0 vdd vss out_0 unit_driver
-x1 rowsup rowdn colb_1 vdd vss out_1 unit_driver
-x2 rowsup rowdn colb_2 vdd vss out_2 unit_driver
-x3 rowsup rowdn colb_3 vdd vss out_3 unit_driver
-x4 rowsup rowdn colb_4 vdd vss out_4 unit_driver
-x5 rowsup rowdn colb_5 vdd vss out_5 unit_driver
-x6 rowsup rowdn colb_6 vdd vss out_6 unit_driver
-x7 rowsup rowdn colb_7 vdd vss out_7 unit_driver
-x8 rowsup rowdn colb_8 vdd vss out_8 unit_driver
-x9 rowsup rowdn colb_9 vdd vss out_9 unit_driver
-x10 rowsup rowdn colb_10 vdd vss out_10 unit_driver
-x11 rowsup rowdn colb_11 vdd vss out_11 unit_driver
-x12 rowsup rowdn colb_12 vdd vss out_12 unit_driver
-x13 rowsup rowdn colb_13 vdd vss out_13 unit_driver
-x14 rowsup rowdn colb_14 vdd vss out_14 unit_driver
-x15 rowsup rowdn colb_15 vdd vss out_15 unit_driver
+x0 rowsup rowdn colb_0 vdd vss foot out_0 unit_driver
+x1 rowsup rowdn colb_1 vdd vss foot out_1 unit_driver
+x2 rowsup rowdn colb_2 vdd vss foot out_2 unit_driver
+x3 rowsup rowdn colb_3 vdd vss foot out_3 unit_driver
+x4 rowsup rowdn colb_4 vdd vss foot out_4 unit_driver
+x5 rowsup rowdn colb_5 vdd vss foot out_5 unit_driver
+x6 rowsup rowdn colb_6 vdd vss foot out_6 unit_driver
+x7 rowsup rowdn colb_7 vdd vss foot out_7 unit_driver
+x8 rowsup rowdn colb_8 vdd vss foot out_8 unit_driver
+x9 rowsup rowdn colb_9 vdd vss foot out_9 unit_driver
+x10 rowsup rowdn colb_10 vdd vss foot out_10 unit_driver
+x11 rowsup rowdn colb_11 vdd vss foot out_11 unit_driver
+x12 rowsup rowdn colb_12 vdd vss foot out_12 unit_driver
+x13 rowsup rowdn colb_13 vdd vss foot out_13 unit_driver
+x14 rowsup rowdn colb_14 vdd vss foot out_14 unit_driver
+x15 rowsup rowdn colb_15 vdd vss foot out_15 unit_driver
+* The MSB units of a row pull down through one shared device, so the step's edge is slow
+* enough for the drivers of the held lines to keep up and the switched top plate does
+* not dip far below the level it settles to.
+xfoot foot vdd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends msb_driver_row
 
 * MSB DRIVERS OF ONE SIDE

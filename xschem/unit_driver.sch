@@ -10,6 +10,7 @@ C {devices/ipin.sym} 40 -580 0 0 {name=p6 lab=rowdn}
 C {devices/ipin.sym} 40 -560 0 0 {name=p2 lab=colb}
 C {devices/iopin.sym} 40 -520 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 40 -480 0 0 {name=p4 lab=vss}
+C {devices/iopin.sym} 40 -460 0 0 {name=p7 lab=foot}
 C {devices/opin.sym} 40 -440 0 0 {name=p5 lab=out}
 T {INVERTER ON THE ROW SUPPLY} 200 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -520 0 0 {name=M1
@@ -52,8 +53,8 @@ N 320 -410 320 -430 {lab=out}
 C {devices/lab_pin.sym} 320 -430 1 0 {name=l10 lab=out}
 N 280 -380 260 -380 {lab=colb}
 C {devices/lab_pin.sym} 260 -380 0 0 {name=l11 lab=colb}
-N 320 -350 320 -330 {lab=vss}
-C {devices/lab_pin.sym} 320 -330 3 0 {name=l12 lab=vss}
+N 320 -350 320 -330 {lab=foot}
+C {devices/lab_pin.sym} 320 -330 3 0 {name=l12 lab=foot}
 N 320 -380 340 -380 {lab=vss}
 C {devices/lab_pin.sym} 340 -380 0 1 {name=l13 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -380 0 0 {name=M3
@@ -88,7 +89,9 @@ speed, and its gate is charged every conversion} 640 -560 0 0 0.25 0.25 {}
 T {M2 minimum size: it alone pulls the unit down
 in convert mode, and its gate is charged every
 conversion. With vref across it in power-down it
-leaks about 10 pA at fast_hot, against 1 nA} 640 -460 0 0 0.25 0.25 {}
+leaks about 10 pA at fast_hot, against 1 nA.
+Its source is the row's foot, whose own device
+sets the MSB edge} 640 -460 0 0 0.25 0.25 {}
 T {The row supply falls only for a deselected
 row in authenticate mode, so this inverter
 decodes row and column, and M3 grounds the

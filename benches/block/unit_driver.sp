@@ -22,7 +22,7 @@ xcolsel col dnb 0 0 vdd vdd colb sky130_fd_sc_hd__nor2_1
 vsense rowsup_drv rowsup 0
 
 * CELL AND ONE UNIT OF LOAD
-xdut rowsup rowdn colb vddc 0 out unit_driver
+xdut rowsup rowdn colb vddc 0 0 out unit_driver
 xunit out 0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 cwire out 0 1f
 
