@@ -1,7 +1,7 @@
 Design review
 =============
 
-The converter and authenticate plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan only. Each finding below has its failing case, its severity, the change made to the design and the test or run that covers it. After the first cut had run on transistors, the revised plan was reviewed again in the same way (second round), and a second reading of the plan added three more cases (S1 to S3). No requirement was eased for any of them.
+The converter and authenticate plan was reviewed before design work by reviewers who had no part in it, working from the specification and the plan only. Each finding below has its failing case, its severity, the change made to the design and the test or run that covers it. After the first cut had run on transistors, the revised plan was reviewed again in the same way (second round), and a second reading of the plan added three more cases (S1 to S3). A third round read the closed design after the corners were closed and the core drawn (findings 23 to 33). No requirement was eased for any of them.
 
 Findings of the first review
 ----------------------------
@@ -24,12 +24,12 @@ Findings of the first review
      - Cp budgeted against the nominal array. At fast_hot the low-capacitance MIM gives Cs of 1.01 pF, and 135 fF of Cp means 13.4 % gain error and a clipped -1 dBFS tone (49 dB SNDR).
      - serious
      - Cp held under 7 % of the low-corner array with the bridge and comparator included, input pair sized for offset only, levels and tones placed against the actual full scale.
-     - Row convert_gain at every corner. The ``convert`` bench prints ``cp_over_cs`` at every corner (2.85 % at typical). Model SNDR at fast_hot arrives with the model.
+     - Row convert_gain at every corner. The ``convert`` bench prints ``cp_over_cs`` at every corner (6.92, 6.27 and 7.66 % on the extracted core). Row sndr at fast_hot reads 59.54 dB, the worst of 20 seeds in the model on the extracted core (CI run of 2026-12-24).
    * - 3
      - Latch mismatch reaches the input through a first-phase gain that changes from 0.75 V to 0 V common mode, so MSB and LSB decisions see different offsets, 1.2 to 1.5 LSB DNL and missing codes over 20 seeds.
      - serious
      - Offset change budgeted at 1 mV sigma at fast_hot, the dummy unit switched as an eleventh decision for one LSB of redundancy, and offset against common mode carried for each seed in the model.
-     - ``make offset-cm``, 20 seeds at each corner, recorded in the comparator offset note. The change reads 2.35 mV sigma at fast_hot, over the 1 mV budget, and stays open with the comparator's offset range (row cof_range, pending). Rows dnl and missing_codes arrive with the model.
+     - ``make offset-cm``, 20 seeds at each corner, recorded in the comparator offset note. The change reads 2.35 mV sigma at fast_hot, over the 1 mV budget, Rows dnl and missing_codes, from the model over 20 seeds at each corner with the offset at six common modes, read 0.37, 0.32 and 0.42 LSB and no missing codes (CI run of 2026-12-24).
    * - 4
      - The wake reset was made inside unpowered logic, so 90 flip-flops start unreset and a counter that starts at cycle 2 tracks for 62 ns and lands 30 LSB short.
      - serious
@@ -89,7 +89,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - The comparator offset moves by 2.4 to 4.1 mV sigma between 0.75 V and 0 V common mode. With one LSB of redundancy the 20-seed record gives 1.7 LSB worst DNL at typical, and 2.7 LSB with four missing codes at slow_cold.
      - serious
      - A second 8-unit step after the 8 step (520 units a side, twelve decisions in cycles 3 to 14), which gives decisions one to six 9 LSB of redundancy.
-     - ``make offset-cm`` prints the worst change against the redundancy: 2.46, 3.40 and 1.66 LSB at typical, slow_cold and fast_hot against 9 LSB. Rows dnl and missing_codes arrive with the model.
+     - ``make offset-cm`` prints the worst change against the redundancy: 2.46, 3.40 and 1.66 LSB at typical, slow_cold and fast_hot against 9 LSB. Rows dnl and missing_codes read 0.42 LSB at worst and no missing codes (model, CI run of 2026-12-24).
    * - 13
      - A 76 uV C_OF step sits at a quarter to a third of the noise, and the half range was taken as 127.5 steps, so mean plus three sigma of the offset read 1.9 to 2.6 of it.
      - serious
@@ -99,7 +99,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - Power came from one frame after wake at one held level with no split, so the cost of the 32 MSB decode lines (about 8 uW) did not show.
      - serious
      - The power bench averages several conversions at different levels and prints the logic, the rest of vdd and vref apart. The decode's energy is priced and cut.
-     - Row power at typical (``power``). The decision registers now sit in three gated banks and the idle logic sees no toggling inputs, which took the logic from 27.8 to 15.2 uW and the total to 36.4 uW on the schematic core (``signoff sim`` of 2026-12-23). Row powerdown_current at fast_hot (0.30 uA) after the change.
+     - Row power at typical (``power``). The decision registers now sit in three gated banks and the idle logic sees no toggling inputs, which took the logic from 27.8 to 15.2 uW and the total to 36.4 uW on the schematic core (``signoff sim`` of 2026-12-23). On the extracted core, with every line to the analog blocks from a flip-flop, the row reads 50.97 uW (logic 16.97, rest of vdd 16.85, vref 17.15) and is not met (CI run of 2026-12-24, ``signoff/pending``). Row powerdown_current at fast_hot (0.30 uA) after the change.
    * - 15
      - The bootstrap PMOS from the capacitor top to the switch gate sees vin + vdd, up to 3.45 V, across a 1.8 V oxide. Tying its gate to the switch gate would make it a diode that conducts in hold.
      - serious
@@ -119,7 +119,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - The gain row reads (N/512)(1 + Cp/Cs) - 1, so a 528-unit array with 7 % of Cp already reads 10.3 %.
      - serious
      - The redundant step has 8 units (520 a side), and Cp with the bridge stays at or below 6 % of the low-corner array.
-     - Row convert_gain at every corner, 5.8 to 6.4 % on the schematic core. On the extracted core, in a CI run of 364ba7b, it read 8.70, 8.01 and 9.63 % with Cp/Cs of 6.27 to 7.68 % printed by ``convert``, over the 6 % budget (pending ``layout``).
+     - Row convert_gain at every corner, 5.8 to 6.4 % on the schematic core. On the extracted core it reads 8.70, 8.01 and 9.64 % with Cp/Cs of 6.27 to 7.66 % printed by ``convert``, over the 6 % budget (CI run of 2026-12-24, pending ``layout``).
    * - 19
      - Where an MSB unit's own bottom-plate wire crosses a gap between bottom plates under a metal-4 strap, it couples about 3.5 aF to a top plate, and two crossings give that unit a systematic 0.8 LSB.
      - serious
@@ -168,3 +168,73 @@ Cases from the second reading
      - moderate
      - The flips figure counts pairs that flip in both windows, so the minimum of four needs all eight sequences to flip. Order errors are judged against the direction each window must move in.
      - Rows signature_flips and signature_order (``signature`` bench), and the tests of the signature measurement.
+
+Findings of the third review
+----------------------------
+
+The third round read the closed design (main at a9db492, with the redundant step, the 15-unit bridge, matched comparator buffers, the Abo and Gray gate drive and the drawn core) against the plan: its analog netlists, its logic where it meets the analog blocks, and its measurement code, tests and documents. The reviewers worked cases by hand and in numpy, ran short scratch benches of one block at one corner, and read a clean-clone CI run of the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - The bottom-plate lines were decoded from the binary cycle counter, so the synthesized netlist pulsed some lines for 0.27 to 0.64 ns where several counter bits change at once. A pulse that pulls a lower side's line down drives its floating top plate below ground, the switch junctions conduct, and the charge stays (62 mV, about 21 LSB, on top_n at typical from a 0.4 ns pulse). Benches that run the RTL through d_cosim cannot show a pulse.
+     - serious
+     - Every line to the analog blocks is a flip-flop output. Step j's two lines load {cmp_p, !cmp_p} on its own edge and clear on the edge that starts cycle 15.
+     - ``tests/test_logic_lines.py`` fails if any of the 89 line bits of the synthesized netlist is driven by anything but a flip-flop. The power bench, which runs the synthesized logic on transistors, prints its four codes, one of them 1 LSB from mid-scale, and their fit (project row power_codes). ``make convert-gates`` at slow_cold gave the RTL run's eight codes. It has not been run at fast_hot.
+   * - 24
+     - At the edge that started a sequence, sample fell while every dn and cofdn line and tp_rst rose. The plates fell from the input to -0.65 to -0.97 V and the bridge nodes to -1.05 V before the resets caught them, the reset switches saw 2.5 to 3.0 V gate to drain at fast_hot, and the input pin was pulled to -0.23 V.
+     - serious
+     - A sequence starts from a tracking cycle. The array's bottom plates fall while the sampling switches still hold the top plates at the input, then sample opens and the resets close. The C_OF bottom plates stay low outside authenticate codes.
+     - The ``entry`` bench at every corner, after a full-scale conversion and from wake with mode high, with rows entry_plates (at least -0.2 V) and entry_reset_stress (at most 1.95 V) of the project's configuration. Both are unmet: lowering all 520 units on one edge still takes top_n to about -1 V through the 1 kohm source, and lowering the whole C_OF bank at once takes the bridge nodes to about -1.1 V (``signoff/pending``).
+   * - 25
+     - The MSB step undershoots the switched top plate: in the convert decks at the -176 mV level top_n fell to -0.18, -0.24 and -0.23 V at typical, slow_cold and fast_hot. Near mid-scale the same undershoot would reach about -0.3 V.
+     - moderate
+     - The 256 MSB lines fell in about 0.5 ns, faster than the held lines' drivers and vref could follow: the other side's MSB lines were dragged from 1.5 to 0.6 V through the pair coupling, the 128-unit line to 0.83 V, and vref drooped by 75 mV. Each MSB driver row now pulls down through one shared minimum NMOS foot, so the MSB edge takes about 3 ns.
+     - ``convert`` prints the lowest top-plate voltage of its run (project row convert_plate_min, at least -0.2 V at every corner), with one of its eight levels 2.6 LSB above mid-scale: -0.030, -0.023 and -0.113 V at typical, slow_cold and fast_hot (CI run of 2026-12-24).
+   * - 26
+     - The bootstrap switch grounded its capacitor's bottom plate about 0.3 ns after sample fell, while the switch gate was still at 2.2 to 2.6 V, so the held sample was dragged 7.4 mV low at 1.5 V and 9.4 mV low at 0 V at slow_cold.
+     - moderate
+     - Not fixed. Enabling the bottom-plate switch only once the switch gate is low left the held error unchanged, because the off path drains the capacitor's top plate while the input device still ties its bottom plate to the input. A kick capacitor that turns that path off at hold entry halved the error but put 2.79 V across a gate-drive PMOS. Neither was kept.
+     - ``bootstrap_hold`` prints the held error at five levels at every corner (9.1 to 12.2 mV low at typical, 7.0 to 9.9 at slow_cold, 12.8 to 20.3 at fast_hot), and the converter model takes the switch's held error at 16 levels from its own deck. Open in ``signoff/pending`` (bootstrap_hold_entry).
+   * - 27
+     - The whole-circuit benches carried 1 fF of wire a MSB line where the drawn core has 15.4 fF on average and 0.12 to 1.44 pF on the step lines. On Magic's full netlist of the core the power bench read 49.63 uW (vref 17.40), and couplings between lines that switch at different times cost about 12.5 uW of it.
+     - serious
+     - Every whole-circuit bench simulates the extracted core. The netlist drops only the couplings between MSB lines of one side, which switch together in convert mode, and keeps the rest. Cutting the coupling between driven lines in the drawn core has not been started.
+     - Power at typical on Magic's full netlist 49.63 uW and on the reduced one 49.65 uW, with the same convert codes at typical (``signoff sim``, 2026-12-24). Row power on the extracted core with the flip-flop lines reads 50.97 uW, of which vref is 17.15 uW, and is not met (CI run of 2026-12-24, ``signoff/pending``).
+   * - 28
+     - On the extracted core convert_gain read 8.70, 8.01 and 9.63 % with Cp/Cs 6.27 to 7.68 % against the 6 % budget, and 38.5 fF from each top plate to the substrate had no known source.
+     - moderate
+     - Not fixed. The 38.5 fF to the substrate has no known source, and the strap widths and exits were not trimmed.
+     - Row convert_gain at every corner on the extracted core, with Cp/Cs printed by ``convert``: 8.70, 8.01 and 9.64 % with Cp/Cs of 6.92, 6.27 and 7.66 % (CI run of 2026-12-24). Open in ``signoff/pending`` (layout).
+   * - 29
+     - The code reading of convert and wake and the convert, wake and signature scripts had no tests, and five one-line faults in them left every test passing. cof_range, cof_step and powerdown computed their figures in ngspice control code. powerdown netted signed supply currents, and a failed cof_offset transient read as a low decision.
+     - serious
+     - Known-answer tests for ``tally/bench.py`` and every post script, each of the five slips now failing at least one. The offset search, the noise integral and the power-down currents are computed in Python (``tally/offset.py``, ``tally/supply.py``), a step that stopped early or never resolved fails the run, and each supply's current is printed apart and added by magnitude.
+     - pytest (``make check``). cof_offset, cof_noise and powerdown gave the same figures as before the move within 0.02 %.
+   * - 30
+     - The self-checking bench passed with the plate-reset clear moved from phase 0 to phase 2, and the reset test counted wrong reset values without judging them.
+     - moderate
+     - The bench fails when tp_rst, br_rst or sample is high at a firing, or when row, col or cofdn change less than a cycle before it. The reset test fails on a wrong value as well as an unknown.
+     - Rows logic_bench and logic_reset. A scratch copy with the plate-reset clear moved to phase 2 now gives about 619,000 failures, and one with br_rst reset high gives 2 wrong values. The planted logic fault arrives with later work.
+   * - 31
+     - wake_error compared the first code after wake with the fourth of the same run, so an error lasting four conversions passed.
+     - moderate
+     - Each code after wake is judged against the code that the held input predicts from the run's own Cp/Cs, taken from the last conversion's MSB step, so a slow recovery cannot share the reference.
+     - Row wake_error at every corner, and a test in which an error lasting all four conversions fails. 0.01, 0.28 and 0.55 LSB on the extracted core (CI run of 2026-12-24).
+   * - 32
+     - The flip-flops take cmp_p on the edge that ends cmp_clk, so hold depends on the comparator's reset-to-output delay, which d_cosim always meets and no constraint describes.
+     - moderate
+     - The flow's constraints define a generated clock on cmp_clk, input delays on cmp_p against it, false paths from rst_n and the real output loads.
+     - Rows flow_setup and flow_hold, which arrive with the flow script (pending).
+   * - 33
+     - The model rows add 60 model_adc runs, three model_auth runs and a model_match run that repeats the eight-level deck, about 100 CPU-minutes on top of about 194, which a 2-core machine cannot finish inside CI's 120 minutes.
+     - serious
+     - The model's benches together stay within 60 CPU-minutes, with short block decks for each seed.
+     - CPU minutes of every bench in the README. CIFIG33

@@ -16,74 +16,84 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
 
 ## Results
 
-Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. The whole-circuit benches simulate the schematic core with its estimated wire loads. The drawn core's extracted netlist was tried in them this session and taken out again, because the power row failed on it (see the extracted core in the whole circuit, below).
+Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. Every whole-circuit bench simulates the drawn core's extracted netlist (see Layout for the one reduction made to it), and the logic's lines to the analog blocks all come from flip-flops.
 
-Unless a line says otherwise, the figures are from the CI run of 2026-12-23 (`bash .ci/run` on a clean clone of commit 2915fe1, with `signoff run` on both configurations), which ran every row at every corner it names and ended SIGNOFF OPEN on teak_tally and SIGNOFF PASS on cdac_core. Since then the logic has changed (gated decision banks, the authenticate sequence starting at wake) and the decks end one cycle after their last result. `signoff sim` runs at typical after those changes gave the same convert and wake codes, the same signature decisions and the same powerdown current (see Power and CI cost).
+Unless a line says otherwise, the figures are from the CI run of 2026-12-24 (`bash .ci/run` with an empty HOME and CI=true on a clean clone of commit 8c3ae28, with `signoff run` on both configurations), which ran every row at every corner it names and ended SIGNOFF PASS on cdac_core and VERDICT_TT on teak_tally, exit EXIT_CODE, in WALL_S s. Only documents and `signoff/pending` changed after that commit.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
-| convert_typical, largest deviation from the fitted line | 2 LSB max | 0.46 LSB (codes 66 to 957 over eight levels) | typical |
-| convert_corners | 2 LSB max | 0.46, 0.00, 0.89 LSB | typical, slow_cold, fast_hot |
-| convert_gain | 10 % max | 6.11, 5.81, 6.42 % | typical, slow_cold, fast_hot |
-| Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array | 4.42, 4.08, 4.90 % | typical, slow_cold, fast_hot |
+| convert_typical, largest deviation from the fitted line | 2 LSB max | 0.37 LSB (codes 55 to 968 over eight levels) | typical |
+| convert_corners | 2 LSB max | 0.37, 0.41, 0.47 LSB | typical, slow_cold, fast_hot |
+| convert_gain | 10 % max | 8.70, 8.01, 9.64 % | typical, slow_cold, fast_hot |
+| Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array (plan) | 6.92, 6.27, 7.66 %, not met | typical, slow_cold, fast_hot |
+| convert_plate_min, lowest top plate of the convert run (project row) | -0.2 V min | -0.030, -0.023, -0.113 V | typical, slow_cold, fast_hot |
 | wake_delay | 1000 ns max | 419.0, 419.2, 418.9 ns | typical, slow_cold, fast_hot |
-| wake_error | 2 LSB max | 0, 0, 1 LSB | typical, slow_cold, fast_hot |
-| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 36.4 uW (logic 15.2, rest of vdd 17.6, vref 3.5), 27 % margin, from `signoff sim` of commit dac4959 (47.9 uW in the CI run, see Power) | typical |
-| powerdown_current | 2 uA max | 0.30 uA (0.29916 uA again from `signoff sim` of commit dac4959) | fast_hot |
-| signature_order | 0 max | 0, 0, 0 | typical, three seeds |
-| signature_flips, pairs that flip in both windows | 4 min | 4, 4, 4 (null codes 29 N, 35 P, 19 P) | typical, three seeds |
-| top-plate difference in the signature bench (printed) | none | C_OF step 151.6 to 151.9 uV, spread over the four pairs 26 to 42 uV | typical, three seeds |
-| signature_prediction, departure from the drawn capacitances' prediction (project row) | 0.1 C_OF step max | 0.015, 0.015, 0.016 step (2.2, 2.4, 2.5 uV) | typical, three seeds |
-| dac_dnl on the extracted core (cdac_core configuration, CI run of commit 364ba7b, SIGNOFF PASS) | 0.8 LSB max | 0.03, 0.17, 0.04 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
-| cof_step, C_OF step over comparator noise | 1 max | 0.55, 0.73, 0.44 (step 154.5 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
-| cof_range, mean +- 3 sigma over the 253-step half range | -1 to 1 | -0.41 to 0.52, -0.47 to 0.63, -0.45 to 0.52 | 20 seeds at each corner |
+| wake_error, against the code the held level predicts from the run's own Cp/Cs | 2 LSB max | 0.01, 0.28, 0.55 LSB | typical, slow_cold, fast_hot |
+| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 50.97 uW (logic 16.97, rest of vdd 16.85, vref 17.15), not met | typical |
+| power_codes, the power bench's four codes against their fitted line (project row) | 2 LSB max | 0.13 LSB (codes 845, 372, 513, 94) | typical |
+| powerdown_current, each supply's current added by magnitude | 2 uA max | 0.299 uA (vdd 0.285, vref 0.014) | fast_hot |
+| entry_plates, lowest top plate or bridge node at the sequence entry (project row) | -0.2 V min | -0.87, -0.88, -0.84 V (worst of the two cases), not met | typical, slow_cold, fast_hot |
+| entry_reset_stress, reset switches' largest terminal voltage at the entry (project row) | 1.95 V max | 2.63, 2.56, 2.77 V from wake (1.91, 1.82, 2.08 V after a conversion), not met | typical, slow_cold, fast_hot |
+| signature_order | 0 max | SIG_ORDER | typical, three seeds |
+| signature_flips, pairs that flip in both windows | 4 min | SIG_FLIPS | typical, three seeds |
+| signature_prediction, departure from the drawn capacitances' prediction (project row) | 0.1 C_OF step max | SIG_PRED | typical, three seeds |
+| dac_dnl on the extracted core (cdac_core configuration) | 0.8 LSB max | 0.03, 0.17, 0.04 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
+| cof_step, C_OF step over comparator noise | 1 max | 0.49, 0.66, 0.38 (step 137.1, 140.0, 133.6 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
+| cof_range, mean +- 3 sigma over the 253-step half range | -1 to 1 | COF_RANGE | 20 seeds at each corner |
+| sndr, worst of 20 seeds (model) | 56 dB min | 60.22, 60.46, 59.54 dB | typical, slow_cold, fast_hot |
+| dnl, worst of 20 seeds (model) | 0.8 LSB max | 0.37, 0.32, 0.42 LSB | typical, slow_cold, fast_hot |
+| missing_codes, worst of 20 seeds (model) | 0 max | 0, 0, 0 | typical, slow_cold, fast_hot |
+| sfdr, worst of 20 seeds (model, stretch) | 68 dB min | 70.70, 72.08, 67.84 dB (one seed at fast_hot under 68) | typical, slow_cold, fast_hot |
+| model_match, largest code difference at eight levels | 1 LSB max | 2 LSB, not met (model 57 and 966 where the transistors give 55 and 968) | typical |
 | bootstrap_stress, largest terminal voltage (project row) | 1.95 V max | 1.89, 1.97, 2.02 V, not met | typical, slow_cold, fast_hot |
-| logic_bench, logic_reset | 0 max | 0 failures over 11,109 results, 0 unknown outputs (`make rtl-bench`, `make rtl-reset` on the merged logic, 2026-12-23) | none (Icarus) |
-| planted circuit fault (one comparator input device at W=3.5, its partner at 4) | caught | cof_range -2.5 at typical in a `signoff sim` of the patched copy (2026-12-23) | every corner of cof_range |
-| planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS (same run as dac_dnl) | none (layout) |
+| logic_bench, logic_reset | 0 max | 0 failures over 11,109 results; 0 unknown and 0 wrong values over 305 reset checks | none (Icarus) |
+| planted circuit fault (one comparator input device at W=3.5, its partner at 4) | caught | FAULT_CMP | every corner of cof_range |
+| planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS | none (layout) |
 
-The comparator's offset against common mode (`make offset-cm`, 20 seeds a corner, run of 2026-12-23, recorded in `doc/comparator_offset.md`) moves by at most 2.46, 3.40 and 1.66 LSB between any of decisions 1 to 6 and decision 12 at typical, slow_cold and fast_hot, against the 9 LSB of redundancy, which is at least twice that change at every corner. The model rows (SNDR, DNL, missing codes, separation, model match) and the flow rows are not built yet.
+The comparator's offset against common mode (`make offset-cm`, 20 seeds a corner, run of 2026-12-23, recorded in `doc/comparator_offset.md`) moves by at most 2.46, 3.40 and 1.66 LSB between any of decisions 1 to 6 and decision 12 at typical, slow_cold and fast_hot, against the 9 LSB of redundancy. The separation and flow rows are not built yet.
 
-### The extracted core in the whole circuit
+### Open on the extracted core
 
-We ran the whole circuit on the drawn core's extracted netlist in a CI run of commit 364ba7b (`bash .ci/run` on a clean clone, 2026-12-23), stopped once its power bench had failed and before the last signature run had ended, and in `signoff sim` runs of the same benches. The power row failed, so `signoff/teak_tally.toml` names no layout for cdac_core again (commit c0ab110).
+- Power reads 50.97 uW against 50. On the schematic core with its estimated wire loads the same logic read 37.5 uW (logic 16.8, rest of vdd 17.7, vref 3.1, `signoff sim` of 2026-12-24). The extracted core adds about 14 uW of vref, nearly all from couplings between bottom-plate lines that switch at different times, and the flip-flop lines add about 1.6 uW of logic against the closed design. The drawn core's coupling has not yet been cut (see Layout).
+- model_match reads 2 LSB. The model's gain is about 0.45 % low, because its array deck finds Cp/Cs of 6.36 % where the convert bench reads 6.92 %. The plate load it misses is not yet found. On the schematic core the same model read 1 LSB.
+- The sequence entry still drives the plates to about -0.9 V. Lowering all 520 units a side on one edge, while the sampling switches hold the top plates at the input through the 1 kohm source, is more charge than the source can supply, and lowering the whole C_OF bank at once pulls the bridge nodes down too.
+- The bootstrap switch still drags its held sample at hold entry (next paragraph).
 
-| Row | Limit | Extracted core | Run |
-|---|---|---|---|
-| convert_corners | 2 LSB max | 0.31, 0.39, 0.42 LSB | CI run of 364ba7b |
-| convert_gain | 10 % max | 8.70, 8.01, 9.63 % | CI run of 364ba7b |
-| Cp/Cs printed by convert | 6 % of the low-corner array (plan) | 6.92, 6.27, 7.68 % | CI run of 364ba7b |
-| wake_delay, wake_error | 1000 ns, 2 LSB max | 419.0, 419.2, 418.9 ns, 0 LSB | CI run of 364ba7b |
-| power | 50 uW max | 53.0 uW (logic 15.4, rest of vdd 16.9, vref 20.7), failed | CI run of 364ba7b |
-| powerdown_current | 2 uA max | 0.30 uA | CI run of 364ba7b |
-| signature_order, signature_flips | 0 max, 4 min | 0, 0, 0 and 4, 4, 4 (null codes 0, 19 P, 87 N) | `signoff sim` of 855c92b |
-| signature_prediction | 0.1 C_OF step max | 0.057, 0.058, 0.060 step | `signoff sim` of 855c92b |
-| cof_step | 1 max | 0.49, 0.66, 0.38 | `signoff sim` of 855c92b |
-| cof_range | -1 to 1 | -0.47 to 0.59, -0.52 to 0.70, -0.52 to 0.60 | `signoff sim` of 855c92b, 20 seeds |
+### Extracted core against Magic's full netlist
 
-In those runs the core's netlist had the couplings between two bottom-plate lines lumped to ground (`make extract`, `scripts/lump_couplings.py`), because Magic's full netlist doubled the cost of a convert run. Every such line is held by its driver through a conversion, and each net keeps its total capacitance. Couplings that touch a top plate or a bridge node stay as extracted (1,769 of Magic's 10,897 capacitors). Convert at typical on the full and the lumped netlist of the same layout (commit 82a90bb), each a `signoff sim` of 2026-12-23 with other simulations beside it:
+The reduced netlist drops the couplings between MSB lines of one side and keeps every other coupling. Both netlists were run at typical with `signoff sim` on 2026-12-24, before the flip-flop lines and the MSB foot device went in, with other simulations beside them:
 
-| Netlist of the core | Capacitors | Codes of the eight levels | Fit error | convert_gain | Run time |
-|---|---|---|---|---|---|
-| Magic's extraction | 10,897 | 55, 185, 316, 446, 576, 707, 838, 968 | 0.61 LSB | 8.69 % | 29 minutes wall, seven runs beside it |
-| couplings between driven lines lumped | 2,318 | 55, 185, 316, 446, 577, 707, 838, 968 | 0.31 LSB | 8.70 % | 17.7 CPU-minutes, three runs beside it |
+| Netlist of the core | Power (logic, rest of vdd, vref) | CPU minutes |
+|---|---|---|
+| Magic's full netlist (10,897 capacitors) | 49.63 uW (15.37, 16.85, 17.40) | 40.6 |
+| reduced (9,541 capacitors) | 49.65 uW (15.37, 16.87, 17.41) | 35.3 |
 
-The 175.8 mV level lands one code apart, so it sits within a fraction of an LSB of a code edge. Every other code and the gain agree. The cause of the difference at that level was not looked into.
+Convert at typical with the MSB foot device in place gave the same eight codes on both (55, 185, 316, 446, 514, 707, 838, 968), fit 0.365 LSB, gain 8.70 %, Cp/Cs 6.92 %, and lowest plates 3 uV apart, in 24.8 and 22.8 CPU-minutes.
 
-The power failure is in vref, 20.7 uW against 3.5 uW on the schematic core. The extracted bottom-plate lines carry 18.6 fF each on the MSB lines and 1.25 pF on the 128-unit line, against estimates of 1 to 18 fF. The lumping adds to that, because lines that switch together (the 256 MSB lines of a side) draw no charge through their couplings but do through the lumped capacitors. Power on Magic's full netlist was not run. About 1.5 fF a unit of well-matched wiring sits in parallel with every 2.65 fF unit, so the spread of the four pairs before a decision fell from 26 to 42 uV to 8.5 to 28 uV and the four pairs of a seed flip at the same code.
+### Sampling switch at hold entry
+
+`bootstrap_hold` holds each of five levels and prints the held error (`signoff sim`, 2026-12-24). The off path drains the capacitor's top plate at hold entry while the input device still ties its bottom plate to the input, so the sample is dragged low and the input pin dips.
+
+| Corner | 0 V | 0.375 V | 0.75 V | 1.125 V | 1.5 V | Largest input dip |
+|---|---|---|---|---|---|---|
+| typical | -11.69 mV | -12.22 | -11.05 | -9.65 | -9.08 | 180 mV |
+| slow_cold | -9.90 mV | -8.96 | -7.99 | -7.44 | -7.02 | 52 mV |
+| fast_hot | -15.00 mV | -20.29 | -17.59 | -14.46 | -12.85 | 330 mV |
+
+The converter model takes the switch's held error from its own deck at 16 levels with the extracted plate load, which reads a smaller error (-7.1 to -5.5 mV at typical in the model_match run). Grounding the capacitor's bottom plate only once the switch gate is low left the error unchanged, and a kick capacitor that turns the off path's PMOS off at hold entry halved it but put 2.79 V across a gate-drive PMOS. Neither was kept (`signoff/pending`, bootstrap_hold_entry).
 
 ### Power
 
-The CI run read 47.9 uW, with 27.8 uW in the logic. The logic change of commit dac4959 (see Logic) brought the power bench to 36.4 uW (`signoff sim signoff/teak_tally.toml power --corner typical`, 32 CPU-minutes), which leaves 8.6 uW under the 45 uW aimed at for the drawn core's wire loads. With the same RTL, convert gives the same eight codes as before (66, 193, 320, 448, 575, 703, 830 and 957, fit error 0.46 LSB at typical), and powerdown gives the same 0.29916 uA at fast_hot.
+The power bench averages four conversions at four levels (one of them 1.5 LSB from mid-scale) with the synthesized logic on transistors and prints the logic (through the header), the rest of vdd and vref apart, with the four codes.
 
-| Part | CI run (uW) | Commit dac4959 (uW) |
-|---|---|---|
-| Logic, through the header | 27.8 | 15.2 |
-| Rest of vdd | 17.0 | 17.6 |
-| vref | 3.2 | 3.5 |
-| Total | 47.9 | 36.4 |
+| Part | Closed design, schematic core (uW) | Flip-flop lines, schematic core (uW) | Flip-flop lines, extracted core, CI run of 2026-12-24 (uW) |
+|---|---|---|---|
+| Logic, through the header | 15.2 | 16.80 | 16.97 |
+| Rest of vdd | 17.6 | 17.67 | 16.85 |
+| vref | 3.5 | 3.07 | 17.15 |
+| Total | 36.4 | 37.54 | 50.97 |
 
-The rest of vdd and vref read 0.6 and 0.3 uW more than before. The two added clock gates load the wake gate's clock driver with about 0.3 uW more (logic-only runs, see Logic). We have not separated the rest, and the short pulses on bottom-plate lines described under Logic are a likely part of it.
+The first column is a `signoff sim` of commit dac4959 (2026-12-23), the second a `signoff sim` of the flip-flop lines before the MSB foot device and the new mid-scale level (2026-12-24, 30.1 CPU-minutes). The extracted core's bottom-plate wiring, and above all its couplings between lines that switch at different times, take vref from 3 to 17 uW, and the 22 line flip-flops take the logic up by 1.6 uW.
 
 We split the rest of vdd with a copy of the power deck in which each block has its own metered vdd branch and the logic runs as RTL through d_cosim (scratch run of 2026-12-23, 10 CPU-minutes). Its vdd total is 15.5 uW, against 17.6 uW with the logic on transistors, because the RTL puts no load on the clock driver or on cmp_p.
 
@@ -96,7 +106,7 @@ We split the rest of vdd with a copy of the power deck in which each block has i
 | Bootstrap switches | 0.41 |
 | Bit and C_OF drivers (vdd pin unused) | 0.00 |
 
-The comparator takes three quarters of it, about 0.96 pJ a decision, mostly in its large long-channel latch, which is sized for offset. The MSB decode costs 1.5 pJ a conversion, as the failures note predicted, and is mostly the gates of the 256 unit drivers on the switched side. The wake gate's enable flip-flop sees every clock edge while awake, although it changes only once after wake, and costs about 0.7 uW by its Liberty clock energy (41 fJ a cycle and 1.8 fF of pin). Neither the comparator nor the wake gate was changed here.
+The comparator takes three quarters of it, about 0.96 pJ a decision, mostly in its large long-channel latch, which is sized for offset. The MSB decode costs 1.5 pJ a conversion, as the failures note predicted, and is mostly the gates of the 256 unit drivers on the switched side. The wake gate's enable flip-flop sees every clock edge while awake, although it changes only once after wake, and costs about 0.7 uW by its Liberty clock energy (41 fJ a cycle and 1.8 fF of pin). Neither the comparator nor the wake gate has been changed since.
 
 ### CI cost
 
@@ -150,7 +160,7 @@ make convert            # eight DC levels through the whole circuit (CORNER=tt|s
 make check              # the tests
 ```
 
-Both set themselves up, the Python packages included (`make setup`). `make wake CORNER=ss TEMP=-40`, `make signature SEED=7`, `make power`, `make powerdown` and `make cof` run the other benches. `make signature` runs two mismatch draws starting from the seed given, because `signoff sim` takes either no samples or two and more. `make offset-cm` runs the comparator's offset against common mode over 20 seeds at each corner and rewrites `doc/comparator_offset.md`. `make model` and `make datasheet` are not built yet and say so.
+Both set themselves up, the Python packages included (`make setup`). `make wake CORNER=ss TEMP=-40`, `make signature SEED=7`, `make power`, `make powerdown` and `make cof` run the other benches. `make signature` runs two mismatch draws starting from the seed given, because `signoff sim` takes either no samples or two and more. `make offset-cm` runs the comparator's offset against common mode over 20 seeds at each corner and rewrites `doc/comparator_offset.md`. `make model CORNER=tt|ss|ff` runs the converter model over 20 seeds at one corner and prints SNDR, SFDR, DNL, INL and missing codes (`signoff sim ... model_adc --samples 20`). `CORNER` takes tt, ss, ff, typical, slow_cold or fast_hot, and any other name stops `make` with an error. `make datasheet` is not built yet and says so.
 
 The benches are judged by `signoff`, which the project needs installed. `signoff run signoff/teak_tally.toml` runs every row of the specification at every corner, and only a last line of SIGNOFF PASS means signed off. CI (`.ci/run`) builds everything, runs `make check`, runs `signoff run` on every configuration in `signoff/`, prints the CPU minutes of every ngspice run (sampled from /proc by `tally/cost.py`) and prints `signoff/pending`.
 
@@ -173,7 +183,7 @@ The actual full scale is 2 vref (512/520) Cs/(Cs+Cp), and the benches place thei
 
 ## Logic
 
-`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (871 cells, 143 flip-flops, 9 clock gates). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. When mode is high at the release, a third flip-flop beside the synchronizer starts the authenticate sequence on the next edge instead, with no conversion first. mode and reps are read only at the start of a conversion or sequence.
+`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (873 cells, 156 flip-flops, 10 clock gates). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. When mode is high at the release, a third flip-flop beside the synchronizer starts the authenticate sequence on the next edge instead, with no conversion first. mode and reps are read only at the start of a conversion or sequence.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -185,7 +195,7 @@ The actual full scale is 2 vref (512/520) Cs/(Cs+Cp), and the benches place thei
 | cmp_clk | out | comparator evaluates while high, the low half of clk |
 | dn_p[10:0], dn_n[10:0] | out | bottom plates pulled to 0 V while high (10 the MSB array, 9..5 the steps of 128..8 units, 4 the second 8, 3..1 the steps of 4..1, 0 the dummy) |
 | row[15:0], col[15:0] | out | one-hot unit select, authenticate mode only |
-| cofdn_p[7:0], cofdn_n[7:0] | out | C_OF bank bottom plates, same sense |
+| cofdn_p[7:0], cofdn_n[7:0] | out | C_OF bank bottom plates, same sense (high outside authenticate codes) |
 | tp_rst, br_rst | out | top-plate and bridge-node resets |
 | dout[14:0], valid | out | result and its one-cycle strobe |
 
@@ -198,9 +208,9 @@ A conversion takes 16 cycles.
 | 4 to 14 | 0 | fires (d2 to d12) | step j = cycle - 3 (j = 1 to 11) pulled down on the side that was higher |
 | 15 | 0 | off | all back to vref; dout holds the code and valid is high |
 
-The code is 512 + sum of s_j k_j + (s_12 - 1)/2 with s = 2d - 1 and k = 256, 128, 64, 32, 16, 8, 8, 4, 2, 1, 1 (the last the dummy), clipped to 0..1023. At most 17 flip-flops see a clock edge in convert mode, and 9.1 on average. Only the cycle counter and sample run on the free clock. The eleven decisions sit in three banks behind their own clock gates, and each bank is clocked only in cycle 0, which clears it, and in the cycles that write it. The authenticate registers, the output register, valid and the reset synchronizer have clock gates of their own as well.
+The code is 512 + sum of s_j k_j + (s_12 - 1)/2 with s = 2d - 1 and k = 256, 128, 64, 32, 16, 8, 8, 4, 2, 1, 1 (the last the dummy), clipped to 0..1023. The eleven decisions sit in three banks behind their own clock gates, and each bank is clocked only in cycle 0, which clears it, and in the cycles that write it. The authenticate registers, the output register, valid and the reset synchronizer have clock gates of their own as well.
 
-In authenticate mode a decision takes four cycles: both top plates and bridge nodes are reset with every bottom plate low, the resets open, unit i rises on both sides with the C_OF codes, and the comparator fires. A sign vote at zero codes picks the input that opposes the offset, and an 8-bit search on that input's bank finds the null code, the largest code at which pair 0 has not flipped. One result then gives the null code in dout[7:0] and the side in dout[8] (1 when P was higher and the search ran on the N bank). For pairs 0 to 255 in order, window A steps the opposing bank through null-1 to null+2 with the other bank at 0, and window B holds the opposing bank at null+2 and steps the other bank through 0 to 3, codes clamped to 0..255. Each code gives a 15-bit count of ones over R decisions. A result's valid is high in the first cycle of the next decision. At R = 1 a whole sequence takes 8,228 cycles (514 us). The readout is still pair-major. Sweeps over all pairs with partial counts arrive with the authentication model.
+In authenticate mode a decision takes four cycles: both top plates and bridge nodes are reset with every bottom plate low, the resets open, unit i rises on both sides with the C_OF codes, and the comparator fires. A sign vote at zero codes picks the input that opposes the offset, and an 8-bit search on that input's bank finds the null code, the largest code at which pair 0 has not flipped. One result then gives the null code in dout[7:0] and the side in dout[8] (1 when P was higher and the search ran on the N bank). For pairs 0 to 255 in order, window A steps the opposing bank through null-1 to null+2 with the other bank at 0, and window B holds the opposing bank at null+2 and steps the other bank through 0 to 3, codes clamped to 0..255. Each code gives a 15-bit count of ones over R decisions. A result's valid is high in the first cycle of the next decision. A sequence starts from a tracking cycle (sample and br_rst high), lowers every bottom plate on the next edge while the sampling switches still hold the top plates at the input, opens sample on the one after and closes the plate resets on the one after that, and a fourth cycle ends the entry with no firing. The C_OF plates stay low outside authenticate codes. At R = 1 a whole sequence takes 8,232 cycles (515 us). The readout is still pair-major. Sweeps over all pairs with partial counts arrive with the authentication model.
 
 In convert mode only the 16 column lines and the MSB line of the switched side toggle in the MSB decode. The row lines are decoded against each other, so the row supplies stay at vref through a conversion.
 
@@ -229,11 +239,13 @@ The registers that hold still through a conversion were already clock-gated, so 
 
 What is left is mostly the cycle counter, the combinational cells that follow it, and the clock gates. Each clock gate costs about 0.2 uW from vddl while it runs on the free clock with its enable low, and 4 fF more on the clock driver, so a gate pays only where it stops more than about one flip-flop.
 
-The bottom-plate lines are decoded from the binary cycle counter and are not glitch-free in the synthesized netlist. In the logic-only runs (first two conversions, lines loaded with 2 fF) some lines pulse for 0.27 to 0.64 ns where two to four counter bits change at once. Before the change these were dn_p[1], dn_p[5] and dn_n[8]. After it they are dn_p[10], dn_p[9], dn_n[10], dn_n[8] and dn_n[7], at the step from cycle 7 to cycle 8, so the MSB lines now carry them. The convert and signature benches run the RTL and cannot show them, and they stand in `signoff/pending`.
+Every line to the analog blocks but cmp_clk is a flip-flop output, and `tests/test_logic_lines.py` checks that on the synthesized netlist (each of the 89 line bits driven by a flip-flop's Q or Q_N). Step j's two lines load {cmp_p, !cmp_p} on the edge that starts cycle 3 + j and clear on the edge that starts cycle 15. br_rst follows sample in convert mode. The closed design decoded these lines from the binary cycle counter, and its synthesized netlist pulsed some of them for 0.27 to 0.64 ns, enough to push a floating top plate below ground. Up to 38 flip-flops now see one edge (the one that starts cycle 15, where the 22 line flip-flops clear while the output register loads), 11.6 on average, against about 16 in the plan (`signoff/pending`, logic_edge_load).
+
+`make convert-gates CORNER=ss` runs the convert deck with the synthesized netlist on transistors in place of the RTL (about 7 GB and 55 CPU-minutes). At slow_cold it gave 67, 194, 321, 448, 575, 702, 829 and 956, the same eight codes as the RTL run of the same deck (`signoff sim`, branch of 2026-12-24 on the schematic core, before the extracted core and the new mid-scale level). It has not been run at fast_hot.
 
 ## Layout
 
-`layout/cdac_core.tcl` draws cdac_core in Magic (`make layout`, part of `make build`) and writes `build/layout/cdac_core.gds`. The unit is the kit generator's cap_mim_m3_1 at w = l = 1 um, with the generator's 2 um floor lowered to the 1 um of capm.1, and the script stops if Magic's DRC finds anything in it before it is arrayed. `signoff/cdac_core.toml` checks the core on its own (DRC, LVS, extraction and the cdac_steps bench), and `signoff/teak_tally.toml` gives the core its layout, so every whole-circuit bench simulates its extracted netlist.
+`layout/cdac_core.tcl` draws cdac_core in Magic (`make layout`, part of `make build`) and writes `build/layout/cdac_core.gds`. The unit is the kit generator's cap_mim_m3_1 at w = l = 1 um, with the generator's 2 um floor lowered to the 1 um of capm.1, and the script stops if Magic's DRC finds anything in it before it is arrayed. `signoff/cdac_core.toml` checks the core on its own (DRC, LVS, extraction and the cdac_steps bench), and `signoff/teak_tally.toml` gives the core its layout, so every whole-circuit bench simulates its extracted netlist. `make extract` removes from Magic's netlist only the couplings between MSB lines of one side (1,356 of 10,897 capacitors), which always switch together in convert mode and so carry no charge there, and keeps every other coupling as extracted (`scripts/lump_couplings.py --together`). In authenticate mode one MSB line rises at a time, and a removed coupling would only load that line's driver and briefly kick its held neighbours, which their drivers restore; no coupling to a top plate or bridge node is removed. That effect has not been simulated.
 
 ![cdac_core](doc/cdac_core.png)
 
@@ -290,6 +302,17 @@ The cdac_steps bench drives the extracted core through inverters from vref, whic
 The first drawn core read 0.44, 0.40 and 0.52 LSB, Cp/Cs of 34.3, 28.6 and 41.3 % and a C_OF step of 93.4, 93.6 and 87.2 uV in the same bench. Its grounded metal4 shields between alternating P and N straps made 519 fF to vss on each top plate.
 
 The same run took 3.5 minutes on 3 cores and 9.8 CPU-minutes, the planted layout fault included. This bench's Cp/Cs holds the comparator's input devices and the bridge in series with its node as well as the wiring. At typical the 168 fF it implies is about 72 fF of wiring, 70 fF of bridge and 26 fF of input devices. The wiring alone is 3.4 % of the 2.14 pF array, against the 2 % aimed at, so the extracted core still exceeds the plan's 6 % budget for Cp with the bridge included.
+
+## Model
+
+`tally/model.py` is the converter in numpy, fitted at one corner and one mismatch seed from four short block decks that `tally/blocks.py` writes around the same netlist that signoff simulates (the extracted core once cdac_core has its layout key):
+
+- the array, which prints every unit capacitance with the seed's mismatch and measures each side's plate capacitance from an MSB fall with the comparator and switches on the plates, so each step weight is its lines' capacitance over the plate's total;
+- the comparator's offset by binary search at common modes of 0, 0.06, 0.12, 0.25, 0.45 and 0.75 V, interpolated at each decision's common mode;
+- the comparator's noise from `benches/cof_noise.sp`'s .noise analysis, which the model adds as white noise to every decision (an estimate, because ngspice has no periodic noise analysis);
+- the bootstrap switch's held error at 16 levels from 0 to vref, added to the sampled input.
+
+The SAR follows `tally_fsm.sv` (twelve decisions, monotonic switching, code = 512 + sum of s_j k_j + (s_12 - 1)/2, clipped). `tally/study.py adc` converts a coherent 4,096-sample sine at 499.76 kHz, 0.5 dB below the actual full scale, with seeded noise, for SNDR and SFDR, and a ramp of 2^18 samples for the code histogram (DNL, INL, missing codes), with `tally/spectrum.py`. `tally/study.py match` runs the convert deck's circuit and eight levels on transistors and the model fitted at the same corner, and prints the largest code difference. Each model_adc run takes about 20 to 30 CPU-seconds.
 
 ## Tools
 
