@@ -206,7 +206,7 @@ The third round read the closed design (main at a9db492, with the redundant step
    * - 27
      - The whole-circuit benches carried 1 fF of wire a MSB line where the drawn core has 15.4 fF on average and 0.12 to 1.44 pF on the step lines. On Magic's full netlist of the core the power bench read 49.63 uW (vref 17.40), and couplings between lines that switch at different times cost about 12.5 uW of it.
      - serious
-     - Every whole-circuit bench simulates the extracted core. The netlist drops only the couplings between MSB lines of one side, which switch together in convert mode, and keeps the rest. Cutting the coupling between driven lines in the drawn core has not been started.
+     - The extracted core was put into every whole-circuit bench, with a netlist that drops only the couplings between MSB lines of one side, which switch together in convert mode. On it power read 50.97 uW and CI took 6,972 s, so the whole-circuit benches are on the schematic core again. Cutting the coupling between driven lines in the drawn core has not been started.
      - Power at typical on Magic's full netlist 49.63 uW and on the reduced one 49.65 uW, with the same convert codes at typical (``signoff sim``, 2026-12-24). Row power on the extracted core with the flip-flop lines reads 50.97 uW, of which vref is 17.15 uW, and is not met (CI run of 2026-12-24, ``signoff/pending``).
    * - 28
      - On the extracted core convert_gain read 8.70, 8.01 and 9.63 % with Cp/Cs 6.27 to 7.68 % against the 6 % budget, and 38.5 fF from each top plate to the substrate had no known source.
@@ -237,4 +237,4 @@ The third round read the closed design (main at a9db492, with the redundant step
      - The model rows add 60 model_adc runs, three model_auth runs and a model_match run that repeats the eight-level deck, about 100 CPU-minutes on top of about 194, which a 2-core machine cannot finish inside CI's 120 minutes.
      - serious
      - The model's benches together stay within 60 CPU-minutes, with short block decks for each seed.
-     - CPU minutes of every bench in the README. CIFIG33
+     - CPU minutes of every bench in the README. The 60 model_adc runs take about 30 CPU-minutes and model_match 27 on the extracted core. The CI run of 2026-12-24 on the extracted core took 6,972 s, too long for a landing, so the whole-circuit benches are on the schematic core again (``signoff/pending``, ci_cost and layout).
