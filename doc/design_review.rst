@@ -99,7 +99,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - Power came from one frame after wake at one held level with no split, so the cost of the 32 MSB decode lines (about 8 uW) did not show.
      - serious
      - The power bench averages several conversions at different levels and prints the logic, the rest of vdd and vref apart. The decode's energy is priced and cut.
-     - Row power at typical (``power``). The decision registers now sit in three gated banks and the idle logic sees no toggling inputs, which took the logic from 27.8 to 15.2 uW and the total to 36.4 uW on the schematic core (``signoff sim`` of 2026-12-23). On the extracted core, with every line to the analog blocks from a flip-flop, the row reads 50.97 uW (logic 16.97, rest of vdd 16.85, vref 17.15) and is not met (CI run of 2026-12-24, ``signoff/pending``). Row powerdown_current at fast_hot (0.30 uA) after the change.
+     - Row power at typical (``power``). The decision registers now sit in three gated banks and the idle logic sees no toggling inputs, which took the logic from 27.8 to 15.2 uW and the total to 36.4 uW on the schematic core (``signoff sim`` of 2026-12-23). On the extracted core, with every line to the analog blocks from a flip-flop, the row read 50.97 uW (logic 16.97, rest of vdd 16.85, vref 17.15) and was not met (CI run of 2026-12-24), so the whole-circuit benches are on the schematic core again. Row powerdown_current at fast_hot (0.30 uA) after the change.
    * - 15
      - The bootstrap PMOS from the capacitor top to the switch gate sees vin + vdd, up to 3.45 V, across a 1.8 V oxide. Tying its gate to the switch gate would make it a diode that conducts in hold.
      - serious
@@ -207,7 +207,7 @@ The third round read the closed design (main at a9db492, with the redundant step
      - The whole-circuit benches carried 1 fF of wire a MSB line where the drawn core has 15.4 fF on average and 0.12 to 1.44 pF on the step lines. On Magic's full netlist of the core the power bench read 49.63 uW (vref 17.40), and couplings between lines that switch at different times cost about 12.5 uW of it.
      - serious
      - The extracted core was put into every whole-circuit bench, with a netlist that drops only the couplings between MSB lines of one side, which switch together in convert mode. On it power read 50.97 uW and CI took 6,972 s, so the whole-circuit benches are on the schematic core again. Cutting the coupling between driven lines in the drawn core has not been started.
-     - Power at typical on Magic's full netlist 49.63 uW and on the reduced one 49.65 uW, with the same convert codes at typical (``signoff sim``, 2026-12-24). Row power on the extracted core with the flip-flop lines reads 50.97 uW, of which vref is 17.15 uW, and is not met (CI run of 2026-12-24, ``signoff/pending``).
+     - Power at typical on Magic's full netlist 49.63 uW and on the reduced one 49.65 uW, with the same convert codes at typical (``signoff sim``, 2026-12-24). Row power on the extracted core with the flip-flop lines read 50.97 uW, of which vref was 17.15 uW, and was not met (CI run of 2026-12-24), so the whole-circuit benches are on the schematic core again (``signoff/pending``, layout).
    * - 28
      - On the extracted core convert_gain read 8.70, 8.01 and 9.63 % with Cp/Cs 6.27 to 7.68 % against the 6 % budget, and 38.5 fF from each top plate to the substrate had no known source.
      - moderate
