@@ -22,7 +22,7 @@ vinn_src inn_src 0 0
 * Device bypass: a transistor whose terminal voltages and currents moved less than the
 * tolerances since its last evaluation keeps that evaluation (README, CI cost).
 .options method=gear reltol=1e-3 klu bypass=1
-.tran 0.1n 1.85u 0 2n
+.tran 0.1n 4.15u 0 2n
 
 .control
 set num_threads=1
@@ -31,9 +31,12 @@ set wr_vecnames
 save v(vinp) v(vinn) v(xdut.top_p) v(xdut.top_n) v(xdut.br_p) v(xdut.br_n) v(xdut.c_tp_rst) v(xdut.c_br_rst) v(xdut.c_sample) v(xdut.c_cmp_clk)
 
 * Mode is raised between the first conversion's sampling phase and its last
-* decision, where the logic takes it for the next frame.
+* decision, where the logic takes it for the next frame. From wake the entry
+* starts a conversion earlier, so the run stops once its window has passed.
 if from_wake = 0
   stop when time = 700n
+else
+  stop when time = 3.05u
 end
 run
 if from_wake = 0

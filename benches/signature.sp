@@ -14,7 +14,7 @@ vinn_src inn_src 0 {vcm}
 * Device bypass: a transistor whose terminal voltages and currents moved less than the
 * tolerances since its last evaluation keeps that evaluation (README, CI cost).
 .options method=gear reltol=1e-4 vntol=1e-8 abstol=1e-14 klu bypass=1
-.tran 0.1n 11u 0 2n
+.tran 0.1n 13.25u 0 2n
 
 .control
 set num_threads=1

@@ -61,7 +61,8 @@ module tally_fsm (
     logic       sequence_last;
     logic       boundary;
     logic       pre_boundary;
-    logic       entering;           // first four cycles of a sequence, no decision
+    logic       entering;           // first cycles of a sequence, no decision
+    logic [5:0] entry_step;         // cycle of the entry, 0 the tracking cycle
 
     always_ff @(posedge clk or negedge rst_sync_n)
         if (!rst_sync_n)  cycle <= 4'd0;
@@ -74,12 +75,56 @@ module tally_fsm (
     assign boundary     = auth_on ? (sequence_last && phase == 2'd3) : (cycle == 4'd15 || start);
     assign pre_boundary = auth_on ? (sequence_last && phase == 2'd2) : (cycle == 4'd14);
 
+    // SEQUENCE ENTRY
+    // A sequence lowers the array's bottom plates 16 units a side at a time
+    // while the sampling switches hold the top plates at the input, so that
+    // each edge moves a top plate by about 45 mV and the input recovers before
+    // the next. Every row is selected and the MSB units fall a column an edge.
+    // The 128, 64, 32 and 16-unit lines each fall on the edge on which MSB
+    // columns rise by their count less one column, and the lines of 8 and
+    // fewer units fall last. The rows are released on the next edge, sampling
+    // ends three edges later, the plate resets close on the edge after that,
+    // and the entry ends with phase 3 after 40 cycles.
+    localparam logic [5:0] ENTRY_LOWERED = 6'd33;
+    localparam logic [5:0] ENTRY_ROWS    = 6'd34;
+    localparam logic [5:0] ENTRY_HOLD    = 6'd37;
+    localparam logic [5:0] ENTRY_RESET   = 6'd38;
+    localparam logic [5:0] ENTRY_LAST    = 6'd39;
+
+    logic [5:0]  entry_units;        // sixteens of units lowered after this edge
+    logic [2:0]  entry_lines;        // lines of 128, 64, 32 and 16 units lowered
+    logic [4:0]  entry_low_columns;
+    logic [15:0] entry_columns;
+    logic [10:0] entry_dn;
+
+    assign entry_units = (entry_step > ENTRY_LOWERED) ? ENTRY_LOWERED : entry_step;
+
+    always_comb begin
+        if (entry_units <= 6'd16)      entry_lines = 3'd0;
+        else if (entry_units <= 6'd24) entry_lines = 3'd1;
+        else if (entry_units <= 6'd28) entry_lines = 3'd2;
+        else if (entry_units <= 6'd30) entry_lines = 3'd3;
+        else                           entry_lines = 3'd4;
+
+        case (entry_lines)
+            3'd0:    entry_low_columns = 5'(entry_units);
+            3'd1:    entry_low_columns = 5'(entry_units - 6'd8);
+            3'd2:    entry_low_columns = 5'(entry_units - 6'd12);
+            3'd3:    entry_low_columns = 5'(entry_units - 6'd14);
+            default: entry_low_columns = 5'd16;
+        endcase
+    end
+
+    assign entry_columns = (entry_low_columns >= 5'd16) ? 16'd0 : 16'hffff << entry_low_columns;
+    assign entry_dn      = {1'b1,
+                            entry_lines >= 3'd1, entry_lines >= 3'd2, entry_lines >= 3'd3, entry_lines >= 3'd4,
+                            {2{entry_units >= 6'd32}},
+                            {4{entry_units >= ENTRY_LOWERED}}};
+
     // TRACKING AND BRIDGE RESET
     // The bridge reset follows sample in convert mode, one edge late after the
     // release so that it stays low in reset. A sequence begins with a tracking
-    // cycle, lowers every bottom plate while the sampling switches still hold
-    // the top plates, opens them on the next edge and closes the plate resets
-    // on the one after, so the plates fall from the input to 0 V.
+    // cycle and keeps sample high while the entry lowers the bottom plates.
     logic clk_track;
 
     tally_clock_gate gate_track (.clk(clk),
@@ -100,7 +145,7 @@ module tally_fsm (
             end else
                 br_rst <= sample;
         end else if (entering) begin
-            if (phase == 2'd1) sample <= 1'b0;
+            if (entry_step == ENTRY_HOLD) sample <= 1'b0;
         end else if (phase == 2'd0)
             br_rst <= 1'b0;
         else if (phase == 2'd3)
@@ -108,8 +153,8 @@ module tally_fsm (
 
     // BOTTOM-PLATE LINES
     // Step j's two lines take {cmp_p, !cmp_p} on the edge that starts cycle
-    // 3 + j and clear on the edge that starts cycle 15. In a sequence every
-    // line is set on the edge after the tracking cycle and cleared at its end.
+    // 3 + j and clear on the edge that starts cycle 15. In a sequence the
+    // lines follow the entry and are cleared at its end.
     // The lines sit in three banks behind their own clock gates, and the P
     // lines are the decisions that the code adder reads.
     logic [11:1] decision;
@@ -123,7 +168,7 @@ module tally_fsm (
     // clock all three banks.
     assign convert_run    = rst_sync_n && !auth_on;
     assign convert_clear  = convert_run && cycle == 4'd14;
-    assign auth_edge      = auth_on && (boundary || (entering && phase == 2'd0));
+    assign auth_edge      = auth_on && (boundary || entering);
     assign bank_enable[0] = auth_edge || convert_clear || (convert_run && cycle >= 4'd3 && cycle <= 4'd6);
     assign bank_enable[1] = auth_edge || convert_clear || (convert_run && cycle >= 4'd7 && cycle <= 4'd10);
     assign bank_enable[2] = auth_edge || convert_clear || (convert_run && cycle >= 4'd11 && cycle <= 4'd13);
@@ -140,8 +185,8 @@ module tally_fsm (
             dn_p[10:7] <= 4'd0;
             dn_n[10:7] <= 4'd0;
         end else if (auth_on) begin
-            dn_p[10:7] <= 4'hf;
-            dn_n[10:7] <= 4'hf;
+            dn_p[10:7] <= entering ? entry_dn[10:7] : 4'hf;
+            dn_n[10:7] <= entering ? entry_dn[10:7] : 4'hf;
         end else
             for (int j = 1; j <= 4; j++)
                 if (cycle == 4'(j + 2)) {dn_p[11 - j], dn_n[11 - j]} <= {cmp_p, !cmp_p};
@@ -154,8 +199,8 @@ module tally_fsm (
             dn_p[6:3] <= 4'd0;
             dn_n[6:3] <= 4'd0;
         end else if (auth_on) begin
-            dn_p[6:3] <= 4'hf;
-            dn_n[6:3] <= 4'hf;
+            dn_p[6:3] <= entering ? entry_dn[6:3] : 4'hf;
+            dn_n[6:3] <= entering ? entry_dn[6:3] : 4'hf;
         end else
             for (int j = 5; j <= 8; j++)
                 if (cycle == 4'(j + 2)) {dn_p[11 - j], dn_n[11 - j]} <= {cmp_p, !cmp_p};
@@ -168,8 +213,8 @@ module tally_fsm (
             dn_p[2:0] <= 3'd0;
             dn_n[2:0] <= 3'd0;
         end else if (auth_on) begin
-            dn_p[2:0] <= 3'h7;
-            dn_n[2:0] <= 3'h7;
+            dn_p[2:0] <= entering ? entry_dn[2:0] : 3'h7;
+            dn_n[2:0] <= entering ? entry_dn[2:0] : 3'h7;
         end else
             for (int j = 9; j <= 11; j++)
                 if (cycle == 4'(j + 2)) {dn_p[11 - j], dn_n[11 - j]} <= {cmp_p, !cmp_p};
@@ -299,21 +344,18 @@ module tally_fsm (
     assign sequence_last = stage == WINDOWS && pair == 8'd255 && step == 3'd7 && final_repeat;
 
     // AUTHENTICATE REGISTERS
+    // The C_OF bottom plates are low in reset, as the isolation clamps hold
+    // them in power-down, and rise only for an authenticate code, so the bank
+    // never falls onto a held bridge node at wake.
     logic clk_auth;
 
-    // The C_OF bottom plates are lowered once after the release, an edge after
-    // the bridge reset closes, and stay low outside authenticate codes.
-    logic cof_low;
-
-    assign cof_low = &cofdn_p_q && &cofdn_n_q;
-
-    tally_clock_gate gate_auth (.clk(clk), .enable(auth_on || (boundary && auth_next) || (br_rst && !cof_low)),
-                                .gated(clk_auth));
+    tally_clock_gate gate_auth (.clk(clk), .enable(auth_on || (boundary && auth_next)), .gated(clk_auth));
 
     always_ff @(posedge clk_auth or negedge rst_sync_n)
         if (!rst_sync_n) begin
             auth_on      <= 1'b0;
             entering     <= 1'b0;
+            entry_step   <= 6'd0;
             stage        <= SIGN;
             side         <= 1'b0;
             null_code    <= 8'd0;
@@ -326,11 +368,12 @@ module tally_fsm (
             plate_rst    <= 1'b0;
             row_q        <= 16'd0;
             col_q        <= 16'd0;
-            cofdn_p_q    <= 8'd0;
-            cofdn_n_q    <= 8'd0;
+            cofdn_p_q    <= 8'hff;
+            cofdn_n_q    <= 8'hff;
         end else if (boundary) begin
             auth_on      <= auth_next;
             entering     <= auth_next;
+            entry_step   <= 6'd0;
             stage        <= SIGN;
             side         <= 1'b0;
             null_code    <= 8'd0;
@@ -341,25 +384,16 @@ module tally_fsm (
             ones         <= 15'd0;
             reps_held    <= reps;
             plate_rst    <= 1'b0;
-            row_q        <= 16'd0;
-            col_q        <= 16'd0;
-            if (auth_on) begin
-                cofdn_p_q <= 8'hff;
-                cofdn_n_q <= 8'hff;
-            end
-        end else if (!auth_on) begin
-            cofdn_p_q <= 8'hff;
-            cofdn_n_q <= 8'hff;
+            row_q        <= {16{auth_next}};
+            col_q        <= {16{auth_next}};
+            cofdn_p_q    <= 8'hff;
+            cofdn_n_q    <= 8'hff;
         end else if (entering) begin
-            case (phase)
-                2'd0: begin
-                    cofdn_p_q <= 8'hff;
-                    cofdn_n_q <= 8'hff;
-                end
-                2'd2:    plate_rst <= 1'b1;
-                2'd3:    entering <= 1'b0;
-                default: ;
-            endcase
+            entry_step <= entry_step + 6'd1;
+            col_q      <= entry_columns;
+            if (entry_step == ENTRY_ROWS) row_q <= 16'd0;
+            if (entry_step == ENTRY_RESET) plate_rst <= 1'b1;
+            if (entry_step == ENTRY_LAST) entering <= 1'b0;
         end else begin
             case (auth_phase)
                 2'd0: plate_rst <= 1'b0;

@@ -451,6 +451,8 @@ xdecap_vddl10 vddl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * column nor2 then has its pull-up stack off. Row lines need none either,
 * because their drivers sit on vddl, which falls to 0 V in power-down, so the
 * row decoder's inputs stay low (0.167 uA at fast_hot, powerdown bench).
+* The C_OF lines are clamped high instead, so the bank's bottom plates stay
+* low through power-down and do not fall onto a held bridge node at wake.
 xiso_sample l_sample iso_n vss vss vdd vdd c_sample sky130_fd_sc_hd__and2_1
 xiso_cmp_clk l_cmp_clk iso_n vss vss vdd vdd c_cmp_clk sky130_fd_sc_hd__and2_1
 xiso_dn_p_10 l_dn_p_10 iso_n vss vss vdd vdd c_dn_p_10 sky130_fd_sc_hd__and2_1
@@ -475,24 +477,27 @@ xiso_dn_n_3 l_dn_n_3 iso_n vss vss vdd vdd c_dn_n_3 sky130_fd_sc_hd__and2_1
 xiso_dn_n_2 l_dn_n_2 iso_n vss vss vdd vdd c_dn_n_2 sky130_fd_sc_hd__and2_1
 xiso_dn_n_1 l_dn_n_1 iso_n vss vss vdd vdd c_dn_n_1 sky130_fd_sc_hd__and2_1
 xiso_dn_n_0 l_dn_n_0 iso_n vss vss vdd vdd c_dn_n_0 sky130_fd_sc_hd__and2_1
-xiso_cofdn_p_7 l_cofdn_p_7 iso_n vss vss vdd vdd c_cofdn_p_7 sky130_fd_sc_hd__and2_1
-xiso_cofdn_p_6 l_cofdn_p_6 iso_n vss vss vdd vdd c_cofdn_p_6 sky130_fd_sc_hd__and2_1
-xiso_cofdn_p_5 l_cofdn_p_5 iso_n vss vss vdd vdd c_cofdn_p_5 sky130_fd_sc_hd__and2_1
-xiso_cofdn_p_4 l_cofdn_p_4 iso_n vss vss vdd vdd c_cofdn_p_4 sky130_fd_sc_hd__and2_1
-xiso_cofdn_p_3 l_cofdn_p_3 iso_n vss vss vdd vdd c_cofdn_p_3 sky130_fd_sc_hd__and2_1
-xiso_cofdn_p_2 l_cofdn_p_2 iso_n vss vss vdd vdd c_cofdn_p_2 sky130_fd_sc_hd__and2_1
-xiso_cofdn_p_1 l_cofdn_p_1 iso_n vss vss vdd vdd c_cofdn_p_1 sky130_fd_sc_hd__and2_1
-xiso_cofdn_p_0 l_cofdn_p_0 iso_n vss vss vdd vdd c_cofdn_p_0 sky130_fd_sc_hd__and2_1
-xiso_cofdn_n_7 l_cofdn_n_7 iso_n vss vss vdd vdd c_cofdn_n_7 sky130_fd_sc_hd__and2_1
-xiso_cofdn_n_6 l_cofdn_n_6 iso_n vss vss vdd vdd c_cofdn_n_6 sky130_fd_sc_hd__and2_1
-xiso_cofdn_n_5 l_cofdn_n_5 iso_n vss vss vdd vdd c_cofdn_n_5 sky130_fd_sc_hd__and2_1
-xiso_cofdn_n_4 l_cofdn_n_4 iso_n vss vss vdd vdd c_cofdn_n_4 sky130_fd_sc_hd__and2_1
-xiso_cofdn_n_3 l_cofdn_n_3 iso_n vss vss vdd vdd c_cofdn_n_3 sky130_fd_sc_hd__and2_1
-xiso_cofdn_n_2 l_cofdn_n_2 iso_n vss vss vdd vdd c_cofdn_n_2 sky130_fd_sc_hd__and2_1
-xiso_cofdn_n_1 l_cofdn_n_1 iso_n vss vss vdd vdd c_cofdn_n_1 sky130_fd_sc_hd__and2_1
-xiso_cofdn_n_0 l_cofdn_n_0 iso_n vss vss vdd vdd c_cofdn_n_0 sky130_fd_sc_hd__and2_1
-xiso_tp_rst l_tp_rst iso_n vss vss vdd vdd c_tp_rst sky130_fd_sc_hd__and2_1
-xiso_br_rst l_br_rst iso_n vss vss vdd vdd c_br_rst sky130_fd_sc_hd__and2_1
+xiso_cofdn_p_7 l_cofdn_p_7 iso_n vss vss vdd vdd c_cofdn_p_7 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_p_6 l_cofdn_p_6 iso_n vss vss vdd vdd c_cofdn_p_6 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_p_5 l_cofdn_p_5 iso_n vss vss vdd vdd c_cofdn_p_5 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_p_4 l_cofdn_p_4 iso_n vss vss vdd vdd c_cofdn_p_4 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_p_3 l_cofdn_p_3 iso_n vss vss vdd vdd c_cofdn_p_3 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_p_2 l_cofdn_p_2 iso_n vss vss vdd vdd c_cofdn_p_2 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_p_1 l_cofdn_p_1 iso_n vss vss vdd vdd c_cofdn_p_1 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_p_0 l_cofdn_p_0 iso_n vss vss vdd vdd c_cofdn_p_0 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_n_7 l_cofdn_n_7 iso_n vss vss vdd vdd c_cofdn_n_7 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_n_6 l_cofdn_n_6 iso_n vss vss vdd vdd c_cofdn_n_6 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_n_5 l_cofdn_n_5 iso_n vss vss vdd vdd c_cofdn_n_5 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_n_4 l_cofdn_n_4 iso_n vss vss vdd vdd c_cofdn_n_4 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_n_3 l_cofdn_n_3 iso_n vss vss vdd vdd c_cofdn_n_3 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_n_2 l_cofdn_n_2 iso_n vss vss vdd vdd c_cofdn_n_2 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_n_1 l_cofdn_n_1 iso_n vss vss vdd vdd c_cofdn_n_1 sky130_fd_sc_hd__or2b_1
+xiso_cofdn_n_0 l_cofdn_n_0 iso_n vss vss vdd vdd c_cofdn_n_0 sky130_fd_sc_hd__or2b_1
+* The reset lines swing to vref, so that a held plate pushed below ground
+* leaves the reset switch within 1.95 V gate to drain, which a gate at vdd and
+* its edge overshoot do not at fast_hot.
+xiso_tp_rst l_tp_rst iso_n vss vss vref vref c_tp_rst sky130_fd_sc_hd__and2_1
+xiso_br_rst l_br_rst iso_n vss vss vref vref c_br_rst sky130_fd_sc_hd__and2_1
 xiso_dout_14 l_dout_14 iso_n vss vss vdd vdd dout_14 sky130_fd_sc_hd__and2_1
 xiso_dout_13 l_dout_13 iso_n vss vss vdd vdd dout_13 sky130_fd_sc_hd__and2_1
 xiso_dout_12 l_dout_12 iso_n vss vss vdd vdd dout_12 sky130_fd_sc_hd__and2_1

@@ -31,5 +31,6 @@ C {devices/lab_pin.sym} 320 -430 3 0 {name=l6 lab=vss}
 N 320 -480 340 -480 {lab=vss}
 C {devices/lab_pin.sym} 340 -480 0 1 {name=l7 lab=vss}
 T {W=0.84: 1.36 pF resets from 0.75 V to 10 uV
-in 22 ns at slow_cold, and the short channel
-keeps charge injection under 1 mV} 420 -520 0 0 0.25 0.25 {}
+in 26 ns at slow_cold with the gate at vref,
+and the short channel keeps charge injection
+under 1 mV} 420 -520 0 0 0.25 0.25 {}

@@ -4,14 +4,15 @@ reset_switch off leakage, reset time and charge injection on a 1.36 pF top plate
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
+vreference vref 0 {vref}
 
-* RESET LINES THROUGH THE ISOLATION CLAMPS
+* RESET LINES THROUGH THE ISOLATION CLAMPS, which swing to vref
 vrst rst_src 0 pwl 0 0 100n 0 100.1n {vdd} 160n {vdd} 160.1n 0
 vhold hold_src 0 0
 rrst rst_src rst_in 1k
 rhold hold_src hold_in 1k
-xclamp_rst rst_in vdd 0 0 vdd vdd rst sky130_fd_sc_hd__and2_1
-xclamp_hold hold_in vdd 0 0 vdd vdd hold sky130_fd_sc_hd__and2_1
+xclamp_rst rst_in vdd 0 0 vref vref rst sky130_fd_sc_hd__and2_1
+xclamp_hold hold_in vdd 0 0 vref vref hold sky130_fd_sc_hd__and2_1
 
 * TOP PLATES
 * One 25.9 um square MIM is the 1.36 pF of a 512-unit array at typical.
@@ -43,7 +44,7 @@ let leak_mid_pa = i_mid * 1e12
 let leak_high_pa = i_high * 1e12
 
 * RESET TO 10 UV AND CHARGE INJECTION
-meas tran t_rst_rise when v(rst)=0.9 rise=1
+meas tran t_rst_rise when v(rst)=0.75 rise=1
 meas tran t_reset when v(top_reset)=10u fall=1
 meas tran v_after find v(top_reset) at=300n
 let reset_ns = (t_reset - t_rst_rise) * 1e9

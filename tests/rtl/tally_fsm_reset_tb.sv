@@ -35,7 +35,8 @@ module tally_fsm_reset_tb;
     int          checks = 0;
     int          wrong_values = 0;
 
-    assign reset_values = {1'b1, 89'd0};
+    // sample high and the C_OF plates held low, every other output low
+    assign reset_values = {1'b1, 55'd0, 16'hffff, 18'd0};
 
     assign outputs = {sample, cmp_clk, dn_p, dn_n, row, col, cofdn_p, cofdn_n, tp_rst, br_rst, dout, valid};
 

@@ -6,6 +6,8 @@ module tally_fsm_tb;
 
     localparam real PERIOD = 62.5;
     localparam int  SEQUENCE_RESULTS = 1 + 256 * 8;
+    localparam int  ENTRY_CYCLES = 40;
+    localparam int  ENTRY_STEP_UNITS = 16;
 
     typedef enum int { ANALOG, ALL_ONES, ALL_ZEROS, ALTERNATE } pattern_t;
 
@@ -153,6 +155,80 @@ module tally_fsm_tb;
         cmp_n = 1'b0;
     end
 
+    // SEQUENCE ENTRY
+    // The array's bottom plates must fall while sample holds the top plates,
+    // by at most 16 units a side on any edge, and the C_OF plates must not
+    // move. An MSB unit is at vref when its side is not switched down, or
+    // when its column is selected and its row is selected or no row is.
+    int          entries = 0;
+    int          entry_edges = 0;
+    int          entry_largest = 0;
+    int          units_before[2];
+    logic [15:0] col_before;
+    logic        dn_msb_before[2];
+
+    function automatic int units_high(input logic [10:0] dn);
+        int high;
+        int rows;
+        int columns;
+        rows = $countones(row);
+        columns = $countones(col);
+        high = 0;
+        if (!dn[10]) high = 256;
+        else high = columns * (rows == 0 ? 16 : rows);
+        for (int line = 9; line >= 0; line--)
+            if (!dn[line]) high += step_weight(line);
+        return high;
+    endfunction
+
+    always @(posedge clk) begin
+        int units_now[2];
+        #1;
+        units_now[0] = units_high(dn_p);
+        units_now[1] = units_high(dn_n);
+        if (entry_edges > 0) begin
+            entry_edges++;
+            if (row === 16'd1 && col === 16'd1) begin
+                if (entry_edges != ENTRY_CYCLES + 3)
+                    fail($sformatf("first unit selected %0d edges into the entry, expected %0d",
+                                   entry_edges, ENTRY_CYCLES + 3));
+                entry_edges = 0;
+            end else begin
+                for (int side = 0; side < 2; side++) begin
+                    int fall;
+                    fall = units_before[side] - units_now[side];
+                    if (fall > entry_largest) entry_largest = fall;
+                    if (fall > ENTRY_STEP_UNITS || fall < -ENTRY_STEP_UNITS)
+                        fail($sformatf("entry edge %0d moved %0d units on side %0d", entry_edges, fall, side));
+                    if (units_now[side] > 0 && sample !== 1'b1)
+                        fail($sformatf("sample fell with %0d units still at vref", units_now[side]));
+                end
+                if ((dn_p[10] && !dn_msb_before[0] || dn_n[10] && !dn_msb_before[1]) && col !== col_before)
+                    fail("an MSB line rose on the edge that moved the columns");
+                if (cofdn_p !== 8'hff || cofdn_n !== 8'hff)
+                    fail("C_OF plates moved during the entry");
+                if (tp_rst === 1'b1 && sample !== 1'b0)
+                    fail("plate reset closed while sampling");
+                if (valid === 1'b1)
+                    fail("result during the entry");
+            end
+        end else if (row === 16'hffff && col === 16'hffff && sample === 1'b1 && units_now[0] == 520) begin
+            entries++;
+            entry_edges = 1;
+            if (br_rst !== 1'b1 || tp_rst !== 1'b0)
+                fail("sequence entry without the bridge reset closed or with the plate reset closed");
+        end
+        units_before[0] = units_now[0];
+        units_before[1] = units_now[1];
+        col_before = col;
+        dn_msb_before[0] = dn_p[10];
+        dn_msb_before[1] = dn_n[10];
+    end
+
+    always @(posedge cmp_clk)
+        if (entry_edges > 0)
+            fail($sformatf("firing %0d edges into the entry", entry_edges));
+
     // EXPECTED RESULTS
     int          failures = 0;
     int          results = 0;
@@ -273,34 +349,34 @@ module tally_fsm_tb;
         expected_tag.delete();
         sequence_left = 0;
         cycles(3);
+        entry_edges = 0;
         if ({sample, cmp_clk, dn_p, dn_n, row, col, cofdn_p, cofdn_n, tp_rst, br_rst, dout, valid}
-            !== {1'b1, 89'd0})
-            fail("outputs in reset are not sample high and all else low");
+            !== {1'b1, 55'd0, 16'hffff, 18'd0})
+            fail("outputs in reset are not sample and cofdn high and all else low");
         #(PERIOD * 0.37);
         rst_n = 1'b1;
     endtask
 
     // Called just after rst_n rises. Two edges release the synchronizer and
     // the third must start the sequence from tracking: the bridge reset closes
-    // there, every bottom plate falls on the fourth edge with the C_OF lines,
-    // sample falls on the fifth and the top-plate reset closes on the sixth.
+    // there with every row and column selected, and the MSB lines fall on the
+    // fourth with every column still at vref. The entry then lowers the plates,
+    // sample falls on edge 41 and the plate reset closes on edge 42.
     task automatic check_start(input string what);
-        logic [6:0] want[1:6];
-        want[1] = 7'b1000000;
-        want[2] = 7'b1000000;
-        want[3] = 7'b1010000;
-        want[4] = 7'b1011111;
-        want[5] = 7'b0011111;
-        want[6] = 7'b0111111;
-        for (int edge_count = 1; edge_count <= 6; edge_count++) begin
-            logic [6:0] seen;
+        for (int edge_count = 1; edge_count <= ENTRY_CYCLES + 2; edge_count++) begin
+            logic [4:0] seen;
+            logic [4:0] want;
             @(posedge clk);
             #1;
-            seen = {sample, tp_rst, br_rst, dn_p === '1, dn_n === '1, cofdn_p === '1, cofdn_n === '1};
-            if (seen !== want[edge_count])
-                fail($sformatf("%s: edge %0d after the release gave sample, tp_rst, br_rst, dn, cofdn %b, expected %b",
-                               what, edge_count, seen, want[edge_count]));
+            seen = {sample, tp_rst, br_rst, row === 16'hffff, dn_p[10] && dn_n[10]};
+            want = {edge_count < ENTRY_CYCLES + 1, edge_count >= ENTRY_CYCLES + 2, edge_count >= 3,
+                    edge_count >= 3 && edge_count <= ENTRY_CYCLES - 3, edge_count >= 4};
+            if (seen !== want)
+                fail($sformatf("%s: edge %0d after the release gave sample, tp_rst, br_rst, rows, MSB lines %b, expected %b",
+                               what, edge_count, seen, want));
         end
+        if (cofdn_p !== 8'hff || cofdn_n !== 8'hff || dn_p !== '1 || dn_n !== '1)
+            fail($sformatf("%s: plates not all low at the end of the entry", what));
     endtask
 
     task automatic wait_drained(input int limit_cycles, input string what);
@@ -459,7 +535,9 @@ module tally_fsm_tb;
         convert_levels(3, "final conversions");
 
         if (results < 2 * SEQUENCE_RESULTS) fail($sformatf("only %0d results seen", results));
-        $display("results checked: %0d", results);
+        if (entries < 20) fail($sformatf("only %0d sequence entries seen", entries));
+        if (entry_largest != ENTRY_STEP_UNITS) fail($sformatf("largest entry step %0d units", entry_largest));
+        $display("results checked: %0d, sequence entries checked: %0d", results, entries);
         $display("failures = %0d", failures);
         $finish;
     end
