@@ -36,7 +36,7 @@ save v(vinp) v(vinn) v(xdut.top_p) v(xdut.top_n) v(xdut.br_p) v(xdut.br_n) v(xdu
 if from_wake = 0
   stop when time = 700n
 else
-  stop when time = 3.05u
+  stop when time = 3.15u
 end
 run
 if from_wake = 0

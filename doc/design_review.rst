@@ -191,8 +191,8 @@ The third round read the closed design (main at a9db492, with the redundant step
    * - 24
      - At the edge that started a sequence, sample fell while every dn and cofdn line and tp_rst rose. The plates fell from the input to -0.65 to -0.97 V and the bridge nodes to -1.05 V before the resets caught them, the reset switches saw 2.5 to 3.0 V gate to drain at fast_hot, and the input pin was pulled to -0.23 V.
      - serious
-     - A sequence starts from a tracking cycle. The array's bottom plates fall while the sampling switches still hold the top plates at the input, then sample opens and the resets close. The C_OF bottom plates stay low outside authenticate codes.
-     - The ``entry`` bench at every corner, after a full-scale conversion and from wake with mode high, with rows entry_plates (at least -0.2 V) and entry_reset_stress (at most 1.95 V) of the project's configuration. Both are unmet: lowering all 520 units on one edge still takes top_n to about -1 V through the 1 kohm source, and lowering the whole C_OF bank at once takes the bridge nodes to about -1.1 V (``signoff/pending``).
+     - A sequence starts from a tracking cycle and lowers the array's bottom plates over 40 cycles, at most 16 units a side an edge, while the sampling switches still hold the top plates at the input; then sample opens and the resets close. The C_OF bottom plates are low from reset, held low in power-down by their clamps, and rise only for authenticate codes. The reset lines swing to vref.
+     - The ``entry`` bench at every corner, after a full-scale conversion and from wake with mode high, with rows entry_plates (at least -0.2 V) and entry_reset_stress (at most 1.95 V) of the project's configuration. Both met at every corner on the schematic core: -0.067, -0.068 and -0.064 V and 1.63, 1.66 and 1.56 V at typical, slow_cold and fast_hot (``signoff sim`` of 2026-12-24). ``make rtl-bench`` fails when an entry edge lowers more than 16 units a side, fires the comparator or moves C_OF.
    * - 25
      - The MSB step undershoots the switched top plate: in the convert decks at the -176 mV level top_n fell to -0.18, -0.24 and -0.23 V at typical, slow_cold and fast_hot. Near mid-scale the same undershoot would reach about -0.3 V.
      - moderate

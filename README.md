@@ -9,7 +9,7 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
                           |  cdac_core (520 + 520 units,|        | sample, cmp_clk, dn_p/dn_n[10:0], row/col[15:0],    |
  vinn -[bootstrap_switch]-+- top_n ---+ C_OF banks)  comparator->| cofdn_p/cofdn_n[7:0], tp_rst, br_rst, dout, valid   |
                                                        (StrongARM) +----------------------------------------------------+
-  msb_side x 2 (decode, 16 row supplies, 256 unit drivers), bit_driver x 20,   isolation clamps (and2 on vdd)
+  msb_side x 2 (decode, 16 row supplies, 256 unit drivers), bit_driver x 20,   isolation clamps (and2; or2b on C_OF)
   C_OF drivers x 16, reset_switch on top plates and C_OF bridge nodes          wake_gate: header vdd->vddl, vddl detector,
   vref decoupling 18 pF                                                        reset, clock gate, iso_n, ready
 ```
@@ -112,7 +112,7 @@ The power bench averages four conversions at four levels (one of them 1.5 LSB fr
 
 The first column is a `signoff sim` of commit dac4959 (2026-12-23), the second a `signoff sim` of the flip-flop lines before the MSB foot device and the new mid-scale level (2026-12-24, 30.1 CPU-minutes). The extracted core's bottom-plate wiring, and above all its couplings between lines that switch at different times, take vref from 3 to 17 uW, and the 22 line flip-flops take the logic up by 1.6 uW.
 
-We split the rest of vdd with a copy of the power deck in which each block has its own metered vdd branch and the logic runs as RTL through d_cosim (scratch run of 2026-12-23, 10 CPU-minutes). Its vdd total is 15.5 uW, against 17.6 uW with the logic on transistors, because the RTL puts no load on the clock driver or on cmp_p.
+The rest of vdd was split with a copy of the power deck in which each block has its own metered vdd branch and the logic runs as RTL through d_cosim (scratch run of 2026-12-23, 10 CPU-minutes). Its vdd total is 15.5 uW, against 17.6 uW with the logic on transistors, because the RTL puts no load on the clock driver or on cmp_p.
 
 | Block on vdd | Power (uW) |
 |---|---|
@@ -148,7 +148,7 @@ The whole-circuit decks set device bypass (`bypass=1`). A whole signoff run with
 
 #### Where the signature deck spends its time
 
-We profiled the signature deck at the three CI seeds (`signoff sim signoff/teak_tally.toml signature --corner typical --samples 3`, commit 0e0e20e with `rusage all` added, 2026-12-23). Each run took about 83,000 time points, a quarter of them rejected, and 70 % of its analysis time in device load. Subcircuit and parameter expansion took 7 to 9 s in every run of these. Along the run of seed 1:
+The signature deck was profiled at the three CI seeds (`signoff sim signoff/teak_tally.toml signature --corner typical --samples 3`, commit 0e0e20e with `rusage all` added, 2026-12-23). Each run took about 83,000 time points, a quarter of them rejected, and 70 % of its analysis time in device load. Subcircuit and parameter expansion took 7 to 9 s in every run of these. Along the run of seed 1:
 
 | Stretch | Time points accepted | Share |
 |---|---|---|
@@ -171,7 +171,7 @@ The logic now starts the authenticate sequence on the first edge after the reset
 
 The three signature seeds found the same null codes (29 N, 35 P, 19 P) and all 96 decisions unchanged, the top-plate levels moved by at most 0.3 uV, and the prediction error went from 0.0146, 0.0154 and 0.0161 to 0.0143, 0.0151 and 0.0156 C_OF step. The convert and wake runs after the change repeat the runs before it point for point up to the new end, so their codes (66 to 957 over the eight levels, and 715 four times after wake), fit, gain, Cp/Cs and wake delay are the same.
 
-These runs were slower than CI's because other simulations shared the machine, so we scale the CI figures by the time points. That gives about 75.7 CPU-minutes for signature, 35.4 for convert and 17.1 for wake, 15 fewer in all. The ngspice runs of teak_tally would take about 167 CPU-minutes against 182 before, still well over the 140 aimed at before the drawn core goes in, and the whole of `.ci/run` about 179. A whole CI run has not been made since, so the totals above are estimates. What is left of the signature deck is the cost of each clock edge at reltol 1e-4 and trtol 1. We see no way to cut it without a change of tolerance or of the bench's clock edge, and neither has been tried.
+These runs were slower than CI's because other simulations shared the machine, so the CI figures are scaled by the time points. That gives about 75.7 CPU-minutes for signature, 35.4 for convert and 17.1 for wake, 15 fewer in all. The ngspice runs of teak_tally would take about 167 CPU-minutes against 182 before, still well over the 140 aimed at before the drawn core goes in, and the whole of `.ci/run` about 179. A whole CI run has not been made since, so the totals above are estimates. What is left of the signature deck is the cost of each clock edge at reltol 1e-4 and trtol 1. We see no way to cut it without a change of tolerance or of the bench's clock edge, and neither has been tried.
 
 ## Commands
 
@@ -230,13 +230,13 @@ A conversion takes 16 cycles.
 
 The code is 512 + sum of s_j k_j + (s_12 - 1)/2 with s = 2d - 1 and k = 256, 128, 64, 32, 16, 8, 8, 4, 2, 1, 1 (the last the dummy), clipped to 0..1023. The eleven decisions sit in three banks behind their own clock gates, and each bank is clocked only in cycle 0, which clears it, and in the cycles that write it. The authenticate registers, the output register, valid and the reset synchronizer have clock gates of their own as well.
 
-In authenticate mode a decision takes four cycles: both top plates and bridge nodes are reset with every bottom plate low, the resets open, unit i rises on both sides with the C_OF codes, and the comparator fires. A sign vote at zero codes picks the input that opposes the offset, and an 8-bit search on that input's bank finds the null code, the largest code at which pair 0 has not flipped. One result then gives the null code in dout[7:0] and the side in dout[8] (1 when P was higher and the search ran on the N bank). For pairs 0 to 255 in order, window A steps the opposing bank through null-1 to null+2 with the other bank at 0, and window B holds the opposing bank at null+2 and steps the other bank through 0 to 3, codes clamped to 0..255. Each code gives a 15-bit count of ones over R decisions. A result's valid is high in the first cycle of the next decision. A sequence starts from a tracking cycle (sample and br_rst high), lowers every bottom plate on the next edge while the sampling switches still hold the top plates at the input, opens sample on the one after and closes the plate resets on the one after that, and a fourth cycle ends the entry with no firing. The C_OF plates stay low outside authenticate codes. At R = 1 a whole sequence takes 8,232 cycles (515 us). The readout is still pair-major. Sweeps over all pairs with partial counts arrive with the authentication model.
+In authenticate mode a decision takes four cycles: both top plates and bridge nodes are reset with every bottom plate low, the resets open, unit i rises on both sides with the C_OF codes, and the comparator fires. A sign vote at zero codes picks the input that opposes the offset, and an 8-bit search on that input's bank finds the null code, the largest code at which pair 0 has not flipped. One result then gives the null code in dout[7:0] and the side in dout[8] (1 when P was higher and the search ran on the N bank). For pairs 0 to 255 in order, window A steps the opposing bank through null-1 to null+2 with the other bank at 0, and window B holds the opposing bank at null+2 and steps the other bank through 0 to 3, codes clamped to 0..255. Each code gives a 15-bit count of ones over R decisions. A result's valid is high in the first cycle of the next decision. A sequence starts from a tracking cycle (sample and br_rst high) and lowers the bottom plates over 40 cycles while the sampling switches hold the top plates at the input: with every row selected the MSB units fall a column (16 units a side) an edge, the 128, 64, 32 and 16-unit lines fall on the edges at which MSB columns rise again by their count less one column, and the lines of 8 units and fewer fall last, so that no edge lowers more than 16 units a side. The rows are released on the next edge, sample falls three edges later, the plate resets close on the edge after that, and a last cycle ends the entry with no firing. The C_OF plates are low from reset, held low by their isolation clamps (or2b) in power-down, and rise only for an authenticate code. The reset lines' clamps run on vref, so a reset switch's gate swings to vref and not to vdd. At R = 1 a whole sequence takes 8,268 cycles (517 us): the 8,232 of the four-cycle entry, 36 cycles more. The readout is still pair-major. Sweeps over all pairs with partial counts arrive with the authentication model.
 
 In convert mode only the 16 column lines and the MSB line of the switched side toggle in the MSB decode. The row lines are decoded against each other, so the row supplies stay at vref through a conversion.
 
 ### Power of the logic
 
-We priced the logic alone on transistors at typical, with each register group, each clock gate and the combinational cells on a 1.8 V source of its own, over three conversions of the power bench's levels with the comparator's decisions replayed from the RTL (logic-only runs of 2026-12-23, 17 and 13 CPU-minutes). The clock inverter that drives the logic's clock pins is on a separate source, as the wake gate's is on vdd in the converter.
+The logic alone was priced on transistors at typical, with each register group, each clock gate and the combinational cells on a 1.8 V source of its own, over three conversions of the power bench's levels with the comparator's decisions replayed from the RTL (logic-only runs of 2026-12-23, 17 and 13 CPU-minutes). The clock inverter that drives the logic's clock pins is on a separate source, as the wake gate's is on vdd in the converter.
 
 | Group | Cells before, after | Before (uW) | After (uW) |
 |---|---|---|---|

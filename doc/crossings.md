@@ -30,14 +30,13 @@ The slowest rise, 10.1 ns with fast transistors and high-capacitance units, stil
 
 ## Reset switch
 
-`block_reset_switch` resets 1.36 pF from 0.75 V, then holds a floating plate at 0.75 V and 1.5 V for 1 us (run of 2026-12-23).
+`block_reset_switch` resets 1.36 pF from 0.75 V with the gate driven from an isolation clamp on vref, as in the whole circuit, then holds a floating plate at 0.75 V and 1.5 V for 1 us (`signoff sim` of 2026-12-24, after the reset lines moved to vref).
 
 | Corner | Reset (ns) | Injection (uV) | Leakage at 1.5 V (pA) | Drift at 1.5 V over 1 us (uV) |
 |---|---|---|---|---|
-| slow_cold | 21.7 | -503 | 0.002 | 0 |
-| fast_hot_low_supply | 18.2 | -697 | 23.1 | 20 |
-| fast_slow_passives | 20.7 | -652 | 23.1 | 15 |
-| slow_fast_passives | 17.1 | -639 | 0.002 | 0 |
+| typical | 23.8 | -500 | 0.15 | 0 |
+| slow_cold | 25.7 | -418 | 0.002 | 0 |
+| fast_hot | 20.8 | -589 | 23.1 | 19 |
 
 The hot corners leak 23 pA, which moves a floating top plate by 15 to 20 uV a microsecond at 1.5 V. A top plate floats near 0 V in authenticate mode, where the switch leaks far less. The authentication model, not built yet, must carry this leakage at each condition.
 
