@@ -203,7 +203,7 @@ The actual full scale is 2 vref (512/520) Cs/(Cs+Cp), and the benches place thei
 
 ## Logic
 
-`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (873 cells, 156 flip-flops, 10 clock gates). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. When mode is high at the release, a third flip-flop beside the synchronizer starts the authenticate sequence on the next edge instead, with no conversion first. mode and reps are read only at the start of a conversion or sequence.
+`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (972 cells, 162 flip-flops, 10 clock gates, by the synthesis log of `make build`). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. When mode is high at the release, a third flip-flop beside the synchronizer starts the authenticate sequence on the next edge instead, with no conversion first. mode and reps are read only at the start of a conversion or sequence.
 
 | Port | Direction | Function |
 |---|---|---|
