@@ -187,7 +187,7 @@ The third round read the closed design (main at a9db492, with the redundant step
      - The bottom-plate lines were decoded from the binary cycle counter, so the synthesized netlist pulsed some lines for 0.27 to 0.64 ns where several counter bits change at once. A pulse that pulls a lower side's line down drives its floating top plate below ground, the switch junctions conduct, and the charge stays (62 mV, about 21 LSB, on top_n at typical from a 0.4 ns pulse). Benches that run the RTL through d_cosim cannot show a pulse.
      - serious
      - Every line to the analog blocks is a flip-flop output. Step j's two lines load {cmp_p, !cmp_p} on its own edge and clear on the edge that starts cycle 15.
-     - ``tests/test_logic_lines.py`` fails if any of the 89 line bits of the synthesized netlist is driven by anything but a flip-flop. The power bench, which runs the synthesized logic on transistors, prints its four codes, one of them 1 LSB from mid-scale, and their fit (project row power_codes). ``make convert-gates`` at slow_cold gave the RTL run's eight codes. It has not been run at fast_hot.
+     - ``tests/test_logic_lines.py`` fails if any of the 89 line bits of the synthesized netlist is driven by anything but a flip-flop. The power bench, which runs the synthesized logic on transistors, prints its four codes, one of them 1 LSB from mid-scale, and their fit (project row power_codes). ``make convert-gates`` gave the RTL run's eight codes at slow_cold and, on the logic with the staged entry, at fast_hot (64 to 959, 2026-12-24).
    * - 24
      - At the edge that started a sequence, sample fell while every dn and cofdn line and tp_rst rose. The plates fell from the input to -0.65 to -0.97 V and the bridge nodes to -1.05 V before the resets caught them, the reset switches saw 2.5 to 3.0 V gate to drain at fast_hot, and the input pin was pulled to -0.23 V.
      - serious

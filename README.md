@@ -261,7 +261,7 @@ What is left is mostly the cycle counter, the combinational cells that follow it
 
 Every line to the analog blocks but cmp_clk is a flip-flop output, and `tests/test_logic_lines.py` checks that on the synthesized netlist (each of the 89 line bits driven by a flip-flop's Q or Q_N). Step j's two lines load {cmp_p, !cmp_p} on the edge that starts cycle 3 + j and clear on the edge that starts cycle 15. br_rst follows sample in convert mode. The closed design decoded these lines from the binary cycle counter, and its synthesized netlist pulsed some of them for 0.27 to 0.64 ns, enough to push a floating top plate below ground. Up to 38 flip-flops now see one edge (the one that starts cycle 15, where the 22 line flip-flops clear while the output register loads), 11.6 on average, against about 16 in the plan (`signoff/pending`, logic_edge_load).
 
-`make convert-gates CORNER=ss` runs the convert deck with the synthesized netlist on transistors in place of the RTL (about 7 GB and 55 CPU-minutes). At slow_cold it gave 67, 194, 321, 448, 575, 702, 829 and 956, the same eight codes as the RTL run of the same deck (`signoff sim`, branch of 2026-12-24 on the schematic core, before the extracted core and the new mid-scale level). It has not been run at fast_hot.
+`make convert-gates CORNER=ss` runs the convert deck with the synthesized netlist on transistors in place of the RTL (about 7 GB and 55 CPU-minutes). At slow_cold it gave 67, 194, 321, 448, 575, 702, 829 and 956, the same eight codes as the RTL run of the same deck (`signoff sim`, branch of 2026-12-24 on the schematic core, before the extracted core and the new mid-scale level). At fast_hot, on the final logic with the staged entry, it gave 64, 191, 318, 446, 515, 704, 832 and 959, again the same eight codes as the RTL run of the same deck (`make convert-gates CORNER=fast_hot` and `signoff sim ... convert --corner fast_hot` of 2026-12-24 on commit 9fdad6e, 53.4 and 13.5 CPU-minutes).
 
 ## Layout
 
