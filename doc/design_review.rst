@@ -24,12 +24,12 @@ Findings of the first review
      - Cp budgeted against the nominal array. At fast_hot the low-capacitance MIM gives Cs of 1.01 pF, and 135 fF of Cp means 13.4 % gain error and a clipped -1 dBFS tone (49 dB SNDR).
      - serious
      - Cp held under 7 % of the low-corner array with the bridge and comparator included, input pair sized for offset only, levels and tones placed against the actual full scale.
-     - Row convert_gain at every corner. The ``convert`` bench prints ``cp_over_cs`` at every corner (6.92, 6.27 and 7.66 % on the extracted core). Row sndr at fast_hot reads 59.54 dB, the worst of 20 seeds in the model on the extracted core (CI run of 2026-12-24).
+     - Row convert_gain at every corner. The ``convert`` bench prints ``cp_over_cs`` at every corner (6.92, 6.27 and 7.66 % on the extracted core, CI run of 8c3ae28; 4.42, 4.08 and 4.90 % on the schematic core, CI run of 5e7584c). Row sndr at fast_hot reads 59.54 dB on the extracted core and 56.24 dB on the schematic core, the worst of 20 seeds in the model (same runs).
    * - 3
      - Latch mismatch reaches the input through a first-phase gain that changes from 0.75 V to 0 V common mode, so MSB and LSB decisions see different offsets, 1.2 to 1.5 LSB DNL and missing codes over 20 seeds.
      - serious
      - Offset change budgeted at 1 mV sigma at fast_hot, the dummy unit switched as an eleventh decision for one LSB of redundancy, and offset against common mode carried for each seed in the model.
-     - ``make offset-cm``, 20 seeds at each corner, recorded in the comparator offset note. The change reads 2.35 mV sigma at fast_hot, over the 1 mV budget, Rows dnl and missing_codes, from the model over 20 seeds at each corner with the offset at six common modes, read 0.37, 0.32 and 0.42 LSB and no missing codes (CI run of 2026-12-24).
+     - ``make offset-cm``, 20 seeds at each corner, recorded in the comparator offset note. The change reads 2.35 mV sigma at fast_hot, over the 1 mV budget, Rows dnl and missing_codes, from the model over 20 seeds at each corner with the offset at six common modes, read 0.37, 0.32 and 0.42 LSB on the extracted core (CI run of 8c3ae28) and 0.33, 0.27 and 0.32 LSB on the schematic core (CI run of 5e7584c), with no missing codes in either.
    * - 4
      - The wake reset was made inside unpowered logic, so 90 flip-flops start unreset and a counter that starts at cycle 2 tracks for 62 ns and lands 30 LSB short.
      - serious
@@ -49,12 +49,12 @@ Findings of the first review
      - With R of 256 or more the signature bench needs 2.9 ms of whole-circuit transient a seed.
      - serious
      - R = 1 setting, pair-major order, and a bench that stops after four pairs.
-     - Rows signature_order and signature_flips, three seeds at typical. The bench simulates 10.75 us from wake, with the sequence starting at release, and is the longest run in CI.
+     - Rows signature_order and signature_flips, three seeds at typical. The bench simulates 13.25 us from wake, with the sequence and its 40-cycle entry starting at release, and is the longest run in CI.
    * - 8
      - 14 whole-circuit runs, a transistor-level logic bench and about 240 other runs come to about 375 CPU-minutes.
      - serious
      - Short signature bench, the circuit fault aimed at a short block bench, one whole-circuit run timed before benches were added.
-     - Wall times of one whole-circuit run (15.6 minutes) and of CI (62 minutes on 8 cores) recorded in the README.
+     - CPU minutes of every bench and the wall time of CI recorded in the README: the CI run of 2026-12-24 on commit 5e7584c took 4,559 s on 8 cores and about 347 CPU-minutes of ngspice runs, which a 2-core machine cannot finish in 120 minutes (``signoff/pending``, ci_cost).
    * - 9
      - C_OF raises only its own input, so for most seeds one input's decisions never change and its window wraps below code 0.
      - moderate
@@ -89,7 +89,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - The comparator offset moves by 2.4 to 4.1 mV sigma between 0.75 V and 0 V common mode. With one LSB of redundancy the 20-seed record gives 1.7 LSB worst DNL at typical, and 2.7 LSB with four missing codes at slow_cold.
      - serious
      - A second 8-unit step after the 8 step (520 units a side, twelve decisions in cycles 3 to 14), which gives decisions one to six 9 LSB of redundancy.
-     - ``make offset-cm`` prints the worst change against the redundancy: 2.46, 3.40 and 1.66 LSB at typical, slow_cold and fast_hot against 9 LSB. Rows dnl and missing_codes read 0.42 LSB at worst and no missing codes (model, CI run of 2026-12-24).
+     - ``make offset-cm`` prints the worst change against the redundancy: 2.46, 3.40 and 1.66 LSB at typical, slow_cold and fast_hot against 9 LSB. Rows dnl and missing_codes read 0.42 LSB at worst and no missing codes (model, CI run of 8c3ae28), and 0.33 LSB at worst on the schematic core (CI run of 5e7584c).
    * - 13
      - A 76 uV C_OF step sits at a quarter to a third of the noise, and the half range was taken as 127.5 steps, so mean plus three sigma of the offset read 1.9 to 2.6 of it.
      - serious
@@ -99,7 +99,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - Power came from one frame after wake at one held level with no split, so the cost of the 32 MSB decode lines (about 8 uW) did not show.
      - serious
      - The power bench averages several conversions at different levels and prints the logic, the rest of vdd and vref apart. The decode's energy is priced and cut.
-     - Row power at typical (``power``). The decision registers now sit in three gated banks and the idle logic sees no toggling inputs, which took the logic from 27.8 to 15.2 uW and the total to 36.4 uW on the schematic core (``signoff sim`` of 2026-12-23). On the extracted core, with every line to the analog blocks from a flip-flop, the row read 50.97 uW (logic 16.97, rest of vdd 16.85, vref 17.15) and was not met (CI run of 2026-12-24), so the whole-circuit benches are on the schematic core again. Row powerdown_current at fast_hot (0.30 uA) after the change.
+     - Row power at typical (``power``). The decision registers now sit in three gated banks and the idle logic sees no toggling inputs, which took the logic from 27.8 to 15.2 uW and the total to 36.4 uW on the schematic core (``signoff sim`` of 2026-12-23). On the extracted core, with every line to the analog blocks from a flip-flop, the row read 50.97 uW (logic 16.97, rest of vdd 16.85, vref 17.15) and was not met (CI run of 8c3ae28), so the whole-circuit benches are on the schematic core again, where it reads 38.03 uW (logic 17.94, rest of vdd 16.94, vref 3.16, CI run of 5e7584c). Row powerdown_current at fast_hot (0.30 uA) after the change.
    * - 15
      - The bootstrap PMOS from the capacitor top to the switch gate sees vin + vdd, up to 3.45 V, across a 1.8 V oxide. Tying its gate to the switch gate would make it a diode that conducts in hold.
      - serious
@@ -119,7 +119,7 @@ The second round read the first cut's netlists, benches, offset record and a cle
      - The gain row reads (N/512)(1 + Cp/Cs) - 1, so a 528-unit array with 7 % of Cp already reads 10.3 %.
      - serious
      - The redundant step has 8 units (520 a side), and Cp with the bridge stays at or below 6 % of the low-corner array.
-     - Row convert_gain at every corner, 5.8 to 6.4 % on the schematic core. On the extracted core it reads 8.70, 8.01 and 9.64 % with Cp/Cs of 6.27 to 7.66 % printed by ``convert``, over the 6 % budget (CI run of 2026-12-24, pending ``layout``).
+     - Row convert_gain at every corner, 6.19, 5.81 and 6.69 % on the schematic core (CI run of 5e7584c). On the extracted core it reads 8.70, 8.01 and 9.64 % with Cp/Cs of 6.27 to 7.66 % printed by ``convert``, over the 6 % budget (CI run of 8c3ae28, pending ``layout``).
    * - 19
      - Where an MSB unit's own bottom-plate wire crosses a gap between bottom plates under a metal-4 strap, it couples about 3.5 aF to a top plate, and two crossings give that unit a systematic 0.8 LSB.
      - serious
@@ -187,17 +187,17 @@ The third round read the closed design (main at a9db492, with the redundant step
      - The bottom-plate lines were decoded from the binary cycle counter, so the synthesized netlist pulsed some lines for 0.27 to 0.64 ns where several counter bits change at once. A pulse that pulls a lower side's line down drives its floating top plate below ground, the switch junctions conduct, and the charge stays (62 mV, about 21 LSB, on top_n at typical from a 0.4 ns pulse). Benches that run the RTL through d_cosim cannot show a pulse.
      - serious
      - Every line to the analog blocks is a flip-flop output. Step j's two lines load {cmp_p, !cmp_p} on its own edge and clear on the edge that starts cycle 15.
-     - ``tests/test_logic_lines.py`` fails if any of the 89 line bits of the synthesized netlist is driven by anything but a flip-flop. The power bench, which runs the synthesized logic on transistors, prints its four codes, one of them 1 LSB from mid-scale, and their fit (project row power_codes). ``make convert-gates`` gave the RTL run's eight codes at slow_cold and, on the logic with the staged entry, at fast_hot (64 to 959, 2026-12-24).
+     - ``tests/test_logic_lines.py`` fails if any of the 89 line bits of the synthesized netlist is driven by anything but a flip-flop. The power bench, which runs the synthesized logic on transistors, prints its four codes, one of them 1 LSB from mid-scale, and their fit (project row power_codes, 0.56 LSB in the CI run of 5e7584c). ``make convert-gates`` gave the RTL run's eight codes at slow_cold and, on the logic with the staged entry, at fast_hot (64 to 959, 2026-12-24).
    * - 24
      - At the edge that started a sequence, sample fell while every dn and cofdn line and tp_rst rose. The plates fell from the input to -0.65 to -0.97 V and the bridge nodes to -1.05 V before the resets caught them, the reset switches saw 2.5 to 3.0 V gate to drain at fast_hot, and the input pin was pulled to -0.23 V.
      - serious
      - A sequence starts from a tracking cycle and lowers the array's bottom plates over 40 cycles, at most 16 units a side an edge, while the sampling switches still hold the top plates at the input; then sample opens and the resets close. The C_OF bottom plates are low from reset, held low in power-down by their clamps, and rise only for authenticate codes. The reset lines swing to vref.
-     - The ``entry`` bench at every corner, after a full-scale conversion and from wake with mode high, with rows entry_plates (at least -0.2 V) and entry_reset_stress (at most 1.95 V) of the project's configuration. Both met at every corner on the schematic core: -0.067, -0.068 and -0.064 V and 1.63, 1.66 and 1.56 V at typical, slow_cold and fast_hot (``signoff sim`` of 2026-12-24). ``make rtl-bench`` fails when an entry edge lowers more than 16 units a side, fires the comparator or moves C_OF.
+     - The ``entry`` bench at every corner, after a full-scale conversion and from wake with mode high, with rows entry_plates (at least -0.2 V) and entry_reset_stress (at most 1.95 V) of the project's configuration. Both met at every corner on the schematic core: -0.067, -0.068 and -0.064 V and 1.63, 1.66 and 1.56 V at typical, slow_cold and fast_hot (CI run of 5e7584c). ``make rtl-bench`` fails when an entry edge lowers more than 16 units a side, fires the comparator or moves C_OF.
    * - 25
      - The MSB step undershoots the switched top plate: in the convert decks at the -176 mV level top_n fell to -0.18, -0.24 and -0.23 V at typical, slow_cold and fast_hot. Near mid-scale the same undershoot would reach about -0.3 V.
      - moderate
      - The 256 MSB lines fell in about 0.5 ns, faster than the held lines' drivers and vref could follow: the other side's MSB lines were dragged from 1.5 to 0.6 V through the pair coupling, the 128-unit line to 0.83 V, and vref drooped by 75 mV. Each MSB driver row now pulls down through one shared minimum NMOS foot, so the MSB edge takes about 3 ns.
-     - ``convert`` prints the lowest top-plate voltage of its run (project row convert_plate_min, at least -0.2 V at every corner), with one of its eight levels 2.6 LSB above mid-scale: -0.030, -0.023 and -0.113 V at typical, slow_cold and fast_hot (CI run of 2026-12-24).
+     - ``convert`` prints the lowest top-plate voltage of its run (project row convert_plate_min, at least -0.2 V at every corner), with one of its eight levels 2.6 LSB above mid-scale: -0.030, -0.023 and -0.113 V at typical, slow_cold and fast_hot on the extracted core (CI run of 8c3ae28), -0.043, -0.066 and -0.076 V on the schematic core (CI run of 5e7584c).
    * - 26
      - The bootstrap switch grounded its capacitor's bottom plate about 0.3 ns after sample fell, while the switch gate was still at 2.2 to 2.6 V, so the held sample was dragged 7.4 mV low at 1.5 V and 9.4 mV low at 0 V at slow_cold.
      - moderate
@@ -207,12 +207,12 @@ The third round read the closed design (main at a9db492, with the redundant step
      - The whole-circuit benches carried 1 fF of wire a MSB line where the drawn core has 15.4 fF on average and 0.12 to 1.44 pF on the step lines. On Magic's full netlist of the core the power bench read 49.63 uW (vref 17.40), and couplings between lines that switch at different times cost about 12.5 uW of it.
      - serious
      - The extracted core was put into every whole-circuit bench, with a netlist that drops only the couplings between MSB lines of one side, which switch together in convert mode. On it power read 50.97 uW and CI took 6,972 s, so the whole-circuit benches are on the schematic core again. Cutting the coupling between driven lines in the drawn core has not been started.
-     - Power at typical on Magic's full netlist 49.63 uW and on the reduced one 49.65 uW, with the same convert codes at typical (``signoff sim``, 2026-12-24). Row power on the extracted core with the flip-flop lines read 50.97 uW, of which vref was 17.15 uW, and was not met (CI run of 2026-12-24), so the whole-circuit benches are on the schematic core again (``signoff/pending``, layout).
+     - Power at typical on Magic's full netlist 49.63 uW and on the reduced one 49.65 uW, with the same convert codes at typical (``signoff sim``, 2026-12-24). Row power on the extracted core with the flip-flop lines read 50.97 uW, of which vref was 17.15 uW, and was not met (CI run of 8c3ae28), so the whole-circuit benches are on the schematic core again (``signoff/pending``, layout).
    * - 28
      - On the extracted core convert_gain read 8.70, 8.01 and 9.63 % with Cp/Cs 6.27 to 7.68 % against the 6 % budget, and 38.5 fF from each top plate to the substrate had no known source.
      - moderate
      - Not fixed. The 38.5 fF to the substrate has no known source, and the strap widths and exits were not trimmed.
-     - Row convert_gain at every corner on the extracted core, with Cp/Cs printed by ``convert``: 8.70, 8.01 and 9.64 % with Cp/Cs of 6.92, 6.27 and 7.66 % (CI run of 2026-12-24). Open in ``signoff/pending`` (layout).
+     - Row convert_gain at every corner on the extracted core, with Cp/Cs printed by ``convert``: 8.70, 8.01 and 9.64 % with Cp/Cs of 6.92, 6.27 and 7.66 % (CI run of 8c3ae28). Open in ``signoff/pending`` (layout).
    * - 29
      - The code reading of convert and wake and the convert, wake and signature scripts had no tests, and five one-line faults in them left every test passing. cof_range, cof_step and powerdown computed their figures in ngspice control code. powerdown netted signed supply currents, and a failed cof_offset transient read as a low decision.
      - serious
@@ -227,7 +227,7 @@ The third round read the closed design (main at a9db492, with the redundant step
      - wake_error compared the first code after wake with the fourth of the same run, so an error lasting four conversions passed.
      - moderate
      - Each code after wake is judged against the code that the held input predicts from the run's own Cp/Cs, taken from the last conversion's MSB step, so a slow recovery cannot share the reference.
-     - Row wake_error at every corner, and a test in which an error lasting all four conversions fails. 0.01, 0.28 and 0.55 LSB on the extracted core (CI run of 2026-12-24).
+     - Row wake_error at every corner, and a test in which an error lasting all four conversions fails. 0.01, 0.28 and 0.55 LSB on the extracted core (CI run of 8c3ae28), 0.85, 0.53 and 0.88 LSB on the schematic core (CI run of 5e7584c).
    * - 32
      - The flip-flops take cmp_p on the edge that ends cmp_clk, so hold depends on the comparator's reset-to-output delay, which d_cosim always meets and no constraint describes.
      - moderate
@@ -237,4 +237,4 @@ The third round read the closed design (main at a9db492, with the redundant step
      - The model rows add 60 model_adc runs, three model_auth runs and a model_match run that repeats the eight-level deck, about 100 CPU-minutes on top of about 194, which a 2-core machine cannot finish inside CI's 120 minutes.
      - serious
      - The model's benches together stay within 60 CPU-minutes, with short block decks for each seed.
-     - CPU minutes of every bench in the README. The 60 model_adc runs take about 30 CPU-minutes and model_match 27 on the extracted core. The CI run of 2026-12-24 on the extracted core took 6,972 s, too long for a landing, so the whole-circuit benches are on the schematic core again (``signoff/pending``, ci_cost and layout).
+     - CPU minutes of every bench in the README. The 60 model_adc runs take about 30 CPU-minutes and model_match 27 on the extracted core. The CI run of 2026-12-24 on the extracted core took 6,972 s, too long for a landing, so the whole-circuit benches are on the schematic core again; there (CI run of 5e7584c) the 60 model_adc runs took 20.0 CPU-minutes and model_match 17.7, and the whole run about 347 (``signoff/pending``, ci_cost and layout).

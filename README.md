@@ -18,7 +18,45 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
 
 Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. The logic's lines to the analog blocks all come from flip-flops.
 
-The table below is the CI run of 2026-12-24 (`bash .ci/run` with an empty HOME and CI=true on a clean clone of commit 8c3ae28, with `signoff run` on both configurations), in which every whole-circuit bench simulated the drawn core's extracted netlist. It ran every row at every corner it names and ended SIGNOFF PASS on cdac_core and SIGNOFF FAIL on teak_tally (power and model_match missed, neither then in `signoff/pending`), exit 1, in 6,972 s. That was too long: each signature seed took about 60 CPU-minutes, twice the schematic core's, and landed CI runs have taken about 1.5 times the in-session time, which would take CI past its 120 minutes. The power row also failed on it (50.97 uW). The final commit therefore returns the whole-circuit benches to the schematic core with its estimated wire loads, keeping the MSB foot device, the flip-flop lines and every other change; its figures that differ are in the second table, and that commit has had no whole CI run.
+The table below is the CI run of 2026-12-24 on commit 5e7584c (`bash .ci/run` with an empty HOME and CI=true on a clean clone, with `signoff run` on both configurations): exit 0, SIGNOFF PASS on cdac_core, and SIGNOFF OPEN on teak_tally with 22 of its 27 rows met. The five rows left open are all in `signoff/pending`: separation and the three flow rows, not built yet, and bootstrap_stress, unmet. The run took 4,559 s on this 8-core machine with nothing else running. Its whole-circuit benches simulate the schematic core with its estimated wire loads; the drawn core is judged on its own in the cdac_core configuration, and its extracted netlist in the whole circuit is in the second table.
+
+| Row | Limit | Figure | Corners |
+|---|---|---|---|
+| convert_typical, largest deviation from the fitted line | 2 LSB max | 0.79 LSB (codes 66, 193, 320, 447, 514, 703, 830, 958) | typical |
+| convert_corners | 2 LSB max | 0.79, 0.03, 1.28 LSB | typical, slow_cold, fast_hot |
+| convert_gain | 10 % max | 6.19, 5.81, 6.69 % | typical, slow_cold, fast_hot |
+| Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array (plan) | 4.42, 4.08, 4.90 % | typical, slow_cold, fast_hot |
+| convert_plate_min, lowest top plate of the convert run (project row) | -0.2 V min | -0.043, -0.066, -0.076 V | typical, slow_cold, fast_hot |
+| wake_delay | 1000 ns max | 419.0, 419.2, 418.9 ns | typical, slow_cold, fast_hot |
+| wake_error, against the code the held level predicts from the run's own Cp/Cs | 2 LSB max | 0.85, 0.53, 0.88 LSB | typical, slow_cold, fast_hot |
+| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 38.03 uW (logic 17.94, rest of vdd 16.94, vref 3.16) | typical |
+| power_codes, the power bench's four codes against their fitted line (project row) | 2 LSB max | 0.56 LSB (codes 838, 376, 513, 103) | typical |
+| powerdown_current, each supply's current added by magnitude | 2 uA max | 0.298 uA (vdd 0.285, vref 0.013) | fast_hot |
+| entry_plates, lowest top plate or bridge node at the sequence entry (project row) | -0.2 V min | -0.067, -0.068, -0.064 V (worst of the two cases) | typical, slow_cold, fast_hot |
+| entry_reset_stress, reset switches' largest terminal voltage at the entry (project row) | 1.95 V max | 1.63, 1.66, 1.56 V (worst of the two cases) | typical, slow_cold, fast_hot |
+| signature_order | 0 max | 0, 0, 0 | typical, three seeds |
+| signature_flips, pairs that flip in both windows | 4 min | 4, 4, 4 (null codes 29 N, 35 P, 19 P) | typical, three seeds |
+| signature_prediction, departure from the drawn capacitances' prediction (project row) | 0.1 C_OF step max | 0.014, 0.015, 0.015 step (C_OF step 152.9 to 153.3 uV) | typical, three seeds |
+| dac_dnl on the extracted core (cdac_core configuration) | 0.8 LSB max | 0.03, 0.17, 0.04 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
+| cof_step, C_OF step over comparator noise | 1 max | 0.55, 0.73, 0.44 (step 154.5, 154.7, 154.2 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
+| cof_range, mean +- 3 sigma over the 253-step half range | -1 to 1 | -0.41 to 0.52, -0.47 to 0.63, -0.45 to 0.52 | 20 seeds at each corner |
+| sndr, worst of 20 seeds (model) | 56 dB min | 59.81, 60.86, 56.24 dB | typical, slow_cold, fast_hot |
+| dnl, worst of 20 seeds (model) | 0.8 LSB max | 0.33, 0.27, 0.32 LSB | typical, slow_cold, fast_hot |
+| missing_codes, worst of 20 seeds (model) | 0 max | 0, 0, 0 | typical, slow_cold, fast_hot |
+| sfdr, worst of 20 seeds (model, stretch) | 68 dB min | 66.39, 76.67, 58.34 dB, not met (23 of 60 seeds under 68) | typical, slow_cold, fast_hot |
+| model_match, largest code difference at eight levels | 1 LSB max | 1 LSB (model 65 and 448 where the transistors give 66 and 447) | typical |
+| bootstrap_stress, largest terminal voltage (project row) | 1.95 V max | 1.89, 1.97, 2.02 V, not met | typical, slow_cold, fast_hot |
+| logic_bench, logic_reset | 0 max | 0 failures, 0 unknown and 0 wrong reset values | none (Icarus) |
+| planted circuit fault (one comparator input device at W=3.5, its partner at 4) | caught | caught, cof_range reads down to -2.52 (fast_hot) | every corner of cof_range |
+| planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS | none (layout) |
+
+The fast_hot fit error of 1.28 LSB is 0.39 LSB above the closed design's, and its cause has not been looked into. The fast_hot SNDR has 0.24 dB of margin, set by the bootstrap switch's held error (Sampling switch at hold entry). The stretch SFDR is missed at fast_hot and at typical; the model's spectra have not been examined for the cause. `make convert-gates` at slow_cold and fast_hot gave the RTL run's eight codes exactly, outside CI (Logic). The planted layout fault is checked in the cdac_core configuration of the same run.
+
+The comparator's offset against common mode (`make offset-cm`, 20 seeds a corner, run of 2026-12-23, recorded in `doc/comparator_offset.md`) moves by at most 2.46, 3.40 and 1.66 LSB between any of decisions 1 to 6 and decision 12 at typical, slow_cold and fast_hot, against the 9 LSB of redundancy. The separation and flow rows are not built yet.
+
+### The extracted core in the whole circuit
+
+This table is the CI run of 2026-12-24 (`bash .ci/run` with an empty HOME and CI=true on a clean clone of commit 8c3ae28, with `signoff run` on both configurations), in which every whole-circuit bench simulated the drawn core's extracted netlist. It ran every row at every corner it names and ended SIGNOFF PASS on cdac_core and SIGNOFF FAIL on teak_tally (power and model_match missed, neither then in `signoff/pending`), exit 1, in 6,972 s. That was too long: each signature seed took about 60 CPU-minutes, twice the schematic core's, and landed CI runs have taken about 1.5 times the in-session time, which would take CI past its 120 minutes. The power row also failed on it (50.97 uW). The whole-circuit benches went back to the schematic core with its estimated wire loads after it, keeping the MSB foot device, the flip-flop lines and every other change. Its entry rows were made before the staged entry.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -50,30 +88,13 @@ The table below is the CI run of 2026-12-24 (`bash .ci/run` with an empty HOME a
 | planted circuit fault (one comparator input device at W=3.5, its partner at 4) | caught | caught, cof_range reads down to -2.90 (fast_hot) | every corner of cof_range |
 | planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS | none (layout) |
 
-The final commit (schematic core with its estimated wire loads, everything else as in 8c3ae28), by `signoff sim` on a clean clone, 2026-12-24, with up to nine simulations sharing the machine:
-
-| Row | Limit | Figure | Corners |
-|---|---|---|---|
-| convert_typical, convert_corners | 2 LSB max | 0.79, 0.03, 1.28 LSB (codes 66, 193, 320, 447, 514, 703, 830, 958 at typical) | typical, slow_cold, fast_hot |
-| convert_gain | 10 % max | 6.19, 5.81, 6.69 % | typical, slow_cold, fast_hot |
-| Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array (plan) | 4.42, 4.08, 4.90 % | typical, slow_cold, fast_hot |
-| convert_plate_min (project row) | -0.2 V min | -0.043, -0.065, -0.075 V | typical, slow_cold, fast_hot |
-| model_match | 1 LSB max | 1 LSB (model 65 and 448 where the transistors give 66 and 447, 19.0 CPU-minutes of ngspice) | typical |
-| power, power_codes | 50 uW max, 2 LSB max | SCHEM_POWER | typical |
-| signature_order, signature_flips, signature_prediction | 0 max, 4 min, 0.1 step max | SCHEM_SIG | typical, three seeds |
-
-The fit error at fast_hot rose from 0.89 to 1.28 LSB against the closed design, and its cause has not been looked into. The model rows (sndr, dnl, missing codes) were run on the schematic core before the merge (20 seeds a corner, `signoff sim` of 2026-12-24): worst SNDR 59.81, 60.86 and 56.24 dB, DNL 0.33, 0.27 and 0.32 LSB, no missing codes. The fast_hot SNDR has 0.24 dB of margin, set by the bootstrap switch's held error on the schematic plate load. Wake (419.0, 419.2, 418.9 ns and 0.15, 0.47, 0.11 LSB), powerdown (0.299 uA), cof_step and cof_range on the schematic core are from `signoff sim` runs of 2026-12-24 before the merge, and the entry rows from a run before the MSB foot device (-1.03, -1.05, -0.98 V and 2.87, 2.81, 2.99 V, not met).
-
-The comparator's offset against common mode (`make offset-cm`, 20 seeds a corner, run of 2026-12-23, recorded in `doc/comparator_offset.md`) moves by at most 2.46, 3.40 and 1.66 LSB between any of decisions 1 to 6 and decision 12 at typical, slow_cold and fast_hot, against the 9 LSB of redundancy. The separation and flow rows are not built yet.
-
 ### Open on the extracted core
 
 These are from the CI run of 8c3ae28, on the extracted core.
 
-
 - Power reads 50.97 uW against 50. On the schematic core with its estimated wire loads the same logic read 37.5 uW (logic 16.8, rest of vdd 17.7, vref 3.1, `signoff sim` of 2026-12-24). The extracted core adds about 14 uW of vref, nearly all from couplings between bottom-plate lines that switch at different times, and the flip-flop lines add about 1.6 uW of logic against the closed design. The drawn core's coupling has not yet been cut (see Layout).
 - model_match reads 2 LSB. The model's gain is about 0.45 % low, because its array deck finds Cp/Cs of 6.36 % where the convert bench reads 6.92 %. The plate load it misses is not yet found. On the schematic core the same model read 1 LSB.
-- The sequence entry still drives the plates to about -0.9 V. Lowering all 520 units a side on one edge, while the sampling switches hold the top plates at the input through the 1 kohm source, is more charge than the source can supply, and lowering the whole C_OF bank at once pulls the bridge nodes down too.
+- The sequence entry drove the plates to about -0.9 V on this run. The final commit stages the entry over 40 cycles (Logic, authenticate mode), which the CI run of 5e7584c meets.
 - The bootstrap switch still drags its held sample at hold entry (next paragraph).
 
 ### Extracted core against Magic's full netlist
@@ -103,14 +124,14 @@ The converter model takes the switch's held error from its own deck at 16 levels
 
 The power bench averages four conversions at four levels (one of them 1.5 LSB from mid-scale) with the synthesized logic on transistors and prints the logic (through the header), the rest of vdd and vref apart, with the four codes.
 
-| Part | Closed design, schematic core (uW) | Flip-flop lines, schematic core (uW) | Flip-flop lines, extracted core, CI run of 2026-12-24 (uW) |
-|---|---|---|---|
-| Logic, through the header | 15.2 | 16.80 | 16.97 |
-| Rest of vdd | 17.6 | 17.67 | 16.85 |
-| vref | 3.5 | 3.07 | 17.15 |
-| Total | 36.4 | 37.54 | 50.97 |
+| Part | Closed design, schematic core (uW) | Flip-flop lines, schematic core (uW) | Flip-flop lines, extracted core, CI run of 8c3ae28 (uW) | Staged entry, schematic core, CI run of 5e7584c (uW) |
+|---|---|---|---|---|
+| Logic, through the header | 15.2 | 16.80 | 16.97 | 17.94 |
+| Rest of vdd | 17.6 | 17.67 | 16.85 | 16.94 |
+| vref | 3.5 | 3.07 | 17.15 | 3.16 |
+| Total | 36.4 | 37.54 | 50.97 | 38.03 |
 
-The first column is a `signoff sim` of commit dac4959 (2026-12-23), the second a `signoff sim` of the flip-flop lines before the MSB foot device and the new mid-scale level (2026-12-24, 30.1 CPU-minutes). The extracted core's bottom-plate wiring, and above all its couplings between lines that switch at different times, take vref from 3 to 17 uW, and the 22 line flip-flops take the logic up by 1.6 uW.
+The first column is a `signoff sim` of commit dac4959 (2026-12-23), the second a `signoff sim` of the flip-flop lines before the MSB foot device and the new mid-scale level (2026-12-24, 30.1 CPU-minutes). The extracted core's bottom-plate wiring, and above all its couplings between lines that switch at different times, take vref from 3 to 17 uW, and the 22 line flip-flops take the logic up by 1.6 uW. The last column's logic reads 1.1 uW more than the second's, whose bench had other levels and no MSB foot device; the staged entry's cells (972 against 873), idle in convert mode, may be part of it, which has not been looked into.
 
 The rest of vdd was split with a copy of the power deck in which each block has its own metered vdd branch and the logic runs as RTL through d_cosim (scratch run of 2026-12-23, 10 CPU-minutes). Its vdd total is 15.5 uW, against 17.6 uW with the logic on transistors, because the RTL puts no load on the clock driver or on cmp_p.
 
@@ -127,7 +148,26 @@ The comparator takes three quarters of it, about 0.96 pJ a decision, mostly in i
 
 ### CI cost
 
-The CI run of 8c3ae28, with the extracted core in every whole-circuit bench, took 6,972 s on this 8-core machine with nothing else running, of which 188 s for the cdac_core configuration and 6,369 s for teak_tally's rows. Its CPU record of the ngspice runs (`tally/cost.py`) gives:
+The CI run of 5e7584c (the final commit's circuit, whole-circuit benches on the schematic core) took 4,559 s on this 8-core machine with nothing else running: 188.5 s for the cdac_core configuration, 4,342.6 s for teak_tally's rows, and the rest for the build and `make check`. Its CPU record of the ngspice runs (`tally/cost.py`) gives:
+
+| Bench | Runs | CPU minutes | Longest run |
+|---|---|---|---|
+| signature | 3 | 137.4 | 48.0 |
+| convert | 3 | 53.4 | 18.8 |
+| power | 1 | 40.1 | 40.1 |
+| entry | 6 | 33.2 | 6.7 |
+| wake | 3 | 25.9 | 9.2 |
+| cdac_steps (core configuration) | 3 | 8.1 | 2.9 |
+| powerdown | 1 | 6.2 | 6.2 |
+| cof_offset, planted comparator fault included | 120 | 5.3 | 0.1 |
+| cof_noise, bootstrap_stress | 2 | 0.0 | 0.0 |
+| all ngspice runs counted | 142 | 309.7 | |
+
+By their logs, the 60 model_adc runs took 20.0 CPU-minutes of ngspice and model_match 17.7, which the record leaves out, so the ngspice runs came to about 347 CPU-minutes. The signature seeds started about 13 to 27 minutes into teak_tally's run (by their CPU time at a reading during the run), because signoff starts benches in the order of the locked rows, and the last of them ended it. The staged entry made the signature deck 2.25 us longer and the entry bench's runs about twice as long as before. A 2-core machine would need about 175 minutes of ngspice alone for this run, over CI's 120 (`signoff/pending`, ci_cost).
+
+The earlier run below is the CI run of 8c3ae28, with the extracted core in every whole-circuit bench.
+
+It took 6,972 s on this 8-core machine with nothing else running, of which 188 s for the cdac_core configuration and 6,369 s for teak_tally's rows. Its CPU record of the ngspice runs (`tally/cost.py`) gives:
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
@@ -171,7 +211,7 @@ The logic now starts the authenticate sequence on the first edge after the reset
 
 The three signature seeds found the same null codes (29 N, 35 P, 19 P) and all 96 decisions unchanged, the top-plate levels moved by at most 0.3 uV, and the prediction error went from 0.0146, 0.0154 and 0.0161 to 0.0143, 0.0151 and 0.0156 C_OF step. The convert and wake runs after the change repeat the runs before it point for point up to the new end, so their codes (66 to 957 over the eight levels, and 715 four times after wake), fit, gain, Cp/Cs and wake delay are the same.
 
-These runs were slower than CI's because other simulations shared the machine, so the CI figures are scaled by the time points. That gives about 75.7 CPU-minutes for signature, 35.4 for convert and 17.1 for wake, 15 fewer in all. The ngspice runs of teak_tally would take about 167 CPU-minutes against 182 before, still well over the 140 aimed at before the drawn core goes in, and the whole of `.ci/run` about 179. A whole CI run has not been made since, so the totals above are estimates. What is left of the signature deck is the cost of each clock edge at reltol 1e-4 and trtol 1. We see no way to cut it without a change of tolerance or of the bench's clock edge, and neither has been tried.
+These runs were slower than CI's because other simulations shared the machine, so the CI figures are scaled by the time points. That gives about 75.7 CPU-minutes for signature, 35.4 for convert and 17.1 for wake, 15 fewer in all. The ngspice runs of teak_tally would take about 167 CPU-minutes against 182 before, still well over the 140 aimed at before the drawn core goes in, and the whole of `.ci/run` about 179. Those totals were estimates at the time; the CI runs since are in the table above. What is left of the signature deck is the cost of each clock edge at reltol 1e-4 and trtol 1. No way to cut it without a change of tolerance or of the bench's clock edge is known, and neither has been tried. The staged entry of 2026-12-24 adds 36 cycles to every sequence, so the signature deck now runs to 13.25 us, and its three seeds took 122.6 CPU-minutes at typical with up to eight other simulations beside them (`signoff sim` of 2026-12-24 on commit 5834322).
 
 ## Commands
 

@@ -88,11 +88,11 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **wake_error compared a run with itself.** The first code was held against the fourth of the same run, so an error lasting four conversions passed. Each code is now held against the level that the input and the run's own Cp/Cs (from the last conversion's MSB step) predict.
 - **The noise band stops short of its edge.** A sweep of 20 points a decade ends at its last point below 1/(2 t_int), 631 MHz against 652 MHz at typical. It is kept, because more noise would only lower the step over noise, and the post script checks that the sweep ends within a twentieth of a decade of the edge.
 - **A node named vref became a parameter.** The model's array deck tied the bottom-plate lines to a node named vref on continuation lines of the core's instance, and ngspice's compatibility mode read that name as the parameter {vref}, a floating node. The MSB fall read 0.98 V instead of 0.71 V. The node is now named held, and a run whose log names a node in braces fails.
-- **The model missed the transistors by 2 LSB on the extracted core.** model_match read 1 LSB on the schematic core and 2 LSB once the core's layout key was set (CI run of 2026-12-24). The model gives 57 and 966 at the end levels where the transistors give 55 and 968, a gain about 0.45 % low, because the model's array deck finds Cp/Cs of 6.36 % where the convert bench's MSB step reads 6.92 %. The deck loads the plates with the bootstrap switches, the comparator in reset and the bridge resets. Which plate load of the whole circuit it misses is not yet found. On the schematic core, where the whole-circuit benches are again, it reads 1 LSB.
+- **The model missed the transistors by 2 LSB on the extracted core.** model_match read 1 LSB on the schematic core and 2 LSB once the core's layout key was set (CI run of 8c3ae28). The model gives 57 and 966 at the end levels where the transistors give 55 and 968, a gain about 0.45 % low, because the model's array deck finds Cp/Cs of 6.36 % where the convert bench's MSB step reads 6.92 %. The deck loads the plates with the bootstrap switches, the comparator in reset and the bridge resets. Which plate load of the whole circuit it misses is not yet found. On the schematic core, where the whole-circuit benches are again, it reads 1 LSB.
 
 ## Logic
 
 - **Bottom-plate lines pulsed in the synthesized logic.** The lines were decoded from the binary cycle counter and the decisions (an N line was the decision inverted and gated by the step's cycle), so two to four counter bits changing at once pulsed some lines for 0.27 to 0.64 ns in logic-only transistor runs. A pulse that pulls a lower side's line down pushes its floating plate below ground, and the charge taken by the junctions stays. Every line to the analog blocks but cmp_clk is now a flip-flop output: step j's two lines load {cmp_p, !cmp_p} on the edge that starts cycle 3 + j and clear on the edge that starts cycle 15, and the P lines are the decisions. A pytest test reads the synthesized netlist and fails if any such port is driven by anything but a flip-flop's Q.
 - **The sequence entry from a tracking cycle still drove the plates below ground.** Lowering every bottom plate on one edge while the sampling switches held the top plates moved about 2 pC through each switch, and with the bench's 1 kohm source the top plate could not follow a driver edge of a fraction of a nanosecond. With a full-scale input top_n fell from 0 V to -1.03 V at typical and the vinn pin to -0.78 V (entry bench, after a conversion). The entry now lowers at most 16 units a side an edge over 40 cycles: with every row selected the MSB units fall a column an edge, and the 128, 64, 32 and 16-unit lines each fall on the edge on which MSB columns rise by their count less one column. The entry bench then read -0.067, -0.068 and -0.064 V at typical, slow_cold and fast_hot (`signoff sim` of 2026-12-24, schematic core).
 - **The C_OF plates pulled the bridge nodes below ground when they fell.** With the bridge reset closed a cycle before, lowering the whole bank at once after wake took br_p and br_n to -1.08 V and put 2.87 V between the reset switch's gate and drain at typical (entry bench, from wake with mode high). The reset switch cannot hold 0.7 pF against an edge of under a nanosecond. The C_OF plates are now low from reset and their isolation clamps (or2b) hold them low in power-down, so they never fall onto a held bridge node; they rise only for an authenticate code. The reset lines' clamps run on vref, so a reset switch's gate reaches vref and not vdd and its edge overshoot. The reset switches then saw at most 1.63, 1.66 and 1.56 V (same runs).
-- **Power missed once the extracted core and the flip-flop lines met.** The line flip-flops took the logic from 15.4 to 17.0 uW, and the power bench on the extracted core read 50.97 uW against 50 (CI run of 2026-12-24), where each change alone had stayed under the row (49.63 uW on the extracted core with the old logic, 37.5 uW on the schematic core with the new). The whole-circuit benches are back on the schematic core until the drawn core's coupling between driven lines is cut (and because the run took 6,972 s).
+- **Power missed once the extracted core and the flip-flop lines met.** The line flip-flops took the logic from 15.4 to 17.0 uW, and the power bench on the extracted core read 50.97 uW against 50 (CI run of 8c3ae28), where each change alone had stayed under the row (49.63 uW on the extracted core with the old logic, 37.5 uW on the schematic core with the new). The whole-circuit benches are back on the schematic core until the drawn core's coupling between driven lines is cut (and because the run took 6,972 s).
