@@ -50,7 +50,7 @@ The table below is the CI run of 2026-12-24 on commit 5e7584c (`bash .ci/run` wi
 | planted circuit fault (one comparator input device at W=3.5, its partner at 4) | caught | caught, cof_range reads down to -2.52 (fast_hot) | every corner of cof_range |
 | planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS | none (layout) |
 
-The fast_hot fit error of 1.28 LSB is 0.39 LSB above the closed design's, and its cause has not been looked into. The fast_hot SNDR has 0.24 dB of margin, set by the bootstrap switch's held error (Sampling switch at hold entry). The stretch SFDR is missed at fast_hot and at typical; the model's spectra have not been examined for the cause. `make convert-gates` at slow_cold and fast_hot gave the RTL run's eight codes exactly, outside CI (Logic). The planted layout fault is checked in the cdac_core configuration of the same run.
+wake_error at typical reads 0.85 LSB where the schematic-core run before the staged entry read 0.15 (`signoff sim` of 2026-12-24): in this run the four codes after wake are 716 against a predicted 715.65. The changes in convert mode since that run are the reset gates on vref and the C_OF plates low from reset; whether either moves the code has not been looked into. The fast_hot fit error of 1.28 LSB is 0.39 LSB above the closed design's, and its cause has not been looked into. The fast_hot SNDR has 0.24 dB of margin, set by the bootstrap switch's held error (Sampling switch at hold entry). The stretch SFDR is missed at fast_hot and at typical; the model's spectra have not been examined for the cause. `make convert-gates` at slow_cold and fast_hot gave the RTL run's eight codes exactly, outside CI (Logic). The planted layout fault is checked in the cdac_core configuration of the same run.
 
 The comparator's offset against common mode (`make offset-cm`, 20 seeds a corner, run of 2026-12-23, recorded in `doc/comparator_offset.md`) moves by at most 2.46, 3.40 and 1.66 LSB between any of decisions 1 to 6 and decision 12 at typical, slow_cold and fast_hot, against the 9 LSB of redundancy. The separation and flow rows are not built yet.
 

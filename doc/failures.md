@@ -58,6 +58,9 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **Signoff would not judge the signature rows when every seed gave the same counts.** With a 154 uV step, ten times the pair signal, all four pairs of a seed flip at the same code, so the three seeds gave equal figures and nothing showed that mismatch acted. The bench now prints the top-plate difference before each decision, its spread over the pairs (26 to 41 uV) and the C_OF step seen at the comparator (151.5 to 151.9 uV) beside the counts.
 - **Power rose again when the parts were merged.** The decode change alone gave 41.7 uW, but with the twelve-decision logic (one more clock gate and a flop for valid), the comparator's output buffers and the larger bootstrap switch the CI run reads 47.7 uW (logic 27.6, rest of vdd 17.0, vref 3.2). The row is met, and the 10 % margin aimed at stands open in `signoff/pending`.
 
+- **The staged entry ran past the end of the from-wake entry deck.** The deck stopped at 3.05 us, and with the 40-cycle entry the top-plate reset opens at 2.91 us and the first firing follows about 156 ns later, so the post found no firing and the run gave no value (`signoff sim` of 2026-12-24 at typical). The from-wake case now stops at 3.15 us, one cycle after that firing, and the case after a conversion runs to 4.15 us.
+- **The whole-circuit entry deck is not the short block bench that the entry edge asked for.** Each of its six runs simulates the whole converter for 3.15 or 4.15 us, 33.2 CPU-minutes in all in the CI run of 5e7584c. A bench of the array, its drivers, the sampling and reset switches and the input source alone, driven by recorded line edges, has not been written (`signoff/pending`, ci_cost).
+
 ## Drawn core
 
 - **Top plates shorted to bottom plates in the first extraction.** Magic's `load` reopens a cell saved by an earlier run and paints over it, so a wide m4 jog from a first draft stayed in the cell and touched the bottom-plate contact of every unit in the last row. The script now deletes its own cells before drawing, and the jog leaves the strap at least 0.3 um above that contact.
