@@ -56,16 +56,16 @@ build/layout/cdac_core.gds: layout/cdac_core.tcl
 	@grep 'cdac_core:' build/layout/cdac_core.log
 	@test -s $@
 
-# The whole-circuit benches simulate the extracted core without the couplings between
-# MSB lines of one side, which switch together in a conversion and draw no charge
-# through them. Every other coupling stays as extracted.
-extract: build/extracted/cdac_core_together.spice
+# The whole-circuit benches simulate the extracted core with the couplings between driven
+# lines reduced to what a conversion draws through them (scripts/lump_couplings.py).
+# Magic's full netlist stays beside it for the reference runs.
+extract: build/extracted/cdac_core_convert.spice
 
 build/extracted/cdac_core.spice: build/layout/cdac_core.gds build/xschem/cdac_core.spice
 	signoff extract signoff/cdac_core.toml cdac_core > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
 
-build/extracted/cdac_core_together.spice: build/extracted/cdac_core.spice scripts/lump_couplings.py
-	python3 scripts/lump_couplings.py --together $< $@
+build/extracted/cdac_core_convert.spice: build/extracted/cdac_core.spice scripts/lump_couplings.py
+	python3 scripts/lump_couplings.py --convert $< $@
 
 picture: build/layout/cdac_core.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/cdac_core.png

@@ -25,31 +25,13 @@ run
 
 * DRAWN CAPACITANCES
 * Each kit MIM instance draws its own mismatch, so the prediction reads the values of this run.
-print @c.xdut.cwire_top_p[capacitance] @c.xdut.cwire_top_n[capacitance] > signature_caps.txt
-print @c.xdut.cwire_br_p[capacitance] @c.xdut.cwire_br_n[capacitance] >> signature_caps.txt
-let k = 0
-while k < 256
-  print @c.xdut.xcore.xcmp{$&k}.c1[capacitance] @c.xdut.xcore.xcmn{$&k}.c1[capacitance] >> signature_caps.txt
+* The extracted core numbers its 1,768 units x0 to x1767, and its wiring is read from the netlist.
+print @c.xdut.xcore.x0.c1[capacitance] > signature_caps.txt
+let k = 1
+while k < 1768
+  print @c.xdut.xcore.x{$&k}.c1[capacitance] >> signature_caps.txt
   let k = k + 1
 end
-let b = 0
-while b < 8
-  let k = 0
-  while k < 2^b
-    print @c.xdut.xcore.xcbp{$&b}_{$&k}.c1[capacitance] @c.xdut.xcore.xcbn{$&b}_{$&k}.c1[capacitance] >> signature_caps.txt
-    print @c.xdut.xcore.xcop{$&b}_{$&k}.c1[capacitance] @c.xdut.xcore.xcon{$&b}_{$&k}.c1[capacitance] >> signature_caps.txt
-    let k = k + 1
-  end
-  print @c.xdut.xcore.xcep_{$&b}.c1[capacitance] @c.xdut.xcore.xcen_{$&b}.c1[capacitance] >> signature_caps.txt
-  let b = b + 1
-end
-let k = 0
-while k < 15
-  print @c.xdut.xcore.xcrp{$&k}.c1[capacitance] @c.xdut.xcore.xcrn{$&k}.c1[capacitance] >> signature_caps.txt
-  let k = k + 1
-end
-print @c.xdut.xcore.xcdp.c1[capacitance] @c.xdut.xcore.xcdn.c1[capacitance] >> signature_caps.txt
-print @c.xdut.xcore.xcotp.c1[capacitance] @c.xdut.xcore.xcotn.c1[capacitance] >> signature_caps.txt
 
 wrdata signature.txt v(xdut.top_p) v(xdut.top_n) v(xdut.c_cmp_clk) v(xdut.c_sample) v(valid) v(dout_14) v(dout_13) v(dout_12) v(dout_11) v(dout_10) v(dout_9) v(dout_8) v(dout_7) v(dout_6) v(dout_5) v(dout_4) v(dout_3) v(dout_2) v(dout_1) v(dout_0)
 .endc

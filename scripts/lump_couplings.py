@@ -5,9 +5,13 @@ coupling between two of them only loads those drivers. The default moves each su
 coupling to ground on both of its nets, which keeps every net's total capacitance but
 charges couplings between lines that switch together. With --together only the couplings
 between two MSB lines of one side are removed, because those lines always switch
-together in convert mode, and every other coupling is kept as extracted. Couplings that
-touch a top plate or a bridge node are kept in both modes, because they set the step
-weights.
+together in convert mode, and every other coupling is kept as extracted. With --convert
+those are removed too, and a coupling between the two sides of one step (the MSB lines of
+P and N count as one step) or to a C_OF line is moved to ground on both of its nets. In a
+conversion at most one line of such a pair falls and rises again, so the coupling draws
+the same charge from vref as a capacitance to ground, and the lines no longer disturb each
+other's drivers. Couplings that touch a top plate or a bridge node are kept in every mode,
+because they set the step weights.
 """
 
 import argparse
@@ -18,6 +22,7 @@ from collections import defaultdict
 FLOATING = ("top_p", "top_n", "br_p", "br_n")
 TOGETHER = (re.compile(r"msb_p_\d+$"), re.compile(r"msb_n_\d+$"))
 GROUND = "untied_substrate"
+LINE = re.compile(r"(msb|bit|redundant|dum|cof)_([pn])(?:_(\d+))?$")
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
@@ -121,16 +126,85 @@ def drop_together(lines, groups=TOGETHER, floating=FLOATING):
     return body, dropped, kept
 
 
+def step_of(net):
+    """Step and side of a bottom-plate line, or None for any other net."""
+    match = LINE.match(net)
+    if match is None:
+        return None
+    kind, side, index = match.groups()
+    if kind in ("bit", "cof") and index is None:
+        return None
+    step = kind if kind in ("msb", "redundant", "dum") else f"{kind}_{index}"
+    return step, side
+
+
+def reduce_convert(lines, floating=FLOATING, ground=GROUND):
+    body = []
+    grounded = defaultdict(float)
+    order = []
+    inside = False
+    dropped = moved = kept = floating_kept = 0
+    for line in lines:
+        fields = line.split()
+        if line.lower().startswith(".subckt"):
+            if inside:
+                raise ValueError("nested .subckt")
+            inside = True
+        elif line.lower().startswith(".ends"):
+            if not inside:
+                raise ValueError(".ends without .subckt")
+            inside = False
+            for net in order:
+                body.append(f"Cground_{net} {net} {ground} {grounded[net]:.6g}\n")
+        elif inside and fields and fields[0][0] in "Cc":
+            if len(fields) != 4:
+                raise ValueError(f"capacitor line not understood: {line.strip()}")
+            first, second, farads = fields[1], fields[2], value(fields[3])
+            if farads < 0:
+                raise ValueError(f"negative capacitance: {line.strip()}")
+            if first in floating or second in floating:
+                floating_kept += 1
+                body.append(line)
+                continue
+            one, other = step_of(first), step_of(second)
+            if one is not None and other is not None:
+                if one == other == ("msb", one[1]):
+                    dropped += 1
+                    continue
+                if one[0].startswith("cof") or other[0].startswith("cof") or (one[0] == other[0] and one[1] != other[1]):
+                    for net in (first, second):
+                        if net not in grounded:
+                            order.append(net)
+                        grounded[net] += farads
+                    moved += 1
+                    continue
+            kept += 1
+        body.append(line)
+    if inside:
+        raise ValueError("missing .ends")
+    if floating_kept == 0:
+        raise ValueError("no coupling to a top plate or bridge node: not an extracted core")
+    if dropped == 0 or moved == 0:
+        raise ValueError("no coupling between driven lines of one step: not an extracted core")
+    return body, dropped, moved, kept
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--together", action="store_true",
                         help="remove only the couplings between MSB lines of one side")
+    parser.add_argument("--convert", action="store_true",
+                        help="also move couplings between the sides of one step, and to C_OF lines, to ground")
     parser.add_argument("source")
     parser.add_argument("target")
     args = parser.parse_args(argv)
     with open(args.source) as handle:
         lines = handle.readlines()
-    if args.together:
+    if args.convert:
+        body, dropped, moved, kept = reduce_convert(lines)
+        summary = (f"{dropped} couplings between MSB lines of one side removed, {moved} between the sides of"
+                   f" one step or to C_OF lines moved to ground, {kept} kept")
+    elif args.together:
         body, dropped, kept = drop_together(lines)
         summary = f"{dropped} couplings between MSB lines of one side removed, {kept} kept"
     else:

@@ -1,6 +1,6 @@
 * MSB DRIVER ROW
 * Sixteen unit drivers share a row supply and its complement, each on its own
-* column line, with the bottom-plate wire of each unit.
+* column line.
 .subckt msb_driver_row rowsup rowdn colb_0 colb_1 colb_2 colb_3 colb_4 colb_5 colb_6 colb_7 colb_8 colb_9 colb_10 colb_11 colb_12 colb_13 colb_14 colb_15 vdd vss out_0 out_1 out_2 out_3 out_4 out_5 out_6 out_7 out_8 out_9 out_10 out_11 out_12 out_13 out_14 out_15
 x0 rowsup rowdn colb_0 vdd vss foot out_0 unit_driver
 x1 rowsup rowdn colb_1 vdd vss foot out_1 unit_driver
@@ -22,22 +22,6 @@ x15 rowsup rowdn colb_15 vdd vss foot out_15 unit_driver
 * enough for the drivers of the held lines to keep up and the switched top plate does
 * not dip far below the level it settles to.
 xfoot foot vdd vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-cwire0 out_0 vss 1f
-cwire1 out_1 vss 1f
-cwire2 out_2 vss 1f
-cwire3 out_3 vss 1f
-cwire4 out_4 vss 1f
-cwire5 out_5 vss 1f
-cwire6 out_6 vss 1f
-cwire7 out_7 vss 1f
-cwire8 out_8 vss 1f
-cwire9 out_9 vss 1f
-cwire10 out_10 vss 1f
-cwire11 out_11 vss 1f
-cwire12 out_12 vss 1f
-cwire13 out_13 vss 1f
-cwire14 out_14 vss 1f
-cwire15 out_15 vss 1f
 .ends msb_driver_row
 
 * MSB DRIVERS OF ONE SIDE
@@ -246,12 +230,6 @@ xcore top_p top_n br_p br_n msb_p_0 msb_p_1 msb_p_2 msb_p_3 msb_p_4 msb_p_5 msb_
 + cof_n_7 cof_n_6 cof_n_5 cof_n_4 cof_n_3 cof_n_2 cof_n_1 cof_n_0 vss
 + cdac_core
 
-* top-plate wiring, metal 4 over the array and out to the comparator
-cwire_top_p top_p vss 12f
-cwire_top_n top_n vss 12f
-cwire_br_p br_p vss 4f
-cwire_br_n br_n vss 4f
-
 * comparator
 xcmp top_p top_n c_cmp_clk cmp_p cmp_n vdd vss comparator
 
@@ -364,26 +342,6 @@ xbit_n2 c_dn_n_3 vref vdd vss bit_n_2 bit_driver
 xbit_n1 c_dn_n_2 vref vdd vss bit_n_1 bit_driver
 xbit_n0 c_dn_n_1 vref vdd vss bit_n_0 bit_driver
 xdum_n c_dn_n_0 vref vdd vss dum_n bit_driver
-cwire_bit_p7 bit_p_7 vss 18f
-cwire_bit_p6 bit_p_6 vss 10f
-cwire_bit_p5 bit_p_5 vss 6f
-cwire_bit_p4 bit_p_4 vss 4f
-cwire_bit_p3 bit_p_3 vss 3f
-cwire_redundant_p redundant_p vss 3f
-cwire_bit_p2 bit_p_2 vss 2f
-cwire_bit_p1 bit_p_1 vss 2f
-cwire_bit_p0 bit_p_0 vss 2f
-cwire_dum_p dum_p vss 2f
-cwire_bit_n7 bit_n_7 vss 18f
-cwire_bit_n6 bit_n_6 vss 10f
-cwire_bit_n5 bit_n_5 vss 6f
-cwire_bit_n4 bit_n_4 vss 4f
-cwire_bit_n3 bit_n_3 vss 3f
-cwire_redundant_n redundant_n vss 3f
-cwire_bit_n2 bit_n_2 vss 2f
-cwire_bit_n1 bit_n_1 vss 2f
-cwire_bit_n0 bit_n_0 vss 2f
-cwire_dum_n dum_n vss 2f
 
 * offset bank drivers
 xcof_p7 c_cofdn_p_7 vref vdd vss cof_p_7 bit_driver
@@ -402,22 +360,6 @@ xcof_n3 c_cofdn_n_3 vref vdd vss cof_n_3 bit_driver
 xcof_n2 c_cofdn_n_2 vref vdd vss cof_n_2 bit_driver
 xcof_n1 c_cofdn_n_1 vref vdd vss cof_n_1 bit_driver
 xcof_n0 c_cofdn_n_0 vref vdd vss cof_n_0 bit_driver
-cwire_cof_p7 cof_p_7 vss 18f
-cwire_cof_p6 cof_p_6 vss 10f
-cwire_cof_p5 cof_p_5 vss 6f
-cwire_cof_p4 cof_p_4 vss 4f
-cwire_cof_p3 cof_p_3 vss 3f
-cwire_cof_p2 cof_p_2 vss 2f
-cwire_cof_p1 cof_p_1 vss 2f
-cwire_cof_p0 cof_p_0 vss 2f
-cwire_cof_n7 cof_n_7 vss 18f
-cwire_cof_n6 cof_n_6 vss 10f
-cwire_cof_n5 cof_n_5 vss 6f
-cwire_cof_n4 cof_n_4 vss 4f
-cwire_cof_n3 cof_n_3 vss 3f
-cwire_cof_n2 cof_n_2 vss 2f
-cwire_cof_n1 cof_n_1 vss 2f
-cwire_cof_n0 cof_n_0 vss 2f
 
 * reference decoupling, 18 pF
 xdecap_ref0 vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

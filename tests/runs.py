@@ -98,25 +98,37 @@ def ideal_code(level, cp_over_cs=0.05):
 
 # AUTHENTICATE SEQUENCE
 
-def capacitance_lines(unit=UNIT):
-    names = ["xdut.cwire_top_p", "xdut.cwire_top_n", "xdut.cwire_br_p", "xdut.cwire_br_n"]
-    values = [12e-15, 12e-15, 4e-15, 4e-15]
+BRIDGE_UNITS = 15
+
+
+def core_units(unit=UNIT):
+    """(top, bottom, value) of every MIM unit of a core with small, unequal MSB
+    units, named by the drawn core's nets."""
+    units = []
     for side in "pn":
+        top, node = f"top_{side}", f"br_{side}"
         for index in range(charge.MSB_UNITS):
-            names.append(f"xdut.xcore.xcm{side}{index}.c1")
-            values.append(unit * (1 + 0.002 * ((index * 7 + (side == "n")) % 5 - 2)))
+            units.append((top, f"msb_{side}_{index}", unit * (1 + 0.002 * ((index * 7 + (side == "n")) % 5 - 2))))
         for bit in range(charge.BITS):
-            for index in range(2 ** bit):
-                names += [f"xdut.xcore.xcb{side}{bit}_{index}.c1", f"xdut.xcore.xco{side}{bit}_{index}.c1"]
-                values += [unit, unit]
-            names.append(f"xdut.xcore.xce{side}_{bit}.c1")
-            values.append(unit)
-        for index in range(charge.BRIDGE):
-            names.append(f"xdut.xcore.xcr{side}{index}.c1")
-            values.append(unit)
-        names += [f"xdut.xcore.xcd{side}.c1", f"xdut.xcore.xcot{side}.c1"]
-        values += [unit, unit]
-    return [f"@c.{name}[capacitance] = {value:.6e}" for name, value in zip(names, values)]
+            for _ in range(2 ** bit):
+                units += [(top, f"bit_{side}_{bit}", unit), (node, f"cof_{side}_{bit}", unit)]
+        units += [(top, f"dum_{side}", unit), (node, "vss", unit)]
+        units += [(top, node, unit)] * BRIDGE_UNITS
+    return units
+
+
+def core_files(folder, unit=UNIT):
+    """signature_caps.txt as the bench prints it, and cells.spice with the core
+    that the printed names belong to and its wiring to ground."""
+    units = core_units(unit)
+    netlist = [".subckt cdac_core top_p top_n br_p br_n vss"]
+    netlist += [f"x{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w=1 l=1" for index, (top, bottom, _) in enumerate(units)]
+    netlist += ["c0 top_p vss 12f", "c1 top_n vss 12f", "c2 br_p vss 4f", "c3 br_n vss 4f", ".ends"]
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write("\n".join(netlist) + "\n")
+    with open(os.path.join(folder, "signature_caps.txt"), "w") as handle:
+        handle.write("".join(f"@c.xdut.xcore.x{index}.c1[capacitance] = {value:.6e}\n"
+                             for index, (_, _, value) in enumerate(units)))
 
 
 def signature_run(folder, null, raise_n, search_firings=9, drop=(), pairs=4, codes=4):
@@ -124,10 +136,8 @@ def signature_run(folder, null, raise_n, search_firings=9, drop=(), pairs=4, cod
     and side) after search_firings decisions, then window A and window B of
     each pair, one decision a code, with the top plates at the levels that the
     printed capacitances predict."""
-    caps = os.path.join(folder, "signature_caps.txt")
-    with open(caps, "w") as handle:
-        handle.write("\n".join(capacitance_lines()) + "\n")
-    values = charge.read_capacitances(caps)
+    core_files(folder)
+    values = charge.read_capacitances(os.path.join(folder, "signature_caps.txt"))
     side_p = charge.side_capacitances(values, "p")
     side_n = charge.side_capacitances(values, "n")
     predicted = charge.predicted_differences(side_p, side_n, range(pairs), null, raise_n, VREF, codes)

@@ -11,26 +11,28 @@ def near(expected):
 CASES = "tests/cases"
 UNIT = 2.5e-15
 VREF = 1.5
+BRIDGE = 15
 
 
-def ideal_values(unit=UNIT, wire_top=12e-15, wire_node=4e-15):
-    """Every capacitor that the bench prints, all units equal."""
-    values = {}
+def ideal_capacitors(unit=UNIT, wire_top=12e-15, wire_node=4e-15, overlap=0.0):
+    """Every capacitor of a core with all units equal, as read_capacitances
+    gives them, and optional wiring beside each MSB unit."""
+    capacitors = []
     for side in "pn":
+        top, node = f"top_{side}", f"br_{side}"
         for index in range(charge.MSB_UNITS):
-            values[f"xcm{side}{index}"] = unit
+            capacitors.append(("unit", top, f"msb_{side}_{index}", unit))
+            if overlap:
+                capacitors.append(("wire", top, f"msb_{side}_{index}", overlap))
         for bit in range(charge.BITS):
-            for index in range(2 ** bit):
-                values[f"xcb{side}{bit}_{index}"] = unit
-                values[f"xco{side}{bit}_{index}"] = unit
-            values[f"xce{side}_{bit}"] = unit
-        for index in range(charge.BRIDGE):
-            values[f"xcr{side}{index}"] = unit
-        values[f"xcd{side}"] = unit
-        values[f"xcot{side}"] = unit
-        values[f"cwire_top_{side}"] = wire_top
-        values[f"cwire_br_{side}"] = wire_node
-    return values
+            for _ in range(2 ** bit):
+                capacitors.append(("unit", top, f"bit_{side}_{bit}", unit))
+                capacitors.append(("unit", node, f"cof_{side}_{bit}", unit))
+        capacitors += [("unit", top, f"redundant_{side}", unit)] * 8
+        capacitors += [("unit", top, f"dum_{side}", unit), ("unit", node, "vss", unit)]
+        capacitors += [("unit", top, node, unit)] * BRIDGE
+        capacitors += [("wire", top, "vss", wire_top), ("wire", node, "vss", wire_node)]
+    return capacitors
 
 
 def small_side(units=(1.0, 3.0), bank=(3.0, 1.0), top=10.0, node=6.0, bridge=2.0):
@@ -42,48 +44,88 @@ def small_side(units=(1.0, 3.0), bank=(3.0, 1.0), top=10.0, node=6.0, bridge=2.0
 # READING
 
 def test_printed_capacitances_read_back():
-    values = charge.read_capacitances(f"{CASES}/signature_caps_short.txt")
+    values = charge.read_printed(f"{CASES}/signature_caps_short.txt")
     assert values == {
-        "cwire_top_p": near(12e-15),
-        "cwire_br_n": near(4e-15),
-        "xcmp0": near(2.649777e-15),
-        "xcmn0": near(2.668720e-15),
-        "xcop7_127": near(2.6413e-15),
+        "x0": near(2.649777e-15),
+        "x1": near(2.668720e-15),
+        "x2": near(2.6413e-15),
     }
 
 
 @pytest.mark.parametrize("name", ["garbled", "twice", "negative", "text", "empty", "missing"])
 def test_bad_capacitance_files_fail(name):
     with pytest.raises(MeasureError):
-        charge.read_capacitances(f"{CASES}/signature_caps_{name}.txt")
+        charge.read_printed(f"{CASES}/signature_caps_{name}.txt")
+
+
+def test_core_netlist_read_back():
+    units, wiring = charge.read_core(f"{CASES}/signature_core_short.spice")
+    assert units == {"x0": ("top_p", "msb_p_0"), "x1": ("top_n", "msb_n_0"),
+                     "x2": ("br_p", "cof_p_7"), "x3": ("vss", "vss")}
+    assert wiring == [("top_p", "vss", near(12e-15)), ("top_p", "msb_p_0", near(1.5e-15))]
+
+
+@pytest.mark.parametrize("name", ["signature_core_resistor.spice", "signature_caps_short.txt", "no_such_file.spice"])
+def test_bad_core_netlists_fail(name):
+    with pytest.raises(MeasureError):
+        charge.read_core(f"{CASES}/{name}")
+
+
+def test_printed_units_join_the_wiring():
+    capacitors = charge.read_capacitances(f"{CASES}/signature_caps_short.txt",
+                                          f"{CASES}/signature_core_short.spice")
+    assert capacitors == [
+        ("unit", "top_p", "msb_p_0", near(2.649777e-15)),
+        ("unit", "top_n", "msb_n_0", near(2.668720e-15)),
+        ("unit", "br_p", "cof_p_7", near(2.6413e-15)),
+        ("wire", "top_p", "vss", near(12e-15)),
+        ("wire", "top_p", "msb_p_0", near(1.5e-15)),
+    ]
+
+
+def test_unprinted_or_unknown_units_fail(tmp_path):
+    printed = tmp_path / "caps.txt"
+    printed.write_text("@c.xdut.xcore.x0.c1[capacitance] = 2.6e-15\n")
+    with pytest.raises(MeasureError):
+        charge.read_capacitances(str(printed), f"{CASES}/signature_core_short.spice")
+    printed.write_text(open(f"{CASES}/signature_caps_short.txt").read()
+                       + "@c.xdut.xcore.x9.c1[capacitance] = 2.6e-15\n")
+    with pytest.raises(MeasureError):
+        charge.read_capacitances(str(printed), f"{CASES}/signature_core_short.spice")
 
 
 # TOTALS
 
 def test_ideal_side_totals():
-    side = charge.side_capacitances(ideal_values(), "p")
+    side = charge.side_capacitances(ideal_capacitors(), "p")
     assert side["units"].size == charge.MSB_UNITS
     assert side["bank"] == near([UNIT * 2 ** bit for bit in range(charge.BITS)])
-    assert side["bridge"] == near(15 * UNIT)
-    assert side["top"] == near((256 + 255 + 8 + 1 + 15) * UNIT + 12e-15)
-    assert side["node"] == near((255 + 1 + 15) * UNIT + 4e-15)
+    assert side["bridge"] == near(BRIDGE * UNIT)
+    assert side["termination"] == near(UNIT)
+    assert side["top"] == near((256 + 255 + 8 + 1 + BRIDGE) * UNIT + 12e-15)
+    assert side["node"] == near((255 + 1 + BRIDGE) * UNIT + 4e-15)
+
+
+def test_wiring_beside_a_unit_counts_with_it():
+    side = charge.side_capacitances(ideal_capacitors(overlap=1e-15), "n")
+    assert side["units"] == near([UNIT + 1e-15] * charge.MSB_UNITS)
+    assert side["top"] == near((256 + 255 + 8 + 1 + BRIDGE) * UNIT + 256e-15 + 12e-15)
 
 
 def test_sides_keep_their_own_units():
-    values = ideal_values()
-    values["xcmn3"] = 2 * UNIT
-    assert charge.side_capacitances(values, "n")["units"][3] == near(2 * UNIT)
-    assert charge.side_capacitances(values, "p")["units"][3] == near(UNIT)
+    capacitors = ideal_capacitors()
+    capacitors.append(("wire", "top_n", "msb_n_3", UNIT))
+    assert charge.side_capacitances(capacitors, "n")["units"][3] == near(2 * UNIT)
+    assert charge.side_capacitances(capacitors, "p")["units"][3] == near(UNIT)
 
 
-def test_missing_capacitor_or_side_fails():
-    values = ideal_values()
-    del values["xcon6_63"]
+def test_missing_unit_or_side_fails():
+    capacitors = [item for item in ideal_capacitors() if item[1:3] != ("br_n", "cof_n_6")]
     with pytest.raises(MeasureError):
-        charge.side_capacitances(values, "n")
-    charge.side_capacitances(values, "p")
+        charge.side_capacitances(capacitors, "n")
+    charge.side_capacitances(capacitors, "p")
     with pytest.raises(MeasureError):
-        charge.side_capacitances(ideal_values(), "q")
+        charge.side_capacitances(ideal_capacitors(), "q")
 
 
 # CHARGE SHARING
@@ -110,7 +152,7 @@ def test_top_plate_refuses_bad_unit_code_and_bridge():
 
 
 def test_cof_step_of_ideal_side():
-    side = charge.side_capacitances(ideal_values(), "n")
+    side = charge.side_capacitances(ideal_capacitors(), "n")
     determinant = side["top"] * side["node"] - side["bridge"] ** 2
     expected = VREF * side["bridge"] * UNIT / determinant
     assert charge.cof_step(side, 29, VREF) == pytest.approx(expected, rel=1e-9)
@@ -134,10 +176,10 @@ def test_window_codes_are_clamped_to_the_bank():
 
 
 def test_predicted_differences_follow_codes_and_units():
-    values = ideal_values()
-    values["xcmp2"] = UNIT * 1.01
-    side_p = charge.side_capacitances(values, "p")
-    side_n = charge.side_capacitances(values, "n")
+    capacitors = ideal_capacitors()
+    capacitors.append(("wire", "top_p", "msb_p_2", UNIT * 0.01))
+    side_p = charge.side_capacitances(capacitors, "p")
+    side_n = charge.side_capacitances(capacitors, "n")
     step = charge.cof_step(side_n, 10, VREF)
     step_p = charge.cof_step(side_p, 10, VREF)
     levels = charge.predicted_differences(side_p, side_n, range(4), 10, True, VREF).reshape(4, 8)
@@ -181,3 +223,13 @@ def test_departures_refuse_bad_input():
         charge.departures([1.0, np.nan], [1.0, 2.0])
     with pytest.raises(MeasureError):
         charge.largest_departure([])
+
+
+def test_wiring_across_the_bridge_moves_the_plate():
+    side = small_side()
+    side["units_to_node"] = np.array([0.0, 1.0])
+    side["bank_to_top"] = np.array([0.5] + [0.0] * (charge.BITS - 1))
+    # onto the top plate 1 + 0.5, onto the node 3 + 0: (1.5*6 + 2*3) / 56
+    assert charge.top_plate(side, 0, 1, VREF) == near(VREF * 15 / 56)
+    # onto the top plate 3, onto the node 0 + 1: (3*6 + 2*1) / 56
+    assert charge.top_plate(side, 1, 0, VREF) == near(VREF * 20 / 56)
