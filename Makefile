@@ -22,7 +22,7 @@ at_temp = $(if $(TEMP),--at temp=$(TEMP))
 
 PYTHON_PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all setup build netlist layout extract picture logic rtl-bench rtl-reset check wake convert convert-gates signature power powerdown cof offset-cm model datasheet signoff clean
+.PHONY: all setup build netlist layout extract picture logic rtl-bench rtl-reset check wake convert convert-gates signature power power-full powerdown cof offset-cm model datasheet signoff clean
 
 all: build
 
@@ -121,6 +121,14 @@ signature: build
 
 power: build
 	signoff sim $(CONFIG) power --corner typical
+
+# Outside CI: the power bench and the convert deck on Magic's full netlist of the core,
+# against which the reduced netlist is held (about 7 GB and an hour of CPU)
+power-full: build build/extracted/cdac_core_full.spice
+	signoff sim $(CONFIG) power convert --corner typical -D core=full --out build/signoff/power_full
+
+build/extracted/cdac_core_full.spice: build/extracted/cdac_core.spice
+	cp $< $@
 
 powerdown: build
 	signoff sim $(CONFIG) powerdown --corner fast_hot
