@@ -11,7 +11,7 @@ C {iopin.sym} -500 -180 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -500 -140 0 0 {name=p5 lab=vss}
 T {PHASE INVERTERS} -300 -360 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -250 -300 0 0 {name=MPI1
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -27,7 +27,7 @@ C {lab_pin.sym} -270 -300 0 0 {name=l2 sig_type=std_logic lab=smp}
 C {lab_pin.sym} -230 -330 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -230 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -250 -180 0 0 {name=MNI1
-W=0.5
+W=0.6
 L=0.15
 nf=1
 mult=1
@@ -75,8 +75,8 @@ C {lab_pin.sym} -270 60 0 0 {name=l14 sig_type=std_logic lab=smpb}
 C {lab_pin.sym} -230 90 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -230 60 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -250 180 0 0 {name=MPI3
-W=0.7
-L=0.15
+W=0.42
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -196,8 +196,8 @@ C {lab_pin.sym} 620 -130 0 0 {name=l45 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 620 -160 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {lvt W=4 cascode: its source stays near vdd while the boosted gate discharges, so no off-path device sees more than 1.95 V} 660 -140 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -40 0 0 {name=MOFF
-W=0.7
-L=0.5
+W=0.42
+L=0.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -246,7 +246,7 @@ C {lab_pin.sym} 620 150 0 0 {name=l100 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 580 180 0 0 {name=l101 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 210 0 0 {name=l102 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 620 180 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {L=0.5: holds pgate at the capacitor bottom (vin) while tracking, so MTOP sees vdd across its oxide, and yields to MPGT at hold entry} 660 200 0 0 0.20 0.20 {}
+T {L=0.5: holds pgate at the capacitor bottom (vin) while tracking, so MTOP sees vdd across its oxide, and yields to CKICK at hold entry} 660 200 0 0 0.20 0.20 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MPGS
 W=0.84
 L=0.15
@@ -259,13 +259,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 290 0 0 {name=l104 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 620 290 0 0 {name=l104 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 580 320 0 0 {name=l105 sig_type=std_logic lab=smp}
 C {lab_pin.sym} 620 350 0 0 {name=l106 sig_type=std_logic lab=bot}
 C {lab_pin.sym} 620 320 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {W=0.84: starts tracking by pulling pgate to the grounded bottom plate against MPGT} 660 340 0 0 0.20 0.20 {}
+T {W=0.84: starts tracking by pulling pgate through MPGC to the grounded bottom plate against MPGT} 660 340 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 460 0 0 {name=MPGT
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -280,11 +280,11 @@ C {lab_pin.sym} 620 490 0 0 {name=l108 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 580 460 0 0 {name=l109 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 430 0 0 {name=l110 sig_type=std_logic lab=boost}
 C {lab_pin.sym} 620 460 0 0 {name=l111 sig_type=std_logic lab=boost}
-T {minimum width, well on the boosted node: ties pgate to the capacitor top in hold, and loses to MPGS at the start of tracking} 660 480 0 0 0.20 0.20 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 420 0 0 {name=CDLY model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+T {W=0.84, well on the boosted node: ties pgate to the capacitor top in hold and keeps it there while the pair falls after hold entry, and loses to MPGS at the start of tracking} 660 480 0 0 0.20 0.20 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 420 0 0 {name=CDLY model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} -100 390 0 0 {name=l200 sig_type=std_logic lab=smpbd}
 C {lab_pin.sym} -100 450 0 0 {name=l201 sig_type=std_logic lab=vss}
-T {2 x 2 um MIM, about 9 fF, with MNI3 at L=0.5: MBOT lets go of the bottom plate only once MIN holds it, and the edges of smpbd stay near the rails} -60 440 0 0 0.20 0.20 {}
+T {4 x 4 um MIM, about 32 fF, with MNI3 at L=0.5 and MPI3 at L=1: MBOT lets go of the bottom plate only once MIN holds it, grounds it 1 to 3 ns after MS and MIN have opened, and the edges of smpbd stay near the rails} -60 440 0 0 0.20 0.20 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -40 0 0 {name=MMID
 W=0.42
 L=0.15
@@ -303,5 +303,63 @@ C {lab_pin.sym} 320 -70 0 0 {name=l212 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -40 0 0 {name=l213 sig_type=std_logic lab=vdd}
 T {minimum size: holds mid at vdd while tracking, so MOFFC sees the boosted gate minus vdd and not minus vdd - Vt} 360 -20 0 0 0.20 0.20 {}
 T {W=0.7: raises the gate in about 0.3 ns, before the bottom plate rises with MCHG still on} 660 -280 0 0 0.20 0.20 {}
-T {L=0.5: pulls mid down no faster than the gate falls at hold entry} 660 -20 0 0 0.20 0.20 {}
+T {0.42/0.7: pulls the gate down more slowly than MDIS, so the capacitor pair does not fall faster than MPGT can take pgate with it} 660 -20 0 0 0.20 0.20 {}
 T {W=2: holds the bottom plate near ground while the gate charges from the capacitor} 160 -100 0 0 0.20 0.20 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 180 0 0 {name=MPGC
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 920 150 0 0 {name=l230 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 880 180 0 0 {name=l231 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 210 0 0 {name=l232 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 920 180 0 0 {name=l233 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 320 0 0 {name=MDIS
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 290 0 0 {name=l234 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 880 320 0 0 {name=l235 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 920 350 0 0 {name=l236 sig_type=std_logic lab=bot}
+C {lab_pin.sym} 920 320 0 0 {name=l237 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 40 0 0 {name=MCAS
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 920 10 0 0 {name=l240 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 880 40 0 0 {name=l241 sig_type=std_logic lab=smpd}
+C {lab_pin.sym} 920 70 0 0 {name=l242 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 920 40 0 0 {name=l243 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 460 0 0 {name=CKICK model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 430 0 0 {name=l238 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 900 490 0 0 {name=l239 sig_type=std_logic lab=smpb}
+T {W=2: holds smpb at the rails while CKICK pushes back on it} -190 -280 0 0 0.20 0.20 {}
+T {HOLD ENTRY} 900 -40 0 0 0.25 0.25 {}
+T {minimum size, gated by smpd: holds the cascode node at vdd in hold, and is still off while smp undershoots at hold entry} 960 60 0 0 0.20 0.20 {}
+T {lvt cascode: at hold entry pgate rises to the capacitor top, up to vin + vdd, while smp is low, and MPGS alone would see that across its gate} 960 200 0 0 0.20 0.20 {}
+T {W=2: pulls the gate to the bottom plate once MTOP is off, so the gate charge does not pass the capacitor top and MIN and MS open together} 960 340 0 0 0.20 0.20 {}
+T {2.5 x 2.5 um MIM, about 12.5 fF: the rising smpb lifts pgate by about two thirds of vdd and turns MTOP off before the gate falls} 960 480 0 0 0.20 0.20 {}
+T {W=0.6: pulls smpb back to ground when pgate, falling at the start of tracking, drags it below through CKICK} -190 -160 0 0 0.20 0.20 {}

@@ -24,9 +24,9 @@ xtop vout vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=26.4
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vin_src) v(vin) v(vout) v(smp) v(vdd) v(vss) v(xdut.smpb) v(xdut.smpd) v(xdut.smpbd) v(xdut.gate) v(xdut.boost) v(xdut.bot) v(xdut.mid) v(xdut.pgate)
+save v(vin_src) v(vin) v(vout) v(smp) v(vdd) v(vss) v(xdut.smpb) v(xdut.smpd) v(xdut.smpbd) v(xdut.gate) v(xdut.boost) v(xdut.bot) v(xdut.mid) v(xdut.pgate) v(xdut.cascode)
 tran 0.1n 4.5u 0 1n
-wrdata bootstrap.txt v(vin_src) v(vin) v(vout) v(smp) v(vdd) v(vss) v(xdut.smpb) v(xdut.smpd) v(xdut.smpbd) v(xdut.gate) v(xdut.boost) v(xdut.bot) v(xdut.mid) v(xdut.pgate)
+wrdata bootstrap.txt v(vin_src) v(vin) v(vout) v(smp) v(vdd) v(vss) v(xdut.smpb) v(xdut.smpd) v(xdut.smpbd) v(xdut.gate) v(xdut.boost) v(xdut.bot) v(xdut.mid) v(xdut.pgate) v(xdut.cascode)
 
 * HELD VALUE
 * Held top plate 12 ns after each sampling instant against the source at the instant. The input

@@ -34,6 +34,7 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **The bottom plate dipped to -0.2 V at the start of tracking,** because MBOT let go before MIN took over, which put 2.19 V on MPGS. MNI3 at L=0.5 with a 2 x 2 um MIM on its output slows that edge, and MBOT is wider.
 - **The off-path cascode saw 2.2 to 2.3 V at hold entry** (typical and slow_cold), because its middle node sat at vdd - Vt while tracking and fell faster than the gate. MMID now holds that node at vdd, MOFFC is a wider lvt device and MOFF is weaker.
 - **Still over 1.95 V by edge overshoot.** At fast_hot the largest terminal voltage is 2.02 V, the sample inverter's output undershooting to -0.07 V, and at slow_cold 1.97 V on the off-path cascode at hold entry. The bench's own logic inverter alone swings from -0.02 to 1.99 V at fast_hot. The row stands in `signoff/pending`.
+- **The held sample was 7 to 20 mV low from a charge path at hold entry.** The `bootstrap_hold` bench put the held error at -7.0 to -9.9 mV at slow_cold, -9.1 to -12.2 mV at typical and -12.8 to -20.3 mV at fast_hot, with vin dipping by up to 330 mV at fast_hot. There were two paths, both through MIN while it still tied the bottom plate to vin. At slow_cold the off path pulled the gate and the capacitor top down together through MTOP, and vin made up the charge. At fast_hot smpbd rose about 0.25 ns after the sampling edge while the gate was still at 2.5 V, so MBOT grounded the bottom plate through MIN and vin supplied about 39 fC at 1.5 V. A 12.5 fF kick capacitor (CKICK) from smpb now lifts pgate at hold entry and turns MTOP off before the gate falls. MDIS then pulls the gate to the bottom plate, so MS and MIN open together without the gate charge passing the capacitor top, and MPGT (now W=0.84) takes pgate with the capacitor top as the pair falls. MOFF, now 0.42/0.7, pulls the gate down more slowly than MDIS. MPI3 at L=1 with CDLY at 4 x 4 um delays MBOT to 1 to 3 ns after MS has opened. MPGS reaches pgate through an lvt cascode (MPGC, held at vdd in hold by MCAS), because pgate now rises to vin plus the boost while smp is low, and the kick's pull on smpb is met by MPI1 at W=2 and MNI1 at W=0.6. The held error is now -1.9 to -2.6 mV at slow_cold, -2.0 to -3.3 mV at typical and -2.3 to -4.3 mV at fast_hot, and vin dips by at most 25, 29 and 42 mV. The largest terminal voltage in `bootstrap_stress` is 1.86 V at slow_cold (1.97 V before), 2.01 V at fast_hot (2.02 V before) and 1.892 V at typical, against 1.886 V before. The rest of the error is mostly MS's own channel charge, which a W=6, L=0.3 device puts at a few millivolts on 1.4 pF.
 - **A `.ic` on the bootstrap capacitor gave a false start.** Its bottom node started at 2.12 V and showed as stress. The stress bench starts from the operating point, and the wake bench covers an empty capacitor.
 
 ## Comparator
