@@ -223,17 +223,123 @@ proc guard_bridges {nets} {
     return [linsert $nets $at {*}$group]
 }
 
+proc track_kind {net} {
+    if {[string match msb_p_* $net]} {return msb_p}
+    if {[string match msb_n_* $net]} {return msb_n}
+    if {[regexp {^(bit|redundant|dum)_} $net]} {return step}
+    return held
+}
+
+# Cost of two neighbouring tracks in a conversion. The MSB lines of one side fall together and a
+# held line moves for neither, so only a pair that moves apart draws charge through the coupling.
+proc neighbour_weight {a b} {
+    set ka [track_kind $a]
+    set kb [track_kind $b]
+    if {$ka eq $kb && $ka ne "step"} {return 0.0}
+    if {$ka eq "held" || $kb eq "held"} {return 0.5}
+    return 1.0
+}
+
+# Order of one row half's tracks, from the bottom of the row. Each side's MSB lines form a block
+# at one end of the row, so that the rows meet MSB block to MSB block of one side, and the held
+# lines are dealt between the step lines in the middle.
+proc order_tracks {nets lengths upward} {
+    set longest_first {}
+    foreach net $nets {lappend longest_first [list [dict get $lengths $net] $net]}
+    set longest_first [lmap item [lsort -real -decreasing -index 0 $longest_first] {lindex $item 1}]
+
+    set msb_p {}
+    set msb_n {}
+    set steps {}
+    set held {}
+    foreach net $longest_first {
+        switch [track_kind $net] {
+            msb_p {lappend msb_p $net}
+            msb_n {lappend msb_n $net}
+            step {lappend steps $net}
+            default {if {![regexp {^(br|guard)_} $net]} {lappend held [list $net]}}
+        }
+    }
+    set bridge_group [lsearch -all -inline -regexp $nets {^(br|guard)_}]
+    if {[llength $bridge_group] > 0} {set held [linsert $held 0 $bridge_group]}
+
+    set middle {}
+    while {[llength $held] > 0 || [llength $steps] > 0} {
+        if {[llength $held] > 0} {
+            lappend middle {*}[lindex $held 0]
+            set held [lrange $held 1 end]
+        }
+        if {[llength $steps] > 0 && ([llength $held] > 0 || [llength $steps] == 1)} {
+            lappend middle [lindex $steps 0]
+            set steps [lrange $steps 1 end]
+        } elseif {[llength $held] == 0} {
+            lappend middle {*}$steps
+            set steps {}
+        }
+    }
+    set order [concat $msb_p $middle [lreverse $msb_n]]
+    return [expr {$upward ? $order : [lreverse $order]}]
+}
+
+# Track offsets from the row's centre. Neighbours that cost nothing, and the guarded bridge
+# group, sit at the minimum pitch, and the rest of the plate's height goes to the costly gaps in
+# proportion to the square root of their cost, which gives the least total coupling for a
+# coupling that falls as 1 / (spacing + 0.15 um).
+proc track_offsets {order lengths span} {
+    global track_pitch
+    set costs {}
+    foreach a [lrange $order 0 end-1] b [lrange $order 1 end] {
+        set fixed [expr {[regexp {^(br|guard)_} $a] && [regexp {^(br|guard)_} $b]}]
+        set overlap [expr {min([dict get $lengths $a], [dict get $lengths $b])}]
+        lappend costs [expr {$fixed ? 0.0 : [neighbour_weight $a $b] * $overlap}]
+    }
+    set low 0.0
+    set high 1000.0
+    for {set step 0} {$step < 40} {incr step} {
+        set scale [expr {($low + $high) / 2}]
+        set total 0
+        foreach cost $costs {set total [expr {$total + max($track_pitch, $scale * sqrt($cost) - 2)}]}
+        if {$total > $span} {set high $scale} else {set low $scale}
+    }
+    set gaps [lmap cost $costs {expr {max($track_pitch, int($low * sqrt($cost) - 2))}}]
+    set total 0
+    foreach gap $gaps {incr total $gap}
+    set y [expr {-$total / 2}]
+    set offsets [dict create [lindex $order 0] $y]
+    foreach net [lrange $order 1 end] gap $gaps {
+        incr y $gap
+        dict set offsets $net $y
+    }
+    return $offsets
+}
+
 set track_count 0
 set tracks [dict create]
+set track_lengths [dict create]
 for {set r 0} {$r < $rows} {incr r} {
     foreach side {left right} first [list 0 $half] {
         set nets {}
+        set lengths [dict create]
         for {set g $first} {$g < $first + $half} {incr g} {
             set net [lindex [dict get $role $g,$r] 1]
-            if {$net ne "spare" && [lsearch -exact $nets $net] < 0} {lappend nets $net}
+            if {$net eq "spare"} continue
+            set x [via_x $g]
+            set length [expr {$side eq "left" ? $x + $pitch_x : $columns * $pitch_x - $x}]
+            if {[lsearch -exact $nets $net] < 0} {
+                lappend nets $net
+                dict set lengths $net $length
+            } elseif {$length > [dict get $lengths $net]} {
+                dict set lengths $net $length
+            }
         }
         set nets [guard_bridges $nets]
+        foreach net $nets {
+            if {[string match guard_* $net]} {
+                dict set lengths $net [tcl::mathfunc::max {*}[lmap bridge [lsearch -all -inline -glob $nets br_*] {dict get $lengths $bridge}]]
+            }
+        }
         dict set tracks $r,$side $nets
+        dict set track_lengths $r,$side $lengths
         if {[llength $nets] > $track_count} {set track_count [llength $nets]}
     }
 }
@@ -242,9 +348,18 @@ set pitch_y [expr {max(368 + $plate_half, 2 * $plate_half + 60)}]
 set pitch_y [expr {($pitch_y + 9) / 10 * 10}]
 puts "cdac_core: $track_count tracks a row half, pitch [expr {$pitch_x / 200.0}] x [expr {$pitch_y / 200.0}] um"
 
-proc track_y {r t count} {
-    global pitch_y track_pitch
-    return [expr {$r * $pitch_y + $track_pitch * $t - $track_pitch * ($count - 1) / 2}]
+set offsets [dict create]
+dict for {key nets} $tracks {
+    lassign [split $key ,] r side
+    set lengths [dict get $track_lengths $key]
+    set order [order_tracks $nets $lengths [expr {$r % 2 == 0}]]
+    dict set tracks $key $order
+    dict set offsets $key [track_offsets $order $lengths [expr {$track_pitch * ($track_count - 1)}]]
+}
+
+proc track_y {r side net} {
+    global pitch_y offsets
+    return [expr {$r * $pitch_y + [dict get $offsets $r,$side $net]}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -435,7 +550,7 @@ for {set r 0} {$r < $rows} {incr r} {
             if {$bridge_far eq "" || ($side eq "left" ? $x > $bridge_far : $x < $bridge_far)} {set bridge_far $x}
         }
         foreach net $nets {
-            set y [track_y $r [lsearch -exact $nets $net] $count]
+            set y [track_y $r $side $net]
             set far ""
             for {set g $first} {$g < $first + $half} {incr g} {
                 if {[lindex [dict get $role $g,$r] 1] ne $net} continue
