@@ -515,6 +515,12 @@ proc via1_pad {x y} {
     rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
     rect m2 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 26}]
 }
+
+# A track's own metal1 is too narrow for via.5a, so the pad is widened along the track.
+proc via1_track_pad {x y} {
+    via1_pad $x $y
+    rect m1 [expr {$x - 43}] [expr {$y - 26}] [expr {$x + 43}] [expr {$y + 26}]
+}
 proc via2_pad {x y} {
     rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
     rect m2 [expr {$x - 37}] [expr {$y - 28}] [expr {$x + 37}] [expr {$y + 28}]
@@ -538,6 +544,17 @@ proc reach {side net y} {
 }
 
 # TRACK WIRING
+# Tracks run on metal1 under the array, where they see less of the plates above them, and rise to
+# metal2 beyond the ring to cross the buses. Neighbours rise at staggered points, as two via pads
+# side by side would break metal1 spacing.
+proc track_wire {side far end y index} {
+    global ring_left ring_right track_width
+    set rise [expr {$side eq "left" ? $ring_left - 60 + 140 * ($index % 2) : $ring_right + 60 - 140 * ($index % 2)}]
+    rect m1 $far [expr {$y - $track_width / 2}] $rise [expr {$y + $track_width / 2}]
+    via1_track_pad $rise $y
+    rect m2 $rise [expr {$y - $track_width / 2}] $end [expr {$y + $track_width / 2}]
+}
+
 set labelled {}
 for {set r 0} {$r < $rows} {incr r} {
     foreach side {left right} first [list 0 $half] {
@@ -549,6 +566,7 @@ for {set r 0} {$r < $rows} {incr r} {
             set x [via_x $g]
             if {$bridge_far eq "" || ($side eq "left" ? $x > $bridge_far : $x < $bridge_far)} {set bridge_far $x}
         }
+        set t 0
         foreach net $nets {
             set y [track_y $r $side $net]
             set far ""
@@ -561,22 +579,26 @@ for {set r 0} {$r < $rows} {incr r} {
             if {[string match guard_* $net]} {
                 set far [expr {$side eq "left" ? $bridge_far + 100 : $bridge_far - 100}]
                 set end [bus_x $side vss]
-                rect m2 $far [expr {$y - $track_width / 2}] $end [expr {$y + $track_width / 2}]
+                track_wire $side $far $end $y $t
                 via1_pad $end $y
                 reach $side vss $y
             } elseif {[string match msb_* $net]} {
                 set end [expr {$side eq "left" ? $ring_left - 60 : $ring_right + 60}]
-                rect m2 $far [expr {$y - $track_width / 2}] $end [expr {$y + $track_width / 2}]
+                track_wire $side $far $end $y $t
                 set label_x [expr {$side eq "left" ? $end + 30 : $end - 30}]
                 box values [expr {$label_x - 14}] [expr {$y - 14}] [expr {$label_x + 14}] [expr {$y + 14}]
                 label $net center m2
                 port make
             } else {
                 set end [bus_x $side $net]
-                rect m2 $far [expr {$y - $track_width / 2}] $end [expr {$y + $track_width / 2}]
+                track_wire $side $far $end $y $t
                 via1_pad $end $y
                 reach $side $net $y
             }
+            for {set g $first} {$g < $first + $half} {incr g} {
+                if {[lindex [dict get $role $g,$r] 1] eq $net} {via1_track_pad [via_x $g] $y}
+            }
+            incr t
         }
     }
 }
