@@ -399,12 +399,20 @@ proc short_unit {g r} {
     unit_rect m4 $g [expr {$y - 61}] [expr {$y + 61}] 11 77
 }
 
-# The extension stays off the capm, which Magic keeps on the metal3 plane.
+# The extension stays off the capm, which Magic keeps on the metal3 plane. In the main array it
+# reaches to 0.3 um from the next pair's plate on the strap side, so that the strap's fringe lands
+# on its own bottom plate rather than on the substrate through the column gap. The wide part keeps
+# 1.34 um from the next unit's capm (capm.11), so it starts 1.65 um from the row's centre.
 proc extend_plate {g r} {
-    global plate_left plate_right plate_half pitch_y
+    global plate_left plate_right plate_half pitch_x pitch_y cof_columns main_pairs
     set y [expr {$r * $pitch_y}]
     unit_rect m3 $g [expr {$y + 110}] [expr {$y + $plate_half}] $plate_left $plate_right
     unit_rect m3 $g [expr {$y - $plate_half}] [expr {$y - 110}] $plate_left $plate_right
+    if {$g >= $cof_columns && $g < $cof_columns + 2 * $main_pairs} {
+        set wide_left [expr {-$pitch_x / 2 + 30}]
+        unit_rect m3 $g [expr {$y + 330}] [expr {$y + $plate_half}] $wide_left $plate_left
+        unit_rect m3 $g [expr {$y - $plate_half}] [expr {$y - 330}] $wide_left $plate_left
+    }
 }
 
 # Magic couples parallel m4 edges up to 8 um apart, so a P strap would see the N strap of its
