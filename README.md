@@ -338,34 +338,36 @@ The bridge nodes (br_p, br_n) float during a conversion, so every switched wire 
 
 ### Extracted parasitics
 
-The capacitance of each plate net to the other nets, from `signoff extract signoff/cdac_core.toml` of commit 82a90bb (the first drawn core in brackets):
+The capacitance of each plate net to the other nets, from `make extract` of commit e32e6a6 (commit 82a90bb in brackets):
 
 | Other net | top_p | br_p |
 |---|---|---|
-| own bottom plates, in parallel with their units | 769 fF (548) | 285 fF (302) |
-| vss | 9.4 fF (519) | 135 fF (181) |
-| substrate | 38.5 fF (24.9) | 61.2 fF (54.8) |
-| its own bridge node or top plate | 34.4 fF (22.8) | 34.4 fF (22.8) |
-| other top plate | 6.2 fF (0.5) | 0.5 fF (1.3) |
-| other bridge node | 0.03 fF (0.6) | 14.2 fF (72.8) |
-| other side's bottom plates | 3.6 fF (6.7) | 25.2 fF (27.7) |
-| own C_OF bottom plates | 0 (2.8) | |
+| own bottom plates, in parallel with their units | 833 fF (769) | 283 fF (285) |
+| vss | 9.4 fF (9.4) | 130 fF (135) |
+| substrate | 30.3 fF (38.5) | 61.3 fF (61.2) |
+| its own bridge node or top plate | 36.0 fF (34.4) | 36.0 fF (34.4) |
+| other top plate | 6.2 fF (6.2) | 0.5 fF (0.5) |
+| other bridge node | 0.02 fF (0.03) | 14.4 fF (14.2) |
+| other side's bottom plates | 1.3 fF (3.6) | 19.6 fF (25.2) |
+| own C_OF bottom plates | 0 (0) | |
 
-The N side's figures are within a few percent of these, except br_n's 65.4 fF to the substrate. About 22 fF of the 34.4 fF between a top plate and its bridge node is the bridge units' own share of the 1.5 fF a unit, and about 12 fF is the first main strap beside the last bank strap, which is widened to its plate's edge so that no C_OF line sees a top plate. Between the two units of a pair, the wiring in parallel differs by 15 aF rms (111 aF before), 0.4 % of the 4.1 fF that a unit now presents, a systematic difference that every die shares.
+The N side's figures are within a few percent of these, except br_n's 62.9 fF to the substrate. About 22 fF of the 34.4 fF between a top plate and its bridge node is the bridge units' own share of the 1.5 fF a unit, and about 12 fF is the first main strap beside the last bank strap, which is widened to its plate's edge so that no C_OF line sees a top plate. Between the two MSB units of a pair, the wiring in parallel differs by 25 aF rms (15 aF before the plate extension was widened, 111 aF in the first drawn core), 0.6 % of the 4.2 fF that a unit now presents, a systematic difference that every die shares.
 
 ### cdac_steps
 
 The cdac_steps bench drives the extracted core through inverters from vref, which comes through 50 ohm onto the converter's 18 pF of kit decoupling. It switches each step as a conversion does, the 256 MSB lines of a side together and every other step and C_OF bit alone (38 slots), with both top plates loaded by the comparator's input devices, and takes each step as the difference between the plates. The deck is written by `scripts/gen_cdac_steps.py`.
 
-| Figure (`cdac_steps`, `signoff run signoff/cdac_core.toml` on commit 82a90bb, SIGNOFF PASS) | typical | slow_cold | fast_hot |
+| Figure (`cdac_steps`, `signoff run -j 2 signoff/cdac_core.toml` on commit e32e6a6, SIGNOFF PASS) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| dac_dnl, largest DNL at the steps (limit 0.8 LSB) | 0.03 LSB | 0.17 LSB | 0.04 LSB |
-| Cp/Cs from the summed differential steps | 7.88 % | 7.00 % | 8.88 % |
-| C_OF step | 132.5 uV | 126.7 uV | 130.3 uV |
+| dac_dnl, largest DNL at the steps (limit 0.8 LSB) | 0.073 LSB | 0.078 LSB | 0.079 LSB |
+| Cp/Cs from the summed differential steps | 7.12 % | 6.37 % | 7.94 % |
+| C_OF step | 134.4 uV | 129.9 uV | 131.5 uV |
+
+On commit 82a90bb, with metal2 tracks in the order of their columns, the same bench read 0.03, 0.17 and 0.04 LSB, Cp/Cs of 7.88, 7.00 and 8.88 % and a C_OF step of 132.5, 126.7 and 130.3 uV.
 
 The first drawn core read 0.44, 0.40 and 0.52 LSB, Cp/Cs of 34.3, 28.6 and 41.3 % and a C_OF step of 93.4, 93.6 and 87.2 uV in the same bench. Its grounded metal4 shields between alternating P and N straps made 519 fF to vss on each top plate.
 
-The same run took 3.5 minutes on 3 cores and 9.8 CPU-minutes, the planted layout fault included. This bench's Cp/Cs holds the comparator's input devices and the bridge in series with its node as well as the wiring. At typical the 168 fF it implies is about 72 fF of wiring, 70 fF of bridge and 26 fF of input devices. The wiring alone is 3.4 % of the 2.14 pF array, against the 2 % aimed at, so the extracted core still exceeds the plan's 6 % budget for Cp with the bridge included.
+The run of 82a90bb took 3.5 minutes on 3 cores and 9.8 CPU-minutes, the planted layout fault included, and the run above took 6 minutes on 2 cores. This bench's Cp/Cs holds the comparator's input devices and the bridge in series with its node as well as the wiring. At typical on 82a90bb the 168 fF it implies was about 72 fF of wiring, 70 fF of bridge and 26 fF of input devices. The wiring alone was 3.4 % of the 2.14 pF array, against the 2 % aimed at, and the extracted core still exceeds the plan's 6 % budget for Cp with the bridge included.
 
 ## Model
 
