@@ -24,6 +24,13 @@ STEP_LINES = ("msb", "bit_7", "bit_6", "bit_5", "bit_4", "bit_3", "redundant", "
 SUFFIXES = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 PRINTED = re.compile(r"^@c\.xcore\.(\S+)\.c1\[capacitance\] = (\S+)$")
 
+# Nodes of the array deck for the top level's nets beside the plates, in the
+# state of a conversion's MSB step. The bridge reset follows sample in convert
+# mode, and the plate reset and the comparator clock are low through the step.
+TOP_CELL = "teak_tally"
+PLATE_NETS = {"vss": "0", "vdd": "vdd", "vinp": "cm", "vinn": "cm", "c_sample": "smp", "c_br_rst": "smp",
+              "c_tp_rst": "0", "c_cmp_clk": "0", "cmp_p": "outp", "cmp_n": "outn"}
+
 PERIOD = 62.5e-9
 FRAME = 8 * PERIOD
 SAMPLE = 3 * PERIOD
@@ -134,10 +141,9 @@ def read_printed(path):
     return values
 
 
-def line_capacitances(units, printed, wiring, side):
-    """Capacitance from a side's top plate to the bottom-plate lines of each
-    step: its units with this run's mismatch, and any wiring in parallel."""
-    top = f"top_{side}"
+def plate_to_steps(units, printed, wiring, top, side):
+    """Capacitance from the plate top to the bottom-plate lines of each step
+    of a side, units with this run's mismatch and wiring alike."""
     steps = np.zeros(len(STEP_LINES))
     for name, (a, b) in units.items():
         if name not in printed:
@@ -149,26 +155,63 @@ def line_capacitances(units, printed, wiring, side):
         other = b if a == top else a if b == top else None
         if other is not None and step_of(other, side) is not None:
             steps[step_of(other, side)] += value
+    return steps
+
+
+def line_capacitances(units, printed, wiring, side):
+    """Capacitance from a side's top plate to the bottom-plate lines of each
+    step: its units with this run's mismatch, and any wiring in parallel."""
+    steps = plate_to_steps(units, printed, wiring, f"top_{side}", side)
     if np.any(steps <= 0):
         raise MeasureError(f"a step of side {side} has no capacitance")
     return steps
 
 
-def plate_loads(path=TOP_LEVEL):
-    """Capacitors that the top level puts on the plates (wire estimates)."""
-    loads = []
+def cross_capacitances(units, printed, wiring, side):
+    """Capacitance from the other side's top plate to the lines of each step
+    of this side, the extracted core's coupling across the array."""
+    other = "n" if side == "p" else "p"
+    return plate_to_steps(units, printed, wiring, f"top_{other}", side)
+
+
+def plate_loads(path=TOP_LEVEL, nets=PLATE_NETS):
+    """Every capacitor and instance that the top level puts on the plates, the
+    core aside, with its other nets renamed to the array deck's nodes. A net
+    the deck has no node for fails, so that a new load cannot be left out."""
+    loads, inside = [], False
     for line in logical_lines(Path(path).read_text()):
         fields = line.split()
-        if fields[0].lower().startswith("c") and len(fields) >= 4 and set(fields[1:3]) & set(PLATES):
-            loads.append(" ".join(fields[:4]).replace(" vss", " 0"))
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == TOP_CELL
+            continue
+        if keyword.startswith(".ends"):
+            inside = False
+        if not inside or keyword.startswith(".") or not set(fields[1:]) & set(PLATES):
+            continue
+        positional = [field for field in fields if "=" not in field]
+        if keyword[0] == "x":
+            if positional[-1] == CORE:
+                continue
+            ends = len(positional) - 1
+        elif keyword[0] == "c":
+            ends = 3
+        else:
+            raise MeasureError(f"{fields[0]} on a plate is neither an instance nor a capacitor")
+        renamed = []
+        for net in positional[1:ends]:
+            if net not in nets and net not in PLATES:
+                raise MeasureError(f"{fields[0]} on a plate reaches {net}, which the array deck has no node for")
+            renamed.append(nets.get(net, net))
+        loads.append(" ".join([fields[0], *renamed, *positional[ends:], *fields[len(positional):]]))
     return loads
 
 
 # ARRAY
 
 def array_deck(header, netlist, ports, units, loads):
-    """Both top plates sampled at vref/2 by the bootstrap switches, held, and
-    loaded by the comparator in reset, then each side's MSB lines fall. The
+    """Both top plates sampled at vref/2 through the top level's own loads on
+    the plates (plate_loads), held, then each side's MSB lines fall. The
     other lines sit on node held, because ngspice's compatibility mode read a
     node named vref in the core's long instance line as the parameter vref."""
     nodes = []
@@ -191,10 +234,6 @@ def array_deck(header, netlist, ports, units, loads):
              "vcm cm_src 0 {vref/2}", "rcm cm_src cm 1k",
              "vsmp smp_src 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 200n 0 200.2n {vdd} 350n {vdd} 350.2n 0)",
              "rsmp smp_src smp 100",
-             "xbp cm top_p smp vdd 0 bootstrap_switch", "xbn cm top_n smp vdd 0 bootstrap_switch",
-             "xcmp top_p top_n 0 outp outn vdd 0 comparator",
-             "xrbp br_p smp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1",
-             "xrbn br_n smp 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1",
              "vmsbp msbp 0 pwl(0 {vref} 400n {vref} 401n 0)",
              "vmsbn msbn 0 pwl(0 {vref} 450n {vref} 451n 0)",
              *loads]
@@ -213,7 +252,9 @@ def array_deck(header, netlist, ports, units, loads):
 
 
 def msb_falls(path):
-    """Fall of top_p when the P MSB lines fall, and of top_n for the N lines."""
+    """Fall of each top plate and of the other, held plate when a side's MSB
+    lines fall: ((fall_p, cross_p), (fall_n, cross_n)), with cross_p the fall
+    of top_n during the P step."""
     data = read_wrdata(path)
     for name in ("time", "v(top_p)", "v(top_n)"):
         if name not in data:
@@ -221,11 +262,15 @@ def msb_falls(path):
     time = data["time"]
     if time[-1] < 495e-9:
         raise MeasureError(f"{path}: the run stops at {time[-1]:g} s")
-    fall_p = np.interp(395e-9, time, data["v(top_p)"]) - np.interp(445e-9, time, data["v(top_p)"])
-    fall_n = np.interp(445e-9, time, data["v(top_n)"]) - np.interp(495e-9, time, data["v(top_n)"])
-    if fall_p <= 0 or fall_n <= 0:
-        raise MeasureError(f"{path}: a top plate did not fall with its MSB lines")
-    return fall_p, fall_n
+
+    def fall(plate, start):
+        return np.interp(start, time, data[f"v(top_{plate})"]) - np.interp(start + 50e-9, time, data[f"v(top_{plate})"])
+
+    steps = ((fall("p", 395e-9), fall("n", 395e-9)), (fall("n", 445e-9), fall("p", 445e-9)))
+    for own, cross in steps:
+        if own <= 0 or abs(cross) >= own:
+            raise MeasureError(f"{path}: a top plate did not fall with its MSB lines, or fell no more than the other")
+    return steps
 
 
 # COMPARATOR

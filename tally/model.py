@@ -15,10 +15,12 @@ class Converter:
     """Everything a conversion needs, in volts at the top plates.
 
     steps_p and steps_n hold each step's fall of its top plate when its bottom
-    plates fall from vref to 0, in switching order. offset_levels and offsets
-    give the comparator's input offset against the top plates' common mode,
-    and noise its rms input noise. held_levels and held_errors give the
-    sampling switch's held value minus its input against the input level."""
+    plates fall from vref to 0, in switching order, and crosses_p and
+    crosses_n the fall of the other top plate in the same step (none unless
+    given). offset_levels and offsets give the comparator's input offset
+    against the top plates' common mode, and noise its rms input noise.
+    held_levels and held_errors give the sampling switch's held value minus
+    its input against the input level."""
     steps_p: np.ndarray
     steps_n: np.ndarray
     full_scale: float
@@ -27,13 +29,21 @@ class Converter:
     noise: float
     held_levels: np.ndarray
     held_errors: np.ndarray
+    crosses_p: np.ndarray = None
+    crosses_n: np.ndarray = None
 
     def __post_init__(self):
-        for name in ("steps_p", "steps_n", "offset_levels", "offsets", "held_levels", "held_errors"):
+        for name in ("crosses_p", "crosses_n"):
+            if getattr(self, name) is None:
+                setattr(self, name, np.zeros(len(STEP_UNITS)))
+        for name in ("steps_p", "steps_n", "offset_levels", "offsets", "held_levels", "held_errors",
+                     "crosses_p", "crosses_n"):
             setattr(self, name, np.asarray(getattr(self, name), dtype=float))
-        for side in (self.steps_p, self.steps_n):
+        for side, crosses in ((self.steps_p, self.crosses_p), (self.steps_n, self.crosses_n)):
             if side.shape != (len(STEP_UNITS),) or np.any(side <= 0):
                 raise MeasureError(f"a side needs {len(STEP_UNITS)} positive steps")
+            if crosses.shape != side.shape or np.any(np.abs(crosses) >= side):
+                raise MeasureError("the other plate must fall less than the switched plate in every step")
         if self.offset_levels.shape != self.offsets.shape or self.offsets.size < 2:
             raise MeasureError("the offset needs two or more common modes")
         if np.any(np.diff(self.offset_levels) <= 0) or np.any(np.diff(self.held_levels) <= 0):
@@ -68,8 +78,8 @@ class Converter:
             higher_p = difference > 0
             sign = np.where(higher_p, 1, -1)
             if decision < len(STEP_UNITS):
-                top_p = top_p - np.where(higher_p, self.steps_p[decision], 0.0)
-                top_n = top_n - np.where(higher_p, 0.0, self.steps_n[decision])
+                top_p = top_p - np.where(higher_p, self.steps_p[decision], self.crosses_n[decision])
+                top_n = top_n - np.where(higher_p, self.crosses_p[decision], self.steps_n[decision])
                 code += sign * STEP_UNITS[decision]
             else:
                 code += (sign - 1) // 2
@@ -85,10 +95,25 @@ def step_voltages(line_capacitance, total, vref):
     return vref * line_capacitance / total
 
 
-def full_scale(steps_p, steps_n):
+def cross_steps(steps, msb_cross, coupling, other_total, vref):
+    """Fall of the other top plate in each step of a side. The plates'
+    coupling to each other is what the MSB step's cross fall leaves once the
+    MSB lines' own coupling to the other plate is taken out, and it follows
+    each step's fall. Each step's lines then add their own coupling
+    (cross_capacitances) times vref over the other plate's total."""
+    steps = np.asarray(steps, dtype=float)
+    coupling = np.asarray(coupling, dtype=float)
+    if not other_total > 0 or steps.shape != coupling.shape or not steps[0] > 0:
+        raise MeasureError("cross steps need the other plate's total and a coupling for every step")
+    plates = (msb_cross * other_total - vref * coupling[0]) / steps[0]
+    return (plates * steps + vref * coupling) / other_total
+
+
+def full_scale(steps_p, steps_n, crosses_p=0.0, crosses_n=0.0):
     """Differential span from code 0 to code 1024: 2 vref (512/520) Cs/(Cs+Cp),
-    the mean of both sides."""
-    return float((np.sum(steps_p) + np.sum(steps_n)) * 512 / ARRAY_UNITS)
+    the mean of both sides, from each step's fall less the other plate's."""
+    differential = np.sum(np.subtract(steps_p, crosses_p)) + np.sum(np.subtract(steps_n, crosses_n))
+    return float(differential * 512 / ARRAY_UNITS)
 
 
 def ideal(vref=1.5, parasitic=0.05, common_mode=0.75):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tally import bench, blocks, model, spectrum
+from tally import bench, blocks, measure, model, spectrum
 from tally.bench import environment, report
 from tally.measure import MeasureError
 from tally.waves import read_wrdata
@@ -23,13 +23,22 @@ def fit(folder, header, netlist, vdd, vref):
     # ARRAY
     blocks.run_ngspice(folder, "array", blocks.array_deck(header, netlist, ports, units, blocks.plate_loads()))
     printed = blocks.read_printed(folder / "caps.txt")
-    falls = blocks.msb_falls(folder / "array.txt")
+    falls = dict(zip("pn", blocks.msb_falls(folder / "array.txt")))
     sides = {}
-    for side, fall in zip("pn", falls):
+    for side, (fall, _) in falls.items():
         lines = blocks.line_capacitances(units, printed, wiring, side)
         total = vref * lines[0] / fall
         sides[side] = (model.step_voltages(lines, total, vref), lines.sum(), total)
     ratio = max(total / array - 1 for _, array, total in sides.values())
+
+    # The held plate follows the switched one through the couplings between the sides, so a
+    # step's differential fall is its own fall less the other plate's.
+    crosses = {}
+    for side, other in (("p", "n"), ("n", "p")):
+        coupling = blocks.cross_capacitances(units, printed, wiring, side)
+        crosses[side] = model.cross_steps(sides[side][0], falls[side][1], coupling, sides[other][2], vref)
+    step_ratio = max(measure.parasitic_ratio(fall - cross, vref, model.STEP_UNITS[0], model.ARRAY_UNITS)
+                     for fall, cross in falls.values())
 
     # COMPARATOR
     blocks.run_ngspice(folder, "offset", blocks.offset_deck(header, netlist, vdd))
@@ -43,16 +52,19 @@ def fit(folder, header, netlist, vdd, vref):
     errors = blocks.held_errors(folder / "switch.txt", vdd)
 
     steps_p, steps_n = sides["p"][0], sides["n"][0]
-    converter = model.Converter(steps_p, steps_n, model.full_scale(steps_p, steps_n),
-                                blocks.OFFSET_COMMON_MODES, offsets, noise, blocks.SWITCH_LEVELS, errors)
-    return converter, {"cp_over_cs": ratio, "offset_mv": offsets * 1e3, "noise_uv": noise * 1e6,
-                       "held_error_mv": errors * 1e3}
+    converter = model.Converter(steps_p, steps_n, model.full_scale(steps_p, steps_n, crosses["p"], crosses["n"]),
+                                blocks.OFFSET_COMMON_MODES, offsets, noise, blocks.SWITCH_LEVELS, errors,
+                                crosses["p"], crosses["n"])
+    return converter, {"cp_over_cs": ratio, "step_cp_over_cs": step_ratio, "offset_mv": offsets * 1e3,
+                       "noise_uv": noise * 1e6, "held_error_mv": errors * 1e3}
 
 
 def describe(converter, blocks_figures):
     lsb = converter.full_scale / 1024
     print("steps P (LSB):", " ".join(f"{value / lsb:.3f}" for value in converter.steps_p))
     print("steps N (LSB):", " ".join(f"{value / lsb:.3f}" for value in converter.steps_n))
+    print("other plate P (LSB):", " ".join(f"{value / lsb:.3f}" for value in converter.crosses_p))
+    print("other plate N (LSB):", " ".join(f"{value / lsb:.3f}" for value in converter.crosses_n))
     print("offset (mV) at common modes", " ".join(f"{level:g}" for level in blocks.OFFSET_COMMON_MODES), "V:",
           " ".join(f"{value:+.3f}" for value in blocks_figures["offset_mv"]))
     print("held error (mV) at levels", " ".join(f"{level:g}" for level in blocks.SWITCH_LEVELS), "V:",
@@ -60,6 +72,7 @@ def describe(converter, blocks_figures):
     report("full_scale_v", converter.full_scale)
     report("lsb_mv", lsb * 1e3)
     report("cp_over_cs", blocks_figures["cp_over_cs"])
+    report("step_cp_over_cs", blocks_figures["step_cp_over_cs"])
     report("noise_uv", blocks_figures["noise_uv"])
 
 

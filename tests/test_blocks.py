@@ -49,6 +49,15 @@ def test_line_capacitances_hold_units_and_parallel_wiring():
     assert side_n[1] == pytest.approx(UNIT + 2e-17 + 2e-17)
 
 
+def test_cross_capacitances_reach_the_other_plate():
+    _, units, wiring = core()
+    printed = blocks.read_printed(f"{CASES}/model_caps.txt")
+    side_p = blocks.cross_capacitances(units, printed, wiring, "p")
+    side_n = blocks.cross_capacitances(units, printed, wiring, "n")
+    assert side_p[0] == pytest.approx(2e-15) and side_p[1:].sum() == 0
+    assert side_n[1] == pytest.approx(0.5e-15) and side_n.sum() == pytest.approx(0.5e-15)
+
+
 def test_unprinted_units_and_plate_resistors_fail():
     _, units, wiring = core()
     with pytest.raises(MeasureError):
@@ -61,6 +70,43 @@ def test_unprinted_units_and_plate_resistors_fail():
         blocks.read_printed(f"{CASES}/missing.txt")
     with pytest.raises(MeasureError):
         blocks.read_core(".subckt other a b\nC1 a b 1f\n.ends other\n")
+
+
+def test_plate_loads_follow_the_top_level(tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text("\n".join([
+        ".subckt teak_tally vinp vinn vref vdd vss",
+        "xboot_p vinp top_p c_sample vdd vss bootstrap_switch",
+        "xcore top_p top_n br_p br_n msb_p_0",
+        "+ vss cdac_core",
+        "cwire_top_p top_p vss 12f",
+        "xcmp top_p top_n c_cmp_clk cmp_p cmp_n vdd vss comparator",
+        "xrst_br_n br_n c_br_rst vss reset_switch",
+        "xrst_top_n top_n c_tp_rst vss reset_switch",
+        "xdecap vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30",
+        ".ends teak_tally",
+        ".subckt other top_p vss",
+        "cother top_p vss 1p",
+        ".ends other"]) + "\n")
+    assert blocks.plate_loads(top) == [
+        "xboot_p cm top_p smp vdd 0 bootstrap_switch",
+        "cwire_top_p top_p 0 12f",
+        "xcmp top_p top_n 0 outp outn vdd 0 comparator",
+        "xrst_br_n br_n smp 0 reset_switch",
+        "xrst_top_n top_n 0 0 reset_switch"]
+    top.write_text(".subckt teak_tally vss\nxspare top_p spare_net vss spare_cell\n.ends teak_tally\n")
+    with pytest.raises(MeasureError):
+        blocks.plate_loads(top)
+    top.write_text(".subckt teak_tally vss\nm1 top_p g vss vss nfet\n.ends teak_tally\n")
+    with pytest.raises(MeasureError):
+        blocks.plate_loads(top)
+
+
+def test_plate_loads_of_the_design():
+    loads = blocks.plate_loads()
+    names = sorted(load.split()[0] for load in loads)
+    assert names == sorted(["xboot_p", "xboot_n", "xcmp", "xrst_top_p", "xrst_top_n", "xrst_br_p", "xrst_br_n",
+                            "cwire_top_p", "cwire_top_n", "cwire_br_p", "cwire_br_n"])
 
 
 def test_array_deck_places_every_port():
@@ -79,17 +125,24 @@ def test_array_deck_places_every_port():
 
 # ARRAY STEPS
 
-def array_run(tmp_path, fall_p, fall_n, end=500e-9):
+def array_run(tmp_path, fall_p, fall_n, end=500e-9, cross_p=0.0, cross_n=0.0):
     time = np.arange(0, end, 0.5e-9)
-    top_p = 0.74 - fall_p * np.clip((time - 400e-9) / 1e-9, 0, 1)
-    top_n = 0.74 - fall_n * np.clip((time - 450e-9) / 1e-9, 0, 1)
+    step_p = np.clip((time - 400e-9) / 1e-9, 0, 1)
+    step_n = np.clip((time - 450e-9) / 1e-9, 0, 1)
+    top_p = 0.74 - fall_p * step_p - cross_n * step_n
+    top_n = 0.74 - fall_n * step_n - cross_p * step_p
     runs.write_wrdata(tmp_path / "array.txt", {"time": time, "v(top_p)": top_p, "v(top_n)": top_n})
     return tmp_path / "array.txt"
 
 
 def test_msb_falls_of_each_side(tmp_path):
-    assert blocks.msb_falls(array_run(tmp_path, 0.70, 0.71)) == pytest.approx((0.70, 0.71))
-    assert blocks.msb_falls(array_run(tmp_path, 0.71, 0.70)) == pytest.approx((0.71, 0.70))
+    assert np.ravel(blocks.msb_falls(array_run(tmp_path, 0.70, 0.71))) == pytest.approx([0.70, 0.0, 0.71, 0.0])
+    assert np.ravel(blocks.msb_falls(array_run(tmp_path, 0.71, 0.70))) == pytest.approx([0.71, 0.0, 0.70, 0.0])
+
+
+def test_msb_falls_read_the_other_plate(tmp_path):
+    found = blocks.msb_falls(array_run(tmp_path, 0.69, 0.70, cross_p=3.5e-3, cross_n=-1e-3))
+    assert np.ravel(found) == pytest.approx([0.69, 3.5e-3, 0.70, -1e-3], abs=1e-9)
 
 
 def test_msb_falls_refuse_a_short_run_or_a_rise(tmp_path):
@@ -97,6 +150,8 @@ def test_msb_falls_refuse_a_short_run_or_a_rise(tmp_path):
         blocks.msb_falls(array_run(tmp_path, 0.7, 0.7, end=450e-9))
     with pytest.raises(MeasureError):
         blocks.msb_falls(array_run(tmp_path, -0.1, 0.7))
+    with pytest.raises(MeasureError):
+        blocks.msb_falls(array_run(tmp_path, 0.7, 0.7, cross_p=0.7))
 
 
 # COMPARATOR OFFSETS

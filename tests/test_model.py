@@ -116,6 +116,38 @@ def test_a_wrong_msb_step_shows_in_the_dnl():
     assert linearity["dnl_lsb"] > 0.9
 
 
+def test_cross_steps_split_plate_and_line_coupling():
+    steps = np.array([0.8, 0.4] + [0.01] * 9)
+    coupling = np.array([2e-15, 0.5e-15] + [0.0] * 9)
+    # 3.5 mV at the MSB step over 2 pF: 3 fF of it the MSB lines' own, so 5 fF between the plates
+    crosses = model.cross_steps(steps, 3.5e-3, coupling, 2e-12, VREF)
+    assert crosses[0] == pytest.approx(3.5e-3)
+    assert crosses[1] == pytest.approx((5e-15 * 0.4 + VREF * 0.5e-15) / 2e-12)
+    assert crosses[2] == pytest.approx(5e-15 * 0.01 / 2e-12)
+    with pytest.raises(MeasureError):
+        model.cross_steps(steps, 3.5e-3, coupling[:10], 2e-12, VREF)
+
+
+def test_other_plate_narrows_the_full_scale():
+    base = model.ideal(VREF, 0.05)
+    crosses = 0.005 * base.steps_p
+    assert model.full_scale(base.steps_p, base.steps_n, crosses, crosses) == pytest.approx(0.995 * base.full_scale)
+    assert model.full_scale(base.steps_p, base.steps_n) == pytest.approx(base.full_scale)
+
+
+def test_other_plate_follows_each_step():
+    base = model.ideal(VREF, 0.0)
+    crosses = 0.005 * base.steps_p
+    narrow = model.full_scale(base.steps_p, base.steps_n, crosses, crosses)
+    converter = model.Converter(base.steps_p, base.steps_n, narrow, [-0.1, 1.5], [0.0, 0.0], 0.0,
+                                [-1.0, 3.0], [0.0, 0.0], crosses, crosses)
+    lsb = narrow / 1024
+    centres = (np.arange(0, 1024, 37) + 0.5 - 512) * lsb
+    assert list(codes_of(converter, centres)) == list(range(0, 1024, 37))
+    # without the other plate's fall the same input reads a larger code
+    assert codes_of(base, [0.4 * narrow])[0] < codes_of(converter, [0.4 * narrow])[0]
+
+
 def test_bad_converters_fail():
     base = model.ideal(VREF, 0.05)
     with pytest.raises(MeasureError):
@@ -124,5 +156,7 @@ def test_bad_converters_fail():
         model.Converter(base.steps_p, base.steps_n, 1.0, [1, 0], [0, 0], 0, [0, 1], [0, 0])
     with pytest.raises(MeasureError):
         model.Converter(base.steps_p, base.steps_n, 1.0, [0, 1], [0, 0], -1e-3, [0, 1], [0, 0])
+    with pytest.raises(MeasureError):
+        model.Converter(base.steps_p, base.steps_n, 1.0, [0, 1], [0, 0], 0, [0, 1], [0, 0], base.steps_p, None)
     with pytest.raises(MeasureError):
         model.step_voltages([256, 128], 300, VREF)

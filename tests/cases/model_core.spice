@@ -33,6 +33,8 @@ C0 top_p bit_p_7 1.5f
 C1 top_n msb_n_1 0.25f
 C2 top_p vss 9.4f
 C3 msb_p_0 msb_p_1 18.6f
+C4 top_n msb_p_1 2f
+C5 top_p bit_n_7 0.5f
 R0 substrate vss 1
 .ends cdac_core
 .subckt other a b

@@ -367,7 +367,7 @@ The same run took 3.5 minutes on 3 cores and 9.8 CPU-minutes, the planted layout
 
 `tally/model.py` is the converter in numpy, fitted at one corner and one mismatch seed from four short block decks that `tally/blocks.py` writes around the same netlist that signoff simulates (the extracted core once cdac_core has its layout key):
 
-- the array, which prints every unit capacitance with the seed's mismatch and measures each side's plate capacitance from an MSB fall with the comparator and switches on the plates, so each step weight is its lines' capacitance over the plate's total;
+- the array, which prints every unit capacitance with the seed's mismatch and measures each side's plate capacitance from an MSB fall with every load that the top level puts on the plates, so each step weight is its lines' capacitance over the plate's total. The same fall moves the held plate by about 0.5 %, and the model moves it in every step by the plates' coupling and the step's lines' own coupling to it;
 - the comparator's offset by binary search at common modes of 0, 0.06, 0.12, 0.25, 0.45 and 0.75 V, interpolated at each decision's common mode;
 - the comparator's noise from `benches/cof_noise.sp`'s .noise analysis, which the model adds as white noise to every decision (an estimate, because ngspice has no periodic noise analysis);
 - the bootstrap switch's held error at 16 levels from 0 to vref, added to the sampled input.

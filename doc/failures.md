@@ -91,7 +91,7 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **wake_error compared a run with itself.** The first code was held against the fourth of the same run, so an error lasting four conversions passed. Each code is now held against the level that the input and the run's own Cp/Cs (from the last conversion's MSB step) predict.
 - **The noise band stops short of its edge.** A sweep of 20 points a decade ends at its last point below 1/(2 t_int), 631 MHz against 652 MHz at typical. It is kept, because more noise would only lower the step over noise, and the post script checks that the sweep ends within a twentieth of a decade of the edge.
 - **A node named vref became a parameter.** The model's array deck tied the bottom-plate lines to a node named vref on continuation lines of the core's instance, and ngspice's compatibility mode read that name as the parameter {vref}, a floating node. The MSB fall read 0.98 V instead of 0.71 V. The node is now named held, and a run whose log names a node in braces fails.
-- **The model missed the transistors by 2 LSB on the extracted core.** model_match read 1 LSB on the schematic core and 2 LSB once the core's layout key was set (CI run of 8c3ae28). The model gives 57 and 966 at the end levels where the transistors give 55 and 968, a gain about 0.45 % low, because the model's array deck finds Cp/Cs of 6.36 % where the convert bench's MSB step reads 6.92 %. The deck loads the plates with the bootstrap switches, the comparator in reset and the bridge resets. Which plate load of the whole circuit it misses is not yet found. On the schematic core, where the whole-circuit benches are again, it reads 1 LSB.
+- **The model missed the transistors by 2 LSB on the extracted core.** model_match read 1 LSB on the schematic core and 2 LSB once the core's layout key was set (CI run of 8c3ae28), with a model Cp/Cs of 6.36 % against the convert bench's 6.92 %. On the current extracted core it read 3 LSB, the model giving 55 and 968 at the end levels where the transistors give 52 and 971 (`signoff sim ... model_match --corner typical` of 2026-12-24, before the fix). No plate load was missing from the gain. The held plate follows the switched one by about 0.5 % of its fall through the couplings between the sides (6.2 fF from plate to plate and 2 fF from each side's MSB lines to the other plate in the extracted core), and the model moved only the switched plate. The convert bench reads Cp/Cs from the differential step, and the array deck read it from the switched plate alone. The array deck now reads both plates in each MSB step, and the model moves the other plate in every step by the plates' coupling found there plus the step's own lines' coupling to that plate from the netlist. The deck also takes every load on the plates from the top level, which added the top-plate reset switches and replaced the bare bridge reset devices with the reset cell (0.2 mV on a 690.9 mV fall). The same run after the fix gives all eight codes as the transistors do (0 LSB), with Cp/Cs of 6.95 % on the switched plate and 7.48 % from the differential step against the convert deck's 7.46 to 7.48 %.
 
 ## Logic
 
