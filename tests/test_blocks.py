@@ -105,8 +105,7 @@ def test_plate_loads_follow_the_top_level(tmp_path):
 def test_plate_loads_of_the_design():
     loads = blocks.plate_loads()
     names = sorted(load.split()[0] for load in loads)
-    assert names == sorted(["xboot_p", "xboot_n", "xcmp", "xrst_top_p", "xrst_top_n", "xrst_br_p", "xrst_br_n",
-                            "cwire_top_p", "cwire_top_n", "cwire_br_p", "cwire_br_n"])
+    assert names == sorted(["xboot_p", "xboot_n", "xcmp", "xrst_top_p", "xrst_top_n", "xrst_br_p", "xrst_br_n"])
 
 
 def test_array_deck_places_every_port():
