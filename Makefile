@@ -65,7 +65,7 @@ build/extracted/cdac_core.spice: build/layout/cdac_core.gds build/xschem/cdac_co
 	signoff extract signoff/cdac_core.toml cdac_core > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
 
 build/extracted/cdac_core_convert.spice: build/extracted/cdac_core.spice scripts/lump_couplings.py
-	python3 scripts/lump_couplings.py --convert $< $@
+	python3 scripts/lump_couplings.py $< $@
 
 picture: build/layout/cdac_core.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/cdac_core.png

@@ -1,17 +1,13 @@
-"""Reduce the extracted core's couplings between driven lines.
+"""Reduce the extracted core's couplings between driven lines to what a conversion draws.
 
-Every bottom-plate line of cdac_core is held by a driver during a conversion, so a
-coupling between two of them only loads those drivers. The default moves each such
-coupling to ground on both of its nets, which keeps every net's total capacitance but
-charges couplings between lines that switch together. With --together only the couplings
-between two MSB lines of one side are removed, because those lines always switch
-together in convert mode, and every other coupling is kept as extracted. With --convert
-those are removed too, and a coupling between the two sides of one step (the MSB lines of
-P and N count as one step) or to a C_OF line is moved to ground on both of its nets. In a
-conversion at most one line of such a pair falls and rises again, so the coupling draws
-the same charge from vref as a capacitance to ground, and the lines no longer disturb each
-other's drivers. Couplings that touch a top plate or a bridge node are kept in every mode,
-because they set the step weights.
+Every bottom-plate line of cdac_core is held by a driver during a conversion. Couplings
+between MSB lines of one side are removed, because those lines fall and rise together. A
+coupling between the two sides of one step (the MSB lines of P and N count as one step)
+or to a C_OF line is moved to ground on both of its nets: in a conversion at most one line
+of such a pair falls and rises again, so the coupling draws the same charge from vref as a
+capacitance to ground, and the lines no longer disturb each other's drivers. Every other
+coupling is kept, and so is every coupling that touches a top plate or a bridge node,
+because those set the step weights.
 """
 
 import argparse
@@ -20,7 +16,6 @@ import sys
 from collections import defaultdict
 
 FLOATING = ("top_p", "top_n", "br_p", "br_n")
-TOGETHER = (re.compile(r"msb_p_\d+$"), re.compile(r"msb_n_\d+$"))
 GROUND = "untied_substrate"
 LINE = re.compile(r"(msb|bit|redundant|dum|cof)_([pn])(?:_(\d+))?$")
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -31,99 +26,6 @@ def value(text):
     if text[-1] in SCALE:
         return float(text[:-1]) * SCALE[text[-1]]
     return float(text)
-
-
-def lump(lines, floating=FLOATING, ground=GROUND):
-    body = []
-    grounded = defaultdict(float)
-    order = []
-    inside = False
-    moved = kept = 0
-    for line in lines:
-        fields = line.split()
-        if line.lower().startswith(".subckt"):
-            if inside:
-                raise ValueError("nested .subckt")
-            inside = True
-            body.append(line)
-            continue
-        if line.lower().startswith(".ends"):
-            if not inside:
-                raise ValueError(".ends without .subckt")
-            for net in order:
-                body.append(f"Clump_{net} {net} {ground} {grounded[net]:.6g}\n")
-            body.append(line)
-            inside = False
-            continue
-        if inside and fields and fields[0][0] in "Cc":
-            if len(fields) != 4:
-                raise ValueError(f"capacitor line not understood: {line.strip()}")
-            first, second, farads = fields[1], fields[2], value(fields[3])
-            if farads < 0:
-                raise ValueError(f"negative capacitance: {line.strip()}")
-            if first in floating or second in floating:
-                body.append(line)
-                kept += 1
-                continue
-            for net in (first, second):
-                if net in (ground, "0"):
-                    continue
-                if net not in grounded:
-                    order.append(net)
-                grounded[net] += farads
-            moved += 1
-            continue
-        body.append(line)
-    if inside:
-        raise ValueError("missing .ends")
-    if kept == 0:
-        raise ValueError("no coupling to a top plate or bridge node: not an extracted core")
-    return body, moved, kept
-
-
-def group(net, groups):
-    for index, pattern in enumerate(groups):
-        if pattern.match(net):
-            return index
-    return None
-
-
-def drop_together(lines, groups=TOGETHER, floating=FLOATING):
-    body = []
-    inside = False
-    dropped = kept = floating_kept = 0
-    for line in lines:
-        fields = line.split()
-        if line.lower().startswith(".subckt"):
-            if inside:
-                raise ValueError("nested .subckt")
-            inside = True
-        elif line.lower().startswith(".ends"):
-            if not inside:
-                raise ValueError(".ends without .subckt")
-            inside = False
-        elif inside and fields and fields[0][0] in "Cc":
-            if len(fields) != 4:
-                raise ValueError(f"capacitor line not understood: {line.strip()}")
-            first, second = fields[1], fields[2]
-            if value(fields[3]) < 0:
-                raise ValueError(f"negative capacitance: {line.strip()}")
-            if first in floating or second in floating:
-                floating_kept += 1
-            else:
-                side = group(first, groups)
-                if side is not None and side == group(second, groups):
-                    dropped += 1
-                    continue
-            kept += 1
-        body.append(line)
-    if inside:
-        raise ValueError("missing .ends")
-    if floating_kept == 0:
-        raise ValueError("no coupling to a top plate or bridge node: not an extracted core")
-    if dropped == 0:
-        raise ValueError("no coupling between lines that switch together: not an extracted core")
-    return body, dropped, kept
 
 
 def step_of(net):
@@ -191,29 +93,17 @@ def reduce_convert(lines, floating=FLOATING, ground=GROUND):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--together", action="store_true",
-                        help="remove only the couplings between MSB lines of one side")
-    parser.add_argument("--convert", action="store_true",
-                        help="also move couplings between the sides of one step, and to C_OF lines, to ground")
     parser.add_argument("source")
     parser.add_argument("target")
     args = parser.parse_args(argv)
     with open(args.source) as handle:
         lines = handle.readlines()
-    if args.convert:
-        body, dropped, moved, kept = reduce_convert(lines)
-        summary = (f"{dropped} couplings between MSB lines of one side removed, {moved} between the sides of"
-                   f" one step or to C_OF lines moved to ground, {kept} kept")
-    elif args.together:
-        body, dropped, kept = drop_together(lines)
-        summary = f"{dropped} couplings between MSB lines of one side removed, {kept} kept"
-    else:
-        body, moved, kept = lump(lines)
-        summary = f"{moved} couplings between driven lines lumped to ground, {kept} kept"
+    body, dropped, moved, kept = reduce_convert(lines)
     with open(args.target, "w") as handle:
         handle.write("* Written by scripts/lump_couplings.py from " + args.source + "\n")
         handle.writelines(body)
-    print("lump_couplings: " + summary)
+    print(f"lump_couplings: {dropped} couplings between MSB lines of one side removed, {moved} between the sides of"
+          f" one step or to C_OF lines moved to ground, {kept} kept")
     return 0
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from scripts.lump_couplings import drop_together, lump, main, reduce_convert, step_of, value
+from scripts.lump_couplings import main, reduce_convert, step_of, value
 
 
 def near(x):
@@ -31,109 +31,12 @@ def test_units():
     assert value("3e-16") == near(3e-16)
 
 
-def test_driven_coupling_goes_to_ground_on_both_nets():
-    lines = (CASES / "lump_core.spice").read_text().splitlines(keepends=True)
-    body, moved, kept = lump(lines)
-    caps = capacitors(body)
-    assert moved == 3 and kept == 2
-    assert "Cw0" not in caps
-    assert caps["Clump_msb_p_0"] == ("msb_p_0", "untied_substrate", near(4e-16))
-    assert caps["Clump_msb_p_1"] == ("msb_p_1", "untied_substrate", near(2.3e-15))
-
-
-def test_floating_couplings_kept_and_totals_conserved():
-    lines = (CASES / "lump_core.spice").read_text().splitlines(keepends=True)
-    before = capacitors(lines)
-    body, _, _ = lump(lines)
-    after = capacitors(body)
-    assert after["Cw1"] == before["Cw1"] and after["Cw4"] == before["Cw4"]
-    for net in ("top_p", "br_p", "msb_p_0", "msb_p_1"):
-        assert total(after, net) == near(total(before, net))
-    assert total(after, "msb_p_0") == near(1.9e-15)
-    assert total(after, "msb_p_1") == near(3.0e-15)
-
-
-def test_devices_and_ends_kept_in_order():
-    lines = (CASES / "lump_core.spice").read_text().splitlines(keepends=True)
-    body, _, _ = lump(lines)
-    names = [line.split()[0] for line in body if line.strip() and not line.startswith("*")]
-    assert names[0] == ".subckt" and names[-1] == ".ends"
-    assert names.index("X0") < names.index("X1") < names.index("Rsubstrate")
-
-
-@pytest.mark.parametrize("case, message", [
-    ("lump_core_garbled.spice", "not understood"),
-    ("lump_core_no_ends.spice", "missing .ends"),
-    ("lump_core_no_top.spice", "not an extracted core"),
-])
-def test_bad_netlists_fail(case, message):
-    lines = (CASES / case).read_text().splitlines(keepends=True)
-    with pytest.raises(ValueError, match=re.escape(message)):
-        lump(lines)
-
-
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")])
 
 
-# COUPLINGS BETWEEN LINES THAT SWITCH TOGETHER
-
-def test_same_side_msb_couplings_dropped_others_kept():
-    lines = (CASES / "together_core.spice").read_text().splitlines(keepends=True)
-    body, dropped, kept = drop_together(lines)
-    caps = capacitors(body)
-    assert dropped == 3 and kept == 5
-    assert sorted(caps) == ["Cw3", "Cw4", "Cw5", "Cw6", "Cw7"]
-    before = capacitors(lines)
-    for name in caps:
-        assert caps[name] == before[name]
-
-
-def test_opposite_sides_and_step_lines_keep_their_charge():
-    lines = (CASES / "together_core.spice").read_text().splitlines(keepends=True)
-    body, _, _ = drop_together(lines)
-    after = capacitors(body)
-    assert total(after, "msb_n_0") == near(5.6e-15)
-    assert total(after, "msb_p_1") == near(1.2e-15)
-    assert total(after, "msb_p_0") == near(5.6e-15 + 1.5e-15)
-    assert "untied_substrate" in after["Cw6"]
-
-
-def test_together_keeps_devices_and_order():
-    lines = (CASES / "together_core.spice").read_text().splitlines(keepends=True)
-    body, _, _ = drop_together(lines)
-    names = [line.split()[0] for line in body if line.strip() and not line.startswith("*")]
-    assert names[0] == ".subckt" and names[-1] == ".ends"
-    assert names.index("X0") < names.index("X1") < names.index("Cw3") < names.index("Rsubstrate")
-
-
-@pytest.mark.parametrize("case, message", [
-    ("lump_core_garbled.spice", "not understood"),
-    ("lump_core_no_ends.spice", "missing .ends"),
-    ("lump_core_no_top.spice", "not an extracted core"),
-])
-def test_together_bad_netlists_fail(case, message):
-    lines = (CASES / case).read_text().splitlines(keepends=True)
-    with pytest.raises(ValueError, match=re.escape(message)):
-        drop_together(lines)
-
-
-def test_together_without_same_side_couplings_fails():
-    lines = (CASES / "together_core.spice").read_text().splitlines(keepends=True)
-    lines = [line for line in lines if line.split()[:1] not in (["Cw0"], ["Cw1"], ["Cw2"])]
-    with pytest.raises(ValueError, match="switch together"):
-        drop_together(lines)
-
-
-def test_together_command_writes_netlist(tmp_path):
-    target = tmp_path / "reduced.spice"
-    assert main(["--together", str(CASES / "together_core.spice"), str(target)]) == 0
-    caps = capacitors(target.read_text().splitlines())
-    assert sorted(caps) == ["Cw3", "Cw4", "Cw5", "Cw6", "Cw7"]
-
-
-# CONVERT-MODE REDUCTION
+# REDUCTION
 def test_convert_sorts_every_driven_coupling():
     lines = (CASES / "convert_core.spice").read_text().splitlines(keepends=True)
     body, dropped, moved, kept = reduce_convert(lines)
@@ -201,7 +104,7 @@ def test_convert_bad_netlists_fail(case, message):
 
 def test_convert_command_writes_netlist(tmp_path):
     target = tmp_path / "core.spice"
-    assert main(["--convert", str(CASES / "convert_core.spice"), str(target)]) == 0
+    assert main([str(CASES / "convert_core.spice"), str(target)]) == 0
     text = target.read_text()
     assert text.startswith("* Written by scripts/lump_couplings.py")
     assert "Cground_msb_n_0" in text and "Cw0 " not in text

@@ -16,122 +16,89 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
 
 ## Results
 
-Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. The logic's lines to the analog blocks all come from flip-flops.
+Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. The logic's lines to the analog blocks all come from flip-flops, and every whole-circuit bench simulates the drawn core's extracted netlist (Extracted core against Magic's full netlist).
 
-The table below is the CI run of 2026-12-24 on commit 5e7584c (`bash .ci/run` with an empty HOME and CI=true on a clean clone, with `signoff run` on both configurations): exit 0, SIGNOFF PASS on cdac_core, and SIGNOFF OPEN on teak_tally with 22 of its 27 rows met. The five rows left open are all in `signoff/pending`: separation and the three flow rows, not built yet, and bootstrap_stress, unmet. The run took 4,559 s on this 8-core machine with nothing else running. Its whole-circuit benches simulate the schematic core with its estimated wire loads; the drawn core is judged on its own in the cdac_core configuration, and its extracted netlist in the whole circuit is in the second table.
+The table below is the CI run of 2026-12-24 on commit af501ee (`bash .ci/run` with an empty HOME and CI=true on a clean clone, with `signoff run` on both configurations): exit 0 in 6,526 s, SIGNOFF PASS on cdac_core, and SIGNOFF OPEN on teak_tally, with every row that fails in `signoff/pending`: separation and the three flow rows, not built yet, and bootstrap_stress, unmet at fast_hot.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
-| convert_typical, largest deviation from the fitted line | 2 LSB max | 0.79 LSB (codes 66, 193, 320, 447, 514, 703, 830, 958) | typical |
-| convert_corners | 2 LSB max | 0.79, 0.03, 1.28 LSB | typical, slow_cold, fast_hot |
-| convert_gain | 10 % max | 6.19, 5.81, 6.69 % | typical, slow_cold, fast_hot |
-| Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array (plan) | 4.42, 4.08, 4.90 % | typical, slow_cold, fast_hot |
-| convert_plate_min, lowest top plate of the convert run (project row) | -0.2 V min | -0.043, -0.066, -0.076 V | typical, slow_cold, fast_hot |
+| convert_typical, largest deviation from the fitted line | 2 LSB max | 0.45 LSB (codes 58, 188, 317, 447, 514, 706, 835, 964) | typical |
+| convert_corners | 2 LSB max | 0.45, 0.46, 0.34 LSB | typical, slow_cold, fast_hot |
+| convert_gain | 10 % max | 7.84, 7.23, 8.46 % | typical, slow_cold, fast_hot |
+| Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array (plan) | 6.18, 5.67, 6.77 %, over the plan at typical and fast_hot | typical, slow_cold, fast_hot |
+| convert_plate_min, lowest top plate of the convert run (project row) | -0.2 V min | +0.001, -0.016, -0.024 V | typical, slow_cold, fast_hot |
 | wake_delay | 1000 ns max | 419.0, 419.2, 418.9 ns | typical, slow_cold, fast_hot |
-| wake_error, against the code the held level predicts from the run's own Cp/Cs | 2 LSB max | 0.85, 0.53, 0.88 LSB | typical, slow_cold, fast_hot |
-| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 38.03 uW (logic 17.94, rest of vdd 16.94, vref 3.16) | typical |
-| power_codes, the power bench's four codes against their fitted line (project row) | 2 LSB max | 0.56 LSB (codes 838, 376, 513, 103) | typical |
+| wake_error, against the code the held level predicts from the run's own Cp/Cs | 2 LSB max | 0.57, 0.56, 0.25 LSB | typical, slow_cold, fast_hot |
+| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 47.25 uW (logic 17.61, rest of vdd 17.09, vref 12.54) | typical |
+| power_codes, the power bench's four codes against their fitted line (project row) | 2 LSB max | 0.32 LSB (codes 842, 374, 513, 98) | typical |
 | powerdown_current, each supply's current added by magnitude | 2 uA max | 0.298 uA (vdd 0.285, vref 0.013) | fast_hot |
-| entry_plates, lowest top plate or bridge node at the sequence entry (project row) | -0.2 V min | -0.067, -0.068, -0.064 V (worst of the two cases) | typical, slow_cold, fast_hot |
-| entry_reset_stress, reset switches' largest terminal voltage at the entry (project row) | 1.95 V max | 1.63, 1.66, 1.56 V (worst of the two cases) | typical, slow_cold, fast_hot |
+| entry_plates, lowest top plate or bridge node at the sequence entry (project row) | -0.2 V min | -0.062, -0.055, -0.060 V (worst of the two cases) | typical, slow_cold, fast_hot |
+| entry_reset_stress, reset switches' largest terminal voltage at the entry (project row) | 1.95 V max | 1.64, 1.64, 1.62 V (worst of the two cases) | typical, slow_cold, fast_hot |
 | signature_order | 0 max | 0, 0, 0 | typical, three seeds |
-| signature_flips, pairs that flip in both windows | 4 min | 4, 4, 4 (null codes 29 N, 35 P, 19 P) | typical, three seeds |
-| signature_prediction, departure from the drawn capacitances' prediction (project row) | 0.1 C_OF step max | 0.014, 0.015, 0.015 step (C_OF step 152.9 to 153.3 uV) | typical, three seeds |
-| dac_dnl on the extracted core (cdac_core configuration) | 0.8 LSB max | 0.03, 0.17, 0.04 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
-| cof_step, C_OF step over comparator noise | 1 max | 0.55, 0.73, 0.44 (step 154.5, 154.7, 154.2 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
-| cof_range, mean +- 3 sigma over the 253-step half range | -1 to 1 | -0.41 to 0.52, -0.47 to 0.63, -0.45 to 0.52 | 20 seeds at each corner |
-| sndr, worst of 20 seeds (model) | 56 dB min | 59.81, 60.86, 56.24 dB | typical, slow_cold, fast_hot |
-| dnl, worst of 20 seeds (model) | 0.8 LSB max | 0.33, 0.27, 0.32 LSB | typical, slow_cold, fast_hot |
+| signature_flips, pairs that flip in both windows | 4 min | 4, 4, 4 (null codes 22 N, 10 N, 41 P) | typical, three seeds |
+| signature_prediction, departure from the drawn capacitances' prediction (project row) | 0.1 C_OF step max | 0.058, 0.061, 0.054 step (C_OF step 142.0 to 142.9 uV) | typical, three seeds |
+| dac_dnl on the extracted core (cdac_core configuration) | 0.8 LSB max | 0.073, 0.078, 0.079 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
+| cof_step, C_OF step over comparator noise | 1 max | 0.49, 0.66, 0.38 (step 137.8, 140.7, 134.3 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
+| cof_range, mean +- 3 sigma over the 253-step half range | -1 to 1 | within -1 to 1 at every corner, largest magnitude 0.70 | 20 seeds at each corner |
+| sndr, worst of 20 seeds (model) | 56 dB min | 60.60, 60.98, 59.63 dB | typical, slow_cold, fast_hot |
+| dnl, worst of 20 seeds (model) | 0.8 LSB max | 0.22, 0.25, 0.20 LSB | typical, slow_cold, fast_hot |
 | missing_codes, worst of 20 seeds (model) | 0 max | 0, 0, 0 | typical, slow_cold, fast_hot |
-| sfdr, worst of 20 seeds (model, stretch) | 68 dB min | 66.39, 76.67, 58.34 dB, not met (23 of 60 seeds under 68) | typical, slow_cold, fast_hot |
-| model_match, largest code difference at eight levels | 1 LSB max | 1 LSB (model 65 and 448 where the transistors give 66 and 447) | typical |
-| bootstrap_stress, largest terminal voltage (project row) | 1.95 V max | 1.89, 1.97, 2.02 V, not met | typical, slow_cold, fast_hot |
-| logic_bench, logic_reset | 0 max | 0 failures, 0 unknown and 0 wrong reset values | none (Icarus) |
-| planted circuit fault (one comparator input device at W=3.5, its partner at 4) | caught | caught, cof_range reads down to -2.52 (fast_hot) | every corner of cof_range |
+| sfdr, worst of 20 seeds (model, stretch) | 68 dB min | 74.51, 79.28, 67.09 dB, missed at fast_hot (4 of 20 seeds under 68) | typical, slow_cold, fast_hot |
+| model_match, largest code difference at eight levels | 1 LSB max | 1 LSB (model 59 where the transistors give 58, the other seven equal) | typical |
+| bootstrap_stress, largest terminal voltage (project row) | 1.95 V max | 1.89, 1.86, 2.01 V, not met at fast_hot | typical, slow_cold, fast_hot |
+| logic_bench, logic_reset | 0 max | 0 failures over 11,109 results and 20 sequence entries; 0 unknown and 0 wrong values over 305 reset checks | none (Icarus) |
+| planted circuit fault (one comparator input device at W=3.5, its partner at 4) | caught | caught, cof_range reads down to -2.89 (fast_hot) | every corner of cof_range |
 | planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS | none (layout) |
 
-wake_error at typical reads 0.85 LSB where the schematic-core run before the staged entry read 0.15 (`signoff sim` of 2026-12-24): in this run the four codes after wake are 716 against a predicted 715.65. The changes in convert mode since that run are the reset gates on vref and the C_OF plates low from reset; whether either moves the code has not been looked into. The fast_hot fit error of 1.28 LSB is 0.39 LSB above the closed design's, and its cause has not been looked into. The fast_hot SNDR has 0.24 dB of margin, set by the bootstrap switch's held error (Sampling switch at hold entry). The stretch SFDR is missed at fast_hot and at typical; the model's spectra have not been examined for the cause. `make convert-gates` at slow_cold and fast_hot gave the RTL run's eight codes exactly, outside CI (Logic). The planted layout fault is checked in the cdac_core configuration of the same run.
+The stretch SFDR is missed at fast_hot, where 4 of 20 seeds read under 68 dB; the model's spectra have not been examined for the cause. The fast_hot SNDR has 3.6 dB of margin. The model's own decks took 34.3 CPU-minutes of ngspice for the 60 model_adc runs and 25.1 for model_match, 59.4 in all against the 60 the model may take. `make convert-gates` gave the RTL run's eight codes exactly at slow_cold and fast_hot, outside CI and on the schematic core (Logic). The planted layout fault is checked in the cdac_core configuration of the same run.
 
 The comparator's offset against common mode (`make offset-cm`, 20 seeds a corner, run of 2026-12-23, recorded in `doc/comparator_offset.md`) moves by at most 2.46, 3.40 and 1.66 LSB between any of decisions 1 to 6 and decision 12 at typical, slow_cold and fast_hot, against the 9 LSB of redundancy. The separation and flow rows are not built yet.
 
-### The extracted core in the whole circuit
+### Earlier runs
 
-This table is the CI run of 2026-12-24 (`bash .ci/run` with an empty HOME and CI=true on a clean clone of commit 8c3ae28, with `signoff run` on both configurations), in which every whole-circuit bench simulated the drawn core's extracted netlist. It ran every row at every corner it names and ended SIGNOFF PASS on cdac_core and SIGNOFF FAIL on teak_tally (power and model_match missed, neither then in `signoff/pending`), exit 1, in 6,972 s. That was too long: each signature seed took about 60 CPU-minutes, twice the schematic core's, and landed CI runs have taken about 1.5 times the in-session time, which would take CI past its 120 minutes. The power row also failed on it (50.97 uW). The whole-circuit benches went back to the schematic core with its estimated wire loads after it, keeping the MSB foot device, the flip-flop lines and every other change. Its entry rows were made before the staged entry.
-
-| Row | Limit | Figure | Corners |
-|---|---|---|---|
-| convert_typical, largest deviation from the fitted line | 2 LSB max | 0.37 LSB (codes 55 to 968 over eight levels) | typical |
-| convert_corners | 2 LSB max | 0.37, 0.41, 0.47 LSB | typical, slow_cold, fast_hot |
-| convert_gain | 10 % max | 8.70, 8.01, 9.64 % | typical, slow_cold, fast_hot |
-| Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array (plan) | 6.92, 6.27, 7.66 %, not met | typical, slow_cold, fast_hot |
-| convert_plate_min, lowest top plate of the convert run (project row) | -0.2 V min | -0.030, -0.023, -0.113 V | typical, slow_cold, fast_hot |
-| wake_delay | 1000 ns max | 419.0, 419.2, 418.9 ns | typical, slow_cold, fast_hot |
-| wake_error, against the code the held level predicts from the run's own Cp/Cs | 2 LSB max | 0.01, 0.28, 0.55 LSB | typical, slow_cold, fast_hot |
-| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 50.97 uW (logic 16.97, rest of vdd 16.85, vref 17.15), not met | typical |
-| power_codes, the power bench's four codes against their fitted line (project row) | 2 LSB max | 0.13 LSB (codes 845, 372, 513, 94) | typical |
-| powerdown_current, each supply's current added by magnitude | 2 uA max | 0.299 uA (vdd 0.285, vref 0.014) | fast_hot |
-| entry_plates, lowest top plate or bridge node at the sequence entry (project row) | -0.2 V min | -0.87, -0.88, -0.84 V (worst of the two cases), not met | typical, slow_cold, fast_hot |
-| entry_reset_stress, reset switches' largest terminal voltage at the entry (project row) | 1.95 V max | 2.63, 2.56, 2.77 V from wake (1.91, 1.82, 2.08 V after a conversion), not met | typical, slow_cold, fast_hot |
-| signature_order | 0 max | 0, 0, 0 | typical, three seeds |
-| signature_flips, pairs that flip in both windows | 4 min | 4, 4, 4 (null codes 0, 19 P, 87 N) | typical, three seeds |
-| signature_prediction, departure from the drawn capacitances' prediction (project row) | 0.1 C_OF step max | 0.058, 0.058, 0.059 step (C_OF step 141.3 to 142.5 uV) | typical, three seeds |
-| dac_dnl on the extracted core (cdac_core configuration) | 0.8 LSB max | 0.03, 0.17, 0.04 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
-| cof_step, C_OF step over comparator noise | 1 max | 0.49, 0.66, 0.38 (step 137.1, 140.0, 133.6 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
-| cof_range, mean +- 3 sigma over the 253-step half range | -1 to 1 | -0.47 to 0.59, -0.52 to 0.70, -0.52 to 0.60 | 20 seeds at each corner |
-| sndr, worst of 20 seeds (model) | 56 dB min | 60.22, 60.46, 59.54 dB | typical, slow_cold, fast_hot |
-| dnl, worst of 20 seeds (model) | 0.8 LSB max | 0.37, 0.32, 0.42 LSB | typical, slow_cold, fast_hot |
-| missing_codes, worst of 20 seeds (model) | 0 max | 0, 0, 0 | typical, slow_cold, fast_hot |
-| sfdr, worst of 20 seeds (model, stretch) | 68 dB min | 70.70, 72.08, 67.84 dB (one seed at fast_hot under 68) | typical, slow_cold, fast_hot |
-| model_match, largest code difference at eight levels | 1 LSB max | 2 LSB, not met (model 57 and 966 where the transistors give 55 and 968) | typical |
-| bootstrap_stress, largest terminal voltage (project row) | 1.95 V max | 1.89, 1.97, 2.02 V, not met | typical, slow_cold, fast_hot |
-| logic_bench, logic_reset | 0 max | 0 failures over 11,109 results; 0 unknown and 0 wrong values over 305 reset checks | none (Icarus) |
-| planted circuit fault (one comparator input device at W=3.5, its partner at 4) | caught | caught, cof_range reads down to -2.90 (fast_hot) | every corner of cof_range |
-| planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS | none (layout) |
+The CI run of 5e7584c (2026-12-24, 4,559 s) had the whole-circuit benches on the schematic core with estimated wire loads: power 38.03 uW (vref 3.16), convert_gain 6.19, 5.81 and 6.69 %, Cp/Cs 4.42, 4.08 and 4.90 %, wake_error 0.85, 0.53 and 0.88 LSB, model_match 1 LSB, and the same rows met as here. The CI run of 8c3ae28 (2026-12-24, 6,972 s) put the extracted core of the core before the track reorder into every whole-circuit bench, with only the couplings between MSB lines of one side removed: power read 50.97 uW (vref 17.15) and model_match 2 LSB, both missed, and its signature seeds took about 60 CPU-minutes each.
 
 ### Open on the extracted core
 
-These are from the CI run of 8c3ae28, on the extracted core.
-
-- Power reads 50.97 uW against 50. On the schematic core with its estimated wire loads the same logic read 37.5 uW (logic 16.8, rest of vdd 17.7, vref 3.1, `signoff sim` of 2026-12-24). The extracted core adds about 14 uW of vref, nearly all from couplings between bottom-plate lines that switch at different times, and the flip-flop lines add about 1.6 uW of logic against the closed design. The drawn core's coupling has not yet been cut (see Layout).
-- model_match reads 2 LSB. The model's gain is about 0.45 % low, because its array deck finds Cp/Cs of 6.36 % where the convert bench reads 6.92 %. The plate load it misses is not yet found. On the schematic core the same model read 1 LSB.
-- The sequence entry drove the plates to about -0.9 V on this run. The final commit stages the entry over 40 cycles (Logic, authenticate mode), which the CI run of 5e7584c meets.
-- The bootstrap switch still drags its held sample at hold entry (next paragraph).
+- Power is met (Power), but 2.2 uW above the 45 uW aimed at. About 12.5 uW of vref is still drawn through the core's own wiring, of which the couplings between lines that move at different times are 2.8 pF (5.6 pF before the track reorder).
+- Cp/Cs is over the plan's 6 % of the low-corner array at typical and fast_hot (convert, Results), and each top plate still has 30.3 fF to the substrate, of which about 25 fF has not been traced to a shape (Layout, `signoff/pending`).
+- The bootstrap switch still exceeds the stress limit at fast_hot, by edge overshoot of its own logic nodes (`signoff/pending`).
 
 ### Extracted core against Magic's full netlist
 
-The reduced netlist drops the couplings between MSB lines of one side and keeps every other coupling. Both netlists were run at typical with `signoff sim` on 2026-12-24, before the flip-flop lines and the MSB foot device went in, with other simulations beside them:
+The whole-circuit benches simulate `build/extracted/cdac_core_convert.spice`, which `scripts/lump_couplings.py` writes from Magic's netlist of the core. Couplings between MSB lines of one side are removed, because those lines fall and rise together in a conversion. A coupling between the two sides of one step, or to a C_OF line, is moved to ground on both of its nets, because in a conversion at most one of its two lines falls and rises again, which draws the same charge from vref as a capacitance to ground. Every other coupling is kept. `make power-full` runs the power bench and the convert deck on the full netlist. Both netlists were run at typical with `signoff sim` on 2026-12-24, with the core and the bootstrap switch of the CI commit, one ngspice thread a run and other simulations beside them:
 
-| Netlist of the core | Power (logic, rest of vdd, vref) | CPU minutes |
-|---|---|---|
-| Magic's full netlist (10,897 capacitors) | 49.63 uW (15.37, 16.85, 17.40) | 40.6 |
-| reduced (9,541 capacitors) | 49.65 uW (15.37, 16.87, 17.41) | 35.3 |
+| Netlist of the core | Capacitors | Power (logic, rest of vdd, vref) | Power bench codes | Lowest top plate in convert | Run time, power and convert |
+|---|---|---|---|---|---|
+| Magic's full netlist | 11,440 | 47.29 uW (17.63, 17.09, 12.58) | 843, 373, 513, 98 | -0.25 mV | 45.4 and 26.8 min |
+| reduced | 6,223 | 47.25 uW (17.61, 17.09, 12.54) | 842, 374, 513, 98 | +0.54 mV | 37.1 and 16.2 min |
 
-Convert at typical with the MSB foot device in place gave the same eight codes on both (55, 185, 316, 446, 514, 707, 838, 968), fit 0.365 LSB, gain 8.70 %, Cp/Cs 6.92 %, and lowest plates 3 uV apart, in 24.8 and 22.8 CPU-minutes.
+Convert gave the same eight codes on both (58, 188, 317, 447, 514, 706, 835, 964), fit 0.446 LSB, gain 7.84 % and Cp/Cs 6.19 %. The power bench's codes differ by one at two levels. On the core before the track reorder the reduction also gave equal convert codes, but its lowest top plate read +15.5 mV where the full netlist read -30.0 mV, because there the two MSB lines of a pair site ran side by side and a falling line kicked its partner (failures note, Drawn core).
 
 ### Sampling switch at hold entry
 
-`bootstrap_hold` holds each of five levels and prints the held error (`signoff sim`, 2026-12-24). The off path drains the capacitor's top plate at hold entry while the input device still ties its bottom plate to the input, so the sample is dragged low and the input pin dips.
+`bootstrap_hold` holds each of five levels and prints the held error (`signoff sim`, 2026-12-24). At hold entry a 12.5 fF kick capacitor turns the capacitor-top PMOS off before the gate falls, the gate is discharged to the capacitor's bottom plate, and the bottom plate is grounded 1 to 3 ns after the switch has opened (failures note, Bootstrap switch).
 
 | Corner | 0 V | 0.375 V | 0.75 V | 1.125 V | 1.5 V | Largest input dip |
 |---|---|---|---|---|---|---|
-| typical | -11.69 mV | -12.22 | -11.05 | -9.65 | -9.08 | 180 mV |
-| slow_cold | -9.90 mV | -8.96 | -7.99 | -7.44 | -7.02 | 52 mV |
-| fast_hot | -15.00 mV | -20.29 | -17.59 | -14.46 | -12.85 | 330 mV |
+| typical | -1.98 mV | -2.88 | -2.79 | -2.92 | -3.28 | 29 mV |
+| slow_cold | -1.92 mV | -2.04 | -1.93 | -2.24 | -2.65 | 25 mV |
+| fast_hot | -2.27 mV | -4.11 | -3.99 | -3.94 | -4.31 | 42 mV |
 
-The converter model takes the switch's held error from its own deck at 16 levels with the extracted plate load, which reads a smaller error (-7.1 to -5.5 mV at typical in the model_match run). Grounding the capacitor's bottom plate only once the switch gate is low left the error unchanged, and a kick capacitor that turns the off path's PMOS off at hold entry halved it but put 2.79 V across a gate-drive PMOS. Neither was kept (`signoff/pending`, bootstrap_hold_entry).
+Before the change the same bench read -7.0 to -20.3 mV and an input dip of up to 330 mV. The rest of the error varies by 0.7 to 2.0 mV over the input range and is mostly the switch's own channel charge. The converter model takes the held error from its own deck at 16 levels with the extracted plate load.
 
 ### Power
 
 The power bench averages four conversions at four levels (one of them 1.5 LSB from mid-scale) with the synthesized logic on transistors and prints the logic (through the header), the rest of vdd and vref apart, with the four codes.
 
-| Part | Closed design, schematic core (uW) | Flip-flop lines, schematic core (uW) | Flip-flop lines, extracted core, CI run of 8c3ae28 (uW) | Staged entry, schematic core, CI run of 5e7584c (uW) |
-|---|---|---|---|---|
-| Logic, through the header | 15.2 | 16.80 | 16.97 | 17.94 |
-| Rest of vdd | 17.6 | 17.67 | 16.85 | 16.94 |
-| vref | 3.5 | 3.07 | 17.15 | 3.16 |
-| Total | 36.4 | 37.54 | 50.97 | 38.03 |
+| Part | Closed design, schematic core (uW) | Flip-flop lines, schematic core (uW) | Flip-flop lines, extracted core, CI run of 8c3ae28 (uW) | Staged entry, schematic core, CI run of 5e7584c (uW) | Track reorder, extracted core, CI run of af501ee (uW) |
+|---|---|---|---|---|---|
+| Logic, through the header | 15.2 | 16.80 | 16.97 | 17.94 | 17.61 |
+| Rest of vdd | 17.6 | 17.67 | 16.85 | 16.94 | 17.09 |
+| vref | 3.5 | 3.07 | 17.15 | 3.16 | 12.54 |
+| Total | 36.4 | 37.54 | 50.97 | 38.03 | 47.25 |
 
-The first column is a `signoff sim` of commit dac4959 (2026-12-23), the second a `signoff sim` of the flip-flop lines before the MSB foot device and the new mid-scale level (2026-12-24, 30.1 CPU-minutes). The extracted core's bottom-plate wiring, and above all its couplings between lines that switch at different times, take vref from 3 to 17 uW, and the 22 line flip-flops take the logic up by 1.6 uW. The last column's logic reads 1.1 uW more than the second's, whose bench had other levels and no MSB foot device; the staged entry's cells (972 against 873), idle in convert mode, may be part of it, which has not been looked into.
+The first column is a `signoff sim` of commit dac4959 (2026-12-23), the second a `signoff sim` of the flip-flop lines before the MSB foot device and the new mid-scale level (2026-12-24, 30.1 CPU-minutes). The extracted core's bottom-plate wiring, and above all its couplings between lines that switch at different times, took vref from 3 to 17 uW, and the 22 line flip-flops take the logic up by 1.6 uW. The track reorder of the drawn core (Layout) halved those couplings and brought vref to 12.5 uW. The last column's logic reads 1.1 uW more than the second's, whose bench had other levels and no MSB foot device; the staged entry's cells (972 against 873), idle in convert mode, may be part of it, which has not been looked into.
 
 The rest of vdd was split with a copy of the power deck in which each block has its own metered vdd branch and the logic runs as RTL through d_cosim (scratch run of 2026-12-23, 10 CPU-minutes). Its vdd total is 15.5 uW, against 17.6 uW with the logic on transistors, because the RTL puts no load on the clock driver or on cmp_p.
 
@@ -148,41 +115,22 @@ The comparator takes three quarters of it, about 0.96 pJ a decision, mostly in i
 
 ### CI cost
 
-The CI run of 5e7584c (the final commit's circuit, whole-circuit benches on the schematic core) took 4,559 s on this 8-core machine with nothing else running: 188.5 s for the cdac_core configuration, 4,342.6 s for teak_tally's rows, and the rest for the build and `make check`. Its CPU record of the ngspice runs (`tally/cost.py`) gives:
+The CI run of af501ee (every whole-circuit bench on the extracted core) took 6,526 s on this 8-core machine with nothing else running: 246.7 s for the cdac_core configuration, 6,242.7 s for teak_tally's rows, and the rest for the build and `make check`. Its CPU record of the ngspice runs (`tally/cost.py`) gives:
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| signature | 3 | 137.4 | 48.0 |
-| convert | 3 | 53.4 | 18.8 |
-| power | 1 | 40.1 | 40.1 |
-| entry | 6 | 33.2 | 6.7 |
-| wake | 3 | 25.9 | 9.2 |
-| cdac_steps (core configuration) | 3 | 8.1 | 2.9 |
-| powerdown | 1 | 6.2 | 6.2 |
-| cof_offset, planted comparator fault included | 120 | 5.3 | 0.1 |
-| cof_noise, bootstrap_stress | 2 | 0.0 | 0.0 |
-| all ngspice runs counted | 142 | 309.7 | |
+| signature | 3 | 185.6 | 62.9 |
+| convert | 3 | 70.5 | 24.7 |
+| entry | 6 | 48.5 | 10.1 |
+| power | 1 | 48.2 | 48.2 |
+| wake | 3 | 37.6 | 13.0 |
+| cof_offset, planted comparator fault included | 120 | 23.3 | 0.3 |
+| cdac_steps (core configuration) | 3 | 10.9 | 3.7 |
+| powerdown | 1 | 8.8 | 8.8 |
+| cof_noise | 3 | 0.2 | 0.1 |
+| all ngspice runs counted | 143 | 433.6 | |
 
-By their logs, the 60 model_adc runs took 20.0 CPU-minutes of ngspice and model_match 17.7, which the record leaves out, so the ngspice runs came to about 347 CPU-minutes. The signature seeds started about 13 to 27 minutes into teak_tally's run (by their CPU time at a reading during the run), because signoff starts benches in the order of the locked rows, and the last of them ended it. The staged entry made the signature deck 2.25 us longer and the entry bench's runs about twice as long as before. A 2-core machine would need about 175 minutes of ngspice alone for this run, over CI's 120 (`signoff/pending`, ci_cost).
-
-The earlier run below is the CI run of 8c3ae28, with the extracted core in every whole-circuit bench.
-
-It took 6,972 s on this 8-core machine with nothing else running, of which 188 s for the cdac_core configuration and 6,369 s for teak_tally's rows. Its CPU record of the ngspice runs (`tally/cost.py`) gives:
-
-| Bench | Runs | CPU minutes | Longest run |
-|---|---|---|---|
-| signature | 3 | 188.6 | 64.8 |
-| convert | 3 | 83.6 | 29.0 |
-| power | 1 | 46.8 | 46.8 |
-| wake | 3 | 42.7 | 14.8 |
-| cof_offset, planted comparator fault included | 120 | 34.7 | 0.4 |
-| entry | 6 | 29.9 | 5.7 |
-| cdac_steps (core configuration) | 3 | 8.5 | 2.9 |
-| powerdown | 1 | 7.2 | 7.2 |
-| cof_noise, bootstrap_stress | 4 | 0.2 | 0.1 |
-| all ngspice runs counted | 144 | 442.2 | |
-
-The record counts only decks named run.sp, so it leaves out the model's own decks. By their logs, model_match took 27.2 CPU-minutes (its whole-circuit deck) and each of the 60 model_adc runs about 0.5. signoff starts benches in the order of the locked rows, so the signature seeds started 20 to 40 minutes into teak_tally's run and ended it. On the schematic core the signature runs take about 30 CPU-minutes each (`signoff sim` of 2026-12-24, 61.3 CPU-minutes for two seeds) and convert about 14, and the previous landed CI run on the schematic core took 3,826 s.
+By their logs, model_match took 25.1 CPU-minutes of ngspice and the 60 model_adc runs 34.3, which the record leaves out, so the ngspice runs came to about 493 CPU-minutes, against about 347 in the CI run of 5e7584c on the schematic core and about 500 in the CI run of 8c3ae28 on the extracted core before the track reorder and the reduced netlist. signoff starts benches in the order of the locked rows, so the signature seeds started about 14, 26 and 33 minutes into teak_tally's run, and the last of them ended it. A 2-core machine would need about 250 minutes of ngspice alone for this run, over CI's 120 (`signoff/pending`, ci_cost). With six jobs the power and powerdown runs (7.9 GB each) and four whole-circuit runs (1.8 GB each) left about 1 GB of the 23.5 GB free while they overlapped. The run's 6,526 s leave about 11 minutes of CI's 120; it is the signature seeds, which start late, that set it.
 
 The whole-circuit decks set device bypass (`bypass=1`). A whole signoff run with it against the previous CI run without it (commit f654c79, 301 CPU-minutes of ngspice runs) gave the same codes of convert and wake at every corner, the same null code and 96 decisions for the three signature seeds and the same powerdown current, with the top-plate levels within 0.5 uV and the power 0.2 uW higher (47.7 to 47.9 uW). `set xtrtol=7` and reltol 1e-3 would save more but move codes and decisions, so neither is used. The CI run was 14 CPU-minutes over the 180 aimed at, so a 2-core machine would need about 100 minutes for it.
 
@@ -220,7 +168,7 @@ make convert            # eight DC levels through the whole circuit (CORNER=tt|s
 make check              # the tests
 ```
 
-Both set themselves up, the Python packages included (`make setup`). `make wake CORNER=ss TEMP=-40`, `make signature SEED=7`, `make power`, `make powerdown` and `make cof` run the other benches. `make signature` runs two mismatch draws starting from the seed given, because `signoff sim` takes either no samples or two and more. `make offset-cm` runs the comparator's offset against common mode over 20 seeds at each corner and rewrites `doc/comparator_offset.md`. `make model CORNER=tt|ss|ff` runs the converter model over 20 seeds at one corner and prints SNDR, SFDR, DNL, INL and missing codes (`signoff sim ... model_adc --samples 20`). `CORNER` takes tt, ss, ff, typical, slow_cold or fast_hot, and any other name stops `make` with an error. `make datasheet` is not built yet and says so.
+Both set themselves up, the Python packages included (`make setup`). `make wake CORNER=ss TEMP=-40`, `make signature SEED=7`, `make power`, `make powerdown` and `make cof` run the other benches, and `make power-full` runs the power bench and the convert deck at typical on Magic's full netlist of the core. `make signature` runs two mismatch draws starting from the seed given, because `signoff sim` takes either no samples or two and more. `make offset-cm` runs the comparator's offset against common mode over 20 seeds at each corner and rewrites `doc/comparator_offset.md`. `make model CORNER=tt|ss|ff` runs the converter model over 20 seeds at one corner and prints SNDR, SFDR, DNL, INL and missing codes (`signoff sim ... model_adc --samples 20`). `CORNER` takes tt, ss, ff, typical, slow_cold or fast_hot, and any other name stops `make` with an error. `make datasheet` is not built yet and says so.
 
 The benches are judged by `signoff`, which the project needs installed. `signoff run signoff/teak_tally.toml` runs every row of the specification at every corner, and only a last line of SIGNOFF PASS means signed off. CI (`.ci/run`) builds everything, runs `make check`, runs `signoff run` on every configuration in `signoff/`, prints the CPU minutes of every ngspice run (sampled from /proc by `tally/cost.py`) and prints `signoff/pending`.
 
@@ -305,7 +253,7 @@ Every line to the analog blocks but cmp_clk is a flip-flop output, and `tests/te
 
 ## Layout
 
-`layout/cdac_core.tcl` draws cdac_core in Magic (`make layout`, part of `make build`) and writes `build/layout/cdac_core.gds`. The unit is the kit generator's cap_mim_m3_1 at w = l = 1 um, with the generator's 2 um floor lowered to the 1 um of capm.1, and the script stops if Magic's DRC finds anything in it before it is arrayed. `signoff/cdac_core.toml` checks the core on its own (DRC, LVS, extraction and the cdac_steps bench), and `signoff/teak_tally.toml` names no layout for the core at present, so the whole-circuit benches simulate the schematic core with its estimated wire loads (see Results). `make extract` writes the extracted netlist that the CI run of 8c3ae28 used in every whole-circuit bench. It removes from Magic's netlist only the couplings between MSB lines of one side (1,356 of 10,897 capacitors), which always switch together in convert mode and so carry no charge there, and keeps every other coupling as extracted (`scripts/lump_couplings.py --together`). In authenticate mode one MSB line rises at a time, and a removed coupling would only load that line's driver and briefly kick its held neighbours, which their drivers restore; no coupling to a top plate or bridge node is removed. That effect has not been simulated.
+`layout/cdac_core.tcl` draws cdac_core in Magic (`make layout`, part of `make build`) and writes `build/layout/cdac_core.gds`. The unit is the kit generator's cap_mim_m3_1 at w = l = 1 um, with the generator's 2 um floor lowered to the 1 um of capm.1, and the script stops if Magic's DRC finds anything in it before it is arrayed. `signoff/cdac_core.toml` checks the core on its own (DRC, LVS, extraction and the cdac_steps bench), and `signoff/teak_tally.toml` names no layout for the core at present, so the whole-circuit benches simulate the schematic core with its estimated wire loads (see Results). `make extract` writes Magic's netlist of the core and the reduction of it that every whole-circuit bench simulates (Extracted core against Magic's full netlist). In authenticate mode one line rises at a time, and a coupling moved to ground or removed would only load that line's driver and briefly kick its held neighbours, which their drivers restore; no coupling to a top plate or bridge node is changed. That effect has not been simulated.
 
 ![cdac_core](doc/cdac_core.png)
 

@@ -84,6 +84,9 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **Grounding the bootstrap capacitor's bottom plate late did not stop the drag on the input.** With MBOT enabled only once mid, and so the switch gate, is low (a PMOS on mid in series with MPI3), the bottom plate still fell from 1.5 to 0.2 V at hold entry at slow_cold, and the held error stayed at -7 to -10 mV from 0 to 1.5 V. MTOP stays on until the gate is well below the capacitor top, so the off path discharges the capacitor top through it while MIN still ties the bottom plate to vin. The bottom plate also went to -0.27 V at 0 V input, against -0.13 V before. A 3 x 3 um MIM from smpb to pgate, which turns MTOP off at hold entry, halved the held error (-2.4 to -4.2 mV at slow_cold, -4.6 to -5.8 mV at typical) and kept the bottom plate above -0.04 V, but it put 2.79 V across MPGS's gate and drain, and 2.14 V on MTOP and MPGB, because the capacitor top stays at vin + vdd while the gate is already low. Neither change was kept.
 - **Lumping overstated the extracted core's power.** Magic's full netlist of the core read 49.63 uW in the power bench at typical (logic 15.37, rest of vdd 16.85, vref 17.40), against 53.0 uW with every coupling between driven lines lumped to ground. With only the couplings between MSB lines of one side removed, which always switch together in convert mode, the same bench read 49.65 uW, and convert at typical gave the same eight codes, fit and gain as on the full netlist, so the whole-circuit benches now simulate that netlist. In authenticate mode one MSB line rises at a time, so the removed couplings would only load that line's driver and briefly kick its held neighbours, which their drivers restore long before the comparator fires. The reduction saves little time (convert 22.8 against 24.8 CPU-minutes, power 35.3 against 40.6). The power row is met by 0.35 uW, far short of the 45 uW aimed at, because the couplings between lines that switch at different times cost about 12.5 uW of vref.
 
+- **Couplings between lines that move at different times kept the extracted core's power near the row.** In each row half the tracks ran in the order of their columns, so the P and N lines of every pair site, and the two sides of every step, ran side by side at 0.35 um for up to 75 um. Those couplings came to 5.6 pF and about 12.5 uW of vref, and the power bench read 51.64 uW on the reduced netlist (`signoff sim` of 2026-12-24, core of 82a90bb). Each row half now puts the MSB lines of one side in a block at one end and the other side's at the other end, with the held lines and the step lines between them, and the rows alternate, so the only close neighbours at the minimum pitch are MSB lines of one side, which fall together. The tracks run on metal1 under the plates and rise to metal2 beyond the ring, and the rest of the row height goes to the gaps between lines that move at different times. The couplings between such lines fell to 2.8 pF, and power to 47.25 uW. Doubling the pitch of the edge buses and joins cut 332 fF of them but added 477 fF to held nets and 17 um of width, narrowing the bottom-plate bars saved 30 fF, and grouping the step lines with the held lines at the sides traded 270 fF more moving coupling for 620 fF less held coupling. None of these was kept.
+- **The reduced netlist hid a plate dip that the full netlist showed.** Moving the couplings between the two sides of one step to ground keeps each conversion's charge, but a line held by its driver no longer sees the kick of its partner's fall. On the core before the track reorder, with the two MSB lines of a pair site side by side, convert at typical gave the same codes on both netlists but a lowest top plate of +15.5 mV on the reduced one against -30.0 mV on the full one (`signoff sim` of 2026-12-24). With the lines apart the two read +0.54 and -0.25 mV.
+
 ## Measurement code and model
 
 - **Five one-line slips in the measurement scripts passed every test.** Reversed dout bits, swapped min and max in the MSB step, the side read from bit 9, the moving-input guard removed and the null code cut to 7 bits all left the tests green, because no test ran the post scripts. `tests/test_posts.py` now runs convert, wake and signature on synthetic runs with known codes, sides and null codes (29 N, 35 P, 135 P, 200 N), and each of the five slips fails it.
