@@ -253,7 +253,7 @@ Every line to the analog blocks but cmp_clk is a flip-flop output, and `tests/te
 
 ## Layout
 
-`layout/cdac_core.tcl` draws cdac_core in Magic (`make layout`, part of `make build`) and writes `build/layout/cdac_core.gds`. The unit is the kit generator's cap_mim_m3_1 at w = l = 1 um, with the generator's 2 um floor lowered to the 1 um of capm.1, and the script stops if Magic's DRC finds anything in it before it is arrayed. `signoff/cdac_core.toml` checks the core on its own (DRC, LVS, extraction and the cdac_steps bench), and `signoff/teak_tally.toml` names no layout for the core at present, so the whole-circuit benches simulate the schematic core with its estimated wire loads (see Results). `make extract` writes Magic's netlist of the core and the reduction of it that every whole-circuit bench simulates (Extracted core against Magic's full netlist). In authenticate mode one line rises at a time, and a coupling moved to ground or removed would only load that line's driver and briefly kick its held neighbours, which their drivers restore; no coupling to a top plate or bridge node is changed. That effect has not been simulated.
+`layout/cdac_core.tcl` draws cdac_core in Magic (`make layout`, part of `make build`) and writes `build/layout/cdac_core.gds`. The unit is the kit generator's cap_mim_m3_1 at w = l = 1 um, with the generator's 2 um floor lowered to the 1 um of capm.1, and the script stops if Magic's DRC finds anything in it before it is arrayed. `signoff/cdac_core.toml` checks the core on its own (DRC, LVS, extraction and the cdac_steps bench), and `signoff/teak_tally.toml` gives the core its layout and extracted netlist, so every whole-circuit bench simulates the drawn core (see Results). `make extract` writes Magic's netlist of the core and the reduction of it that every whole-circuit bench simulates (Extracted core against Magic's full netlist). In authenticate mode one line rises at a time, and a coupling moved to ground or removed would only load that line's driver and briefly kick its held neighbours, which their drivers restore; no coupling to a top plate or bridge node is changed. That effect has not been simulated.
 
 ![cdac_core](doc/cdac_core.png)
 
@@ -326,7 +326,7 @@ The run of 82a90bb took 3.5 minutes on 3 cores and 9.8 CPU-minutes, the planted 
 - the comparator's noise from `benches/cof_noise.sp`'s .noise analysis, which the model adds as white noise to every decision (an estimate, because ngspice has no periodic noise analysis);
 - the bootstrap switch's held error at 16 levels from 0 to vref, added to the sampled input.
 
-The SAR follows `tally_fsm.sv` (twelve decisions, monotonic switching, code = 512 + sum of s_j k_j + (s_12 - 1)/2, clipped). `tally/study.py adc` converts a coherent 4,096-sample sine at 499.76 kHz, 0.5 dB below the actual full scale, with seeded noise, for SNDR and SFDR, and a ramp of 2^18 samples for the code histogram (DNL, INL, missing codes), with `tally/spectrum.py`. `tally/study.py match` runs the convert deck's circuit and eight levels on transistors and the model fitted at the same corner, and prints the largest code difference. Each model_adc run takes about 20 to 30 CPU-seconds.
+The SAR follows `tally_fsm.sv` (twelve decisions, monotonic switching, code = 512 + sum of s_j k_j + (s_12 - 1)/2, clipped). `tally/study.py adc` converts a coherent 4,096-sample sine at 499.76 kHz, 0.5 dB below the actual full scale, with seeded noise, for SNDR and SFDR, and a ramp of 2^18 samples for the code histogram (DNL, INL, missing codes), with `tally/spectrum.py`. `tally/study.py match` runs the convert deck's circuit and eight levels on transistors and the model fitted at the same corner, and prints the largest code difference. Each model_adc run takes about 34 CPU-seconds of ngspice (34.3 CPU-minutes for the 60 runs of the CI run of af501ee).
 
 ## Tools
 
