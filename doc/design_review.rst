@@ -44,7 +44,7 @@ Findings of the first review
      - With 40 flip-flops clocked at 16 MHz the logic takes 35 to 38 uW and the total 48 to 52 uW.
      - serious
      - At most 16 flip-flops see each edge in convert mode, the rest clock-gated.
-     - Row power on the synthesized netlist (``power`` bench). The flow's power figure arrives with the flow.
+     - Row power on the synthesized netlist (``power`` bench, 47.25 uW with logic 17.61 uW in the CI run of af501ee). The flow's power figure arrives with the flow. On average 11.6 flip-flops see an edge over a conversion, but 38 see the edge that starts cycle 15, because the third round's fix has all 22 bottom-plate line flip-flops clear on it. That edge cannot meet 16, and the count stays open in ``signoff/pending`` (logic_edge_load).
    * - 7
      - With R of 256 or more the signature bench needs 2.9 ms of whole-circuit transient a seed.
      - serious

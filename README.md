@@ -62,7 +62,7 @@ The CI run of 5e7584c (2026-12-24, 4,559 s) had the whole-circuit benches on the
 
 - Power is met (Power), but 2.2 uW above the 45 uW aimed at. About 12.5 uW of vref is still drawn through the core's own wiring, of which the couplings between lines that move at different times are 2.8 pF (5.6 pF before the track reorder).
 - Cp/Cs is over the plan's 6 % of the low-corner array at typical and fast_hot (convert, Results), and each top plate still has 30.3 fF to the substrate, of which about 25 fF has not been traced to a shape (Layout, `signoff/pending`).
-- The bootstrap switch still exceeds the stress limit at fast_hot, by edge overshoot of its own logic nodes (`signoff/pending`).
+- The bootstrap switch still exceeds the stress limit at fast_hot, by edge overshoot of its own logic nodes and of its input smp (`signoff/pending`). vdd is itself 1.95 V there, and loads or slower inverters on the overshooting nodes only moved the overshoot to the next node (failures note).
 
 ### Extracted core against Magic's full netlist
 
@@ -133,6 +133,14 @@ The CI run of af501ee (every whole-circuit bench on the extracted core) took 6,5
 By their logs, model_match took 25.1 CPU-minutes of ngspice and the 60 model_adc runs 34.3, which the record leaves out, so the ngspice runs came to about 493 CPU-minutes, against about 347 in the CI run of 5e7584c on the schematic core and about 500 in the CI run of 8c3ae28 on the extracted core before the track reorder and the reduced netlist. signoff starts benches in the order of the locked rows, so the signature seeds started about 14, 26 and 33 minutes into teak_tally's run, and the last of them ended it. A 2-core machine would need about 250 minutes of ngspice alone for this run, over CI's 120 (`signoff/pending`, ci_cost). With six jobs the power and powerdown runs (7.9 GB each) and four whole-circuit runs (1.8 GB each) left about 1 GB of the 23.5 GB free while they overlapped. The run's 6,526 s leave about 11 minutes of CI's 120; it is the signature seeds, which start late, that set it.
 
 The whole-circuit decks set device bypass (`bypass=1`). A whole signoff run with it against the previous CI run without it (commit f654c79, 301 CPU-minutes of ngspice runs) gave the same codes of convert and wake at every corner, the same null code and 96 decisions for the three signature seeds and the same powerdown current, with the top-plate levels within 0.5 uV and the power 0.2 uW higher (47.7 to 47.9 uW). `set xtrtol=7` and reltol 1e-3 would save more but move codes and decisions, so neither is used. The CI run was 14 CPU-minutes over the 180 aimed at, so a 2-core machine would need about 100 minutes for it.
+
+#### Side by side, and what bounds the job count
+
+`.ci/run` now starts both configurations together, cdac_core with two jobs and teak_tally with six, each writing its own log, which the script prints when both have ended. cdac_core took 246.7 s in the CI run of af501ee, and a trial in this tree (cdac_core whole beside `signoff run -j 2 signoff/teak_tally.toml --only project,lock,rebuilt`, 2026-12-24) gave SIGNOFF PASS on cdac_core with the other run beside it.
+
+Six jobs is what memory allows, not cores. A parse-only run of the power deck (transient stopped at 1 ns, typical, 2026-12-24) held 7.9 GB, and one of 2,000 kit nfet instances alone 1.57 GB: the kit's transistor subcircuits give every instance its own binned model, about 0.8 MB each, so the 972 cells of the synthesized logic cost about 6 GB in the power and powerdown decks. With the kit's header as signoff writes it, subcircuit expansion took 8 s in the convert deck and 84 s in the power deck.
+
+A clock edge of 1 ns in place of 200 ps at the bench's clock inverter did not cut the time points: the first 2.5 us of the convert deck at typical took 7,066 accepted and 2,123 rejected points against 7,000 and 2,036 (`ngspice` on the deck that `signoff sim` wrote, 2026-12-24), because the inverter restores the edge and the points go to the internal nodes.
 
 #### Where the signature deck spends its time
 
@@ -247,7 +255,7 @@ The registers that hold still through a conversion were already clock-gated, so 
 
 What is left is mostly the cycle counter, the combinational cells that follow it, and the clock gates. Each clock gate costs about 0.2 uW from vddl while it runs on the free clock with its enable low, and 4 fF more on the clock driver, so a gate pays only where it stops more than about one flip-flop.
 
-Every line to the analog blocks but cmp_clk is a flip-flop output, and `tests/test_logic_lines.py` checks that on the synthesized netlist (each of the 89 line bits driven by a flip-flop's Q or Q_N). Step j's two lines load {cmp_p, !cmp_p} on the edge that starts cycle 3 + j and clear on the edge that starts cycle 15. br_rst follows sample in convert mode. The closed design decoded these lines from the binary cycle counter, and its synthesized netlist pulsed some of them for 0.27 to 0.64 ns, enough to push a floating top plate below ground. Up to 38 flip-flops now see one edge (the one that starts cycle 15, where the 22 line flip-flops clear while the output register loads), 11.6 on average, against about 16 in the plan (`signoff/pending`, logic_edge_load).
+Every line to the analog blocks but cmp_clk is a flip-flop output, and `tests/test_logic_lines.py` checks that on the synthesized netlist (each of the 89 line bits driven by a flip-flop's Q or Q_N). Step j's two lines load {cmp_p, !cmp_p} on the edge that starts cycle 3 + j and clear on the edge that starts cycle 15. br_rst follows sample in convert mode. The closed design decoded these lines from the binary cycle counter, and its synthesized netlist pulsed some of them for 0.27 to 0.64 ns, enough to push a floating top plate below ground. Up to 38 flip-flops now see one edge (the one that starts cycle 15, where the 22 line flip-flops clear while the output register loads), 11.6 on average, against at most 16 at each edge in the design review's fix for logic power. The 22 line flip-flops alone pass 16 on that edge, so the row stands out of reach (`signoff/pending`, logic_edge_load), and the plan's third revision bounds the edge load by the power row, which is met.
 
 `make convert-gates CORNER=ss` runs the convert deck with the synthesized netlist on transistors in place of the RTL (about 7 GB and 55 CPU-minutes). At slow_cold it gave 67, 194, 321, 448, 575, 702, 829 and 956, the same eight codes as the RTL run of the same deck (`signoff sim`, branch of 2026-12-24 on the schematic core, before the extracted core and the new mid-scale level). At fast_hot, on the final logic with the staged entry, it gave 64, 191, 318, 446, 515, 704, 832 and 959, again the same eight codes as the RTL run of the same deck (`make convert-gates CORNER=fast_hot` and `signoff sim ... convert --corner fast_hot` of 2026-12-24 on commit 9fdad6e, 53.4 and 13.5 CPU-minutes).
 

@@ -82,6 +82,7 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **The power row failed on the extracted core.** With the lumped netlist, the CI run of 364ba7b read 53.0 uW against the 50 uW row, with vref at 20.7 uW instead of 3.5. The extracted MSB lines carry 18.6 fF of wire each and the 128-unit line 1.25 pF, against estimates of 1 to 18 fF, and lumping charges the couplings between lines that switch together, which draw no charge in the circuit. The layout key of cdac_core was taken out of the models configuration again, so the whole-circuit benches simulate the schematic core. Power on Magic's full netlist has not been run.
 - **The switched top plate dipped to -0.22 V after the MSB step.** With the extracted core, near mid-scale at slow_cold, the 256 MSB lines of a side fell in about 0.5 ns, faster than the drivers of the held lines could follow. The other side's MSB lines, coupled by about 5.6 fF a pair, fell from 1.5 to 0.6 V, the 128-unit line to 0.83 V and vref by 75 mV, and top_p reached -0.224 V before settling at 0.04 V (first conversion of the convert deck at a level 2.5 LSB above mid-scale). At typical and fast_hot it reached -0.013 and -0.009 V, and on the schematic core, whose lines carry less wire, -0.18 to -0.24 V at -176 mV. The 16 unit drivers of each row now pull down through one minimum NMOS (the row's foot), which stretches the MSB edge to about 3 ns. The same run then gives -0.005 V at slow_cold and -0.029 V at fast_hot, both at a later step. A held-low MSB line now dips to -0.25 to -0.30 V for about 0.2 ns when lines of the other side fall, because its foot is shared. It is a driven line and recovers, so no charge is lost from a top plate. In the convert deck the lowest top plate is now -0.042, -0.036 and -0.130 V at typical, slow_cold and fast_hot. The fast_hot figure is top_p in the first conversion (-1.23 V), where top_p sits near 0.13 V and is the plate that is not switched.
 - **Grounding the bootstrap capacitor's bottom plate late did not stop the drag on the input.** With MBOT enabled only once mid, and so the switch gate, is low (a PMOS on mid in series with MPI3), the bottom plate still fell from 1.5 to 0.2 V at hold entry at slow_cold, and the held error stayed at -7 to -10 mV from 0 to 1.5 V. MTOP stays on until the gate is well below the capacitor top, so the off path discharges the capacitor top through it while MIN still ties the bottom plate to vin. The bottom plate also went to -0.27 V at 0 V input, against -0.13 V before. A 3 x 3 um MIM from smpb to pgate, which turns MTOP off at hold entry, halved the held error (-2.4 to -4.2 mV at slow_cold, -4.6 to -5.8 mV at typical) and kept the bottom plate above -0.04 V, but it put 2.79 V across MPGS's gate and drain, and 2.14 V on MTOP and MPGB, because the capacitor top stays at vin + vdd while the gate is already low. Neither change was kept.
+- **At fast_hot the stress row leaves no room for an edge past a rail.** vdd is itself 1.95 V there, so any node of the switch that passes a rail fails some device. In the bootstrap_stress bench at fast_hot (`signoff sim` of 2026-12-24, switch of main) 48 terminal pairs on 20 of the 23 devices read above 1.95 V, the worst MPI1 gate to drain at 2.0135 V. smpb reaches 2.013 V when CKICK kicks it back as MPGT lifts pgate at hold entry, and -0.059 V when MPGS pulls pgate down at the start of tracking. smpbd falls to -0.059 V from the fast smpd edge, and mid reaches 2.012 V through MOFFC as the gate rises. The input smp itself swings from -0.036 to 1.989 V from the inverter that drives it. A MIM to ground on smp (55 or 300 fF) gave 2.100 and 2.196 V, because the slower edge stressed other devices, and smp still reached 1.953 V. Stronger smpb inverters with about 55 fF on smpb and 20 fF on mid gave 2.015 V (smpd then undershot), longer second-stage devices with a larger CDLY 2.017 V, and loads on smpb, mid and smpd 2.009 V, with the boost down from 1.50 to 1.38 V and the held error turned positive (+3.1 to +6.4 mV). Each load moved the overshoot to the next node. None was kept; the row stays unmet at fast_hot (`signoff/pending`).
 - **Lumping overstated the extracted core's power.** Magic's full netlist of the core read 49.63 uW in the power bench at typical (logic 15.37, rest of vdd 16.85, vref 17.40), against 53.0 uW with every coupling between driven lines lumped to ground. With only the couplings between MSB lines of one side removed, which always switch together in convert mode, the same bench read 49.65 uW, and convert at typical gave the same eight codes, fit and gain as on the full netlist, so the whole-circuit benches now simulate that netlist. In authenticate mode one MSB line rises at a time, so the removed couplings would only load that line's driver and briefly kick its held neighbours, which their drivers restore long before the comparator fires. The reduction saves little time (convert 22.8 against 24.8 CPU-minutes, power 35.3 against 40.6). The power row is met by 0.35 uW, far short of the 45 uW aimed at, because the couplings between lines that switch at different times cost about 12.5 uW of vref.
 
 - **Couplings between lines that move at different times kept the extracted core's power near the row.** In each row half the tracks ran in the order of their columns, so the P and N lines of every pair site, and the two sides of every step, ran side by side at 0.35 um for up to 75 um. Those couplings came to 5.6 pF and about 12.5 uW of vref, and the power bench read 51.64 uW on the reduced netlist (`signoff sim` of 2026-12-24, core of 82a90bb). Each row half now puts the MSB lines of one side in a block at one end and the other side's at the other end, with the held lines and the step lines between them, and the rows alternate, so the only close neighbours at the minimum pitch are MSB lines of one side, which fall together. The tracks run on metal1 under the plates and rise to metal2 beyond the ring, and the rest of the row height goes to the gaps between lines that move at different times. The couplings between such lines fell to 2.8 pF, and power to 47.25 uW. Doubling the pitch of the edge buses and joins cut 332 fF of them but added 477 fF to held nets and 17 um of width, narrowing the bottom-plate bars saved 30 fF, and grouping the step lines with the held lines at the sides traded 270 fF more moving coupling for 620 fF less held coupling. None of these was kept.
