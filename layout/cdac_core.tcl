@@ -424,6 +424,20 @@ proc bottom_plate_bar {g r} {
     unit_rect m4 $g [expr {$y - $plate_half}] [expr {$y + $plate_half}] 77 173
 }
 
+# The strap's fringe reaches the substrate through the hole in metal3 beside the unit's capm,
+# where the plate cannot widen (capm.11). A metal2 floor under that half of the hole, tied to the
+# unit's own bottom plate, takes it in parallel with the unit instead. Bridge units are left bare,
+# as the floor would add to the bridge.
+proc hole_floor {g r} {
+    global pitch_x pitch_y
+    set y [expr {$r * $pitch_y}]
+    unit_rect m2 $g [expr {$y - 340}] [expr {$y + 340}] -286 -140
+    set x [expr {$g * $pitch_x + ([flipped $g] ? 135 : -135)}]
+    set yv [expr {$y + 153}]
+    rect via2 [expr {$x - 28}] [expr {$yv - 28}] [expr {$x + 28}] [expr {$yv + 28}]
+    rect m2 [expr {$x - 37}] [expr {$yv - 28}] [expr {$x + 37}] [expr {$yv + 28}]
+}
+
 # ARRAY
 for {set r 0} {$r < $rows} {incr r} {
     for {set g 0} {$g < $columns} {incr g} {
@@ -435,6 +449,7 @@ for {set r 0} {$r < $rows} {incr r} {
         }
         extend_plate $g $r
         if {[string match top_* $top]} {bottom_plate_bar $g $r}
+        if {[string match top_* $top] && ![string match br_* $net]} {hole_floor $g $r}
     }
 }
 

@@ -280,7 +280,7 @@ The bottom plates are extended in metal3 along the row to 8.45 um, and each row 
 
 Magic couples a track only to its nearest neighbour on the same layer, so the order of the tracks decides which lines couple. In each row half the MSB lines of one side form a block at one end of the row and those of the other side a block at the other end, with the held lines (the C_OF lines, vss and the guarded bridge group) and the step lines between them. Rows alternate the order, so that the rows meet MSB block to MSB block of one side, and the MSB lines of one side, which fall together in a conversion, are the only close neighbours at the minimum pitch of 0.35 um. The rest of the plate's height goes to the gaps between lines that move at different times, in proportion to the square root of the length they share.
 
-In the main array the plate extension reaches to 0.3 um from the next pair's plate on the strap side, from 1.65 um off the row's centre, where capm.11 allows it. The strap's fringe then lands on its own bottom plate rather than on the substrate through the column gap.
+In the main array the plate extension reaches to 0.3 um from the next pair's plate on the strap side, from 1.65 um off the row's centre, where capm.11 allows it. The strap's fringe then lands on its own bottom plate rather than on the substrate through the column gap. Nearer the row's centre the plate cannot widen, and a 1.2 um wide hole in metal3 is left beside each capm. Under the half of that hole on its strap side, each main unit other than a bridge unit has a metal2 floor tied to its own bottom plate by a via2 under the plate extension, so the strap's fringe through the hole lands on the unit's own line.
 
 The bridge nodes (br_p, br_n) float during a conversion, so every switched wire beside them adds to the C_OF and LSB steps. Each bridge track has a grounded metal2 guard track on each side, one guard between the two bridge tracks. The bridge buses and their joins keep 2.1 um from their neighbours, because the nodes' capacitance to ground divides the C_OF step.
 
