@@ -294,20 +294,20 @@ The bridge nodes (br_p, br_n) float during a conversion, so every switched wire 
 
 ### Extracted parasitics
 
-The capacitance of each plate net to the other nets, from `make extract` of commit e32e6a6 (commit 82a90bb in brackets):
+The capacitance of each plate net to the other nets, from `make extract` of commit 4a19480 (commit e32e6a6, before the floors under the capm holes, in brackets):
 
 | Other net | top_p | br_p |
 |---|---|---|
-| own bottom plates, in parallel with their units | 833 fF (769) | 283 fF (285) |
-| vss | 9.4 fF (9.4) | 130 fF (135) |
-| substrate | 30.3 fF (38.5) | 61.3 fF (61.2) |
-| its own bridge node or top plate | 36.0 fF (34.4) | 36.0 fF (34.4) |
+| own bottom plates, in parallel with their units | 852 fF (833) | 283 fF (283) |
+| vss | 9.4 fF (9.4) | 130 fF (130) |
+| substrate | 23.9 fF (30.3) | 61.0 fF (61.3) |
+| its own bridge node or top plate | 36.0 fF (36.0) | 36.0 fF (36.0) |
 | other top plate | 6.2 fF (6.2) | 0.5 fF (0.5) |
-| other bridge node | 0.02 fF (0.03) | 14.4 fF (14.2) |
-| other side's bottom plates | 1.3 fF (3.6) | 19.6 fF (25.2) |
+| other bridge node | 0.02 fF (0.02) | 14.4 fF (14.4) |
+| other side's bottom plates | 0.8 fF (1.3) | 19.6 fF (19.6) |
 | own C_OF bottom plates | 0 (0) | |
 
-The N side's figures are within a few percent of these, except br_n's 62.9 fF to the substrate. About 22 fF of the 34.4 fF between a top plate and its bridge node is the bridge units' own share of the 1.5 fF a unit, and about 12 fF is the first main strap beside the last bank strap, which is widened to its plate's edge so that no C_OF line sees a top plate. Between the two MSB units of a pair, the wiring in parallel differs by 25 aF rms (15 aF before the plate extension was widened, 111 aF in the first drawn core), 0.6 % of the 4.2 fF that a unit now presents, a systematic difference that every die shares.
+The N side's figures are within a few percent of these, except br_n's 62.9 fF to the substrate. About 22 fF of the 36.0 fF between a top plate and its bridge node is the bridge units' own share of the 1.5 fF a unit, and about 12 fF is the first main strap beside the last bank strap, which is widened to its plate's edge so that no C_OF line sees a top plate. Between the two MSB units of a pair, the wiring in parallel differs by 25 aF rms (15 aF before the plate extension was widened, 111 aF in the first drawn core), 0.6 % of the 4.2 fF that a unit now presents, a systematic difference that every die shares.
 
 ### cdac_steps
 
