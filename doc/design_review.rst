@@ -211,7 +211,7 @@ The third round read the closed design (main at a9db492, with the redundant step
    * - 28
      - On the extracted core convert_gain read 8.70, 8.01 and 9.63 % with Cp/Cs 6.27 to 7.68 % against the 6 % budget, and 38.5 fF from each top plate to the substrate had no known source.
      - moderate
-     - Partly fixed. The plate extension now closes the column gaps beside the straps, which took each top plate's capacitance to the substrate from 38.5 to 30.3 fF, and the metal4 buses beyond the ring account for about 5 fF of the rest. About 25 fF is still not traced to a shape.
+     - Partly fixed. The plate extension now closes the column gaps beside the straps (38.5 to 30.3 fF from each top plate to the substrate), and a metal2 floor under the capm hole on each main unit's strap side, tied to the unit's own bottom plate, takes the strap fringe through that hole off the substrate (30.3 to 23.9 fF). The rest is traced to the openings in metal3 beside the straps, the joiners and strap ends at the array edge (about 6.5 fF), the exits across the ring (1.5 fF) and the bus beyond the ring (5.5 fF).
      - Row convert_gain at every corner on the extracted core, with Cp/Cs printed by ``convert``: 7.84, 7.23 and 8.46 % with Cp/Cs of 6.18, 5.67 and 6.77 % (CI run of af501ee). Cp/Cs over 6 % is open in ``signoff/pending`` (layout).
    * - 29
      - The code reading of convert and wake and the convert, wake and signature scripts had no tests, and five one-line faults in them left every test passing. cof_range, cof_step and powerdown computed their figures in ngspice control code. powerdown netted signed supply currents, and a failed cof_offset transient read as a low decision.

@@ -324,9 +324,13 @@ def read_offsets(path, vdd, common_modes=OFFSET_COMMON_MODES):
 
 
 def noise_deck(header, netlist):
+    """The offset bank's noise bench with gear integration: the model takes
+    the comparator's noise and integration time from it, and the trapezoidal
+    rule stopped its transient at a source's corner at some seeds (failures
+    note)."""
     body = NOISE_BENCH.read_text().splitlines()[1:]
     return "\n".join(["* converter model: comparator noise, the offset bank's noise bench",
-                      *includes(header, netlist), *body]) + "\n"
+                      *includes(header, netlist), ".options method=gear", *body]) + "\n"
 
 
 def read_noise(folder):

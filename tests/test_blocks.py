@@ -188,6 +188,13 @@ def switch_run(tmp_path, errors, levels, phases=None):
     return tmp_path / "switch.txt"
 
 
+def test_noise_deck_is_the_bench_with_gear_integration():
+    deck = blocks.noise_deck("header.spice", "cells.spice").splitlines()
+    bench = blocks.NOISE_BENCH.read_text().splitlines()[1:]
+    assert deck[1:4] == [".include header.spice", ".include cells.spice", ".options method=gear"]
+    assert deck[4:] == bench
+
+
 def test_held_error_of_each_level(tmp_path):
     levels = (0.2, 0.7, 1.2)
     errors = (-0.011, -0.009, 0.004)

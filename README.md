@@ -61,7 +61,7 @@ The CI run of 5e7584c (2026-12-24, 4,559 s) had the whole-circuit benches on the
 ### Open on the extracted core
 
 - Power is met (Power), but 2.2 uW above the 45 uW aimed at. About 12.5 uW of vref is still drawn through the core's own wiring, of which the couplings between lines that move at different times are 2.8 pF (5.6 pF before the track reorder).
-- Cp/Cs is over the plan's 6 % of the low-corner array at typical and fast_hot (convert, Results), and each top plate still has 30.3 fF to the substrate, of which about 25 fF has not been traced to a shape (Layout, `signoff/pending`).
+- Cp/Cs is over the plan's 6 % of the low-corner array at typical and fast_hot (convert, Results), and each top plate still has 23.9 fF to the substrate, traced to the openings in metal3 beside the straps, the array edge, the exits across the ring and the bus beyond it (Layout, `signoff/pending`).
 - The bootstrap switch still exceeds the stress limit at fast_hot, by edge overshoot of its own logic nodes and of its input smp (`signoff/pending`). vdd is itself 1.95 V there, and loads or slower inverters on the overshooting nodes only moved the overshoot to the next node (failures note).
 
 ### Extracted core against Magic's full netlist
@@ -134,9 +134,9 @@ By their logs, model_match took 25.1 CPU-minutes of ngspice and the 60 model_adc
 
 The whole-circuit decks set device bypass (`bypass=1`). A whole signoff run with it against the previous CI run without it (commit f654c79, 301 CPU-minutes of ngspice runs) gave the same codes of convert and wake at every corner, the same null code and 96 decisions for the three signature seeds and the same powerdown current, with the top-plate levels within 0.5 uV and the power 0.2 uW higher (47.7 to 47.9 uW). `set xtrtol=7` and reltol 1e-3 would save more but move codes and decisions, so neither is used. The CI run was 14 CPU-minutes over the 180 aimed at, so a 2-core machine would need about 100 minutes for it.
 
-#### Side by side, and what bounds the job count
+#### One configuration after the other, and what bounds the job count
 
-`.ci/run` now starts both configurations together, cdac_core with two jobs and teak_tally with six, each writing its own log, which the script prints when both have ended. cdac_core took 246.7 s in the CI run of af501ee, and a trial in this tree (cdac_core whole beside `signoff run -j 2 signoff/teak_tally.toml --only project,lock,rebuilt`, 2026-12-24) gave SIGNOFF PASS on cdac_core with the other run beside it.
+`.ci/run` runs the configurations one after the other, each with six jobs. For a while it started both together (cdac_core with two jobs beside teak_tally's six); the machine was shut down during two such CI runs before they ended, and twice more during other runs, with memory not recorded, so the cause is not shown (failures note, Benches). Running them in turn costs cdac_core's 246.7 s of the CI run of af501ee.
 
 Six jobs is what memory allows, not cores. A parse-only run of the power deck (transient stopped at 1 ns, typical, 2026-12-24) held 7.9 GB, and one of 2,000 kit nfet instances alone 1.57 GB: the kit's transistor subcircuits give every instance its own binned model, about 0.8 MB each, so the 972 cells of the synthesized logic cost about 6 GB in the power and powerdown decks. With the kit's header as signoff writes it, subcircuit expansion took 8 s in the convert deck and 84 s in the power deck.
 

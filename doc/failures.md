@@ -52,6 +52,7 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **The first whole-circuit runs took 3.5 minutes a microsecond.** The `.tran` step of 0.1 ns also capped the internal step, forcing 87,000 points on an eight-level run. Each whole-circuit deck now gives a maximum step of 2 ns, and KLU, which cut the matrix time by a quarter.
 - **The power bench read the logic's power with the wrong sign.** The PMOS header's drain current reads positive while it feeds vddl. The sign check in the split refused the run, as it should, and the sign is now taken as positive.
 - **Transistor-logic runs were killed for memory.** Each run with the synthesized logic takes about 7 GB, and two of them beside six whole-circuit runs filled the 23 GB machine. CI runs at most six simulations at once.
+- **The machine went down during long runs.** Four times on 2026-12-24 the machine was shut down before the runs on it ended: during `.ci/run` of 99aa80e with both configurations side by side (cdac_core's two jobs beside teak_tally's six), during `.ci/run` of 51e16c2 side by side with a two-job model_adc run beside it, during a seven-job model_adc run alone, and about a quarter of an hour into a session with what was running not recorded. Memory was not recorded in any of them, so the cause is not shown. A model_adc run of two samples at fast_hot held at most 1.1 GB (`/usr/bin/time -v`), and its 60 runs on five jobs left 23.7 GB of the 24 available, so the model runs alone do not explain it; six jobs of teak_tally reach about 23 of the 23.5 GB when the two transistor-logic runs overlap, and the machine has no swap. The configurations run one after the other again, as in the landed CI run of e4d579a, which costs cdac_core's four minutes.
 - **xtrtol=7 moved codes, so it is not used.** With any XSPICE device ngspice cuts trtol to 1, and `set xtrtol=7` restores 7, which halved the time of the convert and wake decks. It was kept only if every code and decision stayed the same. Over the first cut's design it did not. Convert at slow_cold gave 200 and 823 against 199 and 824 at two of its eight levels, wake at typical gave 711 712 711 711 against 712 712 712 712, and pair 3 of signature seed 3 stayed at 1 through window A where it had flipped. Convert at fast_hot, wake at slow_cold and fast_hot and signature seed 1 were unchanged (`signoff sim`, both settings, 2026-12-23). Every deck runs with trtol at 1.
 - **reltol 1e-3 breaks the signature decisions.** With the signature deck at reltol 1e-3 (and xtrtol 7), seed 3 found null code 68 against 52, and the three seeds gave 7, 2 and 1 order errors against 0. The deck stays at reltol 1e-4.
 - **The whole-circuit runs cost twice the CI budget.** A profile of the signature deck (`rusage all`, first 0.6 us at typical) showed 77 % of the analysis time in device evaluation of about 2,500 transistors, 25 % of the time points rejected, and 70 to 95 s of netlist expansion before the first step. Device bypass (`bypass=1` in the decks' options) cut the load time from 68 to 37 s on that profile. Over a whole signoff run it left every code of convert and wake, the null code and all 96 decisions of the three signature seeds and the powerdown current unchanged, moved the top-plate levels by at most 0.5 uV and the power by 0.2 uW (47.7 to 47.9 uW), and took the ngspice runs from 301 to 201 CPU-minutes.
@@ -96,6 +97,7 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **Power-down current netted the supplies.** The deck added the signed currents of vdd and vref, so current flowing back into vref would have hidden current drawn from vdd. Each source's delivered current is now printed apart and the row adds their magnitudes (0.285 and 0.014 uA at fast_hot, 0.299 uA in all, as before).
 - **wake_error compared a run with itself.** The first code was held against the fourth of the same run, so an error lasting four conversions passed. Each code is now held against the level that the input and the run's own Cp/Cs (from the last conversion's MSB step) predict.
 - **The noise band stops short of its edge.** A sweep of 20 points a decade ends at its last point below 1/(2 t_int), 631 MHz against 652 MHz at typical. It is kept, because more noise would only lower the step over noise, and the post script checks that the sweep ends within a twentieth of a decade of the edge.
+- **The model's noise deck stopped at a source's corner at some seeds.** At fast_hot the transient of the model's copy of the offset bank's noise bench stopped with the timestep too small at the C_OF step's 1 ns corner (100 ns, samples 12 and 13 of a 14-sample run) or at the clock's corners (200 and 231.3 ns, samples 8 and 13 of a 20-sample run), so t_latch, the noise band's edge and the whole run gave no value, and sndr, dnl, missing_codes and sfdr read as not measured (`signoff sim ... model_adc --corner fast_hot` of 2026-12-24 on 51e16c2). The deck ran the trapezoidal rule at reltol 1e-5 and chgtol 1e-18. The model's copy now runs gear integration. On the three failing samples that gave total noise of 353.73 to 353.85 uV with t_latch within 0.1 ps of a run that did not stop (a 2 ns step, or the C_OF plate held low). The offset bank's own noise bench is unchanged.
 - **A node named vref became a parameter.** The model's array deck tied the bottom-plate lines to a node named vref on continuation lines of the core's instance, and ngspice's compatibility mode read that name as the parameter {vref}, a floating node. The MSB fall read 0.98 V instead of 0.71 V. The node is now named held, and a run whose log names a node in braces fails.
 - **The model missed the transistors by 2 LSB on the extracted core.** model_match read 1 LSB on the schematic core and 2 LSB once the core's layout key was set (CI run of 8c3ae28), with a model Cp/Cs of 6.36 % against the convert bench's 6.92 %. On the current extracted core it read 3 LSB, the model giving 55 and 968 at the end levels where the transistors give 52 and 971 (`signoff sim ... model_match --corner typical` of 2026-12-24, before the fix). No plate load was missing from the gain. The held plate follows the switched one by about 0.5 % of its fall through the couplings between the sides (6.2 fF from plate to plate and 2 fF from each side's MSB lines to the other plate in the extracted core), and the model moved only the switched plate. The convert bench reads Cp/Cs from the differential step, and the array deck read it from the switched plate alone. The array deck now reads both plates in each MSB step, and the model moves the other plate in every step by the plates' coupling found there plus the step's own lines' coupling to that plate from the netlist. The deck also takes every load on the plates from the top level, which added the top-plate reset switches and replaced the bare bridge reset devices with the reset cell (0.2 mV on a 690.9 mV fall). The same run after the fix gives all eight codes as the transistors do (0 LSB), with Cp/Cs of 6.95 % on the switched plate and 7.48 % from the differential step against the convert deck's 7.46 to 7.48 %.
 
