@@ -24,7 +24,7 @@ Findings of the first review
      - Cp budgeted against the nominal array. At fast_hot the low-capacitance MIM gives Cs of 1.01 pF, and 135 fF of Cp means 13.4 % gain error and a clipped -1 dBFS tone (49 dB SNDR).
      - serious
      - Cp held under 7 % of the low-corner array with the bridge and comparator included, input pair sized for offset only, levels and tones placed against the actual full scale.
-     - Row convert_gain at every corner. The ``convert`` bench prints ``cp_over_cs`` at every corner (6.18, 5.67 and 6.77 % on the extracted core, CI run of af501ee). Row sndr at fast_hot reads 59.54 dB on the extracted core and 56.24 dB on the schematic core, the worst of 20 seeds in the model (same runs).
+     - Row convert_gain at every corner. The ``convert`` bench prints ``cp_over_cs`` at every corner (5.79, 5.34 and 6.30 % on the extracted core, CI run of f8acd70). Row sndr at fast_hot reads 59.57 dB on the extracted core, the worst of 20 seeds in the model (same run); an earlier model on the schematic core read 56.24 dB (``signoff sim`` of 2026-12-24).
    * - 3
      - Latch mismatch reaches the input through a first-phase gain that changes from 0.75 V to 0 V common mode, so MSB and LSB decisions see different offsets, 1.2 to 1.5 LSB DNL and missing codes over 20 seeds.
      - serious
@@ -44,7 +44,7 @@ Findings of the first review
      - With 40 flip-flops clocked at 16 MHz the logic takes 35 to 38 uW and the total 48 to 52 uW.
      - serious
      - At most 16 flip-flops see each edge in convert mode, the rest clock-gated.
-     - Row power on the synthesized netlist (``power`` bench, 47.25 uW with logic 17.61 uW in the CI run of af501ee). The flow's power figure arrives with the flow. On average 11.6 flip-flops see an edge over a conversion, but 38 see the edge that starts cycle 15, because the third round's fix has all 22 bottom-plate line flip-flops clear on it. That edge cannot meet 16, and the count stays open in ``signoff/pending`` (logic_edge_load).
+     - Row power on the synthesized netlist (``power`` bench, 47.96 uW with logic 17.63 uW in the CI run of f8acd70). The flow's power figure arrives with the flow. On average 11.6 flip-flops see an edge over a conversion, but 38 see the edge that starts cycle 15, because the third round's fix has all 22 bottom-plate line flip-flops clear on it. That edge cannot meet 16, and the count stays open in ``signoff/pending`` (logic_edge_load).
    * - 7
      - With R of 256 or more the signature bench needs 2.9 ms of whole-circuit transient a seed.
      - serious
@@ -54,7 +54,7 @@ Findings of the first review
      - 14 whole-circuit runs, a transistor-level logic bench and about 240 other runs come to about 375 CPU-minutes.
      - serious
      - Short signature bench, the circuit fault aimed at a short block bench, one whole-circuit run timed before benches were added.
-     - CPU minutes of every bench and the wall time of CI recorded in the README: the CI run of 2026-12-24 on commit af501ee, on the extracted core, took 6,526 s on 8 cores and about 493 CPU-minutes of ngspice runs, which a 2-core machine cannot finish in 120 minutes (``signoff/pending``, ci_cost).
+     - CPU minutes of every bench and the wall time of CI recorded in the README: the CI run of 2026-12-24 on commit f8acd70, on the extracted core, took 6,702 s on 8 cores and about 514 CPU-minutes of ngspice runs, which a 2-core machine cannot finish in 120 minutes (``signoff/pending``, ci_cost).
    * - 9
      - C_OF raises only its own input, so for most seeds one input's decisions never change and its window wraps below code 0.
      - moderate
@@ -187,32 +187,32 @@ The third round read the closed design (main at a9db492, with the redundant step
      - The bottom-plate lines were decoded from the binary cycle counter, so the synthesized netlist pulsed some lines for 0.27 to 0.64 ns where several counter bits change at once. A pulse that pulls a lower side's line down drives its floating top plate below ground, the switch junctions conduct, and the charge stays (62 mV, about 21 LSB, on top_n at typical from a 0.4 ns pulse). Benches that run the RTL through d_cosim cannot show a pulse.
      - serious
      - Every line to the analog blocks is a flip-flop output. Step j's two lines load {cmp_p, !cmp_p} on its own edge and clear on the edge that starts cycle 15.
-     - ``tests/test_logic_lines.py`` fails if any of the 89 line bits of the synthesized netlist is driven by anything but a flip-flop. The power bench, which runs the synthesized logic on transistors, prints its four codes, one of them 1 LSB from mid-scale, and their fit (project row power_codes, 0.32 LSB in the CI run of af501ee). ``make convert-gates`` gave the RTL run's eight codes at slow_cold and, on the logic with the staged entry, at fast_hot (64 to 959, 2026-12-24).
+     - ``tests/test_logic_lines.py`` fails if any of the 89 line bits of the synthesized netlist is driven by anything but a flip-flop. The power bench, which runs the synthesized logic on transistors, prints its four codes, one of them 1 LSB from mid-scale, and their fit (project row power_codes, 0.10 LSB in the CI run of f8acd70). ``make convert-gates`` gave the RTL run's eight codes at slow_cold and, on the logic with the staged entry, at fast_hot (64 to 959, 2026-12-24).
    * - 24
      - At the edge that started a sequence, sample fell while every dn and cofdn line and tp_rst rose. The plates fell from the input to -0.65 to -0.97 V and the bridge nodes to -1.05 V before the resets caught them, the reset switches saw 2.5 to 3.0 V gate to drain at fast_hot, and the input pin was pulled to -0.23 V.
      - serious
      - A sequence starts from a tracking cycle and lowers the array's bottom plates over 40 cycles, at most 16 units a side an edge, while the sampling switches still hold the top plates at the input; then sample opens and the resets close. The C_OF bottom plates are low from reset, held low in power-down by their clamps, and rise only for authenticate codes. The reset lines swing to vref.
-     - The ``entry`` bench at every corner, after a full-scale conversion and from wake with mode high, with rows entry_plates (at least -0.2 V) and entry_reset_stress (at most 1.95 V) of the project's configuration. Both met at every corner on the extracted core: -0.062, -0.055, -0.060 V and 1.64, 1.64, 1.62 V at typical, slow_cold and fast_hot (CI run of af501ee). ``make rtl-bench`` fails when an entry edge lowers more than 16 units a side, fires the comparator or moves C_OF.
+     - The ``entry`` bench at every corner, after a full-scale conversion and from wake with mode high, with rows entry_plates (at least -0.2 V) and entry_reset_stress (at most 1.95 V) of the project's configuration. Both met at every corner on the extracted core: -0.062, -0.055, -0.060 V and 1.64, 1.64, 1.62 V at typical, slow_cold and fast_hot (CI run of f8acd70, as in that of af501ee). ``make rtl-bench`` fails when an entry edge lowers more than 16 units a side, fires the comparator or moves C_OF.
    * - 25
      - The MSB step undershoots the switched top plate: in the convert decks at the -176 mV level top_n fell to -0.18, -0.24 and -0.23 V at typical, slow_cold and fast_hot. Near mid-scale the same undershoot would reach about -0.3 V.
      - moderate
      - The 256 MSB lines fell in about 0.5 ns, faster than the held lines' drivers and vref could follow: the other side's MSB lines were dragged from 1.5 to 0.6 V through the pair coupling, the 128-unit line to 0.83 V, and vref drooped by 75 mV. Each MSB driver row now pulls down through one shared minimum NMOS foot, so the MSB edge takes about 3 ns.
-     - ``convert`` prints the lowest top-plate voltage of its run (project row convert_plate_min, at least -0.2 V at every corner), with one of its eight levels 2.6 LSB above mid-scale: +0.001, -0.016 and -0.024 V at typical, slow_cold and fast_hot on the extracted core (CI run of af501ee).
+     - ``convert`` prints the lowest top-plate voltage of its run (project row convert_plate_min, at least -0.2 V at every corner), with one of its eight levels 2.6 LSB above mid-scale: -0.005, -0.020 and -0.031 V at typical, slow_cold and fast_hot on the extracted core (CI run of f8acd70).
    * - 26
      - The bootstrap switch grounded its capacitor's bottom plate about 0.3 ns after sample fell, while the switch gate was still at 2.2 to 2.6 V, so the held sample was dragged 7.4 mV low at 1.5 V and 9.4 mV low at 0 V at slow_cold.
      - moderate
      - A 12.5 fF kick capacitor turns the capacitor-top PMOS off before the gate falls, the gate is discharged to the capacitor's bottom plate so that the switch and the input device open together, and the bottom plate is grounded 1 to 3 ns after the switch has opened. Two earlier attempts (the bottom-plate switch enabled once the gate is low, a larger kick capacitor alone) were not kept.
-     - ``bootstrap_hold`` prints the held error at five levels at every corner: 2.0 to 3.3 mV low at typical, 1.9 to 2.7 at slow_cold and 2.3 to 4.3 at fast_hot, with the input dipping by at most 42 mV (``signoff sim`` of 2026-12-24; 7.0 to 20.3 mV and 330 mV before). The converter model takes the switch's held error at 16 levels from its own deck. The stress row reads 1.89, 1.86, 2.01 V, not met at fast_hot (CI run of af501ee).
+     - ``bootstrap_hold`` prints the held error at five levels at every corner: 2.0 to 3.3 mV low at typical, 1.9 to 2.7 at slow_cold and 2.3 to 4.3 at fast_hot, with the input dipping by at most 42 mV (``signoff sim`` of 2026-12-24; 7.0 to 20.3 mV and 330 mV before). The converter model takes the switch's held error at 16 levels from its own deck. The stress row reads 1.89, 1.86, 2.01 V, not met at fast_hot (CI run of f8acd70).
    * - 27
      - The whole-circuit benches carried 1 fF of wire a MSB line where the drawn core has 15.4 fF on average and 0.12 to 1.44 pF on the step lines. On Magic's full netlist of the core the power bench read 49.63 uW (vref 17.40), and couplings between lines that switch at different times cost about 12.5 uW of it.
      - serious
      - The extracted core is in every whole-circuit bench. Each row half's tracks are ordered by side, so that the only close neighbours are MSB lines of one side, which fall together, and run on metal1 under the plates. The couplings between lines that move at different times fell from 5.6 to 2.8 pF. The benches simulate a reduction of Magic's netlist that removes the couplings between MSB lines of one side and moves those between the two sides of one step, or to a C_OF line, to ground, because in a conversion at most one of their two lines moves.
-     - Power at typical on Magic's full netlist 47.29 uW and on the reduced one 47.25 uW, with the same eight convert codes (``signoff sim`` and ``make power-full``, 2026-12-24). Row power on the extracted core: 47.25 uW (logic 17.61, rest of vdd 17.09, vref 12.54) (CI run of af501ee), against the 45 uW aimed at (``signoff/pending``, layout).
+     - Power at typical on Magic's full netlist 47.29 uW and on the reduced one 47.25 uW, with the same eight convert codes (``signoff sim`` and ``make power-full``, 2026-12-24, core of commit af501ee). Row power on the extracted core: 47.96 uW (logic 17.63, rest of vdd 17.04, vref 13.29) (CI run of f8acd70), against the 45 uW aimed at (``signoff/pending``, layout).
    * - 28
      - On the extracted core convert_gain read 8.70, 8.01 and 9.63 % with Cp/Cs 6.27 to 7.68 % against the 6 % budget, and 38.5 fF from each top plate to the substrate had no known source.
      - moderate
      - Partly fixed. The plate extension now closes the column gaps beside the straps (38.5 to 30.3 fF from each top plate to the substrate), and a metal2 floor under the capm hole on each main unit's strap side, tied to the unit's own bottom plate, takes the strap fringe through that hole off the substrate (30.3 to 23.9 fF). The rest is traced to the openings in metal3 beside the straps, the joiners and strap ends at the array edge (about 6.5 fF), the exits across the ring (1.5 fF) and the bus beyond the ring (5.5 fF).
-     - Row convert_gain at every corner on the extracted core, with Cp/Cs printed by ``convert``: 7.84, 7.23 and 8.46 % with Cp/Cs of 6.18, 5.67 and 6.77 % (CI run of af501ee). Cp/Cs over 6 % is open in ``signoff/pending`` (layout).
+     - Row convert_gain at every corner on the extracted core, with Cp/Cs printed by ``convert``: 7.47, 6.93 and 7.96 % with Cp/Cs of 5.79, 5.34 and 6.30 % (CI run of f8acd70). Cp/Cs over 6 % at fast_hot is open in ``signoff/pending`` (layout).
    * - 29
      - The code reading of convert and wake and the convert, wake and signature scripts had no tests, and five one-line faults in them left every test passing. cof_range, cof_step and powerdown computed their figures in ngspice control code. powerdown netted signed supply currents, and a failed cof_offset transient read as a low decision.
      - serious
@@ -227,7 +227,7 @@ The third round read the closed design (main at a9db492, with the redundant step
      - wake_error compared the first code after wake with the fourth of the same run, so an error lasting four conversions passed.
      - moderate
      - Each code after wake is judged against the code that the held input predicts from the run's own Cp/Cs, taken from the last conversion's MSB step, so a slow recovery cannot share the reference.
-     - Row wake_error at every corner, and a test in which an error lasting all four conversions fails. 0.57, 0.56 and 0.25 LSB on the extracted core (CI run of af501ee).
+     - Row wake_error at every corner, and a test in which an error lasting all four conversions fails. 0.20, 0.08 and 0.19 LSB on the extracted core (CI run of f8acd70).
    * - 32
      - The flip-flops take cmp_p on the edge that ends cmp_clk, so hold depends on the comparator's reset-to-output delay, which d_cosim always meets and no constraint describes.
      - moderate
@@ -237,4 +237,4 @@ The third round read the closed design (main at a9db492, with the redundant step
      - The model rows add 60 model_adc runs, three model_auth runs and a model_match run that repeats the eight-level deck, about 100 CPU-minutes on top of about 194, which a 2-core machine cannot finish inside CI's 120 minutes.
      - serious
      - The model's benches together stay within 60 CPU-minutes, with short block decks for each seed.
-     - CPU minutes of every bench in the README. In the CI run of af501ee, on the extracted core, the 60 model_adc runs took 34.3 CPU-minutes and model_match 25.1, and the whole run about 493 CPU-minutes in 6,526 s on 8 cores, which a 2-core machine cannot finish in 120 minutes (``signoff/pending``, ci_cost).
+     - CPU minutes of every bench in the README. In the CI run of f8acd70, on the extracted core, the 60 model_adc runs took 33.8 CPU-minutes and model_match 26.4, 60.2 in all and 0.2 over the 60 (59.4 in the CI run of af501ee; a shorter model deck that moved the model's figures was not kept, ``signoff/pending``, ci_cost), and the whole run about 514 CPU-minutes in 6,702 s on 8 cores, which a 2-core machine cannot finish in 120 minutes (``signoff/pending``, ci_cost).

@@ -18,55 +18,55 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
 
 Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. The logic's lines to the analog blocks all come from flip-flops, and every whole-circuit bench simulates the drawn core's extracted netlist (Extracted core against Magic's full netlist).
 
-The table below is the CI run of 2026-12-24 on commit af501ee (`bash .ci/run` with an empty HOME and CI=true on a clean clone, with `signoff run` on both configurations): exit 0 in 6,526 s, SIGNOFF PASS on cdac_core, and SIGNOFF OPEN on teak_tally, with every row that fails in `signoff/pending`: separation and the three flow rows, not built yet, and bootstrap_stress, unmet at fast_hot.
+The table below is the CI run of 2026-12-24 on commit f8acd70 (`bash .ci/run` with an empty HOME and CI=true on a clean clone, with `signoff run` on both configurations), the first with the metal-2 floors under the capm holes in the drawn core (Layout): exit 0 in 6,702 s, SIGNOFF PASS on cdac_core, and SIGNOFF OPEN on teak_tally, with every row that fails in `signoff/pending`: separation and the three flow rows, not built yet, and bootstrap_stress, unmet at fast_hot.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
-| convert_typical, largest deviation from the fitted line | 2 LSB max | 0.45 LSB (codes 58, 188, 317, 447, 514, 706, 835, 964) | typical |
-| convert_corners | 2 LSB max | 0.45, 0.46, 0.34 LSB | typical, slow_cold, fast_hot |
-| convert_gain | 10 % max | 7.84, 7.23, 8.46 % | typical, slow_cold, fast_hot |
-| Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array (plan) | 6.18, 5.67, 6.77 %, over the plan at typical and fast_hot | typical, slow_cold, fast_hot |
-| convert_plate_min, lowest top plate of the convert run (project row) | -0.2 V min | +0.001, -0.016, -0.024 V | typical, slow_cold, fast_hot |
+| convert_typical, largest deviation from the fitted line | 2 LSB max | 0.07 LSB (codes 60, 189, 318, 447, 514, 705, 834, 963) | typical |
+| convert_corners | 2 LSB max | 0.07, 0.43, 0.44 LSB | typical, slow_cold, fast_hot |
+| convert_gain | 10 % max | 7.47, 6.93, 7.96 % | typical, slow_cold, fast_hot |
+| Cp/Cs against 520 units (printed by convert) | 6 % of the low-corner array (plan) | 5.79, 5.34, 6.30 %, over the plan at fast_hot | typical, slow_cold, fast_hot |
+| convert_plate_min, lowest top plate of the convert run (project row) | -0.2 V min | -0.005, -0.020, -0.031 V | typical, slow_cold, fast_hot |
 | wake_delay | 1000 ns max | 419.0, 419.2, 418.9 ns | typical, slow_cold, fast_hot |
-| wake_error, against the code the held level predicts from the run's own Cp/Cs | 2 LSB max | 0.57, 0.56, 0.25 LSB | typical, slow_cold, fast_hot |
-| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 47.25 uW (logic 17.61, rest of vdd 17.09, vref 12.54) | typical |
-| power_codes, the power bench's four codes against their fitted line (project row) | 2 LSB max | 0.32 LSB (codes 842, 374, 513, 98) | typical |
+| wake_error, against the code the held level predicts from the run's own Cp/Cs | 2 LSB max | 0.20, 0.08, 0.19 LSB | typical, slow_cold, fast_hot |
+| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 47.96 uW (logic 17.63, rest of vdd 17.04, vref 13.29) | typical |
+| power_codes, the power bench's four codes against their fitted line (project row) | 2 LSB max | 0.10 LSB (codes 841, 374, 513, 99) | typical |
 | powerdown_current, each supply's current added by magnitude | 2 uA max | 0.298 uA (vdd 0.285, vref 0.013) | fast_hot |
 | entry_plates, lowest top plate or bridge node at the sequence entry (project row) | -0.2 V min | -0.062, -0.055, -0.060 V (worst of the two cases) | typical, slow_cold, fast_hot |
 | entry_reset_stress, reset switches' largest terminal voltage at the entry (project row) | 1.95 V max | 1.64, 1.64, 1.62 V (worst of the two cases) | typical, slow_cold, fast_hot |
 | signature_order | 0 max | 0, 0, 0 | typical, three seeds |
-| signature_flips, pairs that flip in both windows | 4 min | 4, 4, 4 (null codes 22 N, 10 N, 41 P) | typical, three seeds |
-| signature_prediction, departure from the drawn capacitances' prediction (project row) | 0.1 C_OF step max | 0.058, 0.061, 0.054 step (C_OF step 142.0 to 142.9 uV) | typical, three seeds |
-| dac_dnl on the extracted core (cdac_core configuration) | 0.8 LSB max | 0.073, 0.078, 0.079 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
-| cof_step, C_OF step over comparator noise | 1 max | 0.49, 0.66, 0.38 (step 137.8, 140.7, 134.3 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
-| cof_range, mean +- 3 sigma over the 253-step half range | -1 to 1 | within -1 to 1 at every corner, largest magnitude 0.70 | 20 seeds at each corner |
-| sndr, worst of 20 seeds (model) | 56 dB min | 60.60, 60.98, 59.63 dB | typical, slow_cold, fast_hot |
-| dnl, worst of 20 seeds (model) | 0.8 LSB max | 0.22, 0.25, 0.20 LSB | typical, slow_cold, fast_hot |
+| signature_flips, pairs that flip in both windows | 4 min | 4, 4, 4 (null codes 22 N, 10 N, 42 P) | typical, three seeds |
+| signature_prediction, departure from the drawn capacitances' prediction (project row) | 0.1 C_OF step max | 0.058, 0.061, 0.063 step (C_OF step 141.2 to 142.1 uV) | typical, three seeds |
+| dac_dnl on the extracted core (cdac_core configuration) | 0.8 LSB max | 0.095, 0.079, 0.107 LSB, DRC zero, LVS matched | typical, slow_cold, fast_hot |
+| cof_step, C_OF step over comparator noise | 1 max | 0.49, 0.66, 0.38 (step 137.0, 140.0, 133.4 uV, noise 282, 212, 354 uV) | typical, slow_cold, fast_hot |
+| cof_range, mean +- 3 sigma over the 253-step half range | -1 to 1 | -0.47 to 0.59, -0.52 to 0.70, -0.52 to 0.60 | 20 seeds at each corner |
+| sndr, worst of 20 seeds (model) | 56 dB min | 60.55, 60.96, 59.57 dB | typical, slow_cold, fast_hot |
+| dnl, worst of 20 seeds (model) | 0.8 LSB max | 0.24, 0.27, 0.23 LSB | typical, slow_cold, fast_hot |
 | missing_codes, worst of 20 seeds (model) | 0 max | 0, 0, 0 | typical, slow_cold, fast_hot |
-| sfdr, worst of 20 seeds (model, stretch) | 68 dB min | 74.51, 79.28, 67.09 dB, missed at fast_hot (4 of 20 seeds under 68) | typical, slow_cold, fast_hot |
-| model_match, largest code difference at eight levels | 1 LSB max | 1 LSB (model 59 where the transistors give 58, the other seven equal) | typical |
+| sfdr, worst of 20 seeds (model, stretch) | 68 dB min | 74.44, 80.15, 67.06 dB, missed at fast_hot (4 of 20 seeds under 68) | typical, slow_cold, fast_hot |
+| model_match, largest code difference at eight levels | 1 LSB max | 0 LSB (all eight codes equal) | typical |
 | bootstrap_stress, largest terminal voltage (project row) | 1.95 V max | 1.89, 1.86, 2.01 V, not met at fast_hot | typical, slow_cold, fast_hot |
 | logic_bench, logic_reset | 0 max | 0 failures over 11,109 results and 20 sequence entries; 0 unknown and 0 wrong values over 305 reset checks | none (Icarus) |
-| planted circuit fault (one comparator input device at W=3.5, its partner at 4) | caught | caught, cof_range reads down to -2.89 (fast_hot) | every corner of cof_range |
+| planted circuit fault (one comparator input device at W=3.5, its partner at 4) | caught | caught, cof_range reads down to -2.91 (fast_hot) | every corner of cof_range |
 | planted layout fault (missing via on msb_p_0's wire) | caught | caught by LVS | none (layout) |
 
-The stretch SFDR is missed at fast_hot, where 4 of 20 seeds read under 68 dB; the model's spectra have not been examined for the cause. The fast_hot SNDR has 3.6 dB of margin. The model's own decks took 34.3 CPU-minutes of ngspice for the 60 model_adc runs and 25.1 for model_match, 59.4 in all against the 60 the model may take. `make convert-gates` gave the RTL run's eight codes exactly at slow_cold and fast_hot, outside CI and on the schematic core (Logic). The planted layout fault is checked in the cdac_core configuration of the same run.
+The stretch SFDR is missed at fast_hot, where 4 of 20 seeds read under 68 dB; the model's spectra have not been examined for the cause. The fast_hot SNDR has 3.6 dB of margin. The model's own decks took 33.8 CPU-minutes of ngspice for the 60 model_adc runs and 26.4 for model_match, 60.2 in all, 0.2 over the 60 the model may take (34.3 and 25.1, 59.4 in all, in the CI run of af501ee). model_match's share is its own run of the eight-level transistor deck, which took 5 % more CPU than in that run, as the convert runs did. A 1 ns step bound in the model's array and switch decks (they are held at their 0.1 ns print step) cut model_adc to 22.5 CPU-minutes in a scratch run (`signoff sim` of the 60 runs, 2026-12-25), but moved the printed SNDR, SFDR, DNL or INL of 5 of the 60 seeds by up to 0.12 dB and 0.004 LSB, so it was not kept (failures note, Benches; `signoff/pending`, ci_cost). `make convert-gates` gave the RTL run's eight codes exactly at slow_cold and fast_hot, outside CI and on the schematic core (Logic). The planted layout fault is checked in the cdac_core configuration of the same run.
 
 The comparator's offset against common mode (`make offset-cm`, 20 seeds a corner, run of 2026-12-23, recorded in `doc/comparator_offset.md`) moves by at most 2.46, 3.40 and 1.66 LSB between any of decisions 1 to 6 and decision 12 at typical, slow_cold and fast_hot, against the 9 LSB of redundancy. The separation and flow rows are not built yet.
 
 ### Earlier runs
 
-The CI run of 5e7584c (2026-12-24, 4,559 s) had the whole-circuit benches on the schematic core with estimated wire loads: power 38.03 uW (vref 3.16), convert_gain 6.19, 5.81 and 6.69 %, Cp/Cs 4.42, 4.08 and 4.90 %, wake_error 0.85, 0.53 and 0.88 LSB, model_match 1 LSB, and the same rows met as here. The CI run of 8c3ae28 (2026-12-24, 6,972 s) put the extracted core of the core before the track reorder into every whole-circuit bench, with only the couplings between MSB lines of one side removed: power read 50.97 uW (vref 17.15) and model_match 2 LSB, both missed, and its signature seeds took about 60 CPU-minutes each.
+The CI run of af501ee (2026-12-24, 6,526 s), on the extracted core before the metal-2 floors: convert fit 0.45, 0.46 and 0.34 LSB, convert_gain 7.84, 7.23 and 8.46 % with Cp/Cs 6.18, 5.67 and 6.77 %, lowest top plate +0.001, -0.016 and -0.024 V, wake_error 0.57, 0.56 and 0.25 LSB, power 47.25 uW (logic 17.61, rest of vdd 17.09, vref 12.54), power_codes 0.32 LSB, dac_dnl 0.073, 0.078 and 0.079 LSB, sndr 60.60, 60.98 and 59.63 dB, dnl 0.22, 0.25 and 0.20 LSB, sfdr 67.09 dB at fast_hot, model_match 1 LSB, with the same rows met as here. The CI run of 5e7584c (2026-12-24, 4,559 s) had the whole-circuit benches on the schematic core with estimated wire loads: power 38.03 uW (vref 3.16), convert_gain 6.19, 5.81 and 6.69 %, Cp/Cs 4.42, 4.08 and 4.90 %, wake_error 0.85, 0.53 and 0.88 LSB, model_match 1 LSB, and the same rows met as here. The CI run of 8c3ae28 (2026-12-24, 6,972 s) put the extracted core of the core before the track reorder into every whole-circuit bench, with only the couplings between MSB lines of one side removed: power read 50.97 uW (vref 17.15) and model_match 2 LSB, both missed, and its signature seeds took about 60 CPU-minutes each.
 
 ### Open on the extracted core
 
-- Power is met (Power), but 2.2 uW above the 45 uW aimed at. About 12.5 uW of vref is still drawn through the core's own wiring, of which the couplings between lines that move at different times are 2.8 pF (5.6 pF before the track reorder).
-- Cp/Cs is over the plan's 6 % of the low-corner array at typical and fast_hot (convert, Results), and each top plate still has 23.9 fF to the substrate, traced to the openings in metal3 beside the straps, the array edge, the exits across the ring and the bus beyond it (Layout, `signoff/pending`).
+- Power is met (Power), but 3.0 uW above the 45 uW aimed at. About 13.3 uW of vref is drawn through the core's own wiring (12.5 before the metal-2 floors, which add bottom-plate capacitance to every main unit), of which the couplings between lines that move at different times are 2.8 pF (5.6 pF before the track reorder).
+- Cp/Cs is over the plan's 6 % of the low-corner array at fast_hot (6.30 %; 5.79 % at typical, convert, Results), and each top plate still has 23.9 fF to the substrate, traced to the openings in metal3 beside the straps, the array edge, the exits across the ring and the bus beyond it (Layout, `signoff/pending`).
 - The bootstrap switch still exceeds the stress limit at fast_hot, by edge overshoot of its own logic nodes and of its input smp (`signoff/pending`). vdd is itself 1.95 V there, and loads or slower inverters on the overshooting nodes only moved the overshoot to the next node (failures note).
 
 ### Extracted core against Magic's full netlist
 
-The whole-circuit benches simulate `build/extracted/cdac_core_convert.spice`, which `scripts/lump_couplings.py` writes from Magic's netlist of the core. Couplings between MSB lines of one side are removed, because those lines fall and rise together in a conversion. A coupling between the two sides of one step, or to a C_OF line, is moved to ground on both of its nets, because in a conversion at most one of its two lines falls and rises again, which draws the same charge from vref as a capacitance to ground. Every other coupling is kept. `make power-full` runs the power bench and the convert deck on the full netlist. Both netlists were run at typical with `signoff sim` on 2026-12-24, with the core and the bootstrap switch of the CI commit, one ngspice thread a run and other simulations beside them:
+The whole-circuit benches simulate `build/extracted/cdac_core_convert.spice`, which `scripts/lump_couplings.py` writes from Magic's netlist of the core. Couplings between MSB lines of one side are removed, because those lines fall and rise together in a conversion. A coupling between the two sides of one step, or to a C_OF line, is moved to ground on both of its nets, because in a conversion at most one of its two lines falls and rises again, which draws the same charge from vref as a capacitance to ground. Every other coupling is kept. `make power-full` runs the power bench and the convert deck on the full netlist. Both netlists were run at typical with `signoff sim` on 2026-12-24, with the core and the bootstrap switch of commit af501ee (before the metal-2 floors), one ngspice thread a run and other simulations beside them:
 
 | Netlist of the core | Capacitors | Power (logic, rest of vdd, vref) | Power bench codes | Lowest top plate in convert | Run time, power and convert |
 |---|---|---|---|---|---|
@@ -91,14 +91,14 @@ Before the change the same bench read -7.0 to -20.3 mV and an input dip of up to
 
 The power bench averages four conversions at four levels (one of them 1.5 LSB from mid-scale) with the synthesized logic on transistors and prints the logic (through the header), the rest of vdd and vref apart, with the four codes.
 
-| Part | Closed design, schematic core (uW) | Flip-flop lines, schematic core (uW) | Flip-flop lines, extracted core, CI run of 8c3ae28 (uW) | Staged entry, schematic core, CI run of 5e7584c (uW) | Track reorder, extracted core, CI run of af501ee (uW) |
-|---|---|---|---|---|---|
-| Logic, through the header | 15.2 | 16.80 | 16.97 | 17.94 | 17.61 |
-| Rest of vdd | 17.6 | 17.67 | 16.85 | 16.94 | 17.09 |
-| vref | 3.5 | 3.07 | 17.15 | 3.16 | 12.54 |
-| Total | 36.4 | 37.54 | 50.97 | 38.03 | 47.25 |
+| Part | Closed design, schematic core (uW) | Flip-flop lines, schematic core (uW) | Flip-flop lines, extracted core, CI run of 8c3ae28 (uW) | Staged entry, schematic core, CI run of 5e7584c (uW) | Track reorder, extracted core, CI run of af501ee (uW) | Metal-2 floors, extracted core, CI run of f8acd70 (uW) |
+|---|---|---|---|---|---|---|
+| Logic, through the header | 15.2 | 16.80 | 16.97 | 17.94 | 17.61 | 17.63 |
+| Rest of vdd | 17.6 | 17.67 | 16.85 | 16.94 | 17.09 | 17.04 |
+| vref | 3.5 | 3.07 | 17.15 | 3.16 | 12.54 | 13.29 |
+| Total | 36.4 | 37.54 | 50.97 | 38.03 | 47.25 | 47.96 |
 
-The first column is a `signoff sim` of commit dac4959 (2026-12-23), the second a `signoff sim` of the flip-flop lines before the MSB foot device and the new mid-scale level (2026-12-24, 30.1 CPU-minutes). The extracted core's bottom-plate wiring, and above all its couplings between lines that switch at different times, took vref from 3 to 17 uW, and the 22 line flip-flops take the logic up by 1.6 uW. The track reorder of the drawn core (Layout) halved those couplings and brought vref to 12.5 uW. The last column's logic reads 1.1 uW more than the second's, whose bench had other levels and no MSB foot device; the staged entry's cells (972 against 873), idle in convert mode, may be part of it, which has not been looked into.
+The first column is a `signoff sim` of commit dac4959 (2026-12-23), the second a `signoff sim` of the flip-flop lines before the MSB foot device and the new mid-scale level (2026-12-24, 30.1 CPU-minutes). The extracted core's bottom-plate wiring, and above all its couplings between lines that switch at different times, took vref from 3 to 17 uW, and the 22 line flip-flops take the logic up by 1.6 uW. The track reorder of the drawn core (Layout) halved those couplings and brought vref to 12.5 uW. The metal-2 floors under the capm holes, each tied to its unit's bottom plate, took it to 13.3 uW. The last column's logic reads 1.1 uW more than the second's, whose bench had other levels and no MSB foot device; the staged entry's cells (972 against 873), idle in convert mode, may be part of it, which has not been looked into.
 
 The rest of vdd was split with a copy of the power deck in which each block has its own metered vdd branch and the logic runs as RTL through d_cosim (scratch run of 2026-12-23, 10 CPU-minutes). Its vdd total is 15.5 uW, against 17.6 uW with the logic on transistors, because the RTL puts no load on the clock driver or on cmp_p.
 
@@ -115,22 +115,23 @@ The comparator takes three quarters of it, about 0.96 pJ a decision, mostly in i
 
 ### CI cost
 
-The CI run of af501ee (every whole-circuit bench on the extracted core) took 6,526 s on this 8-core machine with nothing else running: 246.7 s for the cdac_core configuration, 6,242.7 s for teak_tally's rows, and the rest for the build and `make check`. Its CPU record of the ngspice runs (`tally/cost.py`) gives:
+The CI run of f8acd70 (every whole-circuit bench on the extracted core with the metal-2 floors) took 6,702 s on this 8-core machine with nothing else running: 280.6 s for the cdac_core configuration, 6,375.5 s for teak_tally's rows, and 46 s for the build and `make check`. Its CPU record of the ngspice runs (`tally/cost.py`) gives:
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| signature | 3 | 185.6 | 62.9 |
-| convert | 3 | 70.5 | 24.7 |
-| entry | 6 | 48.5 | 10.1 |
-| power | 1 | 48.2 | 48.2 |
-| wake | 3 | 37.6 | 13.0 |
-| cof_offset, planted comparator fault included | 120 | 23.3 | 0.3 |
-| cdac_steps (core configuration) | 3 | 10.9 | 3.7 |
-| powerdown | 1 | 8.8 | 8.8 |
-| cof_noise | 3 | 0.2 | 0.1 |
-| all ngspice runs counted | 143 | 433.6 | |
+| signature | 3 | 194.0 | 65.7 |
+| convert | 3 | 78.5 | 27.6 |
+| power | 1 | 50.2 | 50.2 |
+| entry | 6 | 48.7 | 10.0 |
+| wake | 3 | 38.4 | 13.2 |
+| cof_offset, planted comparator fault included | 120 | 23.4 | 0.3 |
+| cdac_steps (core configuration) | 3 | 12.1 | 4.3 |
+| powerdown | 1 | 8.3 | 8.3 |
+| cof_noise | 3 | 0.1 | 0.1 |
+| bootstrap_stress | 1 | 0.0 | 0.0 |
+| all ngspice runs counted | 144 | 453.7 | |
 
-By their logs, model_match took 25.1 CPU-minutes of ngspice and the 60 model_adc runs 34.3, which the record leaves out, so the ngspice runs came to about 493 CPU-minutes, against about 347 in the CI run of 5e7584c on the schematic core and about 500 in the CI run of 8c3ae28 on the extracted core before the track reorder and the reduced netlist. signoff starts benches in the order of the locked rows, so the signature seeds started about 14, 26 and 33 minutes into teak_tally's run, and the last of them ended it. A 2-core machine would need about 250 minutes of ngspice alone for this run, over CI's 120 (`signoff/pending`, ci_cost). With six jobs the power and powerdown runs (7.9 GB each) and four whole-circuit runs (1.8 GB each) left about 1 GB of the 23.5 GB free while they overlapped. The run's 6,526 s leave about 11 minutes of CI's 120; it is the signature seeds, which start late, that set it.
+By their logs, model_match took 26.4 CPU-minutes of ngspice and the 60 model_adc runs 33.8, which the record leaves out, so the ngspice runs came to about 514 CPU-minutes, against about 493 in the CI run of af501ee (6,526 s, before the floors), about 347 in the CI run of 5e7584c on the schematic core and about 500 in the CI run of 8c3ae28 on the extracted core before the track reorder and the reduced netlist. Against the run of af501ee, signature, convert, power and cdac_steps took 4 to 11 % more CPU, entry and wake within 2 % and powerdown 6 % less; whether the floors' couplings are part of it has not been looked into. signoff starts benches in the order of the locked rows, so the signature seeds started about 19, 32 and 41 minutes into teak_tally's run (by their decks' times), and the last of them ended 104 minutes in. A 2-core machine would need about 257 minutes of ngspice alone for this run, over CI's 120 (`signoff/pending`, ci_cost). Memory available, sampled every 15 s during the run, fell to 0.97 GB of 23.5 GB while the power and powerdown runs (7.9 GB each) overlapped four whole-circuit runs. The run's 6,702 s leave about 8 minutes of CI's 120; it is the signature seeds, which start late, that set it.
 
 The whole-circuit decks set device bypass (`bypass=1`). A whole signoff run with it against the previous CI run without it (commit f654c79, 301 CPU-minutes of ngspice runs) gave the same codes of convert and wake at every corner, the same null code and 96 decisions for the three signature seeds and the same powerdown current, with the top-plate levels within 0.5 uV and the power 0.2 uW higher (47.7 to 47.9 uW). `set xtrtol=7` and reltol 1e-3 would save more but move codes and decisions, so neither is used. The CI run was 14 CPU-minutes over the 180 aimed at, so a 2-core machine would need about 100 minutes for it.
 
@@ -313,11 +314,13 @@ The N side's figures are within a few percent of these, except br_n's 62.9 fF to
 
 The cdac_steps bench drives the extracted core through inverters from vref, which comes through 50 ohm onto the converter's 18 pF of kit decoupling. It switches each step as a conversion does, the 256 MSB lines of a side together and every other step and C_OF bit alone (38 slots), with both top plates loaded by the comparator's input devices, and takes each step as the difference between the plates. The deck is written by `scripts/gen_cdac_steps.py`.
 
-| Figure (`cdac_steps`, `signoff run -j 2 signoff/cdac_core.toml` on commit e32e6a6, SIGNOFF PASS) | typical | slow_cold | fast_hot |
+| Figure (`cdac_steps`, cdac_core configuration of the CI run of f8acd70, SIGNOFF PASS) | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| dac_dnl, largest DNL at the steps (limit 0.8 LSB) | 0.073 LSB | 0.078 LSB | 0.079 LSB |
-| Cp/Cs from the summed differential steps | 7.12 % | 6.37 % | 7.94 % |
-| C_OF step | 134.4 uV | 129.9 uV | 131.5 uV |
+| dac_dnl, largest DNL at the steps (limit 0.8 LSB) | 0.095 LSB | 0.079 LSB | 0.107 LSB |
+| Cp/Cs from the summed differential steps | 6.71 % | 6.04 % | 7.45 % |
+| C_OF step | 133.6 uV | 129.2 uV | 130.6 uV |
+
+Before the metal-2 floors (`signoff run -j 2 signoff/cdac_core.toml` on commit e32e6a6, SIGNOFF PASS) the same bench read 0.073, 0.078 and 0.079 LSB, Cp/Cs of 7.12, 6.37 and 7.94 % and a C_OF step of 134.4, 129.9 and 131.5 uV.
 
 On commit 82a90bb, with metal2 tracks in the order of their columns, the same bench read 0.03, 0.17 and 0.04 LSB, Cp/Cs of 7.88, 7.00 and 8.88 % and a C_OF step of 132.5, 126.7 and 130.3 uV.
 

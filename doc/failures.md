@@ -61,7 +61,8 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **Power rose again when the parts were merged.** The decode change alone gave 41.7 uW, but with the twelve-decision logic (one more clock gate and a flop for valid), the comparator's output buffers and the larger bootstrap switch the CI run reads 47.7 uW (logic 27.6, rest of vdd 17.0, vref 3.2). The row is met, and the 10 % margin aimed at stands open in `signoff/pending`.
 
 - **The staged entry ran past the end of the from-wake entry deck.** The deck stopped at 3.05 us, and with the 40-cycle entry the top-plate reset opens at 2.91 us and the first firing follows about 156 ns later, so the post found no firing and the run gave no value (`signoff sim` of 2026-12-24 at typical). The from-wake case now stops at 3.15 us, one cycle after that firing, and the case after a conversion runs to 4.15 us.
-- **The whole-circuit entry deck is not the short block bench that the entry edge asked for.** Each of its six runs simulates the whole converter for 3.15 or 4.15 us, 33.2 CPU-minutes in all in the CI run of 5e7584c. A bench of the array, its drivers, the sampling and reset switches and the input source alone, driven by recorded line edges, has not been written (`signoff/pending`, ci_cost).
+- **The whole-circuit entry deck is not the short block bench that the entry edge asked for.** Each of its six runs simulates the whole converter for 3.15 or 4.15 us, 33.2 CPU-minutes in all in the CI run of 5e7584c and 48.7 on the extracted core in the CI run of f8acd70. A bench of the array, its drivers, the sampling and reset switches and the input source alone, driven by recorded line edges, has not been written (`signoff/pending`, ci_cost).
+- **A 1 ns step bound in the model's decks moved the model's figures.** The model's array and switch decks are held at their 0.1 ns print step, because ngspice takes the smaller of the print step and a fiftieth of the run as its largest step; the switch deck spends 13 of the 34 CPU-seconds of a model_adc run on 97,000 points. With `tran 0.1n T 0 1n` the held errors moved by under 0.1 uV and the array's MSB fall by 1e-9 of itself, and model_adc took 22.5 CPU-minutes for its 60 runs against 33.8 (`signoff sim` of 2026-12-25 on f8acd70's circuit). But the model's seeded noise turned those sub-microvolt moves into other codes: SNDR, SFDR, DNL or INL moved at 5 of the 60 seeds, by up to 0.12 dB and 0.004 LSB. A change that moves codes does not buy time here, so the print step stays the bound, and the model's benches stay at 60.2 CPU-minutes against their 60 (CI run of f8acd70).
 
 ## Drawn core
 
@@ -76,7 +77,7 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **Strap exits over the ring.** Nine exits a side crossing the ring's merged metal3 gave 20 fF to vss on each top plate. The ring rows now leave the column gap open under each exit, reach only the dummies' own plates on their outer side, and are tied to vss by a metal2 line under each row, which brought it to 9.4 fF.
 - **The two bridge nodes coupled by 73 fF.** Their tracks ran side by side between one pair of guards. A guard track now runs between them too (24 tracks a row half, pitch 8.75 um instead of 8.4), the bridge units sit in the outermost pair columns next to the banks, and the bridge buses and joins keep 2.1 um from their neighbours. The coupling fell to 14 fF and br_p's capacitance to vss from 181 to 135 fF. An empty track on each side of every bridge track took that to 99 fF but the pitch to 10.15 um, so it was not kept.
 - **Metal1 floors under the capm did nothing.** Magic keeps the capm on the metal3 plane, and an isolated unit shows 65 aF from its top plate to the substrate. An m1 floor under each capm, tied to the unit's own track, left the 38.5 fF from top_p to the substrate unchanged within 1 fF, so it was removed. That capacitance is still the largest parasitic of the top plates, and its source is not yet found.
-- **The top plates' 30.3 fF to the substrate came from openings in metal3 beside the straps.** For each top plate, Magic's full netlist was summed by the other net, and the flattened layout was extracted again with the straps cut into one piece a unit site and with the exits and the bus cut off. About 34 aF sits at every unit site, where a strap's fringe passes the plates through the openings in metal3: the 1.2 um wide hole beside each capm, which capm.11 keeps the plate extension out of (6.4 fF a plate), the row gaps (about 4 fF) and the narrow column gaps. Of the rest, the joiners and strap ends at the array edge hold about 6.5 fF, the nine exits across the ring 1.5 fF and the bus beyond the ring 5.5 fF, besides 3.3 of the 9.4 fF to vss. Each main unit other than a bridge unit now has a metal2 floor under the half of that hole on its strap side, tied to its own bottom plate. The substrate share fell to 23.9 fF on top_p and 23.6 fF on top_n, and the wiring in parallel with the units rose from 833 to 852 fF (about 36 aF a unit). The floor lies over the tracks that cross the hole, which added 324 fF between bottom-plate lines, 70 fF of it between MSB lines of one side. With the floors, cdac_steps (`signoff run signoff/cdac_core.toml`, SIGNOFF PASS) read Cp/Cs of 6.71, 6.04 and 7.45 % at typical, slow_cold and fast_hot against 7.12, 6.37 and 7.94 % on e4d579a, dac_dnl of 0.095, 0.079 and 0.107 LSB, and a C_OF step of 133.6, 129.2 and 130.6 uV. Convert at fast_hot (`signoff sim`) read Cp/Cs of 6.30 % against 6.77 % in the CI run of af501ee, a gain error of 7.96 % and a fit error of 0.44 LSB. Floors under the whole strap side took another 1.4 fF for 440 fF more between lines and were not kept. Cp/Cs is still over 6 % at typical and fast_hot.
+- **The top plates' 30.3 fF to the substrate came from openings in metal3 beside the straps.** For each top plate, Magic's full netlist was summed by the other net, and the flattened layout was extracted again with the straps cut into one piece a unit site and with the exits and the bus cut off. About 34 aF sits at every unit site, where a strap's fringe passes the plates through the openings in metal3: the 1.2 um wide hole beside each capm, which capm.11 keeps the plate extension out of (6.4 fF a plate), the row gaps (about 4 fF) and the narrow column gaps. Of the rest, the joiners and strap ends at the array edge hold about 6.5 fF, the nine exits across the ring 1.5 fF and the bus beyond the ring 5.5 fF, besides 3.3 of the 9.4 fF to vss. Each main unit other than a bridge unit now has a metal2 floor under the half of that hole on its strap side, tied to its own bottom plate. The substrate share fell to 23.9 fF on top_p and 23.6 fF on top_n, and the wiring in parallel with the units rose from 833 to 852 fF (about 36 aF a unit). The floor lies over the tracks that cross the hole, which added 324 fF between bottom-plate lines, 70 fF of it between MSB lines of one side. With the floors, cdac_steps (`signoff run signoff/cdac_core.toml`, SIGNOFF PASS) read Cp/Cs of 6.71, 6.04 and 7.45 % at typical, slow_cold and fast_hot against 7.12, 6.37 and 7.94 % on e4d579a, dac_dnl of 0.095, 0.079 and 0.107 LSB, and a C_OF step of 133.6, 129.2 and 130.6 uV. In the CI run of f8acd70 convert read Cp/Cs of 5.79, 5.34 and 6.30 % at typical, slow_cold and fast_hot against 6.18, 5.67 and 6.77 % in the CI run of af501ee, and power 47.96 uW against 47.25 (vref 13.29 against 12.54 uW). Floors under the whole strap side took another 1.4 fF for 440 fF more between lines and were not kept. Cp/Cs is still over 6 % at fast_hot.
 - **DRC after the ring rows were narrowed.** The br_p bus's via stack came within 0.9 um of a corner dummy's capm (capm.11 and capm.2b_a). The top-plate buses now run 1.2 um beyond the ring.
 - **C_OF lines of the last bank column reached the top plate.** The first main strap's fringe fell on the bottom plates of the bank column beside it, 0.34 and 0.37 fF from top_p to the lines of bits 6 and 7, which adds 5 to 10 % to those bits past the bridge. That column's strap is now widened to its plate's edge, which leaves no C_OF line on a top plate and adds 1.7 fF to the bridge.
 - **The extracted core doubled the cost of a whole-circuit run.** Magic's netlist of the core holds 10,897 capacitors over 554 nets, most of them couplings between bottom-plate lines, and the convert deck took 26.9 CPU-minutes at typical instead of about 13. Every bottom-plate line is held by its driver through a conversion, so `scripts/lump_couplings.py` moves each coupling between two such lines to ground on both nets and keeps every coupling that touches a top plate or a bridge node (1,769 of them). Each net keeps its total capacitance. Convert at typical on the lumped netlist took 17.7 CPU-minutes.
