@@ -22,7 +22,7 @@ at_temp = $(if $(TEMP),--at temp=$(TEMP))
 
 PYTHON_PACKAGES := numpy scipy matplotlib pytest
 
-.PHONY: all setup build netlist layout extract picture logic rtl-bench rtl-reset check wake convert convert-gates signature power power-full powerdown cof offset-cm model datasheet signoff clean
+.PHONY: all setup build netlist layout extract picture logic logic-power rtl-bench rtl-reset check wake convert convert-gates signature power power-full powerdown cof offset-cm model datasheet signoff clean
 
 all: build
 
@@ -94,6 +94,15 @@ build/logic/convert_gates.sp: benches/convert.sp
 	    -e 's#^\.include lib/#.include ../../benches/lib/#' \
 	    -e 's#^\.endc#rusage all\n.endc#' $< > $@
 	@grep -q '^\.include tally_fsm\.spice' $@ || { echo "no logic include in $@"; rm -f $@; exit 1; }
+
+# Liberty power of the synthesized logic over the power bench's conversions, by register group
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+logic-power: logic
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.01 -s tally_fsm_activity_tb -o build/logic/activity.vvp \
+	    $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v build/logic/tally_fsm.v benches/logic/tally_fsm_activity_tb.sv
+	cd build/logic && vvp -n activity.vvp | grep -v '\$$finish'
+	LOGIC_DIR=build/logic sta -no_splash -exit scripts/logic_power.tcl | grep -E '^(wire_load_pf|Sequential|Combinational|Clock|Total) '
+	python3 -m tally.logic_power build/logic/tally_fsm.v build/logic/power_instances.rpt
 
 rtl-bench:
 	sh scripts/rtl_test.sh tally_fsm_tb build/logic/rtl_bench

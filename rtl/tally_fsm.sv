@@ -30,22 +30,24 @@ module tally_fsm (
     } stage_t;
 
     // RESET SYNCHRONIZER
-    // The pair is clock-gated once released and wakes again through its own
-    // asynchronous clear, so its flip-flops see no edge while converting.
-    // start takes mode on the release edge and holds the gate open for one
-    // more edge, on which a sequence begins at once when mode was high.
+    // The pair shares the authenticate registers' clock gate, which closes
+    // once the pair has released, so its flip-flops see no edge while
+    // converting. It wakes again through its own asynchronous clear. start
+    // takes mode on the release edge and holds the gate open for one more
+    // edge, on which a sequence begins at once when mode was high.
     logic [1:0] sync;
     logic       start;
     logic       rst_sync_n;
-    logic       clk_sync;
+    logic       sync_open;
+    logic       clk_auth;
 
-    tally_clock_gate gate_sync (.clk(clk), .enable(!sync[1] || start), .gated(clk_sync));
+    assign sync_open = !sync[1] || start;
 
-    always_ff @(posedge clk_sync or negedge rst_n)
+    always_ff @(posedge clk_auth or negedge rst_n)
         if (!rst_n) begin
             sync  <= 2'b00;
             start <= 1'b0;
-        end else begin
+        end else if (sync_open) begin
             sync  <= {sync[0], 1'b1};
             start <= sync[0] && !sync[1] && mode;
         end
@@ -224,18 +226,14 @@ module tally_fsm (
             decision[j] = dn_p[11 - j];
 
     // COMPARATOR CLOCK
-    // Gated on the low half of clk. The enable moves just after a rising edge
-    // and the latch holds it through the low half, so cmp_clk cannot glitch.
+    // cmp_clk is the low half of clk while the comparator is enabled. The
+    // enable moves only just after a rising edge, while clk is high and holds
+    // the gate's output low, so cmp_clk cannot glitch.
     logic compare_enable;
-    logic clk_n;
-    logic clk_compare;
 
     assign compare_enable = auth_on ? (phase == 2'd3 && !entering) : (cycle >= 4'd3 && cycle <= 4'd14);
-    assign clk_n          = !clk;
 
-    tally_clock_gate gate_compare (.clk(clk_n), .enable(compare_enable), .gated(clk_compare));
-
-    assign cmp_clk = clk_compare && rst_sync_n;
+    tally_low_gate gate_compare (.clk(clk), .enable(compare_enable), .gated(cmp_clk));
 
     // CONVERSION CODE
     // code = 2 S + d12 - 9, where S is the sum of the weights of the steps
@@ -347,9 +345,18 @@ module tally_fsm (
     // The C_OF bottom plates are low in reset, as the isolation clamps hold
     // them in power-down, and rise only for an authenticate code, so the bank
     // never falls onto a held bridge node at wake.
-    logic clk_auth;
+    // The registers see the frame boundary only when it starts or ends a
+    // sequence, so that their next-state logic holds still while converting.
+    // Their gate also clocks the reset synchronizer and the count bits of
+    // dout, which move only at wake, in a sequence and in the conversion
+    // after it.
+    logic auth_boundary;
+    logic high_load;
 
-    tally_clock_gate gate_auth (.clk(clk), .enable(auth_on || (boundary && auth_next)), .gated(clk_auth));
+    assign auth_boundary = boundary && (auth_on || auth_next);
+
+    tally_clock_gate gate_auth (.clk(clk), .enable(auth_on || auth_boundary || sync_open || high_load),
+                                .gated(clk_auth));
 
     always_ff @(posedge clk_auth or negedge rst_sync_n)
         if (!rst_sync_n) begin
@@ -370,7 +377,7 @@ module tally_fsm (
             col_q        <= 16'd0;
             cofdn_p_q    <= 8'hff;
             cofdn_n_q    <= 8'hff;
-        end else if (boundary) begin
+        end else if (auth_boundary) begin
             auth_on      <= auth_next;
             entering     <= auth_next;
             entry_step   <= 6'd0;
@@ -449,7 +456,6 @@ module tally_fsm (
     logic        load_auth;
     logic [14:0] result;
     logic        clk_out;
-    logic        clk_high;
 
     assign load_auth = auth_on && phase == 2'd3 && final_repeat
                     && ((stage == SEARCH && search_bit == 3'd0) || stage == WINDOWS);
@@ -482,13 +488,13 @@ module tally_fsm (
         if (!rst_sync_n) valid <= 1'b0;
         else             valid <= load;
 
-    // The count bits stay gated while they hold zero in convert mode.
-    tally_clock_gate gate_high (.clk(clk), .enable(load && (auth_on || dout[14:10] != 5'd0)),
-                                .gated(clk_high));
+    // The count bits load only while they can move, which in convert mode is
+    // the first conversion after a sequence.
+    assign high_load = load && (auth_on || dout[14:10] != 5'd0);
 
-    always_ff @(posedge clk_high or negedge rst_sync_n)
-        if (!rst_sync_n) dout[14:10] <= 5'd0;
-        else             dout[14:10] <= result[14:10];
+    always_ff @(posedge clk_auth or negedge rst_sync_n)
+        if (!rst_sync_n)    dout[14:10] <= 5'd0;
+        else if (high_load) dout[14:10] <= result[14:10];
 
 endmodule
 
@@ -508,6 +514,21 @@ module tally_clock_gate (
         if (!clk) enable_latched = enable;
 
     assign gated = clk && enable_latched;
+`endif
+
+endmodule
+
+// clk low and enable high, from one gate, so that no path but clk reaches the output last.
+module tally_low_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__nor2_1 low (.A(clk), .B(!enable), .Y(gated));
+`else
+    assign gated = !clk && enable;
 `endif
 
 endmodule

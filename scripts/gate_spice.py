@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -68,6 +69,45 @@ def read_liberty_outputs(path):
     return outputs
 
 
+def read_wire_load(path):
+    """The default wire-load table of a Liberty file: {fanout: length in um} and the slope beyond it."""
+    text = Path(path).read_text()
+    default = re.search(r'default_wire_load\s*:\s*"([^"]+)"', text)
+    if not default:
+        raise MappingError(f"no default_wire_load in {path}")
+    group = re.search(r'wire_load\("' + re.escape(default[1]) + r'"\)\s*\{(.*?)\}', text, re.S)
+    if not group:
+        raise MappingError(f"no wire_load group {default[1]} in {path}")
+    lengths = {int(fanout): float(length)
+               for fanout, length in re.findall(r"fanout_length\(\s*(\d+)\s*,\s*([\d.eE+-]+)\s*\)", group[1])}
+    slope = re.search(r"slope\s*:\s*([\d.eE+-]+)", group[1])
+    if not lengths or not slope:
+        raise MappingError(f"wire_load {default[1]} in {path} has no fanout_length or slope")
+    return lengths, float(slope[1])
+
+
+def read_wire_capacitance(path, layer="met1"):
+    """Farads a micrometre of signal wire on one layer, from the flow's set_layer_rc (pF/um)."""
+    found = re.search(rf"set_layer_rc\s+-layer\s+{layer}\s+-capacitance\s+([\d.eE+-]+)", Path(path).read_text())
+    if not found:
+        raise MappingError(f"no capacitance of {layer} in {path}")
+    return float(found[1]) * 1e-12
+
+
+def wire_length(fanout, lengths, slope):
+    """Liberty's wire-load rule: the table's length, and past its last fanout a straight line of the slope."""
+    if fanout < 1:
+        return 0.0
+    if fanout in lengths:
+        return lengths[fanout]
+    last = max(lengths)
+    if fanout > last:
+        return lengths[last] + slope * (fanout - last)
+    below = max(key for key in lengths if key < fanout)
+    above = min(key for key in lengths if key > fanout)
+    return lengths[below] + (lengths[above] - lengths[below]) * (fanout - below) / (above - below)
+
+
 def scalar_ports(module):
     """Map each port bit to its scalar SPICE name and check the fixed order."""
     names = {}
@@ -105,7 +145,25 @@ def wrap(words, width=100):
     return "\n".join(lines)
 
 
-def write_spice(netlist, kit_pins, kit_outputs, out):
+def sink_counts(module, ports, kit_outputs):
+    """Cell inputs on each net, and one more for each output port, which a wire leaves the block by."""
+    sinks = {}
+    for cell in module["cells"].values():
+        for pin, bits in cell["connections"].items():
+            if pin in kit_outputs.get(cell["type"], set()):
+                continue
+            for bit in bits:
+                if not isinstance(bit, str):
+                    sinks[bit] = sinks.get(bit, 0) + 1
+    for port in module["ports"].values():
+        if port["direction"] == "output":
+            for bit in port["bits"]:
+                if not isinstance(bit, str):
+                    sinks[bit] = sinks.get(bit, 0) + 1
+    return {net_name(bit, ports): count for bit, count in sinks.items()}
+
+
+def write_spice(netlist, kit_pins, kit_outputs, out, wire=None):
     module = netlist["modules"].get(TOP)
     if module is None:
         raise MappingError(f"module {TOP} not in the netlist")
@@ -135,6 +193,14 @@ def write_spice(netlist, kit_pins, kit_outputs, out):
         if unused:
             raise MappingError(f"cell {name} ({kind}) has pins {sorted(unused)} unknown to the kit")
         lines.append(wrap([f"x{index}"] + nodes + [kind]))
+
+    # WIRE LOAD
+    if wire is not None:
+        lengths, slope, farads_per_um = wire
+        lines.append("")
+        for number, (net, count) in enumerate(sorted(sink_counts(module, ports, kit_outputs).items())):
+            farads = wire_length(count, lengths, slope) * farads_per_um
+            lines.append(f"cw{number} {net} vss {farads:.4g}")
     lines += ["", f".ends {TOP}", ""]
     out.write_text("\n".join(lines))
     return len(module["cells"])
@@ -149,6 +215,8 @@ def main():
                         default=Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     parser.add_argument("--liberty", type=Path,
                         default=Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+    parser.add_argument("--rc", type=Path,
+                        default=Path(os.environ.get("FLOW_HOME", "")) / "platforms/sky130hd/setRC.tcl")
     parser.add_argument("--out", type=Path, default=root / "build/logic/tally_fsm.spice")
     args = parser.parse_args()
 
@@ -156,7 +224,8 @@ def main():
         netlist = json.loads(args.json.read_text())
         kit_pins = read_kit_pins(args.kit)
         kit_outputs = read_liberty_outputs(args.liberty)
-        count = write_spice(netlist, kit_pins, kit_outputs, args.out)
+        wire = (*read_wire_load(args.liberty), read_wire_capacitance(args.rc))
+        count = write_spice(netlist, kit_pins, kit_outputs, args.out, wire)
     except (OSError, ValueError, MappingError) as error:
         print(f"gate_spice: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build/logic/tally_fsm.json"
 CASES = Path(__file__).resolve().parent / "cases"
 
-# Every line to the analog blocks but cmp_clk, which leaves its clock gate.
+# Every line to the analog blocks but cmp_clk, which leaves one gate that clk reaches directly.
 ANALOG_LINES = ["sample", "dn_p", "dn_n", "row", "col", "cofdn_p", "cofdn_n", "tp_rst", "br_rst"]
 FLIP_FLOP = re.compile(r"^sky130_fd_sc_hd__(dfrtp|dfrtn|dfstp|dfsbp|dfrbp|dfbbp|dfbbn|dfxtp|dfxbp|edfxtp|edfxbp|sdf\w+)_\d+$")
 FLIP_FLOP_OUTPUTS = {"Q", "Q_N"}
@@ -73,10 +73,30 @@ def test_synthesized_lines_come_from_flip_flops():
         pytest.fail(f"{NETLIST} missing; run make logic")
     netlist = json.loads(NETLIST.read_text())
     assert lines_not_from_flip_flops(netlist) == []
-    # cmp_clk keeps its clock gate, and the count of lines checked is the whole set
+    # the count of lines checked is the whole set
     lines = port_drivers(netlist)
     checked = [label for label, (port, _) in lines.items() if base_name(port) in ANALOG_LINES]
     assert len(checked) == 1 + 11 + 11 + 16 + 16 + 8 + 8 + 1 + 1
+
+
+def compare_clock_gate(netlist, top="tally_fsm"):
+    """The one cell that drives cmp_clk, and whether clk reaches one of its inputs directly."""
+    module = netlist["modules"][top]
+    clock = module["ports"]["clk"]["bits"]
+    ((kind, pin),) = port_drivers(netlist, top)["cmp_clk"][1] or [(None, None)]
+    for cell in module["cells"].values():
+        if cell["type"] == kind and cell["connections"].get(pin) == module["ports"]["cmp_clk"]["bits"]:
+            inputs = [bits for name, bits in cell["connections"].items()
+                      if cell["port_directions"].get(name) == "input"]
+            return kind, clock in inputs
+    return kind, False
+
+
+def test_comparator_clock_leaves_a_gate_on_clk():
+    # clk low and the enable high, in one nor2, so that the enable, which moves
+    # just after a rising edge, cannot reach cmp_clk while clk is high
+    netlist = json.loads(NETLIST.read_text())
+    assert compare_clock_gate(netlist) == ("sky130_fd_sc_hd__nor2_1", True)
 
 
 def test_line_through_a_gate_is_reported():
