@@ -238,3 +238,8 @@ The third round read the closed design (main at a9db492, with the redundant step
      - serious
      - The model's benches together stay within 60 CPU-minutes, with short block decks for each seed.
      - CPU minutes of every bench in the README. In the CI run of f8acd70, on the extracted core, the 60 model_adc runs took 33.8 CPU-minutes and model_match 26.4, 60.2 in all and 0.2 over the 60 (59.4 in the CI run of af501ee; a shorter model deck that moved the model's figures was not kept, ``signoff/pending``, ci_cost), and the whole run about 514 CPU-minutes in 6,702 s on 8 cores, which a 2-core machine cannot finish in 120 minutes (``signoff/pending``, ci_cost).
+   * - 34
+     - The power row passed only on the kit's plain cell netlists, without junction areas, in-cell wiring or logic wire loads.
+     - serious
+     - Extracted kit cells and estimated wire loads in every bench; logic power cut.
+     - Row power, unmet (``signoff/pending``).

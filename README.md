@@ -16,7 +16,7 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
 
 ## Results
 
-Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. The logic's lines to the analog blocks all come from flip-flops, and every whole-circuit bench simulates the drawn core's extracted netlist (Extracted core against Magic's full netlist).
+Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. The logic's lines to the analog blocks all come from flip-flops, every whole-circuit bench simulates the drawn core's extracted netlist (Extracted core against Magic's full netlist), and every standard cell is simulated from the kit's extracted cell layout, with estimated wire loads on the logic's nets (Tools).
 
 The table below is the CI run of 2026-12-24 on commit f8acd70 (`bash .ci/run` with an empty HOME and CI=true on a clean clone, with `signoff run` on both configurations), the first with the metal-2 floors under the capm holes in the drawn core (Layout): exit 0 in 6,702 s, SIGNOFF PASS on cdac_core, and SIGNOFF OPEN on teak_tally, with every row that fails in `signoff/pending`: separation and the three flow rows, not built yet, and bootstrap_stress, unmet at fast_hot.
 
@@ -29,8 +29,8 @@ The table below is the CI run of 2026-12-24 on commit f8acd70 (`bash .ci/run` wi
 | convert_plate_min, lowest top plate of the convert run (project row) | -0.2 V min | -0.005, -0.020, -0.031 V | typical, slow_cold, fast_hot |
 | wake_delay | 1000 ns max | 419.0, 419.2, 418.9 ns | typical, slow_cold, fast_hot |
 | wake_error, against the code the held level predicts from the run's own Cp/Cs | 2 LSB max | 0.20, 0.08, 0.19 LSB | typical, slow_cold, fast_hot |
-| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 47.96 uW (logic 17.63, rest of vdd 17.04, vref 13.29) | typical |
-| power_codes, the power bench's four codes against their fitted line (project row) | 2 LSB max | 0.10 LSB (codes 841, 374, 513, 99) | typical |
+| power at 1 MS/s, four conversions, synthesized logic on transistors | 50 uW max | 66.71 uW (logic 32.80, rest of vdd 20.59, vref 13.33), not met | typical |
+| power_codes, the power bench's four codes against their fitted line (project row) | 2 LSB max | 0.27 LSB (codes 842, 374, 513, 99) | typical |
 | powerdown_current, each supply's current added by magnitude | 2 uA max | 0.298 uA (vdd 0.285, vref 0.013) | fast_hot |
 | entry_plates, lowest top plate or bridge node at the sequence entry (project row) | -0.2 V min | -0.062, -0.055, -0.060 V (worst of the two cases) | typical, slow_cold, fast_hot |
 | entry_reset_stress, reset switches' largest terminal voltage at the entry (project row) | 1.95 V max | 1.64, 1.64, 1.62 V (worst of the two cases) | typical, slow_cold, fast_hot |
@@ -60,7 +60,7 @@ The CI run of af501ee (2026-12-24, 6,526 s), on the extracted core before the me
 
 ### Open on the extracted core
 
-- Power is met (Power), but 3.0 uW above the 45 uW aimed at. About 13.3 uW of vref is drawn through the core's own wiring (12.5 before the metal-2 floors, which add bottom-plate capacitance to every main unit), of which the couplings between lines that move at different times are 2.8 pF (5.6 pF before the track reorder).
+- Power at typical is 66.71 uW against the row's 50 uW now that every kit cell is simulated from its extracted layout and the logic's nets carry wire loads (Power, `signoff/pending`). The comparator draws about 12 uW of it and vref 13.33 uW. About 13.3 uW of vref is drawn through the core's own wiring (12.5 before the metal-2 floors, which add bottom-plate capacitance to every main unit), of which the couplings between lines that move at different times are 2.8 pF (5.6 pF before the track reorder).
 - Cp/Cs is over the plan's 6 % of the low-corner array at fast_hot (6.30 %; 5.79 % at typical, convert, Results), and each top plate still has 23.9 fF to the substrate, traced to the openings in metal3 beside the straps, the array edge, the exits across the ring and the bus beyond it (Layout, `signoff/pending`).
 - The bootstrap switch still exceeds the stress limit at fast_hot, by edge overshoot of its own logic nodes and of its input smp (`signoff/pending`). vdd is itself 1.95 V there, and loads or slower inverters on the overshooting nodes only moved the overshoot to the next node (failures note).
 
@@ -89,18 +89,18 @@ Before the change the same bench read -7.0 to -20.3 mV and an input dip of up to
 
 ### Power
 
-The power bench averages four conversions at four levels (one of them 1.5 LSB from mid-scale) with the synthesized logic on transistors and prints the logic (through the header), the rest of vdd and vref apart, with the four codes.
+The power bench averages four conversions at four levels (one of them 1.5 LSB from mid-scale) with the synthesized logic on transistors and prints the logic (through the header), the rest of vdd and vref apart, with the four codes. Every standard cell is simulated from its extracted layout, and every net of the logic carries an estimated wire load (Tools).
 
-| Part | Closed design, schematic core (uW) | Flip-flop lines, schematic core (uW) | Flip-flop lines, extracted core, CI run of 8c3ae28 (uW) | Staged entry, schematic core, CI run of 5e7584c (uW) | Track reorder, extracted core, CI run of af501ee (uW) | Metal-2 floors, extracted core, CI run of f8acd70 (uW) |
-|---|---|---|---|---|---|---|
-| Logic, through the header | 15.2 | 16.80 | 16.97 | 17.94 | 17.61 | 17.63 |
-| Rest of vdd | 17.6 | 17.67 | 16.85 | 16.94 | 17.09 | 17.04 |
-| vref | 3.5 | 3.07 | 17.15 | 3.16 | 12.54 | 13.29 |
-| Total | 36.4 | 37.54 | 50.97 | 38.03 | 47.25 | 47.96 |
+| Part | CI run of 3795813 (uW) |
+|---|---|
+| Logic, through the header | 32.80 |
+| Rest of vdd | 20.59 |
+| vref | 13.33 |
+| Total | 66.71 |
 
-The first column is a `signoff sim` of commit dac4959 (2026-12-23), the second a `signoff sim` of the flip-flop lines before the MSB foot device and the new mid-scale level (2026-12-24, 30.1 CPU-minutes). The extracted core's bottom-plate wiring, and above all its couplings between lines that switch at different times, took vref from 3 to 17 uW, and the 22 line flip-flops take the logic up by 1.6 uW. The track reorder of the drawn core (Layout) halved those couplings and brought vref to 12.5 uW. The metal-2 floors under the capm holes, each tied to its unit's bottom plate, took it to 13.3 uW. The last column's logic reads 1.1 uW more than the second's, whose bench had other levels and no MSB foot device; the staged entry's cells (972 against 873), idle in convert mode, may be part of it, which has not been looked into.
+The row is missed (`signoff/pending`, power). On the kit's plain cell netlists, with no wire loads and the logic before commit 3795813, the same bench read 47.96 uW (logic 17.63, rest of vdd 17.04, vref 13.29, CI run of f8acd70). The changes to the logic are in Logic (Power of the logic) and the failures note.
 
-The rest of vdd was split with a copy of the power deck in which each block has its own metered vdd branch and the logic runs as RTL through d_cosim (scratch run of 2026-12-23, 10 CPU-minutes). Its vdd total is 15.5 uW, against 17.6 uW with the logic on transistors, because the RTL puts no load on the clock driver or on cmp_p.
+The rest of vdd was split, on the kit's plain cell netlists, with a copy of the power deck in which each block has its own metered vdd branch and the logic runs as RTL through d_cosim (scratch run of 2026-12-23, 10 CPU-minutes). Its vdd total is 15.5 uW, against 17.6 uW with the logic on transistors, because the RTL puts no load on the clock driver or on cmp_p.
 
 | Block on vdd | Power (uW) |
 |---|---|
@@ -111,7 +111,7 @@ The rest of vdd was split with a copy of the power deck in which each block has 
 | Bootstrap switches | 0.41 |
 | Bit and C_OF drivers (vdd pin unused) | 0.00 |
 
-The comparator takes three quarters of it, about 0.96 pJ a decision, mostly in its large long-channel latch, which is sized for offset. The MSB decode costs 1.5 pJ a conversion, as the failures note predicted, and is mostly the gates of the 256 unit drivers on the switched side. The wake gate's enable flip-flop sees every clock edge while awake, although it changes only once after wake, and costs about 0.7 uW by its Liberty clock energy (41 fJ a cycle and 1.8 fF of pin). Neither the comparator nor the wake gate has been changed since.
+The comparator takes three quarters of it, about 0.96 pJ a decision, mostly in its large long-channel latch, which is sized for offset. The comparator alone, clocked through two kit inverters with 5 fF on each output and 1 mV between its inputs, drew 6.88 pC from vdd over twelve decisions at typical (1.03 pJ a decision, scratch run of 2026-12-25). The MSB decode costs 1.5 pJ a conversion, as the failures note predicted, and is mostly the gates of the 256 unit drivers on the switched side. The wake gate's enable flip-flop sees every clock edge while awake, although it changes only once after wake, and costs about 0.7 uW by its Liberty clock energy (41 fJ a cycle and 1.8 fF of pin). Neither the comparator nor the wake gate has been changed since.
 
 ### CI cost
 
@@ -177,7 +177,7 @@ make convert            # eight DC levels through the whole circuit (CORNER=tt|s
 make check              # the tests
 ```
 
-Both set themselves up, the Python packages included (`make setup`). `make wake CORNER=ss TEMP=-40`, `make signature SEED=7`, `make power`, `make powerdown` and `make cof` run the other benches, and `make power-full` runs the power bench and the convert deck at typical on Magic's full netlist of the core. `make signature` runs two mismatch draws starting from the seed given, because `signoff sim` takes either no samples or two and more. `make offset-cm` runs the comparator's offset against common mode over 20 seeds at each corner and rewrites `doc/comparator_offset.md`. `make model CORNER=tt|ss|ff` runs the converter model over 20 seeds at one corner and prints SNDR, SFDR, DNL, INL and missing codes (`signoff sim ... model_adc --samples 20`). `CORNER` takes tt, ss, ff, typical, slow_cold or fast_hot, and any other name stops `make` with an error. `make datasheet` is not built yet and says so.
+Both set themselves up, the Python packages included (`make setup`). `make wake CORNER=ss TEMP=-40`, `make signature SEED=7`, `make power`, `make powerdown` and `make cof` run the other benches, and `make power-full` runs the power bench and the convert deck at typical on Magic's full netlist of the core. `make signature` runs two mismatch draws starting from the seed given, because `signoff sim` takes either no samples or two and more. `make offset-cm` runs the comparator's offset against common mode over 20 seeds at each corner and rewrites `doc/comparator_offset.md`. `make logic-power` prints the Liberty estimate of the logic's power by register group (Logic). `make model CORNER=tt|ss|ff` runs the converter model over 20 seeds at one corner and prints SNDR, SFDR, DNL, INL and missing codes (`signoff sim ... model_adc --samples 20`). `CORNER` takes tt, ss, ff, typical, slow_cold or fast_hot, and any other name stops `make` with an error. `make datasheet` is not built yet and says so.
 
 The benches are judged by `signoff`, which the project needs installed. `signoff run signoff/teak_tally.toml` runs every row of the specification at every corner, and only a last line of SIGNOFF PASS means signed off. CI (`.ci/run`) builds everything, runs `make check`, runs `signoff run` on every configuration in `signoff/`, prints the CPU minutes of every ngspice run (sampled from /proc by `tally/cost.py`) and prints `signoff/pending`.
 
@@ -200,7 +200,7 @@ The actual full scale is 2 vref (512/520) Cs/(Cs+Cp), and the benches place thei
 
 ## Logic
 
-`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (972 cells, 162 flip-flops, 10 clock gates, by the synthesis log of `make build`). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. When mode is high at the release, a third flip-flop beside the synchronizer starts the authenticate sequence on the next edge instead, with no conversion first. mode and reps are read only at the start of a conversion or sequence.
+`rtl/tally_fsm.sv` is one SystemVerilog module mapped by Yosys to sky130_fd_sc_hd (988 cells, 162 flip-flops, 7 clock gates, by the synthesis log of `make build`). It runs on vddl behind the wake gate's header and takes its asynchronous reset from the wake gate, synchronizing the release with two flip-flops. In reset, sample is high and every other output is low, so the first conversion starts by sampling. When mode is high at the release, a third flip-flop beside the synchronizer starts the authenticate sequence on the next edge instead, with no conversion first. mode and reps are read only at the start of a conversion or sequence.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -225,7 +225,7 @@ A conversion takes 16 cycles.
 | 4 to 14 | 0 | fires (d2 to d12) | step j = cycle - 3 (j = 1 to 11) pulled down on the side that was higher |
 | 15 | 0 | off | all back to vref; dout holds the code and valid is high |
 
-The code is 512 + sum of s_j k_j + (s_12 - 1)/2 with s = 2d - 1 and k = 256, 128, 64, 32, 16, 8, 8, 4, 2, 1, 1 (the last the dummy), clipped to 0..1023. The eleven decisions sit in three banks behind their own clock gates, and each bank is clocked only in cycle 0, which clears it, and in the cycles that write it. The authenticate registers, the output register, valid and the reset synchronizer have clock gates of their own as well.
+The code is 512 + sum of s_j k_j + (s_12 - 1)/2 with s = 2d - 1 and k = 256, 128, 64, 32, 16, 8, 8, 4, 2, 1, 1 (the last the dummy), clipped to 0..1023. The eleven decisions sit in three banks behind their own clock gates, and each bank is clocked only in the cycles that write it and on the edge that clears it. The output register, valid, and sample with br_rst have clock gates of their own. The authenticate registers share theirs with the reset synchronizer and dout's count bits, which move only at wake, in a sequence and in the first conversion after it. cmp_clk is one nor2 of clk and the inverted enable, because the enable moves only just after a rising edge, while clk holds the gate's output low.
 
 In authenticate mode a decision takes four cycles: both top plates and bridge nodes are reset with every bottom plate low, the resets open, unit i rises on both sides with the C_OF codes, and the comparator fires. A sign vote at zero codes picks the input that opposes the offset, and an 8-bit search on that input's bank finds the null code, the largest code at which pair 0 has not flipped. One result then gives the null code in dout[7:0] and the side in dout[8] (1 when P was higher and the search ran on the N bank). For pairs 0 to 255 in order, window A steps the opposing bank through null-1 to null+2 with the other bank at 0, and window B holds the opposing bank at null+2 and steps the other bank through 0 to 3, codes clamped to 0..255. Each code gives a 15-bit count of ones over R decisions. A result's valid is high in the first cycle of the next decision. A sequence starts from a tracking cycle (sample and br_rst high) and lowers the bottom plates over 40 cycles while the sampling switches hold the top plates at the input: with every row selected the MSB units fall a column (16 units a side) an edge, the 128, 64, 32 and 16-unit lines fall on the edges at which MSB columns rise again by their count less one column, and the lines of 8 units and fewer fall last, so that no edge lowers more than 16 units a side. The rows are released on the next edge, sample falls three edges later, the plate resets close on the edge after that, and a last cycle ends the entry with no firing. The C_OF plates are low from reset, held low by their isolation clamps (or2b) in power-down, and rise only for an authenticate code. The reset lines' clamps run on vref, so a reset switch's gate swings to vref and not to vdd. At R = 1 a whole sequence takes 8,268 cycles (517 us): the 8,232 of the four-cycle entry, 36 cycles more. The readout is still pair-major. Sweeps over all pairs with partial counts arrive with the authentication model.
 
@@ -233,32 +233,25 @@ In convert mode only the 16 column lines and the MSB line of the switched side t
 
 ### Power of the logic
 
-The logic alone was priced on transistors at typical, with each register group, each clock gate and the combinational cells on a 1.8 V source of its own, over three conversions of the power bench's levels with the comparator's decisions replayed from the RTL (logic-only runs of 2026-12-23, 17 and 13 CPU-minutes). The clock inverter that drives the logic's clock pins is on a separate source, as the wake gate's is on vdd in the converter.
+`make logic-power` estimates the logic's power by group with the kit's Liberty (tt, 1.8 V, 25 C). A gate-level Icarus run of the synthesized netlist over the power bench's window of four conversions, with the comparator's decisions from a behavioural array (`benches/logic/tally_fsm_activity_tb.sv`), gives the switching activity, and OpenSTA adds the same wire loads as the transistor netlist. The clock and cmp_p nets, which are driven from outside the logic, are not in it. The columns are the logic before and after the changes of commit 3795813, run on 2026-12-25.
 
 | Group | Cells before, after | Before (uW) | After (uW) |
 |---|---|---|---|
-| Combinational cells | 658, 722 | 15.56 | 7.03 |
-| Cycle counter | 4, 4 | 3.02 | 2.66 |
-| sample and the decisions | 12, 12 | 3.39 | 1.74 |
-| Row, column and C_OF registers | 48, 48 | 2.57 | 0.35 |
-| Other authenticate registers | 59, 59 | 0.29 | 0.00 |
-| Output register, mode_next, valid | 17, 17 | 0.38 | 0.42 |
-| Clock gates | 7, 9 | 2.84 | 2.86 |
-| Whole logic, from vddl | 807, 873 | 28.05 | 15.06 |
-| Clock driver, from vdd | | 1.23 | 1.56 |
+| Combinational cells | 800, 819 | 18.82 | 13.75 |
+| Cycle counter | 4, 4 | 5.44 | 5.43 |
+| Bottom-plate line registers | 22, 22 | 5.31 | 5.31 |
+| Clock gates | 10, 7 | 7.06 | 5.29 |
+| Output register and mode_next | 11, 11 | 0.64 | 0.64 |
+| sample and br_rst | 2, 2 | 0.37 | 0.37 |
+| valid | 1, 1 | 0.15 | 0.15 |
+| Authenticate registers, synchronizer, count bits | 122, 122 | 0.00 | 0.00 |
+| Whole logic | 972, 988 | 37.79 | 30.93 |
 
-The registers that hold still through a conversion were already clock-gated, so their clocks were not where the power went. Most of it was data toggling in logic that nothing clocked. The phase bits of the cycle counter and the comparator output reached the authenticate next-state logic in every cycle, so the D inputs of the row, column and C_OF registers moved while their clock was off, and each decision and each comparator firing rippled through the code adder and its clipping. We changed four things.
+Registers that hold still through a conversion are clock-gated, and the logic that only the authenticate registers read sees no toggling input while converting: the authenticate next-state logic sees the phase and cmp_p only while auth_on is high, and the frame boundary only when a sequence starts or ends. The code adder sees the decisions and the twelfth comparator output only in cycle 14, where dout loads. sample runs on the free clock, because a clock gate of its own would cost more than the one flip-flop. A clock gate costs about 0.4 uW while it runs on the free clock with its enable low, and 4.2 fF more on the clock net, so a gate pays only where it stops more than about one flip-flop. What is left is mostly the cycle counter and the decoders behind it (about 40 fJ a flip-flop and edge by the Liberty), the clock gates, and the 22 line registers, each clocked on five edges a conversion.
 
-- The authenticate next-state logic sees the phase and cmp_p only while auth_on is high.
-- The code adder sees the decisions and the twelfth comparator output only in cycle 14, where dout loads.
-- The decisions sit in three banks with a clock gate each, and they have no reset, because cycle 0 of every conversion clears them.
-- sample runs on the free clock, because a clock gate of its own would cost more than the one flip-flop.
+Every line to the analog blocks but cmp_clk is a flip-flop output, and `tests/test_logic_lines.py` checks that on the synthesized netlist (each of the 89 line bits driven by a flip-flop's Q or Q_N). Step j's two lines load {cmp_p, !cmp_p} on the edge that starts cycle 3 + j and clear on the edge that starts cycle 15. br_rst follows sample in convert mode. The closed design decoded these lines from the binary cycle counter, and its synthesized netlist pulsed some of them for 0.27 to 0.64 ns, enough to push a floating top plate below ground. Up to 38 flip-flops now see one edge (the one that starts cycle 15, where the 22 line flip-flops clear while the output register loads), 11.6 on average, against at most 16 at each edge in the design review's fix for logic power. The 22 line flip-flops alone pass 16 on that edge, so the row stands out of reach (`signoff/pending`, logic_edge_load), and the plan's third revision bounds the edge load by the power row instead.
 
-What is left is mostly the cycle counter, the combinational cells that follow it, and the clock gates. Each clock gate costs about 0.2 uW from vddl while it runs on the free clock with its enable low, and 4 fF more on the clock driver, so a gate pays only where it stops more than about one flip-flop.
-
-Every line to the analog blocks but cmp_clk is a flip-flop output, and `tests/test_logic_lines.py` checks that on the synthesized netlist (each of the 89 line bits driven by a flip-flop's Q or Q_N). Step j's two lines load {cmp_p, !cmp_p} on the edge that starts cycle 3 + j and clear on the edge that starts cycle 15. br_rst follows sample in convert mode. The closed design decoded these lines from the binary cycle counter, and its synthesized netlist pulsed some of them for 0.27 to 0.64 ns, enough to push a floating top plate below ground. Up to 38 flip-flops now see one edge (the one that starts cycle 15, where the 22 line flip-flops clear while the output register loads), 11.6 on average, against at most 16 at each edge in the design review's fix for logic power. The 22 line flip-flops alone pass 16 on that edge, so the row stands out of reach (`signoff/pending`, logic_edge_load), and the plan's third revision bounds the edge load by the power row, which is met.
-
-`make convert-gates CORNER=ss` runs the convert deck with the synthesized netlist on transistors in place of the RTL (about 7 GB and 55 CPU-minutes). At slow_cold it gave 67, 194, 321, 448, 575, 702, 829 and 956, the same eight codes as the RTL run of the same deck (`signoff sim`, branch of 2026-12-24 on the schematic core, before the extracted core and the new mid-scale level). At fast_hot, on the final logic with the staged entry, it gave 64, 191, 318, 446, 515, 704, 832 and 959, again the same eight codes as the RTL run of the same deck (`make convert-gates CORNER=fast_hot` and `signoff sim ... convert --corner fast_hot` of 2026-12-24 on commit 9fdad6e, 53.4 and 13.5 CPU-minutes).
+`make convert-gates CORNER=ss` runs the convert deck with the synthesized netlist on transistors in place of the RTL (about 7 GB and 55 CPU-minutes). At slow_cold it gave 67, 194, 321, 448, 575, 702, 829 and 956, the same eight codes as the RTL run of the same deck (`signoff sim`, branch of 2026-12-24 on the schematic core, before the extracted core and the new mid-scale level). At fast_hot, on the logic with the staged entry, it gave 64, 191, 318, 446, 515, 704, 832 and 959, again the same eight codes as the RTL run of the same deck (`make convert-gates CORNER=fast_hot` and `signoff sim ... convert --corner fast_hot` of 2026-12-24 on commit 9fdad6e, 53.4 and 13.5 CPU-minutes). Neither was run again on the logic of commit 3795813, whose codes on transistors are those of the power bench (power_codes).
 
 ## Layout
 
@@ -341,7 +334,9 @@ The SAR follows `tally_fsm.sv` (twelve decisions, monotonic switching, code = 51
 
 ## Tools
 
-ngspice 45, xschem, Yosys with read_slang, Icarus Verilog and `signoff` are used as installed on the machine. Python packages (numpy, scipy, matplotlib, pytest) come from PyPI. Every ngspice run sets `ngbehavior=hs`, without which the kit's binned transistor models make netlist expansion grow faster than the square of the device count. The runs keep ngspice's trtol of 1 with XSPICE devices, because `set xtrtol=7` moved codes and decisions (`doc/failures.md`, Benches). The whole-circuit decks set `bypass=1`, which left every code and decision unchanged (see CI cost).
+ngspice 45, xschem, Yosys with read_slang, Icarus Verilog, OpenSTA and `signoff` are used as installed on the machine. Python packages (numpy, scipy, matplotlib, pytest) come from PyPI. Every ngspice run sets `ngbehavior=hs`, without which the kit's binned transistor models make netlist expansion grow faster than the square of the device count. The runs keep ngspice's trtol of 1 with XSPICE devices, because `set xtrtol=7` moved codes and decisions (`doc/failures.md`, Benches). The whole-circuit decks set `bypass=1`, which left every code and decision unchanged (see CI cost).
+
+Every kit standard cell that a bench reaches is simulated from Magic's extraction of the kit's own layout, with its junction areas and in-cell capacitance, because `signoff/include/kit_cells.toml` (written by `scripts/kit_cells.py`, and checked by a test against the netlists) gives each one `parasitics = "c"`. The wake gate's buf_4, buf_2 and inv_1 are the exception, because signoff takes a listed cell's children from its schematic (`signoff/pending`, kit_cells_in_wake_gate). Every net of the synthesized logic carries a capacitor to vss for its wire, the kit Liberty's default wire-load length for the net's fanout (23 um for one input, 84 um for six, 8.4 um more for each input beyond) at the flow's metal1 capacitance of 0.172 fF/um, with an output port counted as one input. `scripts/gate_spice.py` writes them, 7.4 pF over the 994 nets of the present logic. With these views the first 1.2 us of the power deck took 940 to 1,094 s of transient analysis in three scratch runs at typical, against 530 s with the kit's plain cell netlists and no wire loads (2026-12-25), about 1.8 times as long, mostly in device evaluation.
 
 ## Folders
 

@@ -108,3 +108,4 @@ Each entry is a failure met while designing, with its cause and the fix. The blo
 - **The sequence entry from a tracking cycle still drove the plates below ground.** Lowering every bottom plate on one edge while the sampling switches held the top plates moved about 2 pC through each switch, and with the bench's 1 kohm source the top plate could not follow a driver edge of a fraction of a nanosecond. With a full-scale input top_n fell from 0 V to -1.03 V at typical and the vinn pin to -0.78 V (entry bench, after a conversion). The entry now lowers at most 16 units a side an edge over 40 cycles: with every row selected the MSB units fall a column an edge, and the 128, 64, 32 and 16-unit lines each fall on the edge on which MSB columns rise by their count less one column. The entry bench then read -0.067, -0.068 and -0.064 V at typical, slow_cold and fast_hot (`signoff sim` of 2026-12-24, schematic core).
 - **The C_OF plates pulled the bridge nodes below ground when they fell.** With the bridge reset closed a cycle before, lowering the whole bank at once after wake took br_p and br_n to -1.08 V and put 2.87 V between the reset switch's gate and drain at typical (entry bench, from wake with mode high). The reset switch cannot hold 0.7 pF against an edge of under a nanosecond. The C_OF plates are now low from reset and their isolation clamps (or2b) hold them low in power-down, so they never fall onto a held bridge node; they rise only for an authenticate code. The reset lines' clamps run on vref, so a reset switch's gate reaches vref and not vdd and its edge overshoot. The reset switches then saw at most 1.63, 1.66 and 1.56 V (same runs).
 - **Power missed once the extracted core and the flip-flop lines met.** The line flip-flops took the logic from 15.4 to 17.0 uW, and the power bench on the extracted core read 50.97 uW against 50 (CI run of 8c3ae28), where each change alone had stayed under the row (49.63 uW on the extracted core with the old logic, 37.5 uW on the schematic core with the new). The whole-circuit benches are back on the schematic core until the drawn core's coupling between driven lines is cut (and because the run took 6,972 s).
+- **The power row was met only on the kit's plain cell netlists.** Every standard cell was simulated from the kit's SPICE, which has no junction areas or in-cell wiring, and the logic's nets had no wire load. A dfrtp_1 then drew 16.8 fJ a cycle from its clock, against 43.0 fJ extracted from the kit's layout and 40.4 fJ in the kit's Liberty, and the power bench read 47.96 uW (CI run of f8acd70). Every kit cell is now simulated from signoff's extraction of its layout, and every net of the synthesized logic carries the Liberty's wire-load length at the flow's metal1 capacitance (7.4 pF in all). By the Liberty estimate (`make logic-power`), three changes took the logic from 37.8 to 30.9 uW: cmp_clk from one nor2 on clk in place of a clock gate and an inverter (35.8 uW), the authenticate registers seeing the frame boundary only when a sequence starts or ends, whose next-state logic had evaluated twice every conversion (31.4 uW), and the synchronizer and dout's count bits behind the authenticate clock gate, two gates fewer (30.9 uW). A Gray-coded counter (0.3 uW more), the comparator gated into each line bank (0.3 uW less for 30 more cells), a counter with synchronous reset (0.1 uW less) and latched adder inputs (about 0.9 uW less in a scratch estimate, with a latch that closes on the edge that clears the lines) were not kept. On transistors the power bench now reads 66.71 uW (logic 32.80, rest of vdd 20.59, vref 13.33, CI run of 3795813), and the row is still missed (`signoff/pending`, power): the comparator draws about 1 pJ a decision from vdd in its long-channel latch, 12.4 pJ a conversion (scratch run of the comparator alone at typical), and vref about 13 uW through the core's wiring. Merging each extracted cell's capacitors to its supply pins into one to ground did not shorten the power deck (1,094 against 1,015 s for its first 1.2 us), so the extraction is simulated as signoff writes it.
