@@ -18,7 +18,7 @@ teak-tally is a 10-bit, 1 MS/s differential SAR ADC on SKY130 for a duty-cycled 
 
 Each figure names the run that made it. Rows not yet met, and parts not yet built, are in `signoff/pending`, which CI prints. The logic's lines to the analog blocks all come from flip-flops, every whole-circuit bench simulates the drawn core's extracted netlist (Extracted core against Magic's full netlist), and every standard cell is simulated from the kit's extracted cell layout, with estimated wire loads on the logic's nets (Tools).
 
-The table below is the CI run of 2026-12-24 on commit f8acd70 (`bash .ci/run` with an empty HOME and CI=true on a clean clone, with `signoff run` on both configurations), the first with the metal-2 floors under the capm holes in the drawn core (Layout): exit 0 in 6,702 s, SIGNOFF PASS on cdac_core, and SIGNOFF OPEN on teak_tally, with every row that fails in `signoff/pending`: separation and the three flow rows, not built yet, and bootstrap_stress, unmet at fast_hot.
+The table below is the CI run of 2026-12-24 on commit f8acd70 (`bash .ci/run` with an empty HOME and CI=true on a clean clone, with `signoff run` on both configurations), the first with the metal-2 floors under the capm holes in the drawn core (Layout): exit 0 in 6,702 s, SIGNOFF PASS on cdac_core, and SIGNOFF OPEN on teak_tally. The power and power_codes rows are from the CI run of 2026-12-25 on commit 3795813 (6,766 s), the first with every kit cell extracted and wire loads on the logic's nets; in that run power is unmet, bootstrap_stress read 2.03 V at fast_hot, and convert, wake, signature, powerdown (0.299 uA) and entry read as in the table within a few thousandths. Every row that fails is in `signoff/pending`.
 
 | Row | Limit | Figure | Corners |
 |---|---|---|---|
@@ -115,21 +115,25 @@ The comparator takes three quarters of it, about 0.96 pJ a decision, mostly in i
 
 ### CI cost
 
-The CI run of f8acd70 (every whole-circuit bench on the extracted core with the metal-2 floors) took 6,702 s on this 8-core machine with nothing else running: 280.6 s for the cdac_core configuration, 6,375.5 s for teak_tally's rows, and 46 s for the build and `make check`. Its CPU record of the ngspice runs (`tally/cost.py`) gives:
+The CI run of 3795813 (every kit cell from its extracted layout and wire loads on the logic's nets, `bash .ci/run` with an empty HOME and CI=true on a clean clone, 2026-12-25) took 6,766 s on this 8-core machine with nothing else running, 6,380 s of it for teak_tally's rows. The power run, started a few minutes in, sets the critical path. Its CPU record of the ngspice runs (`tally/cost.py`) gives:
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| signature | 3 | 194.0 | 65.7 |
-| convert | 3 | 78.5 | 27.6 |
-| power | 1 | 50.2 | 50.2 |
-| entry | 6 | 48.7 | 10.0 |
-| wake | 3 | 38.4 | 13.2 |
-| cof_offset, planted comparator fault included | 120 | 23.4 | 0.3 |
-| cdac_steps (core configuration) | 3 | 12.1 | 4.3 |
-| powerdown | 1 | 8.3 | 8.3 |
-| cof_noise | 3 | 0.1 | 0.1 |
+| signature | 3 | 227.4 | 77.6 |
+| convert | 3 | 87.5 | 31.2 |
+| power | 1 | 84.6 | 84.6 |
+| entry | 6 | 58.6 | 12.3 |
+| wake | 3 | 46.3 | 16.4 |
+| cof_offset, planted comparator fault included | 120 | 25.4 | 0.3 |
+| cdac_steps (core configuration) | 3 | 15.2 | 5.2 |
+| powerdown | 1 | 12.2 | 12.2 |
+| cof_noise | 3 | 0.2 | 0.1 |
 | bootstrap_stress | 1 | 0.0 | 0.0 |
-| all ngspice runs counted | 144 | 453.7 | |
+| all ngspice runs counted | 144 | 557.5 | |
+
+The model's own decks (model_adc and model_match) are not in this record. In this run the power deck (7.9 GB) ended about 88 minutes in, before powerdown (7.9 GB) started, so the two did not overlap.
+
+The earlier record of the CI run of f8acd70 (6,702 s, kit cells plain) follows.
 
 By their logs, model_match took 26.4 CPU-minutes of ngspice and the 60 model_adc runs 33.8, which the record leaves out, so the ngspice runs came to about 514 CPU-minutes, against about 493 in the CI run of af501ee (6,526 s, before the floors), about 347 in the CI run of 5e7584c on the schematic core and about 500 in the CI run of 8c3ae28 on the extracted core before the track reorder and the reduced netlist. Against the run of af501ee, signature, convert, power and cdac_steps took 4 to 11 % more CPU, entry and wake within 2 % and powerdown 6 % less; whether the floors' couplings are part of it has not been looked into. signoff starts benches in the order of the locked rows, so the signature seeds started about 19, 32 and 41 minutes into teak_tally's run (by their decks' times), and the last of them ended 104 minutes in. A 2-core machine would need about 257 minutes of ngspice alone for this run, over CI's 120 (`signoff/pending`, ci_cost). Memory available, sampled every 15 s during the run, fell to 0.97 GB of 23.5 GB while the power and powerdown runs (7.9 GB each) overlapped four whole-circuit runs. The run's 6,702 s leave about 8 minutes of CI's 120; it is the signature seeds, which start late, that set it.
 
